@@ -1,0 +1,1 @@
+"""Sizing and measurement tools for diode-footed SRAM banks on sky130."""

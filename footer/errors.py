@@ -1,0 +1,2 @@
+class FooterError(Exception):
+    pass

@@ -1,0 +1,46 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "netlist"))
+import bank  # noqa: E402
+
+
+def sizing():
+    return json.loads((ROOT / "sizing/wake_buffer.json").read_text())
+
+
+def test_committed_netlist_is_the_generator_output():
+    made = subprocess.run([sys.executable, "netlist/bank.py", "sizing/wake_buffer.json"], cwd=ROOT,
+                          capture_output=True, text=True, check=True).stdout
+    assert (ROOT / "netlist/wake_buffer.spice").read_text() == made
+
+
+def test_every_cell_and_finger_written_out():
+    text = bank.bank(sizing(), "test")
+    lines = text.splitlines()
+    cells = [line for line in lines if line.startswith("xr")]
+    assert len(cells) == 16 * 16
+    assert len({line.split()[0] for line in cells}) == 256
+    gate = [line for line in lines if line.startswith("XMG")]
+    diode = [line for line in lines if line.startswith("XMD")]
+    assert len(gate) == 8 and all("W=8 " in line for line in gate)
+    assert len(diode) == 1 and "W=1 " in diode[0]
+    assert not any(" m=" in line.lower() for line in cells)
+
+
+def test_pull_down_sources_never_reach_vss():
+    for line in bank.bank(sizing(), "test").splitlines():
+        if line.startswith("xr"):
+            assert line.split()[4:7] == ["vdd", "vgnd", "vss"]
+
+
+def test_zero_fingers_fail():
+    broken = sizing()
+    broken["footer"]["diode"]["fingers"] = 0
+    with pytest.raises(ValueError):
+        bank.bank(broken, "test")

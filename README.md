@@ -1,0 +1,35 @@
+# angle-footer
+
+angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRAM banks on sky130 (a 16x16 wake buffer and an 8x16 log buffer) are built from 6T cells whose pull-down sources share a virtual-ground rail. A gated-ground nfet ties the rail to ground while the node is awake. In sleep it is off and a diode-connected nfet beside it holds the rail at a small voltage Vd, which cuts the cells' leakage while they keep their data. The banks are sized by the project's own Python tool and drawn, extracted and simulated with open tools.
+
+## Commands
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python package, then builds the schematic netlists and the layouts from source into build/ |
+| `make test` | runs the unit tests and `signoff run` on every configuration |
+
+`.ci/run` installs every package it uses and calls `make test`. It prints the open items of signoff/pending and its own wall time.
+
+Developers copy the specification's locked limits with `make lock`. CI never reads the lock's folder itself: `signoff run` compares the copies with it.
+
+## Sign-off
+
+The project needs the command `signoff`, installed on the machine, for sign-off. It runs the kit's DRC and LVS, extracts the layouts and runs the project's benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, and no release is cut while that list holds a row.
+
+## Tools and packages
+
+The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. Every package that the requirements name is served by the registries here, so none was replaced.
+
+## Repository
+
+| path | contents |
+|---|---|
+| footer/ | the sizing tool and the bench commands |
+| sizing/ | sizing files read by the schematics, the layouts and the benches |
+| xschem/ | schematics and symbols |
+| netlist/ | generated bank netlists and their generator |
+| layout/ | Magic device generation and klayout.db placement scripts |
+| signoff/ | sign-off configurations, the copied limits files and the pending list |
+| doc/ | design review, datasheets and reports |
+| tests/ | unit tests, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for patches |
