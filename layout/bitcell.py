@@ -19,6 +19,7 @@ MET1_LABEL, MET2_LABEL = (68, 5), (69, 5)
 DIFF_SPACE = 270
 POLY_SPACE = 210
 CUT = 170  # licon and mcon
+LICON_SPACE = 170
 LICON_TO_DIFF = 190  # from a licon on poly
 POLY_ENCLOSURE, POLY_ENCLOSURE_END = 50, 80
 LI_SPACE, LI_ENCLOSURE_END = 170, 80
@@ -128,11 +129,14 @@ def bitcell(layout, devices):
     # columns: the access device sits under the pull-down with its inner column
     # in line with the pull-down drain, and the two halves share the pull-down
     # and pull-up sources
+    # the mirrored source columns are placed a contact pitch apart instead of
+    # overlapping, because the diffusion contacts set most of the source resistance
     x_access = DIFF_SPACE // 2 + access.diff.right
     x_down = x_access + access.column + down.column
-    middle = x_down + down.column
+    split = (CUT + LICON_SPACE) // 2
+    middle = x_down + down.column + split
     width = 2 * middle
-    x_up = middle - up.column
+    x_up = middle - split - up.column
     if x_up + up.gate != x_down + down.gate:
         raise SystemExit("the pull-up and pull-down gates do not line up on their source side")
     x_node = x_up - up.column  # the pull-up drain
@@ -230,16 +234,28 @@ def bitcell(layout, devices):
     draw.box(POLY, x_down - gate_pad, y_left, x_down + down.gate, y_up + up.poly.bottom)
 
     # sources: pull-downs to vgnd below, pull-ups and the n-well tap to vdd above
-    draw.box(LI, middle - CUT // 2, 0, middle + CUT // 2, y_down - down.column_top)
-    draw.cut(MCON, middle, y_down)
-    reach = VIA // 2 + VIA_ENCLOSURE_END
-    draw.box(MET1, middle - reach, y_down - VIA // 2 - VIA_ENCLOSURE, middle + reach, y_down + VIA // 2 + VIA_ENCLOSURE)
-    draw.cut(VIA1, middle, y_down, VIA)
-    draw.box(LI, middle - CUT // 2, y_up + up.column_top, middle + CUT // 2, height)
-    draw.cut(LICON, middle, y_ntap)
+    pair = (CUT + MCON_SPACE) // 2  # mcons and vias in pairs about the middle
+    source = pair + CUT // 2
+    for y, device in ((y_down, down), (y_up, up)):
+        draw.box(DIFF, middle - split, y - device.half_height, middle + split, y + device.half_height)
+        draw.box(LI, middle - source, y - device.column_top, middle + source, y + device.column_top)
+    draw.box(LI, middle - source, 0, middle + source, y_down)
+    draw.box(LI, middle - source, y_up, middle + source, height)
+    reach = pair + VIA // 2 + VIA_ENCLOSURE_END
+    draw.box(MET1, middle - reach, y_down - reach, middle + reach, y_down + reach)
     y_vgnd_cut = MCON_SPACE // 2 + CUT // 2
-    draw.cut(MCON, middle, y_vgnd_cut)
-    draw.cut(MCON, middle, height - y_vgnd_cut)
+    for x in (middle - pair, middle + pair):
+        for y in (y_down - pair, y_down + pair):
+            draw.cut(MCON, x, y)
+            draw.cut(VIA1, x, y, VIA)
+        draw.cut(MCON, x, y_vgnd_cut)
+        draw.cut(MCON, x, height - y_vgnd_cut)
+
+    # n-well tap contacts along the vdd rail
+    taps = range(middle - 2 * (CUT + LICON_SPACE), middle + 2 * (CUT + LICON_SPACE) + 1, CUT + LICON_SPACE)
+    draw.box(LI, taps[0] - li_pad, y_ntap - CUT // 2, taps[-1] + li_pad, y_ntap + CUT // 2)
+    for x in taps:
+        draw.cut(LICON, x, y_ntap)
 
     # substrate taps on both side edges, shared with the neighbours
     draw.cut(LICON, x_tap, y_vss, mirrored=True)
@@ -265,8 +281,10 @@ def bitcell(layout, devices):
     x_via = VIA_ENCLOSURE_END + VIA // 2
     draw.box(MET2, 0, 0, side_strap, height, mirrored=True)
     draw.cut(VIA1, x_via, y_vss, VIA, mirrored=True)
-    draw.box(MET2, x_strap - STRAP // 2, 0, x_strap + STRAP // 2, height)
-    draw.cut(VIA1, x_strap, VIA_ENCLOSURE_END + VIA // 2, VIA)
+    strap_half = pair + VIA // 2 + VIA_ENCLOSURE
+    draw.box(MET2, x_strap - strap_half, 0, x_strap + strap_half, height)
+    for x in (x_strap - pair, x_strap + pair):
+        draw.cut(VIA1, x, VIA_ENCLOSURE_END + VIA // 2, VIA)
 
     # ports
     quarter = width // 4

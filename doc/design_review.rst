@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed before design work began, against the requirements and the locked specification. The findings below were worked from hand calculation and short schematic-level ngspice runs with the kit's combined models. A second review of the plan added the case SR1. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - A quarter-width gated-ground device (16 um) still wakes in about 0.13 ns and slows a 100 mV split by under 1.08x, so it fails neither the 1 ns wake row nor the 1.10 split row.
+     - high
+     - Two fault entries, quarter_width_footer_wake and quarter_width_footer_bitline. The design is not weakened to catch them, and an entry that is not caught stays a listed miss with this calculation. The bit-line load is the periphery's 15 fF.
+     - Not built yet: the bank layout and its fault entries (build step 4). Pending: wake_buffer:faults:quarter_width_footer_wake, wake_buffer:faults:quarter_width_footer_bitline.
+   * - DR2
+     - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
+     - high
+     - The benches find each 6T cell by its cross-coupled gate and drain pairs, use only port names, fail when a nodeset node is missing, and give an SNM of 0 when a cell has lost its data.
+     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The opened_diode_hold entry comes with the bank (build step 4).
+   * - DR3
+     - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
+     - high
+     - The locked list holds one row for each specification row and fault entry, and rows are narrowed to the items still failing as each part lands.
+     - signoff/pending holds one row per item. The broken-catch run on a copy comes with the fault entries (build step 4).
+   * - DR4
+     - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
+     - high
+     - Seven named fault entries. rail_short_leakage shorts the rail in both the schematic and the layout, and rail_short_lvs in the layout only.
+     - Not built yet: the fault entries of the bank (build step 4).
+   * - DR5
+     - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
+     - high
+     - Four benches that load the bank once per corner and use alter and alterparam between measurements, about 90 loads per bank. CI prints its load count and wall time.
+     - CI prints its wall time now. The load count and the timed run on two CPUs come with the bank benches (build steps 3 and 4). See also SR1.
+   * - DR6
+     - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
+     - medium
+     - The wake time is the integral of C dV / I_on(V) from Vd to 50 mV plus the gate delay, with C holding every stored-zero node.
+     - Not built yet: the sizing tool's unit test against a one-device deck and its fault patch (build step 2). Pending: sizing:equations.
+   * - DR7
+     - A long transient with a small tstep takes the smallest step throughout and keeps every node, 17 to 83 hours and 29 GB for twenty sleeps.
+     - medium
+     - Explicit tmax for each phase, breakpoints at the edges, and .save of the measured nets only.
+     - Not built yet: the pattern bench (build step 5). Pending: wake_buffer:spec:pattern.
+   * - DR8
+     - At tt 27 C the rail rises at about 1.2 mV/us, so a pattern bench with microsecond sleeps never reaches Vd and tests no sleep.
+     - medium
+     - Each sleep is reached as an operating point with wake low, seeded from the end of the previous transient.
+     - Not built yet: the pattern bench (build step 5). Pending: wake_buffer:spec:pattern.
+   * - DR9
+     - At ss -40 C with high resistance the read at 1 ns lifts a far piece of the rail, which then crosses 50 mV after the read starts or never.
+     - medium
+     - Each piece's first fall below 50 mV is taken between the wake edge and the word-line edge.
+     - Not built yet: the timing bench (build step 3). Pending: wake_buffer:spec:wake_time.
+   * - DR10
+     - The 35 mV static-drop rule gives 64 um for any 16-column row, 11 to 15% of the 8x16 bank's area against 12%.
+     - medium
+     - The sizing tool sizes the gated-ground device from the split row at its worst corner and from the wake goal, and each bank gets its own width.
+     - Not built yet: the sizing tool and the area bench (build steps 2 and 4). Pending: sizing:equations, wake_buffer:spec:footer_area.
+   * - SR1
+     - The plan budgets bank loads but never their time. At the plan's 35 s a load, about 91 loads for the wake buffer and 45 for the log buffer would take about 40 of the 60 CI minutes on two cores before anything is solved.
+     - high
+     - The load itself came out cheaper than the plan's figure (see below), so the 40 minutes do not hold, but the budget still lacks a total. The mismatch samples and the SNM faults run on a reduced deck of the extracted footer and cell, with the bank leakage taken from one full solve, and the bank benches are budgeted in total core-minutes, solving, extraction and fault builds included.
+     - Not built yet: the bank benches and fault entries (build steps 3 to 5). The rule stands in the pending rows wake_buffer:spec:hold_snm_samples, log_buffer:spec:hold_snm_samples, faults:opened_diode_hold and faults:pulldown_at_access_width.
+
+Load time of the bank
+---------------------
+
+SR1 was checked with a stand-in for the extracted bank: the generated netlist of the 16x16 bank (netlist/wake_buffer.spice) with each of its 256 cells replaced by the extracted bitcell that ``signoff run signoff/wake_buffer.toml`` simulates (build/signoff/wake_buffer/netlists/bitcell.spice, six transistors, 40 resistors and 90 capacitors), the kit's combined tt models, gmin at 1e-15 and one operating point, run once by ``ngspice -b`` with one thread under ``/usr/bin/time`` on the 8-core development machine, with the layout of the commit that added this table. The stand-in leaves out the bank's own wiring between cells and the footer's layout, so the real load will be somewhat longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - wall time
+     - CPU time
+     - peak memory
+   * - kit models alone
+     - 4.4 s
+     - 4.2 s
+     - 79 MB
+   * - schematic 16x16 bank, one operating point
+     - 7.9 s
+     - 7.2 s
+     - 885 MB
+   * - 256 extracted cells, one operating point
+     - 11.6 s
+     - 11.6 s
+     - 888 MB
+
+At 11.6 s a load, the 91 loads of the wake buffer take about 1060 core-seconds and the log buffer about half of that, so loading alone comes to about 13 minutes on two cores rather than 40. The finding stands in its other part: the budget counts loads and not time, and the real load will grow with the bank's wiring. The bank benches therefore carry the rule above.
