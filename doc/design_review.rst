@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began, against the requirements and the locked specification. The findings below were worked from hand calculation and short schematic-level ngspice runs with the kit's combined models. A second review of the plan added the case SR1. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
+The findings DR1 to DR10 come from "Design review of the plan", which worked them out by hand calculation and short schematic-level ngspice runs with the kit's combined models, before any design work. SR1 comes from a later reading of the plan and the specification, in which nothing was simulated, and was checked here with the run given below. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
