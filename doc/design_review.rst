@@ -71,7 +71,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
 Load time of the bank
 ---------------------
 
-SR1 was checked with a stand-in for the extracted bank: the generated netlist of the 16x16 bank (netlist/wake_buffer.spice) with each of its 256 cells replaced by the extracted bitcell that ``signoff run signoff/wake_buffer.toml`` simulates (build/signoff/wake_buffer/netlists/bitcell.spice, six transistors, 40 resistors and 90 capacitors), the kit's combined tt models, gmin at 1e-15 and one operating point, run once by ``ngspice -b`` with one thread under ``/usr/bin/time`` on the 8-core development machine, with the layout of the commit that added this table. The stand-in leaves out the bank's own wiring between cells and the footer's layout, so the real load will be somewhat longer.
+SR1 was checked with a stand-in for the extracted bank: the generated netlist of the 16x16 bank (netlist/wake_buffer.spice) with each of its 256 cells replaced by the extracted bitcell that ``signoff run signoff/wake_buffer.toml`` simulates (build/signoff/wake_buffer/netlists/bitcell.spice, six transistors, 40 resistors and 90 capacitors), the kit's combined tt models, gmin at 1e-15 and one operating point, run once by ``ngspice -b`` with one thread under ``/usr/bin/time`` on the 8-core development machine, with the layout of commit 77cbb8f. The stand-in leaves out the bank's own wiring between cells and the footer's layout, so the real load will be somewhat longer.
 
 .. list-table::
    :header-rows: 1
