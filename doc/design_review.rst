@@ -16,7 +16,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A quarter-width gated-ground device (16 um) still wakes in about 0.13 ns and slows a 100 mV split by under 1.08x, so it fails neither the 1 ns wake row nor the 1.10 split row.
      - high
      - Two fault entries, quarter_width_footer_wake and quarter_width_footer_bitline. The design is not weakened to catch them, and an entry that is not caught stays a listed miss with this calculation. The bit-line load is the periphery's 15 fF.
-     - Not built yet: the bank layout and its fault entries (build step 4). Pending: wake_buffer:faults:quarter_width_footer_wake, wake_buffer:faults:quarter_width_footer_bitline.
+     - Not built yet: the bank layout and its fault entries (build step 4). Pending: faults:quarter_width_footer_wake, faults:quarter_width_footer_bitline.
    * - DR2
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
@@ -31,7 +31,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
      - high
      - Seven named fault entries. rail_short_leakage shorts the rail in both the schematic and the layout, and rail_short_lvs in the layout only.
-     - Not built yet: the fault entries of the bank (build step 4).
+     - Not built yet: the fault entries of the bank (build step 4). Pending: faults:rail_short_leakage, faults:rail_short_lvs.
    * - DR5
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
@@ -61,7 +61,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The 35 mV static-drop rule gives 64 um for any 16-column row, 11 to 15% of the 8x16 bank's area against 12%.
      - medium
      - The sizing tool sizes the gated-ground device from the split row at its worst corner and from the wake goal, and each bank gets its own width.
-     - Not built yet: the sizing tool and the area bench (build steps 2 and 4). Pending: sizing:equations, wake_buffer:spec:footer_area.
+     - Not built yet: the sizing tool and the area bench (build steps 2 and 4). Pending: sizing:equations, and layout:wake_buffer, which names the stretch row footer_area.
    * - SR1
      - The plan budgets bank loads but never their time. At the plan's 35 s a load, about 91 loads for the wake buffer and 45 for the log buffer would take about 40 of the 60 CI minutes on two cores before anything is solved.
      - high
