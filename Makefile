@@ -5,9 +5,11 @@ SIZING := sizing/wake_buffer.json
 CONFIGS := signoff/wake_buffer.toml
 
 NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
+# simulation netlists carry the kit's estimates of diffusion area and perimeter, which the LVS netlists leave out
+SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 
-.PHONY: all setup netlists layouts test unit signoff lock clean
+.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -19,7 +21,7 @@ build/.installed: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e '.[test]'
 	@touch $@
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) $(SIM_NETLISTS)
 
 build/sizes.tcl: $(SIZING) footer/sizes.py
 	@mkdir -p $(@D)
@@ -32,6 +34,76 @@ build/netlist/%.spice: xschem/%.sch xschem/bitcell.sch xschem/bitcell.sym build/
 	  --tcl "set undo_type memory; source $(CURDIR)/build/sizes.tcl; set top_subckt 1; set lvs_netlist 1" \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
+
+build/netlist/sim/%.spice: xschem/%.sch xschem/bitcell.sch xschem/bitcell.sym build/sizes.tcl
+	@mkdir -p $(@D) $(HOME)/.xschem
+	XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x \
+	  --tcl "set undo_type memory; source $(CURDIR)/build/sizes.tcl; set top_subckt 1" \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+	# xschem comments out the top level's .subckt and .ends outside LVS mode
+	sed -i 's/^\*\*\.subckt /.subckt /; s/^\*\*\.ends/.ends/' $@
+
+# footer, bank and testbench views, written by xschem/generate.py from the sizing files
+VIEW_SIZING := sizing/wake_buffer.json sizing/log_buffer.json
+VIEWS := $(addprefix xschem/,footer.sch footer.sym wake_buffer.sch wake_buffer.sym wake_buffer_tb.sch \
+  log_buffer_footer.sch log_buffer_footer.sym log_buffer.sch log_buffer.sym)
+WAKE_CELLS := footer wake_buffer
+LOG_CELLS := log_buffer_footer log_buffer
+CELL_NETLISTS := $(foreach cell,$(WAKE_CELLS) $(LOG_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice)
+TESTBENCH_NETLISTS := build/netlist/wake_buffer_tb.spice build/netlist/sim/wake_buffer_tb.spice
+XSCHEM_NETLIST = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x
+
+netlists: $(CELL_NETLISTS) $(TESTBENCH_NETLISTS)
+
+$(VIEWS) &: xschem/generate.py $(VIEW_SIZING) footer/sizes.py | build/.installed
+	$(PYTHON) xschem/generate.py $(VIEW_SIZING)
+
+build/sizes/%.tcl: sizing/%.json footer/sizes.py
+	@mkdir -p $(@D)
+	$(PYTHON) -m footer sizes $< > $@
+
+# each bank's cells take their sizes from that bank's own sizing file
+$(foreach cell,$(WAKE_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice) $(TESTBENCH_NETLISTS): build/sizes/wake_buffer.tcl
+$(foreach cell,$(LOG_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/log_buffer.tcl
+
+$(filter-out build/netlist/sim/%,$(CELL_NETLISTS)): build/netlist/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^); set top_subckt 1; set lvs_netlist 1" \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+$(filter build/netlist/sim/%,$(CELL_NETLISTS)): build/netlist/sim/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^); set top_subckt 1" \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+	# the commented top-level header of a bank lists its buses with commas and runs on over *+ lines
+	sed -i -e '/^\*\*\.subckt /{:a;s/,/ /g;s/^\*\*\.subckt /.subckt /;s/^\*+/+/;n;/^\*+/ba}' -e 's/^\*\*\.ends/.ends/' $@
+
+# the testbench is a top-level deck, so it is netlisted without top_subckt
+build/netlist/wake_buffer_tb.spice: xschem/wake_buffer_tb.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^); set lvs_netlist 1" \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+build/netlist/sim/wake_buffer_tb.spice: xschem/wake_buffer_tb.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^)" \
+	  -o $(CURDIR)/$(@D) -N $(@F) $<
+	@test -s $@
+
+# sizing, outside CI: each run rewrites a committed sizing file
+sizing: setup
+	$(PYTHON) -m footer size --rows 16 --cols 16 --name wake_buffer
+	$(PYTHON) -m footer size --rows 8 --cols 16 --name log_buffer --cell-from sizing/wake_buffer.json
+
+confirm: setup $(SIM_NETLISTS)
+	$(PYTHON) -m footer confirm --name wake_buffer --netlist netlist/wake_buffer.spice --netlist build/netlist/sim/bitcell.spice
+
+brute-force: setup $(SIM_NETLISTS)
+	$(PYTHON) -m footer brute --name wake_buffer --cell build/netlist/sim/bitcell.spice
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

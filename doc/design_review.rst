@@ -41,7 +41,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
      - medium
      - The wake time is the integral of C dV / I_on(V) from Vd to 50 mV plus the gate delay, with C holding every stored-zero node.
-     - Not built yet: the sizing tool's unit test against a one-device deck and its fault patch (build step 2). Pending: sizing:equations.
+     - tests/test_equations.py, test_discharge_matches_one_device_with_a_lumped_capacitor: 16 gated-ground fingers discharging 1.2 pF from 0.4 V at ss -40 C, 196.6 ps by the tool against 200.0 ps in ngspice. tests/test_faults.py applies tests/faults/wake_without_log_term.patch to a copy, where the same test fails with about 95 ps.
    * - DR7
      - A long transient with a small tstep takes the smallest step throughout and keeps every node, 17 to 83 hours and 29 GB for twenty sleeps.
      - medium
@@ -61,7 +61,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The 35 mV static-drop rule gives 64 um for any 16-column row, 11 to 15% of the 8x16 bank's area against 12%.
      - medium
      - The sizing tool sizes the gated-ground device from the split row at its worst corner and from the wake goal, and each bank gets its own width.
-     - Not built yet: the sizing tool and the area bench (build steps 2 and 4). Pending: sizing:equations, and layout:wake_buffer, which names the stretch row footer_area.
+     - ``footer size`` (doc/sizing.rst): the width comes from the wake goal at ss -40 C, the split goal at every corner and the read SNM goal at the static read rail, and each bank gets its own. The area bench is not built yet (build step 4). Pending: layout:wake_buffer, which names the stretch row footer_area.
    * - SR1
      - The plan budgets bank loads but never their time. At the plan's 35 s a load, about 91 loads for the wake buffer and 45 for the log buffer would take about 40 of the 60 CI minutes on two cores before anything is solved.
      - high

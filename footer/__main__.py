@@ -21,8 +21,42 @@ def main(argv=None):
     cell.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
     cell.add_argument("--cell", help="subcircuit to measure (default the netlist's first)")
 
+    size = commands.add_parser("size", help="size a diode-footed bank and write its sizing file")
+    size.add_argument("--rows", required=True, type=whole)
+    size.add_argument("--cols", required=True, type=whole)
+    size.add_argument("--name", required=True)
+    size.add_argument("--limits", help="limits file with the corners (default signoff/NAME.limits.toml)")
+    size.add_argument("--kit", help="process kit (default the limits file's)")
+    size.add_argument("--corner", action="append", help="size over these corners only (repeatable)")
+    size.add_argument("--output", help="sizing file to write (default sizing/NAME.json)")
+    size.add_argument("--dir", default="build/sizing", help="folder for the runs and the table cache")
+    size.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
+    size.add_argument("--cell-from", help="take the cell from this sizing file and size only the footer")
+
+    confirm = commands.add_parser("confirm", help="hold a sizing file's predictions against ngspice runs of the bank")
+    confirm.add_argument("--name", required=True)
+    confirm.add_argument("--sizing", help="sizing file (default sizing/NAME.json)")
+    confirm.add_argument("--netlist", action="append", required=True, help="netlist of the bank and its cells (repeatable)")
+    confirm.add_argument("--limits", help="limits file with the corners (default signoff/NAME.limits.toml)")
+    confirm.add_argument("--kit", help="process kit (default the limits file's)")
+    confirm.add_argument("--corner", action="append", help="these corners only (repeatable)")
+    confirm.add_argument("--dir", default="build/confirm", help="folder for the runs")
+    confirm.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
+
+    brute = commands.add_parser("brute", help="make the footer choice again from ngspice runs of the whole bank")
+    brute.add_argument("--name", required=True)
+    brute.add_argument("--cell", required=True, help="simulation netlist of the bitcell")
+    brute.add_argument("--dir", default="build/brute", help="folder for the runs")
+    brute.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "size":
+            return _size(args, argv)
+        if args.command == "confirm":
+            return _confirm(args)
+        if args.command == "brute":
+            return _brute(args)
         if args.command == "sizes":
             sys.stdout.write(sizes.tcl(sizes.load(args.sizing)))
         elif args.command == "bench":
@@ -39,6 +73,64 @@ def main(argv=None):
     except (sizes.SizingError, FooterError) as error:
         print(f"footer: {error}", file=sys.stderr)
         return 2 if args.command == "sizes" else 1
+    return 0
+
+
+def whole(text):
+    try:
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+
+
+def _size(args, argv):
+    import json
+    import shlex
+    from pathlib import Path
+
+    from . import sizing
+
+    limits = args.limits or f"signoff/{args.name}.limits.toml"
+    output = Path(args.output or f"sizing/{args.name}.json")
+    sizer = sizing.Sizer(args.rows, args.cols, args.name, limits, Path(args.dir) / args.name, kit=args.kit,
+                         workers=args.jobs, corner_names=args.corner, cache=Path(args.dir) / "cache",
+                         cell=sizes.load(args.cell_from)["cell"] if args.cell_from else None)
+    request, footer, predictions = sizer.size()
+    command = "footer " + shlex.join(sys.argv[1:] if argv is None else argv)
+    result = sizing.sizing_file(args.name, args.rows, args.cols, request, footer, predictions, command, sizer.unmet)
+    sys.stdout.write("\n".join(sizer.log) + "\n\n" + sizing.table(result))
+    output.parent.mkdir(parents=True, exist_ok=True)
+    output.write_text(json.dumps(result, indent=2) + "\n")
+    print(f"wrote {output}")
+    return 0
+
+
+def _confirm(args):
+    from pathlib import Path
+
+    from . import confirm, sizing
+
+    folder = Path(args.dir) / args.name
+    rows = confirm.run(args.sizing or f"sizing/{args.name}.json", args.netlist,
+                       args.limits or f"signoff/{args.name}.limits.toml", folder, args.jobs or sizing.jobs(),
+                       args.corner, args.kit)
+    text = confirm.report(rows)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "confirm.txt").write_text(text)
+    sys.stdout.write(text)
+    return 0
+
+
+def _brute(args):
+    from pathlib import Path
+
+    from . import brute, sizing
+
+    diode, fingers, seconds, log = brute.run(f"sizing/{args.name}.json", Path(args.cell).resolve(),
+                                             f"signoff/{args.name}.limits.toml", Path(args.dir) / args.name,
+                                             args.jobs or sizing.jobs())
+    print("\n".join(log))
+    print(f"brute force: diode {diode[0]:g} x {diode[1]:g} um, {fingers} gated-ground fingers, {seconds:.0f} s")
     return 0
 
 

@@ -100,11 +100,12 @@ def least(values):
     return min(values)
 
 
-def levels(roles, swept=None, selected=()):
+def levels(roles, swept=None, selected=(), rail=GROUND):
     """{net: node} that drives each net, from the roles that the cells give it.
 
-    The swept bit line goes to the sweep and the selected word lines to vdd. Every other bit line, word line
-    and rail takes its resting level. A net whose roles ask for two levels raises."""
+    The swept bit line goes to the sweep, the selected word lines to vdd and the pull-down rail to the rail's
+    node. Every other bit line, word line and rail takes its resting level. A net whose roles ask for two
+    levels raises."""
     driven = {}
     for net, names in roles.items():
         wanted = set()
@@ -113,6 +114,8 @@ def levels(roles, swept=None, selected=()):
                 wanted.add(SWEEP)
             elif role == "wordline" and net in selected:
                 wanted.add(SUPPLY)
+            elif role == "ground":
+                wanted.add(rail)
             else:
                 wanted.add(LEVELS[role])
         if len(wanted) > 1:
@@ -122,28 +125,41 @@ def levels(roles, swept=None, selected=()):
     return driven
 
 
-def butterflies(found, settings):
-    """(hold, read) butterflies of each cell, from one sweep of every loop-cut copy."""
+def butterflies(found, settings, cases=(("hold", 0.0), ("read", 0.0)), name="snm"):
+    """Butterflies of each cell for each (mode, rail volts) case, from one sweep of every loop-cut copy.
+
+    Each cell gives a tuple in the order of the cases. A read case has the cell's word line at vdd."""
     body = [f"vvdd {SUPPLY} 0 {{vdd}}", f"vsweep {SWEEP} 0 0"]
+    rails = {}
+    for mode, rail in cases:
+        if mode not in ("hold", "read"):
+            raise BenchError(f"no butterfly mode {mode}")
+        if rail and rail not in rails:
+            rails[rail] = f"nrail{len(rails)}"
+            body.append(f"vrail{len(rails) - 1} {rails[rail]} 0 {rail:.6g}")
+
     outputs = []
     for index, cell in enumerate(found):
         roles = cell.driven()
         wordlines = {half.wordline for half in cell.halves}
-        pair = []
-        for mode, prefix in (("hold", f"h{index}"), ("read", f"r{index}")):
-            driven = levels(roles, selected=wordlines if mode == "read" else ())
-            lines, node = cells.render(cell, prefix, driven, cut={0: SWEEP, 1: SWEEP})
-            body += [f"* {mode}, cell {cell.name}", *lines]
-            pair.append([node(cell.loop_output(half)) for half in cell.halves])
-        outputs.append(pair)
+        each = []
+        for number, (mode, rail) in enumerate(cases):
+            driven = levels(roles, selected=wordlines if mode == "read" else (), rail=rails.get(rail, GROUND))
+            lines, node = cells.render(cell, f"{mode[0]}{index}_{number}", driven, cut={0: SWEEP, 1: SWEEP})
+            body += [f"* {mode}, rail {rail:.4g} V, cell {cell.name}", *lines]
+            each.append([node(cell.loop_output(half)) for half in cell.halves])
+        outputs.append(each)
     body.append(f".dc vsweep 0 {settings.vdd:.6g} {STEP_VOLTS:g}")
+    # spicelib reads a raw file of thousands of vectors slowly and in gigabytes, so only the outputs are kept
+    kept = [SWEEP, SUPPLY, *(node for each in outputs for pair in each for node in pair)]
+    body.append(".save " + " ".join(f"v({node})" for node in dict.fromkeys(kept)))
 
-    run = spice.simulate(settings.folder / "snm", "snm", "footer bench cell: loop-cut half cells (generated)",
+    run = spice.simulate(settings.folder / name, name, "footer bench cell: loop-cut half cells (generated)",
                          settings.header, body, seed=settings.seed)
     _check_supply(run, settings)
     gate = run.voltage(SWEEP)
-    return [tuple(snm.butterfly(gate, run.voltage(first), run.voltage(second)) for first, second in pair)
-            for pair in outputs]
+    return [tuple(snm.butterfly(gate, run.voltage(first), run.voltage(second)) for first, second in each)
+            for each in outputs]
 
 
 def write_trips(found, top, flat, settings):

@@ -1,4 +1,4 @@
-"""ngspice runs in folders of their own, with their results read back through spicelib."""
+"""ngspice runs in folders of their own, started and read back through spicelib."""
 
 import re
 import shutil
@@ -9,8 +9,16 @@ import numpy as np
 
 from .errors import FooterError
 
-INIT = ("set num_threads=1", "set ngbehavior=hsa", "set ng_nomodcheck")
-GMIN = 1e-15
+BEHAVIOUR = "hsa"
+INIT = ("set num_threads=1", f"set ngbehavior={BEHAVIOUR}", "set ng_nomodcheck")
+# at 1e-15 the sleep current of a -40 C bank still moves by up to 8% when gmin falls tenfold, and at 1e-17 by 3%
+# once the devices carry their diffusion areas; at 1e-18 it moves by under 0.1%
+GMIN = 1e-18
+# the default abstol of 1 pA lets every device current settle to within a picoampere, which is the whole sleep
+# current of a cold 256-cell bank, so leakage runs ask for 1e-18; there the gmin check of a bank at ss -40 C moves
+# by 0.01% rather than 2.5%. It stays off elsewhere, because a closed-loop sweep of a cell at 1e-18 jumps
+# branches and a transient stalls its steps
+LEAKAGE_ABSTOL = 1e-18
 
 # a hang guard only: every bench limits its work by sweep points
 HANG_SECONDS = 900
@@ -40,11 +48,15 @@ class Run:
         return self.vectors[key]
 
 
-def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=None):
+def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=None, control=None, outputs=None,
+             abstol=None):
     """Run one deck and return its vectors.
 
     nodesets maps nodes to volts. Each node must be in known, the nodes of the deck as written, because
-    ngspice drops a nodeset on a node that it does not find with no more than a warning."""
+    ngspice drops a nodeset on a node that it does not find with no more than a warning.
+
+    control, when given, is the body of a .control block, and outputs names the raw files that its write
+    commands leave in the folder. The run then returns {output: Run}, each read back and checked."""
     folder = Path(folder)
     nodesets = dict(nodesets or {})
     if nodesets:
@@ -56,45 +68,67 @@ def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=
             raise SpiceError(f"{name}: nodeset on {', '.join(missing[:3])}, which is no node of the deck")
     if not Path(header).is_file():
         raise SpiceError(f"{header}: no such header")
+    if (control is None) != (outputs is None):
+        raise SpiceError(f"{name}: a control block needs the names of the raw files that it writes, and only it")
 
     lines = [f"* {title}", f'.include "{Path(header).resolve()}"']
     if seed not in (None, ""):
         lines.append(f".option seed={int(seed)}")
-    lines.append(f".option gmin={GMIN:g}")
+    lines.append(f".option gmin={GMIN:g}" + (f" abstol={abstol:g}" if abstol else ""))
     lines += body
     if nodesets:
         lines += [f".nodeset v({node})={volts:.6g}" for node, volts in nodesets.items()]
+    if control is not None:
+        lines += [".control", *control, ".endc"]
     lines.append(".end")
 
     if shutil.which("ngspice") is None:
         raise SpiceError("ngspice is not on PATH")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(INIT) + "\n")
-    deck, raw, log = (folder / f"{name}{suffix}" for suffix in (".sp", ".raw", ".log"))
-    for old in (raw, log):
+    deck = (folder / f"{name}.sp").resolve()
+    raw, log, console = (deck.with_suffix(suffix) for suffix in (".raw", ".log", ".exe.log"))
+    written = [folder.resolve() / output for output in outputs or ()]
+    for old in (raw, log, console, *written):
         old.unlink(missing_ok=True)
     deck.write_text("\n".join(lines) + "\n")
 
-    try:
-        done = subprocess.run(["ngspice", "-b", "-r", raw.name, "-o", log.name, deck.name], cwd=folder,
-                              capture_output=True, text=True, timeout=HANG_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise SpiceError(f"{deck}: ngspice still ran after {HANG_SECONDS} s") from None
-    text = (log.read_text(errors="replace") if log.exists() else "") + done.stdout + done.stderr
+    code = _run(deck)
+    text = "".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
 
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
     if errors:
         raise SpiceError(f"{deck}: ngspice: {errors[0][:160]}")
-    if done.returncode != 0:
-        raise SpiceError(f"{deck}: ngspice exited with {done.returncode}")
+    if code != 0:
+        raise SpiceError(f"{deck}: ngspice exited with {code}")
+
+    if control is None:
+        runs = {name: _read(deck, raw, name, text)}
+    else:
+        runs = {output: _read(deck, path, Path(output).stem, text) for output, path in zip(outputs, written)}
+    for run in runs.values():
+        for node in nodesets:
+            if f"v({node.lower()})" not in run.vectors:
+                raise SpiceError(f"{deck}: the nodeset node {node} is not among the results")
+    return runs[name] if control is None else runs
+
+
+def _run(deck):
+    from spicelib.simulators.ngspice_simulator import NGspiceSimulator
+
+    NGspiceSimulator.set_compatibility_mode(BEHAVIOUR)
+    try:
+        return NGspiceSimulator.run(deck, timeout=HANG_SECONDS, cwd=deck.parent, exe_log=True)
+    except subprocess.TimeoutExpired:
+        raise SpiceError(f"{deck}: ngspice still ran after {HANG_SECONDS} s") from None
+    except Exception as error:  # spicelib's own, for a simulator that it cannot start
+        raise SpiceError(f"{deck}: ngspice did not start ({error})") from None
+
+
+def _read(deck, raw, name, text):
     if not raw.exists() or raw.stat().st_size == 0:
         raise SpiceError(f"{deck}: ngspice wrote no {raw.name}")
-
-    vectors = read_raw(raw)
-    for node in nodesets:
-        if f"v({node.lower()})" not in vectors:
-            raise SpiceError(f"{deck}: the nodeset node {node} is not among the results")
-    return Run(folder, name, text, vectors)
+    return Run(deck.parent, name, text, read_raw(raw))
 
 
 def read_raw(path):

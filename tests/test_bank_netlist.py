@@ -26,10 +26,11 @@ def test_every_cell_and_finger_written_out():
     cells = [line for line in lines if line.startswith("xr")]
     assert len(cells) == 16 * 16
     assert len({line.split()[0] for line in cells}) == 256
-    gate = [line for line in lines if line.startswith("XMG")]
-    diode = [line for line in lines if line.startswith("XMD")]
-    assert len(gate) == 8 and all("W=8 " in line for line in gate)
-    assert len(diode) == 1 and "W=1 " in diode[0]
+    footer = sizing()["footer"]
+    for prefix, device in (("XMG", footer["gated_ground"]), ("XMD", footer["diode"])):
+        fingers = [line for line in lines if line.startswith(prefix)]
+        width = f"W={device['w'] / device['fingers']:g} "
+        assert len(fingers) == device["fingers"] and all(width in line and f"L={device['l']:g} " in line for line in fingers)
     assert not any(" m=" in line.lower() for line in cells)
 
 

@@ -10,7 +10,7 @@ def test_a_run_gives_its_vectors(tmp_path, plain_header):
     run = spice.simulate(tmp_path / "run", "divider", "divider", plain_header, DIVIDER)
     assert np.allclose(run.voltage("mid"), [0, 0.25, 0.5])
     deck = (tmp_path / "run/divider.sp").read_text()
-    assert deck.startswith("* divider\n") and ".option gmin=1e-15" in deck
+    assert deck.startswith("* divider\n") and f".option gmin={spice.GMIN:g}\n" in deck
     assert "set num_threads=1" in (tmp_path / "run/.spiceinit").read_text()
 
 
@@ -56,3 +56,8 @@ def test_no_ngspice_fails(tmp_path, plain_header, monkeypatch):
 def test_a_deck_without_analysis_fails(tmp_path, plain_header):
     with pytest.raises(spice.SpiceError, match="raw"):
         spice.simulate(tmp_path, "idle", "idle", plain_header, DIVIDER[:3])
+
+
+def test_a_leakage_run_asks_for_its_abstol(tmp_path, plain_header):
+    spice.simulate(tmp_path, "divider", "divider", plain_header, DIVIDER, abstol=spice.LEAKAGE_ABSTOL)
+    assert f".option gmin={spice.GMIN:g} abstol={spice.LEAKAGE_ABSTOL:g}\n" in (tmp_path / "divider.sp").read_text()

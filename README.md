@@ -13,13 +13,23 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 
 Developers copy the specification's locked limits with `make lock`. CI never reads the lock's folder itself: `signoff run` compares the copies with it.
 
+The sizing tool has targets of its own, which CI does not run because they take minutes and rewrite committed files.
+
+| command | what it does |
+|---|---|
+| `make sizing` | sizes both banks with `footer size` and rewrites sizing/wake_buffer.json and sizing/log_buffer.json |
+| `make confirm` | runs the wake buffer's schematic bank at every corner with `footer confirm` and prints the tool's predictions beside ngspice's figures |
+| `make brute-force` | makes the wake buffer's footer choice again from ngspice runs of the whole bank (`footer brute`) |
+
+doc/sizing.rst describes the tool and its results.
+
 ## Sign-off
 
 The project needs the command `signoff`, installed on the machine, for sign-off. It runs the kit's DRC and LVS, extracts the layouts and runs the project's benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, and no release is cut while that list holds a row.
 
 ## Tools and packages
 
-The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. Every package that the requirements name is served by the registries here, so none was replaced.
+The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. spicelib starts every ngspice run and reads its raw files. Every package that the requirements name is served by the registries here, so none was replaced.
 
 ## Repository
 
