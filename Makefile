@@ -99,8 +99,9 @@ sizing: setup
 	$(PYTHON) -m footer size --rows 16 --cols 16 --name wake_buffer
 	$(PYTHON) -m footer size --rows 8 --cols 16 --name log_buffer --cell-from sizing/wake_buffer.json
 
-confirm: setup $(SIM_NETLISTS)
-	$(PYTHON) -m footer confirm --name wake_buffer --netlist netlist/wake_buffer.spice --netlist build/netlist/sim/bitcell.spice
+confirm: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/log_buffer.spice
+	$(PYTHON) -m footer confirm --name wake_buffer --netlist build/netlist/sim/wake_buffer.spice
+	$(PYTHON) -m footer confirm --name log_buffer --netlist build/netlist/sim/log_buffer.spice
 
 brute-force: setup $(SIM_NETLISTS)
 	$(PYTHON) -m footer brute --name wake_buffer --cell build/netlist/sim/bitcell.spice

@@ -165,7 +165,7 @@ The log buffer's half-size bank leaks half as much into the same rail, so its di
 Confirmation against the schematic bank
 ---------------------------------------
 
-``make confirm`` runs the wake buffer's schematic bank (netlist/wake_buffer.spice with the simulation netlist of the bitcell, whose devices carry the same diffusion estimates as the tool's tables) at every corner. Each run reaches the sleep point by a sweep of wake from vdd to 0 with a nodeset on every storage node, takes the supply current with the rail free and tied to vss, repeats the sweep at a tenth of gmin, and then wakes the bank in a transient seeded with the sleep point. The table below is from that run on the tree of commit 511cceb. No bit was lost at any corner.
+``make confirm`` runs each bank's schematic (the xschem simulation netlist, whose devices, footer included, carry the same diffusion estimates as the tool's tables) at every corner. Each run reaches the sleep point by a sweep of wake from vdd to 0 with a nodeset on every storage node, takes the supply current with the rail free and tied to vss, repeats the sweep at a tenth of gmin, and then wakes the bank in a transient seeded with the sleep point. The table below is the wake buffer's, from that run on the tree of commit 511cceb with the Makefile's confirm target as now committed. No bit was lost at any corner of either bank.
 
 .. list-table::
    :header-rows: 1
@@ -183,79 +183,79 @@ Confirmation against the schematic bank
      - 9.61
      - 9.55
      - 82.9
-     - 73.5
+     - 85.6
    * - tt_m40
      - 0.393
      - 0.393
      - 3.93
-     - 4.06
+     - 3.63
      - 76.3
-     - 65.4
+     - 77.9
    * - tt_125
      - 0.372
-     - 0.374
+     - 0.372
      - 26
-     - 25.9
+     - 26
      - 106.3
-     - 100.7
+     - 113.9
    * - ss_m40
      - 0.396
-     - 0.393
+     - 0.397
      - 1.69
-     - 2.55
+     - 2.47
      - 99.5
-     - 87.5
+     - 101.1
    * - ss_125
      - 0.122
-     - 0.130
+     - 0.122
      - 65.5
-     - 64.4
+     - 65.5
      - 65.0
-     - 66.0
+     - 69.2
    * - ff_m40
      - 0.394
      - 0.394
      - 6.83
      - 6.79
      - 61.0
-     - 50.7
+     - 62.5
    * - ff_125
      - 0.439
      - 0.439
      - 19.4
      - 19.4
      - 89.8
-     - 84.8
+     - 98.7
    * - sf_m40
      - 0.290
-     - 0.289
+     - 0.290
      - 6.33
      - 7.41
      - 63.4
-     - 52.5
+     - 61.1
    * - sf_125
      - 0.372
-     - 0.373
+     - 0.372
      - 16.3
      - 16.3
      - 102.5
-     - 94.7
+     - 107.1
    * - fs_m40
      - 0.419
-     - 0.413
+     - 0.419
      - 1.24
-     - 2.69
+     - 2.6
      - 101.4
-     - 90.0
+     - 105.2
    * - fs_125
      - 0.442
-     - 0.446
+     - 0.442
      - 61.3
-     - 61.2
+     - 61.3
      - 149.5
-     - 148.0
+     - 163.3
 
-Vd agrees within 6.1% and the wake time within 20.8% at every corner. The tool's wake time is the longer at every corner but ss 125 C, by up to 21% at the cold corners, so the wake goal is met with some margin in ngspice (87.5 ps at ss -40 C against the tool's 99.5 ps). The leakage ratio agrees within 3.3% at every corner but three at -40 C: sf -40 C (-14.7%), ss -40 C (-33.6%) and fs -40 C (-53.9%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to the bank's Vd, draws 8.9 fA against the tool's 8.8 fA, while the 256-cell bank draws 12.8 fA a cell, and the bank's figure moves by only 0.01% when gmin falls tenfold. Both misses stand on the pending item sizing:agreement, which also waits for the extracted bank.
+Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to the bank's Vd, draws 8.9 fA against the tool's 8.8 fA, while the 256-cell bank drew 12.8 fA a cell in the same run without the footer's diffusion, and the bank's figure moves by only 0.01% when gmin falls tenfold. The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stand on the pending item sizing:agreement, which also waits for the extracted bank.
 
 Checks of the tool itself
 -------------------------
@@ -284,7 +284,7 @@ The tests compare each kind of prediction with a second simulation or a hand sol
 Brute force
 -----------
 
-``make brute-force`` makes the wake buffer's footer choice again without the equations. It runs the whole schematic bank's sleep point at tt 27 C and ff 125 C for each of the 16 diode sizes, and then bisects the gated-ground fingers at ss -40 C with a sleep point and a wake transient of the whole bank at each width. It chose the same diode (0.5 by 0.15 um) and 31 fingers against the tool's 35, because ngspice wakes the bank about 12% faster than the tool predicts at ss -40 C (97.4 ps at 31 fingers). The hold SNM and read SNM goals, which the tool takes from loop-cut cells, were not run again by brute force.
+``make brute-force`` makes the wake buffer's footer choice again without the equations. It runs the whole schematic bank's sleep point at tt 27 C and ff 125 C for each of the 16 diode sizes, and then bisects the gated-ground fingers at ss -40 C with a sleep point and a wake transient of the whole bank at each width. It chose the same diode (0.5 by 0.15 um) and 31 fingers against the tool's 35 (97.4 ps at 31 fingers). Its bank is the generated netlist/wake_buffer.spice, whose footer fingers carry no diffusion, and that bank wakes about 12% faster at ss -40 C than the xschem netlist, whose fingers carry it, so the two choices are not of the same circuit. With the diffusion, 35 fingers give 101.1 ps in ngspice (see above). The hold SNM and read SNM goals, which the tool takes from loop-cut cells, were not run again by brute force.
 
 .. list-table:: Run times on the 8-core development machine with nothing else running
    :header-rows: 1

@@ -18,7 +18,7 @@ The sizing tool has targets of its own, which CI does not run because they take 
 | command | what it does |
 |---|---|
 | `make sizing` | sizes both banks with `footer size` and rewrites sizing/wake_buffer.json and sizing/log_buffer.json |
-| `make confirm` | runs the wake buffer's schematic bank at every corner with `footer confirm` and prints the tool's predictions beside ngspice's figures |
+| `make confirm` | runs both banks' schematics at every corner with `footer confirm` and prints the tool's predictions beside ngspice's figures |
 | `make brute-force` | makes the wake buffer's footer choice again from ngspice runs of the whole bank (`footer brute`) |
 
 doc/sizing.rst describes the tool and its results.
