@@ -17,7 +17,7 @@ The sizing tool (the Python package ``footer``) chooses the cell, the diode and 
    * - ``footer brute --name NAME --cell ...``
      - makes the footer choice again from ngspice runs of the whole bank
 
-Each ngspice run is started by spicelib in a folder of its own, with one thread, a fixed seed and gmin at 1e-18. At 1e-15 the sleep current of a -40 C bank still moved by up to 8% when gmin fell tenfold, and at 1e-17 by 3%. At 1e-18 it moves by under 0.1%. The runs that measure leakage (the tables' DC sweeps and the bank's sleep point) also set abstol to 1e-18. At ngspice's default of 1 pA every device current settles only to within a picoampere, which is the whole sleep current of a 256-cell bank at -40 C: the same ss -40 C bank gave +2.5 pA with the KLU solver and -0.66 pA without it. abstol stays at its default elsewhere, because a closed-loop sweep of a cell at 1e-18 jumped branches and transients stalled.
+Each ngspice run is started by spicelib in a folder of its own, with one thread, a fixed seed and gmin at 1e-18. At 1e-15 the sleep current of a -40 C bank still moved by up to 8% when gmin fell tenfold, and at 1e-17 by 3%. At 1e-18 it moves by under 0.1%. The runs that measure leakage (the tables' DC sweeps and the bank's sleep point) also set abstol to 1e-18. At ngspice's default of 1 pA every device current settles only to within a picoampere, which is the whole sleep current of a 256-cell bank at -40 C. In runs of the bank's sleep point at ss -40 C made by hand with the default abstol (not committed), the same bank gave +2.5 pA with the KLU solver and -0.66 pA without it. abstol stays at its default elsewhere, because a closed-loop sweep of a cell at 1e-18 jumped branches and transients stalled.
 
 Device tables
 -------------
@@ -158,7 +158,7 @@ Every corner's figure is in the sizing files. The hand checks hold at every corn
 Goals not met
 -------------
 
-The sleep leakage ratio stays above 50% at the hot corners with slow nfets, 65.5% at ss 125 C and 61.3% at fs 125 C, at every pull-up length tried. Two causes were found, both in the kit's junction models. At ss 125 C the junctions of every node at the rail's voltage pass more current into the substrate than the channels bring into the rail, so the rail settles at 0.12 V and the cells' leakage hardly falls. At fs 125 C the junctions of the nodes at vdd (the off pull-down's drain and both access devices) leak about 53 pA a cell whatever the rail does, against 95 pA in all at Vd. Neither corner is one of the specification's leakage corners (tt 27 C and ff 125 C), where the predictions are 9.6% and 19.4%.
+The sleep leakage ratio stays above 50% at the hot corners with slow nfets, 65.5% at ss 125 C and 61.3% at fs 125 C, at every pull-up length tried. Two causes were found, both in the kit's junction models. At ss 125 C the junctions of every node at the rail's voltage pass more current into the substrate than the channels bring into the rail, so the rail settles at 0.12 V and the cells' leakage hardly falls. At fs 125 C the junctions of the nodes at vdd (the off pull-down's drain and both access devices) leak about 53 pA a cell whatever the rail does, against 95 pA in all at Vd, by the tool's own tables of that corner. Neither corner is one of the specification's leakage corners (tt 27 C and ff 125 C), where the predictions are 9.6% and 19.4%.
 
 The log buffer's half-size bank leaks half as much into the same rail, so its diode must be weaker. The kit's least width at the shortest length was not weak enough, and a longer diode at that width leaks more (the nfet_01v8 models give the longer device the lower threshold), so the 0.42 by 0.18 um diode is the nearest. It gives 9.5% at tt 27 C, inside the goal, and 20.9% at ff 125 C, against 20%.
 
@@ -255,7 +255,7 @@ Confirmation against the schematic bank
      - 149.5
      - 163.3
 
-Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to the bank's Vd, draws 8.9 fA against the tool's 8.8 fA, while the 256-cell bank drew 12.8 fA a cell in the same run without the footer's diffusion, and the bank's figure moves by only 0.01% when gmin falls tenfold. The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stand on the pending item sizing:agreement, which also waits for the extracted bank.
+Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stand on the pending item sizing:agreement, which also waits for the extracted bank.
 
 Checks of the tool itself
 -------------------------
@@ -275,7 +275,7 @@ The tests compare each kind of prediction with a second simulation or a hand sol
      - one gated-ground device of 16 fingers discharging 1.2 pF from 0.4 V at ss -40 C in ngspice
      - 196.6 ps against 200.0 ps; with the log term dropped by tests/faults/wake_without_log_term.patch, about 95 ps, which fails
    * - cell rail and supply currents
-     - one sleeping cell of the simulation netlist in ngspice at tt 27 C (0.35 V) and ss 125 C (0.3 V)
+     - one sleeping cell of the simulation netlist in ngspice at tt 27 C (0.35 V), ss 125 C (0.3 V) and ss -40 C (0.3966 V)
      - within 10% and 5%
    * - Vd, leakage ratio, wake time of the bank
      - ``footer confirm`` above

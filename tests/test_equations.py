@@ -132,7 +132,7 @@ def test_ratios():
     assert equations.ratios(cell) == pytest.approx((2.0, 0.5))
 
 
-@pytest.mark.parametrize("name, rail", [("tt_27", 0.35), ("ss_125", 0.3)])
+@pytest.mark.parametrize("name, rail", [("tt_27", 0.35), ("ss_125", 0.3), ("ss_m40", 0.3966)])
 def test_cell_currents_match_one_cell_in_ngspice(name, rail, tmp_path):
     # at ss 125 C the on pull-down's junctions outweigh the channels, so the rail current changes sign there
     path = ROOT / "build/netlist/sim/bitcell.spice"
@@ -147,7 +147,7 @@ def test_cell_currents_match_one_cell_in_ngspice(name, rail, tmp_path):
     body = [f'.include "{path}"', f"vvdd vdd 0 {corner.vdd:g}", f"vbl bl 0 {corner.vdd:g}",
             f"vblb blb 0 {corner.vdd:g}", "vwl wl 0 0", f"vrail rail 0 {rail:g}", "x1 bl blb wl vdd rail 0 bitcell", ".op"]
     run = spice.simulate(tmp_path / "cell", "cell", "one sleeping cell", header, body,
-                         nodesets={"x1.q": 0.0, "x1.qb": corner.vdd}, known={"x1.q", "x1.qb"})
+                         nodesets={"x1.q": 0.0, "x1.qb": corner.vdd}, known={"x1.q", "x1.qb"}, abstol=spice.LEAKAGE_ABSTOL)
     supply = -sum(run.vectors[f"i({source})"][0] for source in ("vvdd", "vbl", "vblb"))
     into_rail = run.vectors["i(vrail)"][0]
     assert equations.cell_supply_current(found, rail) == pytest.approx(supply, rel=0.05)
