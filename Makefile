@@ -47,11 +47,12 @@ build/netlist/sim/%.spice: xschem/%.sch xschem/bitcell.sch xschem/bitcell.sym bu
 # footer, bank and testbench views, written by xschem/generate.py from the sizing files
 VIEW_SIZING := sizing/wake_buffer.json sizing/log_buffer.json
 VIEWS := $(addprefix xschem/,footer.sch footer.sym wake_buffer.sch wake_buffer.sym wake_buffer_tb.sch \
-  log_buffer_footer.sch log_buffer_footer.sym log_buffer.sch log_buffer.sym)
+  log_buffer_footer.sch log_buffer_footer.sym log_buffer.sch log_buffer.sym log_buffer_tb.sch)
 WAKE_CELLS := footer wake_buffer
 LOG_CELLS := log_buffer_footer log_buffer
 CELL_NETLISTS := $(foreach cell,$(WAKE_CELLS) $(LOG_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice)
-TESTBENCH_NETLISTS := build/netlist/wake_buffer_tb.spice build/netlist/sim/wake_buffer_tb.spice
+TESTBENCHES := wake_buffer_tb log_buffer_tb
+TESTBENCH_NETLISTS := $(foreach bench,$(TESTBENCHES),build/netlist/$(bench).spice build/netlist/sim/$(bench).spice)
 XSCHEM_NETLIST = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
 netlists: $(CELL_NETLISTS) $(TESTBENCH_NETLISTS)
@@ -64,8 +65,8 @@ build/sizes/%.tcl: sizing/%.json footer/sizes.py
 	$(PYTHON) -m footer sizes $< > $@
 
 # each bank's cells take their sizes from that bank's own sizing file
-$(foreach cell,$(WAKE_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice) $(TESTBENCH_NETLISTS): build/sizes/wake_buffer.tcl
-$(foreach cell,$(LOG_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/log_buffer.tcl
+$(foreach cell,$(WAKE_CELLS) wake_buffer_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/wake_buffer.tcl
+$(foreach cell,$(LOG_CELLS) log_buffer_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/log_buffer.tcl
 
 $(filter-out build/netlist/sim/%,$(CELL_NETLISTS)): build/netlist/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -81,14 +82,14 @@ $(filter build/netlist/sim/%,$(CELL_NETLISTS)): build/netlist/sim/%.spice: xsche
 	# the commented top-level header of a bank lists its buses with commas and runs on over *+ lines
 	sed -i -e '/^\*\*\.subckt /{:a;s/,/ /g;s/^\*\*\.subckt /.subckt /;s/^\*+/+/;n;/^\*+/ba}' -e 's/^\*\*\.ends/.ends/' $@
 
-# the testbench is a top-level deck, so it is netlisted without top_subckt
-build/netlist/wake_buffer_tb.spice: xschem/wake_buffer_tb.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+# a testbench is a top-level deck, so it is netlisted without top_subckt
+$(filter-out build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^); set lvs_netlist 1" \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
 
-build/netlist/sim/wake_buffer_tb.spice: xschem/wake_buffer_tb.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
+$(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^)" \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
@@ -99,12 +100,13 @@ sizing: setup
 	$(PYTHON) -m footer size --rows 16 --cols 16 --name wake_buffer
 	$(PYTHON) -m footer size --rows 8 --cols 16 --name log_buffer --cell-from sizing/wake_buffer.json
 
-confirm: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/log_buffer.spice
-	$(PYTHON) -m footer confirm --name wake_buffer --netlist build/netlist/sim/wake_buffer.spice
-	$(PYTHON) -m footer confirm --name log_buffer --netlist build/netlist/sim/log_buffer.spice
+confirm: setup $(foreach name,wake_buffer log_buffer,build/netlist/sim/$(name).spice build/netlist/sim/$(name)_tb.spice)
+	$(PYTHON) -m footer confirm --name wake_buffer --netlist build/netlist/sim/wake_buffer.spice --testbench build/netlist/sim/wake_buffer_tb.spice
+	$(PYTHON) -m footer confirm --name log_buffer --netlist build/netlist/sim/log_buffer.spice --testbench build/netlist/sim/log_buffer_tb.spice
 
-brute-force: setup $(SIM_NETLISTS)
-	$(PYTHON) -m footer brute --name wake_buffer --cell build/netlist/sim/bitcell.spice
+# brute force netlists its own candidate banks, so only the testbench is made here
+brute-force: setup build/netlist/sim/wake_buffer_tb.spice
+	$(PYTHON) -m footer brute --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -5,18 +5,17 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cells, netlist, spice
+from . import cells, netlist, spice, testbench
 from .errors import FooterError
 
-INSTANCE = "xbank"
-LINE_PORT = re.compile(r"(wl|bl|blb)\[(\d+)\]")
-SINGLE_PORTS = {"wake": "wake", "vgnd": "vgnd", "vdd": "vdd", "vss": "0"}
+LINE_PORT = testbench.LINE_PORT
 RAIL = "vgnd"
 
-BITLINE_FARADS = 15e-15
-FREE_OHMS, TIED_OHMS = "1e15", "1m"
+TIED_OHMS = "1m"
 SWEEP_STEPS = 10
 SETTLE_FRACTION = 0.01
+# ngspice's default vntol: a rail that moves by less is settled whatever its fraction, as near 0 V
+SETTLE_VOLTS = 1e-6
 
 GMIN = spice.GMIN
 
@@ -48,6 +47,8 @@ class Bank:
     columns: list
     cells: list
     shared: set
+    bench: testbench.Testbench
+    flat: netlist.Subcircuit
     known: set = dataclasses.field(default_factory=set)
     rails: list = dataclasses.field(default_factory=list)
 
@@ -55,7 +56,7 @@ class Bank:
         """The deck's name for a node of the flattened bank."""
         if inner in self.top:
             return self.top[inner]
-        return inner if inner in self.shared else f"{INSTANCE}.{inner}"
+        return inner if inner in self.shared else f"{self.bench.instance}.{inner}"
 
 
 @dataclasses.dataclass
@@ -84,8 +85,9 @@ class Wake:
     elapsed: float
 
 
-def load(paths, name):
-    """The bank subcircuit from one or more netlists, flattened, with its cells and the nodes of its deck."""
+def load(paths, bench):
+    """The bank that the testbench netlist instantiates, from one or more netlists, flattened, with its cells and the
+    nodes of its deck."""
     paths = [Path(path) for path in paths]
     if not paths:
         raise BankError("no netlist given")
@@ -102,34 +104,29 @@ def load(paths, name):
         cards += source.cards
     merged = netlist.Netlist(", ".join(str(path) for path in paths), subcircuits, [], cards)
     netlist._check_instances(merged)
-    top = merged.subcircuit(name)
+    bench = testbench.read(bench, lambda model: merged.subcircuit(model).ports)
+    top = merged.subcircuit(bench.model)
 
-    mapping, rows, columns = {}, set(), set()
+    rows, columns = set(), set()
     for port in top.ports:
         line = LINE_PORT.fullmatch(port)
         if line:
-            mapping[port] = f"{line[1]}{line[2]}"
             (rows if line[1] == "wl" else columns).add(int(line[2]))
-        elif port in SINGLE_PORTS:
-            mapping[port] = SINGLE_PORTS[port]
-        else:
+        elif port not in testbench.SINGLE_PORTS:
             raise BankError(f"{top.where}: port {port} of {top.name} is none of wl[r], bl[c], blb[c], "
-                            f"{', '.join(SINGLE_PORTS)}")
-    for port in SINGLE_PORTS:
-        if port not in mapping:
-            raise BankError(f"{top.where}: {top.name} has no port {port}")
+                            f"{', '.join(testbench.SINGLE_PORTS)}")
     if not rows:
         raise BankError(f"{top.where}: {top.name} has no word line port")
     if not columns:
         raise BankError(f"{top.where}: {top.name} has no bit line port")
     for column in columns:
         for side in ("bl", "blb"):
-            if f"{side}[{column}]" not in mapping:
+            if f"{side}[{column}]" not in top.ports:
                 raise BankError(f"{top.where}: {top.name} has no port {side}[{column}]")
 
     flat = netlist.flatten(merged, top.name)
-    bank = Bank(top.name, paths, list(top.ports), mapping, sorted(rows), sorted(columns), cells.find(flat),
-                netlist.globals_of(merged))
+    bank = Bank(top.name, paths, list(top.ports), dict(zip(top.ports, bench.nodes)), sorted(rows), sorted(columns),
+                cells.find(flat), netlist.globals_of(merged), bench, flat)
     inner = {node for element in flat.elements for node in element.nodes} | set(flat.ports)
     bank.known = {bank.node(node) for node in inner} - {"0", *netlist.GROUND}
     bank.rails = [bank.node(node) for node in sorted(inner) if node == RAIL or node.startswith(f"{RAIL}__")]
@@ -168,18 +165,7 @@ def deck(bank, wake):
     # every DC iteration with nodesets looks up each nodeset node's row across the whole matrix, and KLU's
     # lookup halves the sleep run against the default solver
     lines.append(".option klu")
-    lines += ["vvdd vdd 0 {vdd}", f"vwake wake 0 {wake}"]
-    lines += [f"vwl{row} wl{row} 0 0" for row in bank.rows]
-    for column in bank.columns:
-        for side in ("bl", "blb"):
-            lines += [f"v{side}{column} {side}{column} 0 {{vdd}}", f"c{side}{column} {side}{column} 0 {BITLINE_FARADS:g}"]
-    lines.append(f"rtie vgnd 0 {FREE_OHMS}")
-    lines.append(f"{INSTANCE} {' '.join(bank.top[port] for port in bank.ports)} {bank.name}")
-    return lines
-
-
-def supplies(bank):
-    return ["vvdd"] + [f"v{side}{column}" for column in bank.columns for side in ("bl", "blb")]
+    return lines + bank.bench.lines({bank.bench.wake: wake})
 
 
 def saves(vectors):
@@ -187,27 +173,29 @@ def saves(vectors):
     return [".save " + " ".join(vectors[start:start + SAVES_PER_LINE]) for start in range(0, len(vectors), SAVES_PER_LINE)]
 
 
-def sleep(paths, name, header, vdd, folder, gmin=GMIN):
-    """Sleep operating point of the bank storing a checkerboard, its leakage against the tied rail, and its
-    repeat at a tenth of gmin."""
-    bank = load(paths, name)
-    stored = checkerboard(bank)
+def kept(bank):
+    """Every node of the bank and the currents of the sources that feed it. The devices' inner body nodes are left
+    out: they are thousands, and spicelib reads each vector in a pass of its own."""
+    return [*(f"v({node})" for node in sorted(bank.known)), *(f"i({source})" for source in bank.bench.sources())]
+
+
+def sleep_control(bank, vdd, gmin=GMIN):
+    """Control lines of the sleep point, the tied rail and the repeat at a tenth of gmin, and the raw files that
+    they write."""
     step = -vdd / SWEEP_STEPS
-    sweep = f"dc vwake {vdd:.6g} 0 {step:.6g}"
+    sweep = f"dc {bank.bench.wake} {vdd:.6g} 0 {step:.6g}"
+    tie = bank.bench.tie
     control = [f"option gmin={gmin:g}", sweep, "write free.raw",
-               f"alter rtie {TIED_OHMS}", "op", "write tied.raw",
-               f"alter rtie {FREE_OHMS}", f"option gmin={gmin / 10:g}", sweep, "write lower.raw", "quit"]
-    # the devices' inner body nodes are left unsaved: they are thousands, and spicelib reads each vector in a
-    # pass of its own
-    kept = [*(f"v({node})" for node in sorted(bank.known)), *(f"i({source})" for source in supplies(bank))]
-    lines = deck(bank, 0) + saves(kept)
+               f"alter {tie} {TIED_OHMS}", "op", "write tied.raw",
+               # the repeat starts from scratch but lands on the same branch through the nodesets, and an op costs
+               # a third of the sweep
+               f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}", "op", "write lower.raw",
+               f"option gmin={gmin:g}"]
+    return control, ["free.raw", "tied.raw", "lower.raw"]
 
-    started = time.monotonic()
-    runs = spice.simulate(folder, "sleep", f"footer bank {bank.name}: sleep point, tied rail and gmin / 10 (generated)",
-                          header, lines, nodesets=nodesets(bank, stored, vdd), known=bank.known,
-                          control=control, outputs=["free.raw", "tied.raw", "lower.raw"], abstol=spice.LEAKAGE_ABSTOL)
-    elapsed = time.monotonic() - started
 
+def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
+    """The sleep point from the runs of sleep_control."""
     free, tied, lower = runs["free.raw"], runs["tied.raw"], runs["lower.raw"]
     for run in (free, lower):
         if abs(last(run, "v(wake)")) > 1e-6:
@@ -220,21 +208,40 @@ def sleep(paths, name, header, vdd, folder, gmin=GMIN):
     supply, lower_supply, tied_supply = (current(run, bank) for run in (free, lower, tied))
     if tied_supply <= 0:
         raise BankError(f"{tied.folder / tied.name}.raw: the tied bank draws {tied_supply:g} A, so no ratio can be formed")
-    settled("Vd", vd, lower_vd, "V", gmin)
+    settled("Vd", vd, lower_vd, "V", gmin, SETTLE_VOLTS)
     settled("the sleep supply current", supply, lower_supply, "A", gmin)
 
-    count = 0
-    for cell, high in stored:
-        levels = [last(free, f"v({bank.node(cell.output(half))})") for half in cell.halves]
-        count += lost(levels[high], levels[1 - high], vdd)
+    count = held(bank, stored, free, vdd)
     solution = {key[2:-1]: float(values[-1]) for key, values in free.vectors.items()
                 if key.startswith("v(") and key != "v(v-sweep)"}
     return Sleep(vd, rail, supply, tied_supply, count, solution, lower_vd, lower_supply, elapsed)
 
 
-def wake(paths, name, header, vdd, folder, solution):
+def held(bank, stored, run, vdd):
+    """Count of the cells that lost their bit by the end of the run."""
+    count = 0
+    for cell, high in stored:
+        levels = [last(run, f"v({bank.node(cell.output(half))})") for half in cell.halves]
+        count += lost(levels[high], levels[1 - high], vdd)
+    return count
+
+
+def sleep(paths, bench, header, vdd, folder, gmin=GMIN):
+    """Sleep operating point of the bank storing a checkerboard, its leakage against the tied rail, and its
+    repeat at a tenth of gmin."""
+    bank = load(paths, bench)
+    stored = checkerboard(bank)
+    control, outputs = sleep_control(bank, vdd, gmin)
+    started = time.monotonic()
+    runs = spice.simulate(folder, "sleep", f"footer bank {bank.name}: sleep point, tied rail and gmin / 10 (generated)",
+                          header, deck(bank, 0) + saves(kept(bank)), nodesets=nodesets(bank, stored, vdd),
+                          known=bank.known, control=[*control, "quit"], outputs=outputs, abstol=spice.LEAKAGE_ABSTOL)
+    return sleep_result(bank, stored, runs, vdd, time.monotonic() - started, gmin)
+
+
+def wake(paths, bench, header, vdd, folder, solution):
     """Wake time from the sleep point: the latest first fall of a vgnd piece below 50 mV after wake's 50% point."""
-    bank = load(paths, name)
+    bank = load(paths, bench)
     missing = sorted(node for node in bank.known if node not in solution)
     if missing:
         raise BankError(f"the sleep solution holds no {', '.join(missing[:3])}, so it is not of this bank")
@@ -281,7 +288,7 @@ def last(run, key):
 
 def current(run, bank):
     """Current that the supply and bit-line sources deliver into the bank, in amperes."""
-    return -sum(last(run, f"i({source})") for source in supplies(bank))
+    return -sum(last(run, f"i({source})") for source in bank.bench.sources())
 
 
 def highest(voltages):
@@ -297,10 +304,10 @@ def lost(stored, other, vdd):
     return stored - other < vdd / 2
 
 
-def settled(quantity, first, second, unit, gmin=GMIN):
-    """Fail when a figure moves by SETTLE_FRACTION or more as gmin falls tenfold."""
+def settled(quantity, first, second, unit, gmin=GMIN, floor=0.0):
+    """Fail when a figure moves by SETTLE_FRACTION or more, and by more than floor, as gmin falls tenfold."""
     moved = abs(second - first) / abs(first) if first else float("inf")
-    if moved >= SETTLE_FRACTION:
+    if moved >= SETTLE_FRACTION and abs(second - first) > floor:
         raise GminError(f"{quantity} moves from {first:.6g} {unit} to {second:.6g} {unit} ({100 * moved:.2f}%) "
                         f"as gmin falls from {gmin:g} to {gmin / 10:g} S, so gmin still hides leakage")
 

@@ -3,51 +3,43 @@ equations, over the same diode sizes and by the same bisection of gated-ground f
 
 import copy
 import json
-import sys
 import time
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
-from . import bank, corners, sizing
+from . import bank, corners, sizing, xschem
 from .errors import FooterError
-
-ROOT = Path(__file__).resolve().parent.parent
 
 
 class BruteError(FooterError):
     pass
 
 
-def generator():
-    sys.path.insert(0, str(ROOT / "netlist"))
-    try:
-        import bank as netlist_bank
-    finally:
-        sys.path.pop(0)
-    return netlist_bank
-
-
-def bank_netlist(design, fingers, diode, path):
+def candidate(design, fingers, diode, folder):
+    """Simulation netlist of the bank with its footer changed, from views that xschem/generate.py writes into folder."""
     design = copy.deepcopy(design)
-    finger = sizing.FINGER
-    design["footer"]["gated_ground"].update(w=fingers * finger.w, fingers=fingers)
+    design["footer"]["gated_ground"].update(w=fingers * sizing.FINGER.w, fingers=fingers)
     design["footer"]["diode"].update(w=diode[0], l=diode[1], fingers=1)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(generator().bank(design, "footer brute"))
-    return path
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{design['name']}.json"
+    path.write_text(json.dumps(design, indent=2) + "\n")
+    xschem.views([path], folder)
+    return xschem.netlist(folder / f"{design['name']}.sch", path, folder)
 
 
-def sleep_ratio(corner, design, fingers, diode, cell, folder, kit):
+def sleep_ratio(corner, path, testbench, folder, kit):
     """Leakage ratio in percent of the bank at one corner. Runs in a worker."""
     folder = Path(folder)
     header = corners.header(corner, folder, kit)
-    path = bank_netlist(design, fingers, diode, folder / "bank.spice")
-    found = bank.sleep([str(cell), str(path)], design["name"], header, corner.vdd, folder / "sleep")
-    return found.ratio
+    return bank.sleep([str(path)], testbench, header, corner.vdd, folder / "sleep").ratio
 
 
-def run(sizing_path, cell, limits, folder, workers, kit=None, goals=sizing.Goals()):
+def run(sizing_path, testbench, limits, folder, workers, kit=None, goals=sizing.Goals()):
     design = json.loads(Path(sizing_path).read_text())
+    testbench = Path(testbench).resolve()
+    if not testbench.is_file():
+        raise BruteError(f"{testbench}: no such testbench netlist")
     limits_kit, found = corners.load(limits)
     kit = kit or limits_kit
     by_name = {corner.name: corner for corner in found}
@@ -56,9 +48,12 @@ def run(sizing_path, cell, limits, folder, workers, kit=None, goals=sizing.Goals
     log = []
 
     fingers = design["footer"]["gated_ground"]["fingers"]
+    places = {size: folder / f"diode_{size[0]:g}x{size[1]:g}" for size in sizing.DIODE_SIZES}
     with ProcessPoolExecutor(workers) as pool:
-        futures = {(size, name): pool.submit(sleep_ratio, by_name[name], design, fingers, size, cell,
-                                             folder / f"diode_{size[0]:g}x{size[1]:g}" / name, kit)
+        built = {size: pool.submit(candidate, design, fingers, size, place) for size, place in places.items()}
+        netlists = {size: future.result() for size, future in built.items()}
+        futures = {(size, name): pool.submit(sleep_ratio, by_name[name], netlists[size], testbench,
+                                             places[size] / name, kit)
                    for size in sizing.DIODE_SIZES for name, _ in goals.leakage}
         ratios = {key: future.result() for key, future in futures.items()}
     diode = None
@@ -75,9 +70,9 @@ def run(sizing_path, cell, limits, folder, workers, kit=None, goals=sizing.Goals
 
     def wakes(count):
         place = folder / f"wake/{count}"
-        path = [str(cell), str(bank_netlist(design, count, diode, place / "bank.spice"))]
-        point = bank.sleep(path, design["name"], header, corner.vdd, place / "sleep")
-        result = bank.wake(path, design["name"], header, corner.vdd, place, point.solution)
+        paths = [str(candidate(design, count, diode, place))]
+        point = bank.sleep(paths, testbench, header, corner.vdd, place / "sleep")
+        result = bank.wake(paths, testbench, header, corner.vdd, place, point.solution)
         log.append(f"{count} fingers: wake {result.time * 1e12:.1f} ps at {corner.name}")
         return result.fell and result.time <= goals.wake_seconds
 

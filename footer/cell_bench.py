@@ -33,7 +33,7 @@ class Setup:
     cell: str | None = None
 
 
-def setup(options, environment=None):
+def setup(options, environment=None, default_folder="build/runs/cell"):
     environment = os.environ if environment is None else environment
 
     def given(option, variable):
@@ -47,7 +47,7 @@ def setup(options, environment=None):
         if not path.is_file():
             raise BenchError(f"{path}: no such {what}")
 
-    folder = getattr(options, "dir", None) or environment.get("SIGNOFF_DIR") or "build/runs/cell"
+    folder = getattr(options, "dir", None) or environment.get("SIGNOFF_DIR") or default_folder
     vdd = getattr(options, "vdd", None) or environment.get("SIGNOFF_VDD") or _header_vdd(header)
     try:
         vdd = float(vdd)

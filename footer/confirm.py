@@ -39,13 +39,13 @@ def predictions(path):
     return sizing["name"], found
 
 
-def simulate(corner, paths, name, folder, kit):
+def simulate(corner, paths, bench, folder, kit):
     """Vd, leakage ratio, lost bits and wake time of the bank at one corner. Runs in a worker."""
     folder = Path(folder)
     header = corners.header(corner, folder, kit)
     try:
-        sleep = bank.sleep(paths, name, header, corner.vdd, folder / "sleep")
-        wake = bank.wake(paths, name, header, corner.vdd, folder / "wake", sleep.solution)
+        sleep = bank.sleep(paths, bench, header, corner.vdd, folder / "sleep")
+        wake = bank.wake(paths, bench, header, corner.vdd, folder / "wake", sleep.solution)
     except FooterError as error:
         raise ConfirmError(f"{corner.name}: {error}") from None
     return {"vd": sleep.vd, "ratio": sleep.ratio, "lost": sleep.lost, "wake": wake.time, "woke": wake.fell,
@@ -70,21 +70,21 @@ def misses(rows, bound=AGREEMENT):
     return found
 
 
-def run(sizing_path, paths, limits, folder, workers, names=None, kit=None):
-    name, predicted = predictions(sizing_path)
+def run(sizing_path, paths, bench, limits, folder, workers, names=None, kit=None):
+    _, predicted = predictions(sizing_path)
     limits_kit, chosen = corners.load(limits, names)
     kit = kit or limits_kit
     corners.library(kit)
     absent = [corner.name for corner in chosen if corner.name not in predicted]
     if absent:
         raise ConfirmError(f"{sizing_path} predicts nothing at {', '.join(absent)}")
-    for path in paths:
+    for path in [*paths, bench]:
         if not Path(path).is_file():
             raise ConfirmError(f"{path}: no such netlist")
 
     folder = Path(folder)
     with ProcessPoolExecutor(workers) as pool:
-        futures = [pool.submit(simulate, corner, [str(path) for path in paths], name, folder / corner.name, kit)
+        futures = [pool.submit(simulate, corner, [str(path) for path in paths], str(bench), folder / corner.name, kit)
                    for corner in chosen]
         simulated = {corner.name: future.result() for corner, future in zip(chosen, futures)}
     return [(corner.name, predicted[corner.name], simulated[corner.name]) for corner in chosen]

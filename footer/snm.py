@@ -16,10 +16,13 @@ class MarginError(FooterError):
 
 @dataclasses.dataclass
 class Butterfly:
-    """Side of the largest square in each lobe, in volts. upper_left is the lobe where q is low."""
+    """Side of the largest square in each data lobe, in volts. upper_left is the lobe where q is low.
+
+    third is set when the curves also cross near q = qb, at a third stable point between the two data states."""
 
     upper_left: float
     lower_right: float
+    third: bool = False
 
     @property
     def margin(self):
@@ -61,11 +64,17 @@ def butterfly(gate, first, second):
 
 
 def _lobes(difference):
-    """Largest squares of the interior lobes, from the rotated curves' difference along u.
+    """Largest squares of the two data lobes, from the rotated curves' difference along u.
 
-    The metastable point is the only crossing where the difference rises through zero. The lobe left of it
-    (difference below zero) and the one right of it (above zero) are the butterfly's own lobes; the slivers
-    beyond the stable points are not. A cell without such a crossing holds no data, so both lobes are 0."""
+    Along u the crossings alternate between stable points, where the difference falls through zero, and
+    metastable points, where it rises. The lobe that guards q low is the negative run just before the first
+    rising crossing, and the lobe that guards q high is the positive run just after the last one. Two rising
+    crossings put a third stable point between them, and the small lobes around it guard no data. The
+    slivers beyond the outer stable points are not lobes either. A cell without a rising crossing holds no
+    data, so both lobes are 0.
+
+    The third point is found from the rising crossings rather than by counting every crossing, because the
+    outer stable points can sit on the ends of the sweep, where the curves meet without a sign change."""
     signs = np.where(difference > TOUCH_VOLTS, 1, np.where(difference < -TOUCH_VOLTS, -1, 0))
     kept = np.flatnonzero(signs)
     runs = []
@@ -75,12 +84,10 @@ def _lobes(difference):
         else:
             runs.append([signs[index], abs(difference[index])])
 
-    upper_left = lower_right = 0.0
-    for (sign, size), (next_sign, next_size) in zip(runs, runs[1:]):
-        if sign < 0 < next_sign:
-            upper_left = max(upper_left, size)
-            lower_right = max(lower_right, next_size)
-    return Butterfly(float(upper_left), float(lower_right))
+    rising = [index for index, ((sign, _), (next_sign, _)) in enumerate(zip(runs, runs[1:])) if sign < 0 < next_sign]
+    if not rising:
+        return Butterfly(0.0, 0.0)
+    return Butterfly(float(runs[rising[0]][1]), float(runs[rising[-1] + 1][1]), len(rising) > 1)
 
 
 def _array(values, name):

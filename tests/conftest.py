@@ -36,3 +36,23 @@ def plain_header(tmp_path):
     path = tmp_path / "plain.spice"
     path.write_text("* no models\n.param vdd=1.8\n")
     return path
+
+
+def write_testbench(folder, model, ports, tie="1e15", skip=()):
+    """A testbench in the form that xschem writes for a bank with these ports, less the sources in skip."""
+    nodes = ["GND" if port == "vss" else port for port in ports]
+    lines = [f"** testbench of {model}", f"xbank {' '.join(nodes)} {model}"]
+    for port in ports:
+        name = re.sub(r"\[(\d+)\]", r"\1", port)
+        if port in ("vss", "vgnd") or f"v{name}" in skip:
+            continue
+        value = "0" if port.startswith("wl") else "{vdd}"
+        lines.append(f"v{name} {port} GND {value}")
+        if port.startswith("bl"):
+            lines.append(f"c{name} {port} GND 15f m=1")
+    if "vgnd" in ports and tie:
+        lines.append(f"rtie vgnd GND {tie} m=1")
+    lines += [".GLOBAL GND", ".end"]
+    path = Path(folder) / f"{model}_tb.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -1,13 +1,25 @@
 import numpy as np
 import pytest
 
-from footer import bank, cells, corners, netlist, spice
+from footer import bank, cells, corners, netlist, spice, testbench
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, write_testbench
 
 LIMITS = ROOT / "signoff/wake_buffer.limits.toml"
 VDD = 1.8
 SMALL = [CASES / "bank_4x2.spice"]
+PORTS = {
+    "bank_4x2": "wl[0] wl[1] wl[2] wl[3] bl[0] bl[1] blb[0] blb[1] wake vgnd vdd vss",
+    "bank_4x2_no_diode": "wl[0] wl[1] wl[2] wl[3] bl[0] bl[1] blb[0] blb[1] wake vgnd vdd vss",
+    "bank_2x2_pieces": "wl[0] wl[1] bl[0] bl[1] blb[0] blb[1] wake vgnd vdd vss",
+    "bank_2x2_no_vgnd": "wl[0] wl[1] bl[0] bl[1] blb[0] blb[1] wake vdd vss",
+    "bank_2x2_no_wake": "wl[0] wl[1] bl[0] bl[1] blb[0] blb[1] vgnd vdd vss",
+    "bank_no_cells": "wl[0] bl[0] blb[0] wake vgnd vdd vss",
+}
+
+
+def bench(folder, name):
+    return write_testbench(folder, name, PORTS[name].split())
 
 
 def corner_header(name, folder):
@@ -19,7 +31,7 @@ def corner_header(name, folder):
 def small_sleep(tmp_path_factory):
     folder = tmp_path_factory.mktemp("small")
     header, vdd = corner_header("tt_27", folder)
-    return header, bank.sleep(SMALL, "bank_4x2", header, vdd, folder / "sleep")
+    return header, bank.sleep(SMALL, bench(folder, "bank_4x2"), header, vdd, folder / "sleep")
 
 
 # lost bits
@@ -61,6 +73,13 @@ def test_gmin_check_just_inside_one_percent():
     bank.settled("Vd", 0.3, 0.3 * 1.0099, "V")
 
 
+def test_gmin_check_of_a_rail_near_0_v():
+    bank.settled("Vd", 2e-18, -2e-18, "V", floor=bank.SETTLE_VOLTS)
+    bank.settled("Vd", 0.5e-6, 1.49e-6, "V", floor=bank.SETTLE_VOLTS)
+    with pytest.raises(bank.GminError):
+        bank.settled("Vd", 0.5e-6, 1.51e-6, "V", floor=bank.SETTLE_VOLTS)
+
+
 def test_gmin_check_just_past_one_percent():
     with pytest.raises(bank.GminError, match=r"0\.3 V to 0\.30303 V"):
         bank.settled("Vd", 0.3, 0.3 * 1.0101, "V")
@@ -70,28 +89,28 @@ def test_gmin_check_just_past_one_percent():
 
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(netlist.NetlistError, match="no such netlist"):
-        bank.sleep([tmp_path / "absent.spice"], "bank", tmp_path / "header.spice", VDD, tmp_path)
+        bank.sleep([tmp_path / "absent.spice"], bench(tmp_path, "bank_4x2"), tmp_path / "header.spice", VDD, tmp_path)
 
 
 @pytest.mark.parametrize("name, missing", [("bank_2x2_no_vgnd", "vgnd"), ("bank_2x2_no_wake", "wake")])
 def test_bank_without_a_port_fails(name, missing, plain_header, tmp_path):
-    with pytest.raises(bank.BankError, match=f"has no port {missing}"):
-        bank.sleep([CASES / f"{name}.spice"], name, plain_header, VDD, tmp_path)
+    with pytest.raises((bank.BankError, testbench.TestbenchError), match=f"has no port {missing}"):
+        bank.sleep([CASES / f"{name}.spice"], bench(tmp_path, name), plain_header, VDD, tmp_path)
 
 
 def test_bank_without_cells_fails(plain_header, tmp_path):
     with pytest.raises(cells.CellError, match="no cross-coupled pair"):
-        bank.sleep([CASES / "bank_no_cells.spice"], "bank_no_cells", plain_header, VDD, tmp_path)
+        bank.sleep([CASES / "bank_no_cells.spice"], bench(tmp_path, "bank_no_cells"), plain_header, VDD, tmp_path)
 
 
 def test_ngspice_error_fails(plain_header, tmp_path):
     with pytest.raises(spice.SpiceError, match="ngspice"):
-        bank.sleep(SMALL, "bank_4x2", plain_header, VDD, tmp_path)
+        bank.sleep(SMALL, bench(tmp_path, "bank_4x2"), plain_header, VDD, tmp_path)
 
 
 def test_sleep_solution_of_another_bank_fails(plain_header, tmp_path):
     with pytest.raises(bank.BankError, match="sleep solution holds no"):
-        bank.wake(SMALL, "bank_4x2", plain_header, VDD, tmp_path, {"vgnd": 0.3})
+        bank.wake(SMALL, bench(tmp_path, "bank_4x2"), plain_header, VDD, tmp_path, {"vgnd": 0.3})
 
 
 def fake_ngspice(monkeypatch, write):
@@ -107,18 +126,18 @@ def test_garbled_raw_file_fails(plain_header, tmp_path, monkeypatch):
            "No. Variables: 2\nNo. Points: 11\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\tv(vgnd)\tvoltage\nBinary:\n")
     fake_ngspice(monkeypatch, lambda path: path.write_bytes(cut.encode() + b"\x01\x02\x03"))
     with pytest.raises(spice.SpiceError, match="cannot read the raw file"):
-        bank.sleep(SMALL, "bank_4x2", plain_header, VDD, tmp_path)
+        bank.sleep(SMALL, bench(tmp_path, "bank_4x2"), plain_header, VDD, tmp_path)
 
 
 def test_raw_file_without_the_supply_current_fails(plain_header, tmp_path, monkeypatch):
-    names = ["v(v-sweep)", *(f"v({node})" for node in sorted(bank.load(SMALL, "bank_4x2").known))]
+    names = ["v(v-sweep)", *(f"v({node})" for node in sorted(bank.load(SMALL, bench(tmp_path, "bank_4x2")).known))]
     lines = ["Title: voltages only", "Date: none", "Command: ngspice-45", "Plotname: DC transfer characteristic",
              "Flags: real", f"No. Variables: {len(names)}", "No. Points: 1", "Variables:"]
     lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
     lines += ["Values:", " 0\t" + "\n\t".join(str(VDD) if name == "v(vdd)" else "0" for name in names)]
     fake_ngspice(monkeypatch, lambda path: path.write_text("\n".join(lines) + "\n"))
     with pytest.raises(bank.BankError, match=r"holds no i\(vvdd\)"):
-        bank.sleep(SMALL, "bank_4x2", plain_header, VDD, tmp_path)
+        bank.sleep(SMALL, bench(tmp_path, "bank_4x2"), plain_header, VDD, tmp_path)
 
 
 # small banks in ngspice
@@ -137,7 +156,7 @@ def test_small_bank_holds_the_checkerboard(small_sleep):
 
 def test_small_bank_wakes(small_sleep, tmp_path):
     header, sleep = small_sleep
-    woken = bank.wake(SMALL, "bank_4x2", header, VDD, tmp_path, sleep.solution)
+    woken = bank.wake(SMALL, bench(tmp_path, "bank_4x2"), header, VDD, tmp_path, sleep.solution)
     assert woken.fell and woken.piece == "vgnd"
     assert 5e-12 < woken.time < 200e-12
     deck = (tmp_path / "wake.sp").read_text()
@@ -147,17 +166,17 @@ def test_small_bank_wakes(small_sleep, tmp_path):
 def test_the_far_piece_of_the_rail_sets_the_wake_time(tmp_path):
     header, vdd = corner_header("tt_27", tmp_path)
     paths = [CASES / "bank_2x2_pieces.spice"]
-    sleep = bank.sleep(paths, "bank_2x2_pieces", header, vdd, tmp_path / "sleep")
+    sleep = bank.sleep(paths, bench(tmp_path, "bank_2x2_pieces"), header, vdd, tmp_path / "sleep")
     assert sleep.lost == 0
     assert sleep.vd == max(sleep.solution[node] for node in ("vgnd", "xbank.vgnd__1", "xbank.vgnd__2"))
-    woken = bank.wake(paths, "bank_2x2_pieces", header, vdd, tmp_path / "wake", sleep.solution)
+    woken = bank.wake(paths, bench(tmp_path, "bank_2x2_pieces"), header, vdd, tmp_path / "wake", sleep.solution)
     assert set(woken.falls) == {"vgnd", "xbank.vgnd__1", "xbank.vgnd__2"}
     assert woken.piece == "xbank.vgnd__2" and woken.time > 2 * woken.falls["vgnd"]
 
 
 def test_a_bank_that_loses_its_data_is_a_result(tmp_path):
     header, vdd = corner_header("ff_125", tmp_path)
-    sleep = bank.sleep([CASES / "bank_4x2_no_diode.spice"], "bank_4x2_no_diode", header, vdd, tmp_path / "sleep")
+    sleep = bank.sleep([CASES / "bank_4x2_no_diode.spice"], bench(tmp_path, "bank_4x2_no_diode"), header, vdd, tmp_path / "sleep")
     assert sleep.vd > vdd / 2
     assert sleep.lost == 8
 
@@ -165,11 +184,12 @@ def test_a_bank_that_loses_its_data_is_a_result(tmp_path):
 # the 16x16 schematic bank
 
 def test_schematic_bank_at_tt_27(tmp_path):
-    cell = ROOT / "build/netlist/bitcell.spice"
-    if not cell.exists():
-        pytest.fail(f"{cell} is missing: run make netlists")
+    paths = [ROOT / "build/netlist/sim/wake_buffer.spice", ROOT / "build/netlist/sim/wake_buffer_tb.spice"]
+    for path in paths:
+        if not path.exists():
+            pytest.fail(f"{path} is missing: run make netlists")
     header, vdd = corner_header("tt_27", tmp_path)
-    sleep = bank.sleep([cell, ROOT / "netlist/wake_buffer.spice"], "wake_buffer", header, vdd, tmp_path / "sleep")
+    sleep = bank.sleep(paths[:1], paths[1], header, vdd, tmp_path / "sleep")
     print(f"tt_27: Vd {sleep.vd:.4f} V, leakage ratio {sleep.ratio:.2f}%, ngspice {sleep.elapsed:.1f} s")
     assert sleep.lost == 0
     assert 0.28 < sleep.vd < 0.36

@@ -5,9 +5,14 @@ import pytest
 from footer import confirm
 from footer.__main__ import main
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, write_testbench
 
 LIMITS = str(ROOT / "signoff/wake_buffer.limits.toml")
+SMALL_PORTS = "wl[0] wl[1] wl[2] wl[3] bl[0] bl[1] blb[0] blb[1] wake vgnd vdd vss".split()
+
+
+def small_bench(folder):
+    return write_testbench(folder, "bank_4x2", SMALL_PORTS)
 
 
 def row(vd=0.3, ratio=10.0, wake=0.05):
@@ -57,17 +62,19 @@ def test_a_sizing_file_without_predictions_fails(tmp_path):
 
 def test_a_corner_without_a_prediction_fails(tmp_path):
     with pytest.raises(confirm.ConfirmError, match="predicts nothing at ss_m40"):
-        confirm.run(CASES / "sizing_4x2.json", [CASES / "bank_4x2.spice"], LIMITS, tmp_path, 1, ["ss_m40"])
+        confirm.run(CASES / "sizing_4x2.json", [CASES / "bank_4x2.spice"], small_bench(tmp_path), LIMITS, tmp_path, 1,
+                    ["ss_m40"])
 
 
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(confirm.ConfirmError, match="no such netlist"):
-        confirm.run(CASES / "sizing_4x2.json", [tmp_path / "absent.spice"], LIMITS, tmp_path, 1, ["tt_27"])
+        confirm.run(CASES / "sizing_4x2.json", [tmp_path / "absent.spice"], small_bench(tmp_path), LIMITS, tmp_path, 1,
+                    ["tt_27"])
 
 
 def test_the_command_runs_a_small_bank(tmp_path, capsys):
     code = main(["confirm", "--name", "wake_buffer", "--sizing", str(CASES / "sizing_4x2.json"), "--netlist",
-                 str(CASES / "bank_4x2.spice"), "--limits", LIMITS, "--corner", "tt_27", "--dir", str(tmp_path)])
+                 str(CASES / "bank_4x2.spice"), "--testbench", str(small_bench(tmp_path)), "--limits", LIMITS, "--corner", "tt_27", "--dir", str(tmp_path)])
     text = capsys.readouterr().out
     assert code == 0
     assert text.startswith("corner\tVd (V) tool")

@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+from conftest import CASES
 from footer.snm import MarginError, butterfly
 
 VDD = 1.8
@@ -14,6 +15,32 @@ def step(threshold):
 def ramp(start, stop, low=0.0):
     """vdd below start, falling in a straight line to low at stop, and low above it."""
     return np.interp(GATE, [0, start, stop, VDD], [VDD, VDD, low, low])
+
+
+def stairs(first_edge, second_edge, middle=0.9):
+    """vdd below first_edge, middle from there to second_edge, and 0 above it."""
+    return np.where(GATE < first_edge, VDD, np.where(GATE < second_edge, middle, 0.0))
+
+
+def largest_square(gate, first, second, corner_on_first, diagonal):
+    """Side of the largest square between the curves, searched in the (q, qb) plane.
+
+    The lower-left corner sits on the first curve (q = first(qb)) or on the second (qb = second(q)), and the
+    opposite corner must not pass the other curve or leave the sweep. diagonal bounds q - qb along the
+    square's diagonal, which picks one lobe out of those of the same kind."""
+    sides = np.arange(0, 0.2, 1e-5)
+    best = 0.0
+    for start in np.linspace(0, VDD, 1801):
+        if corner_on_first:
+            q, qb = np.interp(start, gate, first), start
+            fits = qb + sides <= np.interp(q + sides, gate, second)
+        else:
+            q, qb = start, np.interp(start, gate, second)
+            fits = q + sides <= np.interp(qb + sides, gate, first)
+        fits &= max(q, qb) + sides <= VDD
+        if diagonal[0] < q - qb < diagonal[1] and fits[0]:
+            best = max(best, sides[np.argmin(fits) - 1])
+    return best
 
 
 def test_step_inverters_give_the_smaller_lobe():
@@ -64,6 +91,46 @@ def test_a_single_crossing_gives_zero():
 def test_a_thin_lobe_is_kept():
     found = butterfly(GATE, step(1.75), step(0.05))
     assert found.margin == pytest.approx(0.05, abs=2e-3)
+
+
+@pytest.mark.parametrize("first, second", [
+    (step(1.0), step(0.8)),
+    (ramp(0.6, 1.2), ramp(0.6, 1.2)),
+    (ramp(0.6, 1.2, low=0.2), ramp(0.6, 1.2, low=0.2)),
+])
+def test_three_crossings_leave_third_unset(first, second):
+    assert not butterfly(GATE, first, second).third
+
+
+@pytest.mark.parametrize("first, second, upper_left, lower_right", [
+    (stairs(0.2, 1.5), stairs(0.3, 1.6), 0.3, 0.2),
+    (stairs(0.3, 1.6), stairs(0.2, 1.5), 0.2, 0.3),
+])
+def test_stairs_cross_five_times(first, second, upper_left, lower_right):
+    # the plateaus at 0.9 V cross at (0.9, 0.9), and the lobes on either side of that point (squares of 0.6 V
+    # and 0.7 V) are larger than the data lobes [0, 0.3] x [1.5, 1.8] and [1.6, 1.8] x [0, 0.2]
+    found = butterfly(GATE, first, second)
+    assert found.third
+    assert found.upper_left == pytest.approx(upper_left, abs=2e-3)
+    assert found.lower_right == pytest.approx(lower_right, abs=2e-3)
+
+
+def test_read_of_a_weak_cell_at_sf_125_has_a_third_stable_point():
+    gate, first, second = np.loadtxt(CASES / "butterfly_third_point.csv", delimiter=",", unpack=True)
+    found = butterfly(gate, first, second)
+    assert found.third
+
+    # the third stable point sits at q = qb, so the sign of q - qb on a square's diagonal tells the data
+    # lobes (36.9 mV) from the lobes around that point (50.0 mV)
+    upper_left = largest_square(gate, first, second, True, (-VDD, 0))
+    lower_right = largest_square(gate, first, second, False, (0, VDD))
+    middle = largest_square(gate, first, second, True, (0, VDD))
+    assert upper_left == pytest.approx(0.0369, abs=2e-4)
+    assert lower_right == pytest.approx(0.0369, abs=2e-4)
+    assert middle == pytest.approx(0.0500, abs=2e-4)
+    assert found.upper_left == pytest.approx(upper_left, abs=1e-4)
+    assert found.lower_right == pytest.approx(lower_right, abs=1e-4)
+    assert found.margin < middle
 
 
 @pytest.mark.parametrize("gate, first, second, words", [

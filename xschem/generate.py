@@ -9,7 +9,7 @@ from footer.sizes import SizingError, load
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 SUBCIRCUIT = 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}'
 FOOTERS = {"wake_buffer": "footer"}
-TESTBENCHES = ("wake_buffer",)
+TESTBENCHES = ("wake_buffer", "log_buffer")
 PITCH = 280
 
 
@@ -159,6 +159,11 @@ def write_testbench(folder, name, rows, columns, note):
     supply(sheet, "vvdd", 400, -100, "vdd", r"\{vdd\}")
     supply(sheet, "vwake", 500, -100, "wake", r"\{vdd\}")
 
+    sheet.text("rail tie, open at 1e15 Ohm until the static bench alters it to 1 mOhm for the tied bank", 700, -200)
+    sheet.place("res.sym", 700, -100, "name=rtie value=1e15")
+    sheet.label(700, -130, "vgnd")
+    sheet.ground(700, -70)
+
     sheet.text("word lines", 400, 100)
     for r in range(rows):
         supply(sheet, f"vwl{r}", 400 + r * 100, 200, f"wl[{r}]", "0")
@@ -168,7 +173,7 @@ def write_testbench(folder, name, rows, columns, note):
         for c in range(columns):
             x = 400 + c * 100
             supply(sheet, f"v{side}{c}", x, y, f"{side}[{c}]", r"\{vdd\}")
-            sheet.place("capa.sym", x, y + 200, f"name=c{side}{c}\nm=1\nvalue=15f")
+            sheet.place("capa.sym", x, y + 200, f"name=c{side}{c}\nvalue=15f")
             sheet.label(x, y + 170, f"{side}[{c}]")
             sheet.ground(x, y + 230)
     sheet.write(folder / f"{name}_tb.sch")

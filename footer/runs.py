@@ -1,0 +1,91 @@
+"""What the static bench left in signoff's run folders: the datasheet table and the count of bank loads and
+seconds that CI prints."""
+
+import json
+import re
+from pathlib import Path
+
+from .errors import FooterError
+
+SAMPLE = re.compile(r"(.+)_sample_(\d+)")
+# (prediction key, result key, heading, scale)
+PREDICTED = (("vd_v", "vd", "Vd (mV)", 1e3), ("leakage_ratio_pct", "leakage_ratio_pct", "leakage ratio (%)", 1.0))
+MARGINS = (("hold_snm_mv", "hold SNM (mV)"), ("read_snm_mv", "read SNM (mV)"), ("write_trip_mv", "write trip (mV)"),
+           ("drv_mv", "drv (mV)"))
+AGREEMENT = 0.30
+
+
+class RunsError(FooterError):
+    pass
+
+
+def collect(folder):
+    """{run name: the static bench's record} of every run under folder."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RunsError(f"{folder}: no such run folder")
+    found = {}
+    for path in sorted(folder.glob("*/static.json")):
+        try:
+            record = json.loads(path.read_text())
+            float(record["seconds"]["total"]), int(record["loads"]), dict(record["figures"])
+        except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
+            raise RunsError(f"{path}: not a static bench record ({error})") from None
+        found[path.parent.name] = record
+    if not found:
+        raise RunsError(f"{folder}: no static bench record")
+    return found
+
+
+def summary(records):
+    """One line each for the corner runs and the samples: runs, bank loads and seconds."""
+    lines = []
+    for kind, chosen in (("corners", {name: record for name, record in records.items() if not SAMPLE.fullmatch(name)}),
+                         ("samples", {name: record for name, record in records.items() if SAMPLE.fullmatch(name)})):
+        if not chosen:
+            continue
+        loads = sum(record["loads"] for record in chosen.values())
+        seconds = sum(record["seconds"]["total"] for record in chosen.values())
+        slowest = max(chosen, key=lambda name: chosen[name]["seconds"]["total"])
+        lines.append(f"static bench, {kind}: {len(chosen)} runs, {loads} bank loads, {seconds:.0f} s in all, "
+                     f"slowest {slowest} {chosen[slowest]['seconds']['total']:.0f} s")
+    return lines
+
+
+def difference(predicted, measured):
+    if measured == 0:
+        raise RunsError("a measured figure of 0 leaves no relative difference")
+    return (predicted - measured) / measured
+
+
+def table(records, predictions, order):
+    """The datasheet's table in reStructuredText, a row for each corner in order, and the misses beyond
+    AGREEMENT as (corner, heading, predicted, measured, difference)."""
+    heading = ["corner"]
+    for _, _, words, _ in PREDICTED:
+        heading += [words, "tool", "diff"]
+    heading += [words for _, words in MARGINS]
+    rows, misses = [], []
+    for corner in order:
+        if corner not in records:
+            raise RunsError(f"no static bench record at {corner}")
+        if corner not in predictions:
+            raise RunsError(f"the sizing file predicts nothing at {corner}")
+        record, predicted = records[corner], predictions[corner]
+        measured_values = {"vd": record["vd"], **record["figures"]}
+        row = [corner]
+        for key, name, words, scale in PREDICTED:
+            measured = measured_values[name] * (scale if name == "vd" else 1.0)
+            tool = predicted[key] * scale
+            miss = difference(tool, measured)
+            row += [f"{measured:.4g}", f"{tool:.4g}", f"{100 * miss:+.1f}%"]
+            if abs(miss) > AGREEMENT:
+                misses.append((corner, words, tool, measured, miss))
+        row += [f"{record['figures'][key]:.4g}" if key in record["figures"] else "none" for key, _ in MARGINS]
+        rows.append(row)
+    widths = [max(len(line[column]) for line in [heading, *rows]) for column in range(len(heading))]
+    rule = " ".join("=" * width for width in widths)
+    text = [rule, " ".join(cell.ljust(width) for cell, width in zip(heading, widths)).rstrip(), rule]
+    text += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
+    text.append(rule)
+    return "\n".join(text) + "\n", misses

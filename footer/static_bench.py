@@ -1,0 +1,341 @@
+"""The static bench: sleep and read margins, write trip, leakage ratio and retention voltage of a footed bank, from
+one load of the bank in its testbench at one corner."""
+
+import dataclasses
+import json
+import re
+import sys
+import time
+
+import numpy as np
+
+from . import bank as banks
+from . import cell_bench, cells, netlist, snm, spice, write
+from .errors import FooterError
+
+FIGURES = ("hold_snm_mv", "read_snm_mv", "write_trip_mv", "leakage_ratio_pct", "drv_mv")
+SAMPLE_FIGURES = ("hold_snm_mv",)
+DRV_STEP = 0.01
+# the reduced retention deck stands in for the bank only while its rail agrees with the bank's
+RAIL_AGREEMENT = 0.05
+SWITCH = re.compile(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$")
+RAIL, SENSE, MIRROR = "nrail", "ncell", "vsense"
+
+
+class StaticError(FooterError):
+    pass
+
+
+@dataclasses.dataclass
+class Result:
+    figures: dict
+    notes: list
+    seconds: dict
+    loads: int = 1
+    vd: float | None = None
+    rail: str | None = None
+    lost: int = 0
+    sample: bool = False
+
+
+def sampled(header):
+    """Whether the header draws mismatch: its last MC_MM_SWITCH is not 0."""
+    found = SWITCH.findall(header.read_text())
+    if not found:
+        return False
+    value = netlist.number(found[-1])
+    if value is None:
+        raise StaticError(f"{header}: the mismatch switch MC_MM_SWITCH={found[-1]} is no number")
+    return value != 0
+
+
+def distinct(found):
+    """The cells with their own elements: one cell of each group whose devices, values and wiring agree."""
+    groups = {}
+    for cell in found:
+        local = {}
+        shape = []
+        for element in cell.elements:
+            nodes = tuple(local.setdefault(cell.nets.root(node), len(local)) for node in element.nodes)
+            shape.append((element.kind, (element.model or "").lower(), element.value,
+                          tuple(sorted(element.params.items())), nodes))
+        groups.setdefault(tuple(shape), cell)
+    return list(groups.values())
+
+
+def least(margins, case):
+    """The least margin over the cells in one case, in volts."""
+    if not margins:
+        raise StaticError("no cell was measured")
+    return min(each[case].margin for each in margins)
+
+
+def corner_cells(bank, stored):
+    """[(cell, high half, row)] of the cells on the first and last word line and the first and last column."""
+    chosen = []
+    for cell, high in stored:
+        row = int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].wordline])[2])
+        column = int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].bitline])[2])
+        if row in (bank.rows[0], bank.rows[-1]) and column in (bank.columns[0], bank.columns[-1]):
+            chosen.append((cell, high, row))
+    if not chosen:
+        raise StaticError(f"no cell of {bank.name} sits on a corner of the array")
+    return chosen
+
+
+def reduced(bank, stored, rail_source, name, settings, analysis, saved):
+    """A deck of the footer's own devices and one cell whose rail current flows to the footer through a sense
+    source, in the sleeping bank's levels, run once. rail_source is the element that sets the rest of the rail."""
+    cell, high = stored[0]
+    own = {id(element) for one in bank.cells for element in one.elements}
+    outside = {"wake": "0", "vss": "0", "vdd": cell_bench.SUPPLY, "vgnd": RAIL}
+
+    def node(name):
+        if name.lower() in netlist.GROUND:
+            return "0"
+        if name in outside:
+            return outside[name]
+        line = banks.LINE_PORT.fullmatch(name)
+        if line:
+            return "0" if line[1] == "wl" else cell_bench.SUPPLY
+        return name if name in bank.shared else f"f_{cells.safe(name)}"
+
+    footer = [element for element in bank.flat.elements if id(element) not in own]
+    if not footer:
+        raise StaticError(f"{bank.name} holds no device outside its cells, so it has no footer")
+    lines = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", rail_source, "* footer"]
+    lines += [element.text(f"{element.name[0]}f_{cells.safe(element.name)}", [node(one) for one in element.nodes])
+              for element in footer]
+    # the rail joins the sense source with no tie: a femtoampere through the bench's 1 mOhm ties is below the
+    # solver's resolution
+    driven = cell_bench.levels(cell.driven(), rail=SENSE)
+    rails = [net for net, driver in driven.items() if driver == SENSE]
+    rendered, named = cells.render(cell, "c", {net: driver for net, driver in driven.items() if driver != SENSE})
+    lines += [f"* cell {cell.name}", *rendered, *(f"{MIRROR}{index} {named(cell.ports[net])} {RAIL} 0"
+                                                  for index, net in enumerate(rails)), analysis]
+    outputs = [named(cell.output(half)) for half in cell.halves]
+    if len(rails) != 1:
+        raise StaticError(f"cell {cell.name} has {len(rails)} pull-down rails, where the retention deck takes one")
+    lines.append(".save " + " ".join([*(f"v({one})" for one in [cell_bench.SUPPLY, RAIL, *outputs]), *saved]))
+    seeds = {}
+    for index, half in enumerate(cell.halves):
+        for piece in cell.pieces(half):
+            seeds[named(piece)] = settings.vdd if index == high else 0.0
+    run = spice.simulate(settings.folder / name, name, f"footer bench static: {name} of {bank.name}, footer and "
+                         "one cell (generated)", settings.header, lines, nodesets=seeds,
+                         known=rendered_nodes(cell, named), seed=settings.seed, abstol=spice.LEAKAGE_ABSTOL)
+    supply = run.voltage(cell_bench.SUPPLY)
+    if abs(supply[0] - settings.vdd) > 1e-6:
+        raise StaticError(f"the header sets vdd to {supply[0]:g} V, but the bench runs at {settings.vdd:g} V")
+    return run, [run.voltage(one) for one in outputs], high
+
+
+def retention(bank, stored, settings, vd):
+    """(lowest held vdd or None, gain, rail at the top of the sweep) of the reduced deck.
+
+    The mirror repeats the one cell's rail current for the rest of the bank. Its gain is set so that the footer
+    carries at Vd what it carries in the bank, because a cell in the bank leaks more than the same cell alone at
+    the cold corners. vdd then falls in DRV_STEP steps with the bit lines on vdd and wake low."""
+    force = f"vforce {RAIL} 0 {vd:.6g}"
+    run, _, _ = reduced(bank, stored, force, "calibration", settings, ".op", ["i(vforce)", f"i({MIRROR}0)"])
+    cell_current = banks.last(run, f"i({MIRROR}0)")
+    footer_current = cell_current - banks.last(run, "i(vforce)")
+    gain = mirror_gain(footer_current, cell_current, len(bank.cells))
+    if isinstance(gain, str):
+        return None, None, None, gain
+
+    sweep = f".dc vvdd {settings.vdd:.6g} {DRV_STEP:.6g} {-DRV_STEP:.6g}"
+    run, levels, high = reduced(bank, stored, f"fmirror 0 {RAIL} {MIRROR}0 {gain:.6g}", "retention", settings, sweep, [])
+    supply = run.voltage(cell_bench.SUPPLY)
+    return lowest_held(supply, levels[high], levels[1 - high]), gain, float(run.voltage(RAIL)[0]), None
+
+
+def mirror_gain(footer_current, cell_current, count):
+    """Gain of the mirror that makes one cell's current and its copies equal to the footer's current, or the
+    reason that no mirror stands in for the bank."""
+    if not cell_current > 0 or not footer_current > 0:
+        return (f"at the bank's Vd the cell sinks {cell_current:g} A and the footer {footer_current:g} A, so no "
+                "mirror stands in for the bank and no drv is printed")
+    gain = footer_current / cell_current - 1
+    if not 0.5 * (count - 1) <= gain <= 4 * count:
+        return (f"the footer carries {footer_current / cell_current:.4g} cells' current at the bank's Vd against "
+                f"{count} cells in the bank, so one mirrored cell cannot stand in for them and no drv is printed")
+    return gain
+
+
+def lowest_held(supply, stored, other):
+    """The lowest supply of a falling sweep before the cell first loses its bit, or None when it never holds."""
+    held = None
+    for volts, up, down in zip(supply, stored, other):
+        if banks.lost(up, down, volts):
+            break
+        held = float(volts)
+    return held
+
+
+def session(bank, stored, settings, sample):
+    """One ngspice run of the bank: sleep point, tied rail, gmin repeat, and, outside a sample, a read of the first
+    and the last row with the footer on."""
+    control, outputs = banks.sleep_control(bank, settings.vdd)
+    reads = {}
+    if not sample:
+        bench = bank.bench
+        control.append(f"alter {bench.wake} = {settings.vdd:.6g}")
+        for row in dict.fromkeys((bank.rows[0], bank.rows[-1])):
+            line = bench.wordlines[row]
+            reads[row] = f"read{row}.raw"
+            control += [f"alter {line} = {settings.vdd:.6g}", "op", f"write {reads[row]}", f"alter {line} = 0"]
+        control.append(f"alter {bench.wake} = 0")
+    outputs += list(reads.values())
+    started = time.monotonic()
+    runs = spice.simulate(settings.folder / "bank", "bank", f"footer bench static: {bank.name} (generated)",
+                          settings.header, banks.deck(bank, 0) + banks.saves(banks.kept(bank)),
+                          nodesets=banks.nodesets(bank, stored, settings.vdd), known=bank.known,
+                          control=[*control, "quit"], outputs=outputs, seed=settings.seed,
+                          abstol=spice.LEAKAGE_ABSTOL)
+    elapsed = time.monotonic() - started
+    sleep = banks.sleep_result(bank, stored, runs, settings.vdd, elapsed)
+    return sleep, {row: runs[name] for row, name in reads.items()}
+
+
+def row_rail(bank, run):
+    return banks.highest({node: banks.last(run, f"v({node})") for node in bank.rails})[1]
+
+
+def upset(bank, stored, run, row, vdd):
+    """Cells of the reading row that lost their bit."""
+    count = 0
+    for cell, high in stored:
+        if int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].wordline])[2]) == row:
+            levels = [banks.last(run, f"v({bank.node(cell.output(half))})") for half in cell.halves]
+            count += banks.lost(levels[high], levels[1 - high], vdd)
+    return count
+
+
+def rendered_nodes(cell, named):
+    return {named(node) for element in cell.elements for node in element.nodes}
+
+
+def write_trip(cell, high, rail, settings, name):
+    """Bit-line voltage at which the cell, alone with its rail held at the active rail, gives up the stored one on
+    its high side, or 0 with a note when it never holds or never flips."""
+    half = cell.halves[high]
+    driven = cell_bench.levels(cell.driven(), swept=half.bitline, selected={one.wordline for one in cell.halves},
+                               rail="nactive")
+    lines, named = cells.render(cell, "w", driven)
+    body = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", f"vsweep {cell_bench.SWEEP} 0 {{vdd}}", f"vactive nactive 0 {rail:.6g}",
+            *lines, f".dc vsweep {settings.vdd:.6g} 0 {-cell_bench.STEP_VOLTS:g}"]
+    outputs = [named(cell.output(one)) for one in (half, cell.halves[1 - high])]
+    body.append(".save " + " ".join(f"v({one})" for one in [cell_bench.SWEEP, cell_bench.SUPPLY, *outputs]))
+    seeds = {}
+    for index, one in enumerate(cell.halves):
+        for piece in cell.pieces(one):
+            seeds[named(piece)] = settings.vdd if index == high else 0.0
+    run = spice.simulate(settings.folder / name, name, f"footer bench static: write trip of {cell.name} from "
+                         f"{half.label} (generated)", settings.header, body, nodesets=seeds,
+                         known=rendered_nodes(cell, named), seed=settings.seed)
+    try:
+        return write.trip(run.voltage(cell_bench.SWEEP), run.voltage(outputs[0]), run.voltage(outputs[1]),
+                          settings.vdd), None
+    except write.WriteError as error:
+        return 0.0, f"{cell.name}, write from {half.label}: {error}"
+
+
+def measure(settings, bench_path):
+    started = time.monotonic()
+    sample = sampled(settings.header)
+    bank = banks.load([settings.netlist], bench_path)
+    stored = banks.checkerboard(bank)
+    loaded = time.monotonic()
+    notes, seconds = [], {"load": loaded - started}
+
+    sleep, reads = session(bank, stored, settings, sample)
+    seconds["bank"] = sleep.elapsed
+    if sleep.lost:
+        notes.append(f"{sleep.lost} of {len(stored)} cells lost their bit in sleep (Vd {sleep.vd:.4g} V on {sleep.rail})")
+
+    mark = time.monotonic()
+    found = distinct(bank.cells)
+    cases = [("hold", sleep.vd)]
+    if not sample:
+        read_rail = max(row_rail(bank, run) for run in reads.values())
+        cases.append(("read", read_rail))
+    margins = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm")
+    for cell, each in zip(found, margins):
+        for (mode, _), one in zip(cases, each):
+            if getattr(one, "third", False):
+                notes.append(f"cell {cell.name} has a third stable point in its {mode} butterfly; the margin is that "
+                             "of the two lobes around the stored states")
+    hold = 0.0 if sleep.lost else least(margins, 0)
+    figures = {"hold_snm_mv": hold * 1e3}
+    seconds["snm"] = time.monotonic() - mark
+    if sample:
+        return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, True)
+
+    flipped = {row: upset(bank, stored, run, row, settings.vdd) for row, run in reads.items()}
+    for row, count in flipped.items():
+        if count:
+            notes.append(f"{count} cells of row {row} lost their bit while it read")
+    read = 0.0 if any(flipped.values()) else least(margins, 1)
+    figures["read_snm_mv"] = read * 1e3
+
+    mark = time.monotonic()
+    trips = []
+    for index, (cell, high, row) in enumerate(corner_cells(bank, stored)):
+        rail = row_rail(bank, reads[row])
+        for side in (0, 1):
+            trip, note = write_trip(cell, side, rail, settings, f"write_{index}_{side}")
+            trips.append(trip)
+            if note:
+                notes.append(note)
+    figures["write_trip_mv"] = min(trips) * 1e3
+    seconds["write"] = time.monotonic() - mark
+
+    figures["leakage_ratio_pct"] = sleep.ratio
+    mark = time.monotonic()
+    if sleep.lost:
+        notes.append("the bank loses bits at the full supply, so no drv is printed")
+    else:
+        drv, gain, top, why = retention(bank, stored, settings, sleep.vd)
+        if why:
+            notes.append(why)
+        elif abs(top - sleep.vd) > RAIL_AGREEMENT * sleep.vd:
+            notes.append(f"the reduced retention deck's rail is {top:.4g} V against the bank's {sleep.vd:.4g} V at "
+                         f"{settings.vdd:g} V")
+        if why:
+            pass
+        elif drv is None:
+            notes.append("the reduced retention deck loses its bit at the full supply, so no drv is printed")
+        else:
+            figures["drv_mv"] = drv * 1e3
+            notes.append(f"retention: the mirror stands for {gain:.1f} cells beside the one simulated, against "
+                         f"{len(bank.cells) - 1} in the bank")
+    seconds["retention"] = time.monotonic() - mark
+    return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost)
+
+
+def report(figures, names=FIGURES):
+    missing = [name for name in names if name not in figures]
+    lines = [f"{name} = {figures[name]:.4g}" for name in names if name in figures]
+    return "\n".join(lines) + "\n", missing
+
+
+def main(options):
+    started = time.monotonic()
+    settings = cell_bench.setup(options, default_folder="build/runs/static")
+    if not options.testbench:
+        raise StaticError("no testbench netlist: give --testbench")
+    result = measure(settings, options.testbench)
+    names = SAMPLE_FIGURES if sampled(settings.header) else FIGURES
+    text, missing = report(result.figures, names)
+    sys.stdout.write(text)
+    for note in result.notes:
+        print(f"footer: note: {note}", file=sys.stderr)
+    result.seconds["total"] = time.monotonic() - started
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    (settings.folder / "static.json").write_text(json.dumps(dataclasses.asdict(result), indent=1) + "\n")
+    timing = ", ".join(f"{key} {value:.1f} s" for key, value in result.seconds.items())
+    print(f"footer: static bench: {result.loads} bank load, {timing}", file=sys.stderr)
+    if missing:
+        print(f"footer: {', '.join(missing)} not printed", file=sys.stderr)
+    return 0

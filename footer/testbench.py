@@ -1,0 +1,120 @@
+"""The bank's testbench, read from its xschem netlist: the sources that stand in for the decoder, precharge and
+write drivers, the bit-line loads and the rail tie, around one instance of the bank."""
+
+import dataclasses
+import re
+from pathlib import Path
+
+from . import netlist
+from .errors import FooterError
+
+LINE_PORT = re.compile(r"(wl|bl|blb)\[(\d+)\]")
+SINGLE_PORTS = ("wake", "vgnd", "vdd", "vss")
+# the tie is open in sleep, so it must pass no more than a femtoampere at vdd
+OPEN_OHMS = 1e12
+
+
+class TestbenchError(FooterError):
+    pass
+
+
+@dataclasses.dataclass
+class Testbench:
+    path: Path
+    instance: str
+    model: str
+    nodes: list
+    elements: list
+    supply: str
+    wake: str
+    tie: str
+    tie_ohms: float
+    wordlines: dict
+    bitlines: dict
+
+    def lines(self, values=None):
+        """The testbench's elements as deck lines, with the sources in values given new values."""
+        values = values or {}
+        unknown = set(values) - {element.name.lower() for element in self.elements}
+        if unknown:
+            raise TestbenchError(f"{self.path}: no element {', '.join(sorted(unknown))} to set")
+        out = []
+        for element in self.elements:
+            value = values.get(element.name.lower())
+            if value is not None:
+                element = dataclasses.replace(element, value=str(value))
+            out.append(element.text())
+        return out
+
+    def sources(self):
+        """The supply and every bit-line source, whose currents make up the bank's draw."""
+        return [self.supply, *(self.bitlines[key] for key in sorted(self.bitlines))]
+
+
+def plain(node):
+    """The deck's name for a testbench net: ground as 0, and a bus bit without brackets."""
+    if node.lower() in netlist.GROUND:
+        return "0"
+    line = LINE_PORT.fullmatch(node.lower())
+    return f"{line[1]}{line[2]}" if line else node.lower()
+
+
+def read(path, ports_of):
+    """The testbench around its one bank, whose ports in order ports_of gives from the bank's subcircuit name."""
+    path = Path(path)
+    source = netlist.read(path)
+    banks = [element for element in source.elements if element.kind == "x"]
+    if len(banks) != 1:
+        raise TestbenchError(f"{path}: the testbench holds {len(banks)} subcircuit instances, where it must hold "
+                             "exactly the bank")
+    bank = banks[0]
+    ports = ports_of(bank.model)
+    if len(bank.nodes) != len(ports):
+        raise TestbenchError(f"{bank.where}: {bank.name} has {len(bank.nodes)} nodes where the bank {bank.model} "
+                             f"has {len(ports)} ports")
+
+    renamed = {}
+    for node in {node for element in source.elements for node in element.nodes}:
+        renamed.setdefault(plain(node), set()).add(node)
+    clashes = [names for names in renamed.values() if len(names) > 1]
+    if clashes:
+        raise TestbenchError(f"{path}: nets {' and '.join(sorted(clashes[0]))} take the same name in the deck")
+    elements = [dataclasses.replace(element, nodes=[plain(node) for node in element.nodes])
+                for element in source.elements]
+    at = dict(zip(ports, (plain(node) for node in bank.nodes)))
+
+    for port in SINGLE_PORTS:
+        if port not in at:
+            raise TestbenchError(f"the bank {bank.model} has no port {port}")
+    if at["vss"] != "0":
+        raise TestbenchError(f"{bank.where}: the bank's vss goes to {at['vss']}, not to ground")
+
+    def driver(node, what):
+        found = [element for element in elements if element.kind == "v" and element.nodes == [node, "0"]]
+        if len(found) != 1:
+            raise TestbenchError(f"{path}: {len(found)} sources from ground drive {what} ({node}), where one must")
+        return found[0].name.lower()
+
+    wordlines, bitlines = {}, {}
+    for port, node in at.items():
+        line = LINE_PORT.fullmatch(port)
+        if not line:
+            continue
+        if line[1] == "wl":
+            wordlines[int(line[2])] = driver(node, f"word line {port}")
+        else:
+            bitlines[line[1], int(line[2])] = driver(node, f"bit line {port}")
+
+    ties = [element for element in elements
+            if element.kind == "r" and sorted(element.nodes) == sorted([at["vgnd"], "0"])]
+    if len(ties) != 1:
+        raise TestbenchError(f"{path}: {len(ties)} resistors tie the rail {at['vgnd']} to ground, where the bench "
+                             "needs one to close")
+    ohms = netlist.number(ties[0].value or "")
+    if ohms is None or ohms < OPEN_OHMS:
+        raise TestbenchError(f"{ties[0].where}: the rail tie {ties[0].name} is {ties[0].value} Ohm, which is not open "
+                             f"(at least {OPEN_OHMS:g} Ohm)")
+
+    return Testbench(path, bank.name.lower(), bank.model.lower(), [plain(node) for node in bank.nodes], elements,
+                     driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), ties[0].name.lower(), ohms,
+                     wordlines, bitlines)

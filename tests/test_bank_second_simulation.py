@@ -1,0 +1,63 @@
+import json
+import subprocess
+
+import numpy as np
+import pytest
+
+from footer import bank, corners, equations, sizing, spice, tables
+
+from conftest import ROOT
+
+LIMITS = ROOT / "signoff/wake_buffer.limits.toml"
+NETLIST = ROOT / "build/netlist/sim/wake_buffer.spice"
+BENCH = ROOT / "build/netlist/sim/wake_buffer_tb.spice"
+SETTLE_SECONDS = 5e-6
+
+
+@pytest.fixture
+def schematic_bank():
+    for path in (NETLIST, BENCH):
+        if not path.exists():
+            pytest.fail(f"{path} is missing: run make netlists")
+    return [NETLIST], BENCH
+
+
+def corner_header(name, folder):
+    _, [corner] = corners.load(LIMITS, [name])
+    return corners.header(corner, folder), corner.vdd
+
+
+def test_rail_settles_from_ground_to_the_sleep_point(schematic_bank, tmp_path):
+    # at ff 125 C the rail charges from 0 V to Vd within a microsecond, so a transient from a grounded rail must
+    # end where the operating point of the static bench puts it
+    paths, bench = schematic_bank
+    header, vdd = corner_header("ff_125", tmp_path)
+    sleep = bank.sleep(paths, bench, header, vdd, tmp_path / "sleep")
+    assert sleep.lost == 0
+
+    loaded = bank.load(paths, bench)
+    levels = bank.nodesets(loaded, bank.checkerboard(loaded), vdd)
+    start = {**levels, **{node: 0.0 for node in loaded.rails}}
+    lines = bank.deck(loaded, 0) + bank.saves(f"v({node})" for node in loaded.rails)
+    lines += [f".ic v({node})={volts:g}" for node, volts in start.items()]
+    lines.append(f".tran {SETTLE_SECONDS / 500:g} {SETTLE_SECONDS:g} 0 {SETTLE_SECONDS / 100:g}")
+    run = spice.simulate(tmp_path / "settle", "settle", "rail settling from ground (generated)", header, lines,
+                         abstol=spice.LEAKAGE_ABSTOL)
+    rail = run.voltage(sleep.rail)
+    print(f"ff_125: Vd {sleep.vd:.4f} V, rail at {SETTLE_SECONDS * 1e6:g} us {rail[-1]:.4f} V")
+    assert rail[0] < 0.01
+    assert rail[-1] == pytest.approx(sleep.vd, rel=0.05)
+
+
+def test_leakage_ratio_matches_the_hand_calculation(schematic_bank, tmp_path):
+    # the sizing tool's equations at the Vd that ngspice finds: the ratio of the cells' supply leakage at Vd and
+    # at 0 V, each from one cell's device tables
+    paths, bench = schematic_bank
+    header, vdd = corner_header("tt_27", tmp_path)
+    sleep = bank.sleep(paths, bench, header, vdd, tmp_path / "sleep")
+    design = json.loads((ROOT / "sizing/wake_buffer.json").read_text())
+    request = sizing.cell_request(*sizing.given_cell(design["cell"]))
+    found = tables.build(request, header, vdd, tmp_path / "tables", tmp_path / "cache")
+    hand = 100 * equations.leakage_ratio(found, sleep.vd)
+    print(f"tt_27: Vd {sleep.vd:.4f} V, ngspice ratio {sleep.ratio:.3f}%, hand {hand:.3f}%")
+    assert hand == pytest.approx(sleep.ratio, rel=0.15)

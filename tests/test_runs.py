@@ -1,0 +1,85 @@
+import json
+
+import pytest
+
+from footer import runs
+
+
+def record(folder, name, vd=0.3, ratio=10.0, total=40.0, drv=None):
+    figures = {"hold_snm_mv": 500.0, "read_snm_mv": 300.0, "write_trip_mv": 900.0, "leakage_ratio_pct": ratio}
+    if drv is not None:
+        figures["drv_mv"] = drv
+    place = folder / name
+    place.mkdir(parents=True)
+    (place / "static.json").write_text(json.dumps({"figures": figures, "notes": [], "seconds": {"total": total},
+                                                   "loads": 1, "vd": vd}))
+
+
+def test_summary_counts_corners_and_samples(tmp_path):
+    record(tmp_path, "tt_27", total=40)
+    record(tmp_path, "ff_125", total=60)
+    for sample in (1, 2, 3):
+        record(tmp_path, f"tt_27_sample_{sample}", total=10 * sample)
+    lines = runs.summary(runs.collect(tmp_path))
+    assert lines == ["static bench, corners: 2 runs, 2 bank loads, 100 s in all, slowest ff_125 60 s",
+                     "static bench, samples: 3 runs, 3 bank loads, 60 s in all, slowest tt_27_sample_3 30 s"]
+
+
+@pytest.mark.parametrize("first, second, slowest", [(40, 60, "tt_m40"), (60, 40, "tt_27")])
+def test_slowest_run_in_either_order(tmp_path, first, second, slowest):
+    record(tmp_path, "tt_27", total=first)
+    record(tmp_path, "tt_m40", total=second)
+    assert runs.summary(runs.collect(tmp_path))[0].endswith(f"slowest {slowest} 60 s")
+
+
+def test_missing_folder_fails(tmp_path):
+    with pytest.raises(runs.RunsError, match="no such run folder"):
+        runs.collect(tmp_path / "absent")
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(runs.RunsError, match="no static bench record"):
+        runs.collect(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27/static.json").write_text('{"figures": {}, "seconds": {}')
+    with pytest.raises(runs.RunsError, match="not a static bench record"):
+        runs.collect(tmp_path)
+
+
+def test_record_without_its_time_fails(tmp_path):
+    (tmp_path / "tt_27").mkdir()
+    (tmp_path / "tt_27/static.json").write_text('{"figures": {}, "seconds": {}, "loads": 1}')
+    with pytest.raises(runs.RunsError, match="total"):
+        runs.collect(tmp_path)
+
+
+@pytest.mark.parametrize("predicted, listed", [(13.01, True), (12.99, False), (6.99, True), (7.01, False)])
+def test_a_miss_just_past_thirty_percent_is_listed(tmp_path, predicted, listed):
+    record(tmp_path, "tt_27", vd=0.3, ratio=10.0)
+    text, misses = runs.table(runs.collect(tmp_path), {"tt_27": {"vd_v": 0.3, "leakage_ratio_pct": predicted}},
+                              ["tt_27"])
+    assert bool(misses) is listed
+    assert "Vd (mV)" in text and " 300 " in text
+
+
+def test_difference_is_signed_against_the_measurement():
+    assert runs.difference(13.0, 10.0) == pytest.approx(0.3)
+    assert runs.difference(7.0, 10.0) == pytest.approx(-0.3)
+
+
+def test_a_corner_without_a_record_fails(tmp_path):
+    record(tmp_path, "tt_27")
+    with pytest.raises(runs.RunsError, match="no static bench record at ss_m40"):
+        runs.table(runs.collect(tmp_path), {"tt_27": {"vd_v": 0.3, "leakage_ratio_pct": 10}}, ["tt_27", "ss_m40"])
+
+
+def test_a_missing_drv_reads_none(tmp_path):
+    record(tmp_path, "tt_27")
+    record(tmp_path, "tt_125", drv=280.0)
+    text, _ = runs.table(runs.collect(tmp_path), {name: {"vd_v": 0.3, "leakage_ratio_pct": 10}
+                                                  for name in ("tt_27", "tt_125")}, ["tt_27", "tt_125"])
+    lines = text.splitlines()
+    assert lines[3].rstrip().endswith("none") and lines[4].rstrip().endswith("280")

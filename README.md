@@ -23,6 +23,17 @@ The sizing tool has targets of its own, which CI does not run because they take 
 
 doc/sizing.rst describes the tool and its results.
 
+## Benches
+
+signoff runs the project's benches through the commands named in signoff/wake_buffer.toml, with the corner's models in `$SIGNOFF_HEADER` and the netlist under test in `$SIGNOFF_NETLIST`. Each bench prints its figures as `name = number`.
+
+| bench | command | figures |
+|---|---|---|
+| cell | `python3 -m footer bench cell` | hold and read SNM and write trip of the lone bitcell |
+| static | `python3 -m footer bench static --testbench build/netlist/sim/wake_buffer_tb.spice` | hold and read SNM, write trip, leakage ratio and drv of the bank, from one load of the bank in its xschem testbench |
+
+After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds, which CI prints too. doc/wake_buffer.rst is the wake buffer's datasheet.
+
 ## Sign-off
 
 The project needs the command `signoff`, installed on the machine, for sign-off. It runs the kit's DRC and LVS, extracts the layouts and runs the project's benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, and no release is cut while that list holds a row.
@@ -38,7 +49,6 @@ The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python mod
 | footer/ | the sizing tool and the bench commands |
 | sizing/ | sizing files read by the schematics, the layouts and the benches |
 | xschem/ | schematics and symbols |
-| netlist/ | generated bank netlists and their generator |
 | layout/ | Magic device generation and klayout.db placement scripts |
 | signoff/ | sign-off configurations, the copied limits files and the pending list |
 | doc/ | design review, datasheets and reports |
