@@ -9,7 +9,7 @@ NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
 SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 
-.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force
+.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -107,6 +107,11 @@ confirm: setup $(foreach name,wake_buffer log_buffer,build/netlist/sim/$(name).s
 # brute force netlists its own candidate banks, so only the testbench is made here
 brute-force: setup build/netlist/sim/wake_buffer_tb.spice
 	$(PYTHON) -m footer brute --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice
+
+# the datasheet table of the static bench, from the runs of the last make signoff; RUN names them
+datasheet:
+	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the runs"; exit 1; }
+	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/static --name wake_buffer --run "$(RUN)" > doc/wake_buffer_static.rst
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -21,7 +21,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
      - The benches find each 6T cell by its cross-coupled gate and drain pairs, use only port names, fail when a nodeset node is missing, and give an SNM of 0 when a cell has lost its data.
-     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The opened_diode_hold entry comes with the bank (build step 4).
+     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The static bench reads the bank only through its ports and the cells it finds, checks every nodeset node before each run, and prints an SNM of 0 with the count of lost bits: tests/test_static_bench.py, test_a_bank_that_loses_its_data_gives_zero (a 4x2 bank without its diode at ff 125 C). The opened_diode_hold entry comes with the bank's layout (build step 4).
    * - DR3
      - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
      - high
@@ -31,12 +31,12 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
      - high
      - Seven named fault entries. rail_short_leakage shorts the rail in both the schematic and the layout, and rail_short_lvs in the layout only.
-     - Not built yet: the fault entries of the bank (build step 4). Pending: faults:rail_short_leakage, faults:rail_short_lvs.
+     - rail_short_leakage runs in signoff run on the schematic bank (tests/faults/rail_short_leakage.patch) and is caught at 100% (doc/wake_buffer.rst, Faults). A label that joins vgnd to vss stops xschem's netlister, so the schematic's short is a footer whose gate is wired to vdd. The layout's short and rail_short_lvs come with the bank's layout (build step 4). Pending: faults:rail_short_lvs.
    * - DR5
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
      - Four benches that load the bank once per corner and use alter and alterparam between measurements, about 90 loads per bank. CI prints its load count and wall time.
-     - CI prints its wall time now. The load count and the timed run on two CPUs come with the bank benches (build steps 3 and 4). See also SR1.
+     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. The timing, pattern and area benches come with build steps 3 to 5. See also SR1.
    * - DR6
      - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
      - medium
@@ -66,12 +66,12 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The plan budgets bank loads but never their time. At the plan's 35 s a load, about 91 loads for the wake buffer and 45 for the log buffer would take about 40 of the 60 CI minutes on two cores before anything is solved.
      - high
      - The load itself came out cheaper than the plan's figure (see below), so the 40 minutes do not hold, but the budget still lacks a total. The mismatch samples and the SNM faults run on a reduced deck of the extracted footer and cell, with the bank leakage taken from one full solve, and the bank benches are budgeted in total core-minutes, solving, extraction and fault builds included.
-     - Not built yet: the bank benches and fault entries (build steps 3 to 5). The rule stands in the pending rows wake_buffer:spec:hold_snm_samples, log_buffer:spec:hold_snm_samples, faults:opened_diode_hold and faults:pulldown_at_access_width.
+     - The static bench's sample runs solve the sleeping bank once for Vd and then sweep the loop-cut distinct cells with mismatch drawn (doc/wake_buffer.rst, Static bench), and pulldown_at_access_width measures its read SNM the same way on a loop-cut cell at the bank's active rail. CI prints the bench time of the 30 samples apart from that of the corners. The extracted cell and footer come into the reduced deck with the bank's layout (build step 4). The rule stands in the pending rows wake_buffer:spec:hold_snm_samples, log_buffer:spec:hold_snm_samples and faults:opened_diode_hold.
 
 Load time of the bank
 ---------------------
 
-SR1 was checked with a stand-in for the extracted bank: the generated netlist of the 16x16 bank (netlist/wake_buffer.spice) with each of its 256 cells replaced by the extracted bitcell that ``signoff run signoff/wake_buffer.toml`` simulates (build/signoff/wake_buffer/netlists/bitcell.spice, six transistors, 40 resistors and 90 capacitors), the kit's combined tt models, gmin at 1e-15 and one operating point, run once by ``ngspice -b`` with one thread under ``/usr/bin/time`` on the 8-core development machine, with the layout of commit 77cbb8f. The stand-in leaves out the bank's own wiring between cells and the footer's layout, so the real load will be somewhat longer.
+SR1 was checked with a stand-in for the extracted bank: the generated netlist of the 16x16 bank (netlist/wake_buffer.spice, since replaced by xschem's netlist of the bank schematic) with each of its 256 cells replaced by the extracted bitcell that ``signoff run signoff/wake_buffer.toml`` simulates (build/signoff/wake_buffer/netlists/bitcell.spice, six transistors, 40 resistors and 90 capacitors), the kit's combined tt models, gmin at 1e-15 and one operating point, run once by ``ngspice -b`` with one thread under ``/usr/bin/time`` on the 8-core development machine, with the layout of commit 77cbb8f. The stand-in leaves out the bank's own wiring between cells and the footer's layout, so the real load will be somewhat longer.
 
 .. list-table::
    :header-rows: 1

@@ -284,7 +284,7 @@ The tests compare each kind of prediction with a second simulation or a hand sol
 Brute force
 -----------
 
-``make brute-force`` makes the wake buffer's footer choice again without the equations. It runs the whole schematic bank's sleep point at tt 27 C and ff 125 C for each of the 16 diode sizes, and then bisects the gated-ground fingers at ss -40 C with a sleep point and a wake transient of the whole bank at each width. It chose the same diode (0.5 by 0.15 um) and 31 fingers against the tool's 35 (97.4 ps at 31 fingers). Its bank is the generated netlist/wake_buffer.spice, whose footer fingers carry no diffusion, and that bank wakes about 12% faster at ss -40 C than the xschem netlist, whose fingers carry it, so the two choices are not of the same circuit. With the diffusion, 35 fingers give 101.1 ps in ngspice (see above). The hold SNM and read SNM goals, which the tool takes from loop-cut cells, were not run again by brute force.
+``make brute-force`` makes the wake buffer's footer choice again without the equations. It runs the whole schematic bank's sleep point at tt 27 C and ff 125 C for each of the 16 diode sizes, and then bisects the gated-ground fingers at ss -40 C with a sleep point and a wake transient of the whole bank at each width. It chose the same diode (0.5 by 0.15 um) and 31 fingers against the tool's 35 (97.4 ps at 31 fingers). That run (commit 511cceb) took its bank from the generated netlist/wake_buffer.spice, whose footer fingers carried no diffusion, and that bank woke about 12% faster at ss -40 C than the xschem netlist, whose fingers carry it, so the two choices were not of the same circuit. Since commit 28ac5c3 brute force draws each candidate bank through the xschem views (xschem/generate.py and xschem's simulation netlist) and the netlist/ generator is gone, but the choice has not been run again on that form. With the diffusion, 35 fingers give 101.1 ps in ngspice (see above). The hold SNM and read SNM goals, which the tool takes from loop-cut cells, were not run again by brute force.
 
 .. list-table:: Run times on the 8-core development machine with nothing else running
    :header-rows: 1
