@@ -70,7 +70,7 @@ drv is set by the lost-bit rule rather than by the end of bistability. At low vd
 
 A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alone. It solves the sleeping bank once for Vd, with mismatch drawn in every device, and then sweeps the loop-cut distinct cells with mismatch drawn afresh. The rail and the margin therefore come from different draws of the same run.
 
-The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, and compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%).
+The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
 
 Results
 -------
@@ -116,4 +116,4 @@ A label that joins vgnd to vss stops xschem's netlister, which would be a crash 
 Cost
 ----
 
-In the same run on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. ``python3 -m footer runs`` prints these totals, and CI prints them after every run.
+In the same run on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. ``python3 -m footer runs`` prints these totals, and CI prints them after every run. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.

@@ -1,5 +1,4 @@
 import dataclasses
-import re
 import time
 from pathlib import Path
 
@@ -211,13 +210,13 @@ def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
     settled("Vd", vd, lower_vd, "V", gmin, SETTLE_VOLTS)
     settled("the sleep supply current", supply, lower_supply, "A", gmin)
 
-    count = held(bank, stored, free, vdd)
+    count = lost_bits(bank, stored, free, vdd)
     solution = {key[2:-1]: float(values[-1]) for key, values in free.vectors.items()
                 if key.startswith("v(") and key != "v(v-sweep)"}
     return Sleep(vd, rail, supply, tied_supply, count, solution, lower_vd, lower_supply, elapsed)
 
 
-def held(bank, stored, run, vdd):
+def lost_bits(bank, stored, run, vdd):
     """Count of the cells that lost their bit by the end of the run."""
     count = 0
     for cell, high in stored:

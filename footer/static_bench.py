@@ -7,10 +7,9 @@ import re
 import sys
 import time
 
-import numpy as np
 
 from . import bank as banks
-from . import cell_bench, cells, netlist, snm, spice, write
+from . import cell_bench, cells, netlist, spice, write
 from .errors import FooterError
 
 FIGURES = ("hold_snm_mv", "read_snm_mv", "write_trip_mv", "leakage_ratio_pct", "drv_mv")
@@ -70,12 +69,17 @@ def least(margins, case):
     return min(each[case].margin for each in margins)
 
 
+def place(cell):
+    """(row, column) of a cell, from the word line and bit line ports that it sits on."""
+    return tuple(int(banks.LINE_PORT.fullmatch(cell.ports[net])[2])
+                 for net in (cell.halves[0].wordline, cell.halves[0].bitline))
+
+
 def corner_cells(bank, stored):
     """[(cell, high half, row)] of the cells on the first and last word line and the first and last column."""
     chosen = []
     for cell, high in stored:
-        row = int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].wordline])[2])
-        column = int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].bitline])[2])
+        row, column = place(cell)
         if row in (bank.rows[0], bank.rows[-1]) and column in (bank.columns[0], bank.columns[-1]):
             chosen.append((cell, high, row))
     if not chosen:
@@ -83,11 +87,25 @@ def corner_cells(bank, stored):
     return chosen
 
 
+def footer_elements(bank):
+    """The bank's elements outside its cells, which must hold a transistor."""
+    own = {id(element) for one in bank.cells for element in one.elements}
+    found = [element for element in bank.flat.elements if id(element) not in own]
+    if not any(element.polarity for element in found):
+        raise StaticError(f"{bank.name} holds no transistor outside its cells, so it has no footer")
+    return found
+
+
+def seeds(cell, high, named, vdd):
+    """Nodesets on every piece of the cell's storage nets, the high half at vdd."""
+    return {named(piece): vdd if index == high else 0.0
+            for index, half in enumerate(cell.halves) for piece in cell.pieces(half)}
+
+
 def reduced(bank, stored, rail_source, name, settings, analysis, saved):
     """A deck of the footer's own devices and one cell whose rail current flows to the footer through a sense
     source, in the sleeping bank's levels, run once. rail_source is the element that sets the rest of the rail."""
     cell, high = stored[0]
-    own = {id(element) for one in bank.cells for element in one.elements}
     outside = {"wake": "0", "vss": "0", "vdd": cell_bench.SUPPLY, "vgnd": RAIL}
 
     def node(name):
@@ -100,9 +118,7 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
             return "0" if line[1] == "wl" else cell_bench.SUPPLY
         return name if name in bank.shared else f"f_{cells.safe(name)}"
 
-    footer = [element for element in bank.flat.elements if id(element) not in own]
-    if not footer:
-        raise StaticError(f"{bank.name} holds no device outside its cells, so it has no footer")
+    footer = footer_elements(bank)
     lines = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", rail_source, "* footer"]
     lines += [element.text(f"{element.name[0]}f_{cells.safe(element.name)}", [node(one) for one in element.nodes])
               for element in footer]
@@ -117,12 +133,8 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
     if len(rails) != 1:
         raise StaticError(f"cell {cell.name} has {len(rails)} pull-down rails, where the retention deck takes one")
     lines.append(".save " + " ".join([*(f"v({one})" for one in [cell_bench.SUPPLY, RAIL, *outputs]), *saved]))
-    seeds = {}
-    for index, half in enumerate(cell.halves):
-        for piece in cell.pieces(half):
-            seeds[named(piece)] = settings.vdd if index == high else 0.0
     run = spice.simulate(settings.folder / name, name, f"footer bench static: {name} of {bank.name}, footer and "
-                         "one cell (generated)", settings.header, lines, nodesets=seeds,
+                         "one cell (generated)", settings.header, lines, nodesets=seeds(cell, high, named, settings.vdd),
                          known=rendered_nodes(cell, named), seed=settings.seed, abstol=spice.LEAKAGE_ABSTOL)
     supply = run.voltage(cell_bench.SUPPLY)
     if abs(supply[0] - settings.vdd) > 1e-6:
@@ -204,12 +216,7 @@ def row_rail(bank, run):
 
 def upset(bank, stored, run, row, vdd):
     """Cells of the reading row that lost their bit."""
-    count = 0
-    for cell, high in stored:
-        if int(banks.LINE_PORT.fullmatch(cell.ports[cell.halves[0].wordline])[2]) == row:
-            levels = [banks.last(run, f"v({bank.node(cell.output(half))})") for half in cell.halves]
-            count += banks.lost(levels[high], levels[1 - high], vdd)
-    return count
+    return banks.lost_bits(bank, [(cell, high) for cell, high in stored if place(cell)[0] == row], run, vdd)
 
 
 def rendered_nodes(cell, named):
@@ -227,12 +234,9 @@ def write_trip(cell, high, rail, settings, name):
             *lines, f".dc vsweep {settings.vdd:.6g} 0 {-cell_bench.STEP_VOLTS:g}"]
     outputs = [named(cell.output(one)) for one in (half, cell.halves[1 - high])]
     body.append(".save " + " ".join(f"v({one})" for one in [cell_bench.SWEEP, cell_bench.SUPPLY, *outputs]))
-    seeds = {}
-    for index, one in enumerate(cell.halves):
-        for piece in cell.pieces(one):
-            seeds[named(piece)] = settings.vdd if index == high else 0.0
     run = spice.simulate(settings.folder / name, name, f"footer bench static: write trip of {cell.name} from "
-                         f"{half.label} (generated)", settings.header, body, nodesets=seeds,
+                         f"{half.label} (generated)", settings.header, body,
+                         nodesets=seeds(cell, high, named, settings.vdd),
                          known=rendered_nodes(cell, named), seed=settings.seed)
     try:
         return write.trip(run.voltage(cell_bench.SWEEP), run.voltage(outputs[0]), run.voltage(outputs[1]),
@@ -246,6 +250,7 @@ def measure(settings, bench_path):
     sample = sampled(settings.header)
     bank = banks.load([settings.netlist], bench_path)
     stored = banks.checkerboard(bank)
+    footer_elements(bank)
     loaded = time.monotonic()
     notes, seconds = [], {"load": loaded - started}
 

@@ -1,10 +1,8 @@
 import json
-import subprocess
 
-import numpy as np
 import pytest
 
-from footer import bank, corners, equations, sizing, spice, tables
+from footer import bank, cell_bench, corners, equations, sizing, spice, static_bench, tables
 
 from conftest import ROOT
 
@@ -61,3 +59,30 @@ def test_leakage_ratio_matches_the_hand_calculation(schematic_bank, tmp_path):
     hand = 100 * equations.leakage_ratio(found, sleep.vd)
     print(f"tt_27: Vd {sleep.vd:.4f} V, ngspice ratio {sleep.ratio:.3f}%, hand {hand:.3f}%")
     assert hand == pytest.approx(sleep.ratio, rel=0.15)
+
+
+def test_retention_deck_matches_the_whole_bank(schematic_bank, tmp_path):
+    # the whole sleeping bank, solved at the reduced deck's drv and one step below, must hold there and lose
+    # bits below
+    paths, bench = schematic_bank
+    header, vdd = corner_header("tt_27", tmp_path)
+    sleep = bank.sleep(paths, bench, header, vdd, tmp_path / "sleep")
+    loaded = bank.load(paths, bench)
+    stored = bank.checkerboard(loaded)
+    settings = cell_bench.Setup(paths[0], header, tmp_path / "retention", vdd)
+    drv, _, _, why = static_bench.retention(loaded, stored, settings, sleep.vd)
+    assert why is None and drv is not None
+
+    supplies = {"hold.raw": drv, "below.raw": round(drv - static_bench.DRV_STEP, 6)}
+    control = []
+    for name, volts in supplies.items():
+        control += [*(f"alter {source} = {volts:g}" for source in loaded.bench.sources()), "op", f"write {name}"]
+    runs = spice.simulate(tmp_path / "bank", "bank", "whole bank at the retention deck's drv (generated)", header,
+                          bank.deck(loaded, 0) + bank.saves(bank.kept(loaded)),
+                          nodesets=bank.nodesets(loaded, stored, vdd), known=loaded.known, control=[*control, "quit"],
+                          outputs=list(supplies), abstol=spice.LEAKAGE_ABSTOL)
+    lost = {name: bank.lost_bits(loaded, stored, runs[name], volts) for name, volts in supplies.items()}
+    print(f"tt_27: drv {drv * 1e3:.0f} mV, bits lost by the whole bank there {lost['hold.raw']}, "
+          f"one step below {lost['below.raw']}")
+    assert lost["hold.raw"] == 0
+    assert lost["below.raw"] > 0

@@ -4,7 +4,7 @@ import types
 import numpy as np
 import pytest
 
-from footer import bank, corners, spice, static_bench
+from footer import corners, spice, static_bench
 from footer.__main__ import main
 from footer.snm import Butterfly
 
@@ -151,3 +151,10 @@ def test_a_bank_that_loses_its_data_gives_zero(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "hold_snm_mv = 0\n" in out
     assert "8 of 8 cells lost their bit in sleep" in err
+
+
+def test_a_bank_without_a_footer_fails(tmp_path):
+    header, vdd = corner_header("tt_27", tmp_path)
+    with pytest.raises(static_bench.StaticError, match="holds no transistor outside its cells, so it has no footer"):
+        run(tmp_path, header, vdd, CASES / "bank_4x2_no_footer.spice", "bank_4x2_no_footer")
+    assert not (tmp_path / "runs/bank").exists()
