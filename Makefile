@@ -9,7 +9,7 @@ NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
 SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 
-.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet
+.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -108,10 +108,20 @@ confirm: setup $(foreach name,wake_buffer log_buffer,build/netlist/sim/$(name).s
 brute-force: setup build/netlist/sim/wake_buffer_tb.spice
 	$(PYTHON) -m footer brute --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice
 
-# the datasheet table of the static bench, from the runs of the last make signoff; RUN names them
+# the footer-width study, outside CI: the timing bench at fractions of the gated-ground width at ss -40 C and at the
+# split row's worst corner; RUN names the commit
+WIDTH_CORNERS ?= ss_m40 fs_m40
+width-study: setup build/netlist/sim/wake_buffer_tb.spice
+	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the runs"; exit 1; }
+	$(PYTHON) -m footer width-study --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice \
+	  $(addprefix --corner ,$(WIDTH_CORNERS)) --run "$(RUN)" --output doc/wake_buffer_width.rst
+
+# the datasheet tables of the static and timing benches, from the runs of the last make signoff; RUN names them
 datasheet:
 	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the runs"; exit 1; }
 	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/static --name wake_buffer --run "$(RUN)" > doc/wake_buffer_static.rst
+	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/timing --bench timing --name wake_buffer --run "$(RUN)" \
+	  > doc/wake_buffer_timing.rst
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

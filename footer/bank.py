@@ -159,12 +159,12 @@ def nodesets(bank, stored, vdd):
     return levels
 
 
-def deck(bank, wake):
+def deck(bank, wake, values=None, precharge=None):
     lines = [f'.include "{path.resolve()}"' for path in bank.paths]
     # every DC iteration with nodesets looks up each nodeset node's row across the whole matrix, and KLU's
     # lookup halves the sleep run against the default solver
     lines.append(".option klu")
-    return lines + bank.bench.lines({bank.bench.wake: wake})
+    return lines + bank.bench.lines({bank.bench.wake: wake, **(values or {})}, precharge)
 
 
 def saves(vectors):

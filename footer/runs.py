@@ -1,4 +1,4 @@
-"""What the static bench left in signoff's run folders: the datasheet table and the count of bank loads and
+"""What the bank benches left in signoff's run folders: the datasheet tables and the count of bank loads and
 seconds that CI prints."""
 
 import json
@@ -12,6 +12,8 @@ SAMPLE = re.compile(r"(.+)_sample_(\d+)")
 PREDICTED = (("vd_v", "vd", "Vd (mV)", 1e3), ("leakage_ratio_pct", "leakage_ratio_pct", "leakage ratio (%)", 1.0))
 MARGINS = (("hold_snm_mv", "hold SNM (mV)"), ("read_snm_mv", "read SNM (mV)"), ("write_trip_mv", "write trip (mV)"),
            ("drv_mv", "drv (mV)"))
+TIMING_PREDICTED = (("wake_ns", "wake_ns", "wake (ps)", 1e3), ("split_ratio", "split_ratio", "split ratio", 1.0))
+TIMING_SHOWN = (("wake_read_errors", "read errors"),)
 AGREEMENT = 0.30
 
 
@@ -19,25 +21,25 @@ class RunsError(FooterError):
     pass
 
 
-def collect(folder):
-    """{run name: the static bench's record} of every run under folder."""
+def collect(folder, bench="static"):
+    """{run name: the bench's record} of every run under folder."""
     folder = Path(folder)
     if not folder.is_dir():
         raise RunsError(f"{folder}: no such run folder")
     found = {}
-    for path in sorted(folder.glob("*/static.json")):
+    for path in sorted(folder.glob(f"*/{bench}.json")):
         try:
             record = json.loads(path.read_text())
             float(record["seconds"]["total"]), int(record["loads"]), dict(record["figures"])
         except (json.JSONDecodeError, KeyError, TypeError, ValueError) as error:
-            raise RunsError(f"{path}: not a static bench record ({error})") from None
+            raise RunsError(f"{path}: not a {bench} bench record ({error})") from None
         found[path.parent.name] = record
     if not found:
-        raise RunsError(f"{folder}: no static bench record")
+        raise RunsError(f"{folder}: no {bench} bench record")
     return found
 
 
-def summary(records):
+def summary(records, bench="static"):
     """One line each for the corner runs and the samples: runs, bank loads and seconds."""
     lines = []
     for kind, chosen in (("corners", {name: record for name, record in records.items() if not SAMPLE.fullmatch(name)}),
@@ -47,7 +49,7 @@ def summary(records):
         loads = sum(record["loads"] for record in chosen.values())
         seconds = sum(record["seconds"]["total"] for record in chosen.values())
         slowest = max(chosen, key=lambda name: chosen[name]["seconds"]["total"])
-        lines.append(f"static bench, {kind}: {len(chosen)} runs, {loads} bank loads, {seconds:.0f} s in all, "
+        lines.append(f"{bench} bench, {kind}: {len(chosen)} runs, {loads} bank loads, {seconds:.0f} s in all, "
                      f"slowest {slowest} {chosen[slowest]['seconds']['total']:.0f} s")
     return lines
 
@@ -58,13 +60,13 @@ def difference(predicted, measured):
     return (predicted - measured) / measured
 
 
-def table(records, predictions, order):
+def table(records, predictions, order, predicted_columns=PREDICTED, shown=MARGINS):
     """The datasheet's table in reStructuredText, a row for each corner in order, and the misses beyond
     AGREEMENT as (corner, heading, predicted, measured, difference)."""
     heading = ["corner"]
-    for _, _, words, _ in PREDICTED:
+    for _, _, words, _ in predicted_columns:
         heading += [words, "tool", "diff"]
-    heading += [words for _, words in MARGINS]
+    heading += [words for _, words in shown]
     rows, misses = [], []
     for corner in order:
         if corner not in records:
@@ -72,16 +74,18 @@ def table(records, predictions, order):
         if corner not in predictions:
             raise RunsError(f"the sizing file predicts nothing at {corner}")
         record, predicted = records[corner], predictions[corner]
-        measured_values = {"vd": record["vd"], **record["figures"]}
+        measured_values = {**record["figures"], "vd": record.get("vd")}
         row = [corner]
-        for key, name, words, scale in PREDICTED:
-            measured = measured_values[name] * (scale if name == "vd" else 1.0)
+        for key, name, words, scale in predicted_columns:
+            if measured_values.get(name) is None:
+                raise RunsError(f"the record at {corner} holds no {name}")
+            measured = measured_values[name] * scale
             tool = predicted[key] * scale
             miss = difference(tool, measured)
             row += [f"{measured:.4g}", f"{tool:.4g}", f"{100 * miss:+.1f}%"]
             if abs(miss) > AGREEMENT:
                 misses.append((corner, words, tool, measured, miss))
-        row += [f"{record['figures'][key]:.4g}" if key in record["figures"] else "none" for key, _ in MARGINS]
+        row += [f"{record['figures'][key]:.4g}" if key in record["figures"] else "none" for key, _ in shown]
         rows.append(row)
     widths = [max(len(line[column]) for line in [heading, *rows]) for column in range(len(heading))]
     rule = " ".join("=" * width for width in widths)

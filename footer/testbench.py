@@ -32,18 +32,28 @@ class Testbench:
     wordlines: dict
     bitlines: dict
 
-    def lines(self, values=None):
-        """The testbench's elements as deck lines, with the sources in values given new values."""
+    def lines(self, values=None, precharge=None):
+        """The testbench's elements as deck lines, with the sources in values given new values.
+
+        precharge, when given, is the value of a resistor rpre_SOURCE that the bench puts between each bit-line
+        source and its bit line, so that it can let the bit lines float."""
         values = values or {}
         unknown = set(values) - {element.name.lower() for element in self.elements}
         if unknown:
             raise TestbenchError(f"{self.path}: no element {', '.join(sorted(unknown))} to set")
+        bitlines = set(self.bitlines.values()) if precharge else set()
         out = []
         for element in self.elements:
-            value = values.get(element.name.lower())
+            name = element.name.lower()
+            value = values.get(name)
             if value is not None:
                 element = dataclasses.replace(element, value=str(value))
-            out.append(element.text())
+            if name in bitlines:
+                line = element.nodes[0]
+                out += [element.text(nodes=[f"{line}_pre", *element.nodes[1:]]),
+                        f"rpre_{name} {line}_pre {line} {precharge}"]
+            else:
+                out.append(element.text())
         return out
 
     def sources(self):

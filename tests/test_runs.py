@@ -83,3 +83,27 @@ def test_a_missing_drv_reads_none(tmp_path):
                                                   for name in ("tt_27", "tt_125")}, ["tt_27", "tt_125"])
     lines = text.splitlines()
     assert lines[3].rstrip().endswith("none") and lines[4].rstrip().endswith("280")
+
+
+def test_timing_records_are_read_by_their_own_name(tmp_path):
+    place = tmp_path / "ss_m40"
+    place.mkdir()
+    (place / "timing.json").write_text(json.dumps({"figures": {"wake_ns": 0.1}, "seconds": {"total": 80.0},
+                                                   "loads": 1}))
+    assert runs.summary(runs.collect(tmp_path, "timing"), "timing") == [
+        "timing bench, corners: 1 runs, 1 bank loads, 80 s in all, slowest ss_m40 80 s"]
+    with pytest.raises(runs.RunsError, match="no static bench record"):
+        runs.collect(tmp_path)
+
+
+@pytest.mark.parametrize("tool, listed", [(0.1301, True), (0.1299, False)])
+def test_timing_table_compares_the_wake_time_in_picoseconds(tmp_path, tool, listed):
+    place = tmp_path / "ss_m40"
+    place.mkdir()
+    (place / "timing.json").write_text(json.dumps({"figures": {"wake_ns": 0.1, "wake_read_errors": 0,
+                                                               "split_ratio": 1.01},
+                                                   "seconds": {"total": 80.0}, "loads": 1, "vd": 0.4}))
+    text, misses = runs.table(runs.collect(tmp_path, "timing"), {"ss_m40": {"wake_ns": tool, "split_ratio": 1.01}},
+                              ["ss_m40"], runs.TIMING_PREDICTED, runs.TIMING_SHOWN)
+    assert "wake (ps)" in text and " 100 " in text
+    assert [words for _, words, _, _, _ in misses] == (["wake (ps)"] if listed else [])
