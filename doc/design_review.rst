@@ -16,7 +16,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A quarter-width gated-ground device (16 um) still wakes in about 0.13 ns and slows a 100 mV split by under 1.08x, so it fails neither the 1 ns wake row nor the 1.10 split row.
      - high
      - Two fault entries, quarter_width_footer_wake and quarter_width_footer_bitline. The design is not weakened to catch them, and an entry that is not caught stays a listed miss with this calculation. The bit-line load is the periphery's 15 fF.
-     - Not built yet: the bank layout and its fault entries (build step 4). Pending: faults:quarter_width_footer_wake, faults:quarter_width_footer_bitline.
+     - Both entries run in signoff run on the schematic bank through tests/faults/quarter_width_footer.patch (9 of 35 fingers) and the timing bench, and the footer-width study (``make width-study``, doc/wake_buffer.rst, Footer width) gives the whole table of wake time and split ratio against width. DR1_OUTCOME The hand check of the wake time is tests/test_timing_second_simulation.py, test_wake_time_matches_the_wake_integral (the sizing tool's integral against the timing bench at ss -40 C, within 20%).
    * - DR2
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
@@ -46,17 +46,17 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A long transient with a small tstep takes the smallest step throughout and keeps every node, 17 to 83 hours and 29 GB for twenty sleeps.
      - medium
      - Explicit tmax for each phase, breakpoints at the edges, and .save of the measured nets only.
-     - Not built yet: the pattern bench (build step 5). Pending: wake_buffer:spec:pattern.
+     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench's long sleeps come with build step 5. Pending: wake_buffer:spec:pattern.
    * - DR8
      - At tt 27 C the rail rises at about 1.2 mV/us, so a pattern bench with microsecond sleeps never reaches Vd and tests no sleep.
      - medium
      - Each sleep is reached as an operating point with wake low, seeded from the end of the previous transient.
-     - Not built yet: the pattern bench (build step 5). Pending: wake_buffer:spec:pattern.
+     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench's long sleeps come with build step 5. Pending: wake_buffer:spec:pattern.
    * - DR9
      - At ss -40 C with high resistance the read at 1 ns lifts a far piece of the rail, which then crosses 50 mV after the read starts or never.
      - medium
      - Each piece's first fall below 50 mV is taken between the wake edge and the word-line edge.
-     - Not built yet: the timing bench (build step 3). Pending: wake_buffer:spec:wake_time.
+     - The timing bench takes each piece's fall only before the word line's 50% point, and a piece that has not fallen by then takes the whole window (tests/test_timing_bench.py, test_a_fall_after_the_word_line_does_not_count and test_a_piece_just_either_side_of_50_mv_at_the_end_of_the_window). test_a_read_moved_to_0_2_ns_still_times_the_wake runs a 4x2 bank at ss -40 C with the read at 0.2 ns and gets a wake time inside the window.
    * - DR10
      - The 35 mV static-drop rule gives 64 um for any 16-column row, 11 to 15% of the 8x16 bank's area against 12%.
      - medium

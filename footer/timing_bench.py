@@ -53,7 +53,7 @@ def far_row(bank):
 def schedule(vdd):
     """{name: seconds} of the edges, with the pwl sources of wake and the read's word line."""
     wake_half = WAKE_START + EDGE / 2
-    line_start = wake_half + READ_DELAY - LINE_EDGE / 2
+    line_start = wake_half + READ_DELAY
     times = {"wake_half": wake_half, "line_start": line_start, "line_half": line_start + LINE_EDGE / 2,
              "stop": line_start + LINE_EDGE / 2 + READ_WINDOW}
     times["wake"] = f"pwl(0 0 {WAKE_START:g} 0 {WAKE_START + EDGE:g} {vdd:.6g})"

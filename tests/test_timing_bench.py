@@ -50,6 +50,13 @@ def test_a_piece_that_never_falls_takes_the_window():
     assert timing_bench.wake_time(TIMES, rails, 0.1e-9, 0.9e-9) == (pytest.approx(0.8e-9), "b", False)
 
 
+def test_a_piece_that_never_falls_fails_the_1_ns_row():
+    # the word line starts to rise 1 ns after wake's 50% point, so the window, and a piece that never falls in it,
+    # is longer than the row's limit
+    plan = timing_bench.schedule(1.8)
+    assert plan["line_half"] - plan["wake_half"] > 1e-9
+
+
 def test_a_fall_after_the_word_line_does_not_count():
     rails = {"a": ramp_down(0.5e-9, 1e-9)}
     assert timing_bench.wake_time(TIMES, rails, 0.1e-9, 0.9e-9)[2] is False
@@ -125,5 +132,5 @@ def test_a_read_moved_to_0_2_ns_still_times_the_wake(tmp_path, capsys, monkeypat
     assert run(tmp_path, header, vdd) == 0
     out, err = capsys.readouterr()
     wake = float(dict(line.split(" = ") for line in out.splitlines())["wake_ns"])
-    assert 0 < wake <= 0.2 + 1e-6
+    assert 0 < wake <= 0.2 + timing_bench.LINE_EDGE * 1e9 / 2
     assert "wake_ns" in out
