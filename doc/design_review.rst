@@ -16,7 +16,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A quarter-width gated-ground device (16 um) still wakes in about 0.13 ns and slows a 100 mV split by under 1.08x, so it fails neither the 1 ns wake row nor the 1.10 split row.
      - high
      - Two fault entries, quarter_width_footer_wake and quarter_width_footer_bitline. The design is not weakened to catch them, and an entry that is not caught stays a listed miss with this calculation. The bit-line load is the periphery's 15 fF.
-     - Both entries run in signoff run on the schematic bank through tests/faults/quarter_width_footer.patch (9 of 35 fingers) and the timing bench, and the footer-width study (``make width-study``, doc/wake_buffer.rst, Footer width) gives the whole table of wake time and split ratio against width. DR1_OUTCOME The hand check of the wake time is tests/test_timing_second_simulation.py, test_wake_time_matches_the_wake_integral (the sizing tool's integral against the timing bench at ss -40 C, within 20%).
+     - Both entries run in signoff run on the schematic bank through tests/faults/quarter_width_footer.patch (9 of 35 fingers) and the timing bench, and the footer-width study (``make width-study``, doc/wake_buffer.rst, Footer width) gives the whole table of wake time and split ratio against width. Neither is caught, and both stand in signoff/pending as listed misses: the 9-finger bank wakes in 0.369 ns at ss -40 C and splits at 1.019 at worst, and the wake row first fails at 2 fingers. The hand check of the wake time is tests/test_timing_second_simulation.py, test_wake_time_matches_the_wake_integral (the sizing tool's integral against the timing bench at ss -40 C, within 20%).
    * - DR2
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
