@@ -72,6 +72,28 @@ A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alo
 
 The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
 
+Timing bench
+------------
+
+``python3 -m footer bench timing`` loads the bank once per corner. One ngspice session finds the sleep point as the static bench does, then runs three transients. A bench resistor of 1 kOhm stands between each bit-line source and its bit line. It lets go of the bit line (1e12 Ohm) when the transients start, and .ic holds every bit line at vdd in the transients' own operating points, so the bit lines are precharged and floating, with 15 fF each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - figure
+     - method
+   * - wake_ns
+     - From the sleep point, wake rises with a 50 ps edge at 100 ps. For each piece of vgnd, the first fall below 50 mV between wake's 50% point and the word line's 50% point, and the latest piece. A piece that does not fall in that window takes the whole window, which fails the row. The transient checks that the rail starts within 5 mV of the sleep point's Vd.
+   * - wake_read_errors
+     - In the same transient, word line 0 (the row farthest from the footer, which the schematic and the layout both place beyond the last row) starts to rise 1 ns after wake's 50% point, with a 10 ps edge, so a rail piece that never falls takes a window of 1.005 ns, past the 1 ns limit. The sign of each column's split at 100 mV, or at the end of the 0.5 ns window, is the bit read. The count of wrong bits, plus every cell of the bank that no longer holds its bit at the end.
+   * - split_ratio
+     - The same transient with wake high throughout, so the bank is active and settled: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
+
+Each transient keeps only the bank's own nets (the rail pieces, wake, the word and bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), about 430 time points each. The bench prints its time points and seconds.
+
+The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
+
 Results
 -------
 
@@ -100,32 +122,10 @@ Footer width
 
 The wake time grows about as the inverse of the width, from 0.10 ns at 35 fingers to 0.79 ns at 4, and at 2 fingers or fewer the rail has not fallen below 50 mV when the word line rises, so the bench gives the whole window of 1.005 ns and the row fails there. The split ratio moves only from 1.015 to 1.02 over the whole study, because the rail's own capacitance supplies a read's charge, and no width of the study fails the 1.1 limit. The quarter-width fault's bank (9 fingers) wakes in 0.369 ns at ss -40 C and splits at 1.019 times the tied bank, so neither of its entries is caught, as design review DR1 expected.
 
-Timing bench
-------------
-
-``python3 -m footer bench timing`` loads the bank once per corner. One ngspice session finds the sleep point as the static bench does, then runs three transients. A bench resistor of 1 kOhm stands between each bit-line source and its bit line. It lets go of the bit line (1e12 Ohm) when the transients start, and .ic holds every bit line at vdd in the transients' own operating points, so the bit lines are precharged and floating, with 15 fF each.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - figure
-     - method
-   * - wake_ns
-     - From the sleep point, wake rises with a 50 ps edge at 100 ps. For each piece of vgnd, the first fall below 50 mV between wake's 50% point and the word line's 50% point, and the latest piece. A piece that does not fall in that window takes the whole window, which fails the row. The transient checks that the rail starts within 5 mV of the sleep point's Vd.
-   * - wake_read_errors
-     - In the same transient, word line 0 (the row farthest from the footer, which the schematic and the layout both place beyond the last row) starts to rise 1 ns after wake's 50% point, with a 10 ps edge, so a rail piece that never falls takes a window of 1.005 ns, past the 1 ns limit. The sign of each column's split at 100 mV, or at the end of the 0.5 ns window, is the bit read. The count of wrong bits, plus every cell of the bank that no longer holds its bit at the end.
-   * - split_ratio
-     - The same transient with wake high throughout, so the bank is active and settled: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
-
-Each transient keeps only the rail pieces, wake, the word line, the bit lines and the cells' storage nodes, with a largest step of 4 ps (a tenth of the fastest wake fall), about 430 time points each. The bench prints its time points and seconds.
-
-The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
-
 Mismatch samples
 ----------------
 
-In the same run signoff drew 30 samples at tt 27 C. The least hold SNM was 506.3 mV (sample 20) against the every-sample limit of 150 mV, and the mean less three sigma was 497.9 mV against the stretch limit of 100 mV. Both are met on the schematic. The samples take the schematic cell and footer, since the extracted ones come with the layout.
+In the run of commit 6518c70 signoff drew 30 samples at tt 27 C, with the same figures as in the run of commit 28ac5c3. The least hold SNM was 506.3 mV (sample 20) against the every-sample limit of 150 mV, and the mean less three sigma was 497.9 mV against the stretch limit of 100 mV. Both are met on the schematic. The samples take the schematic cell and footer, since the extracted ones come with the layout.
 
 Faults
 ------
@@ -161,4 +161,4 @@ A label that joins vgnd to vss stops xschem's netlister, which would be a crash 
 Cost
 ----
 
-In the same run on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. In the run of commit 6518c70 the timing bench's eleven corner runs took 1130 s (the slowest 116 s at sf -40 C), and the four fault entries 530 s. ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.
+In the same run on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. In the run of commit 6518c70 the timing bench's eleven corner runs took 1130 s (the slowest 116 s at sf -40 C), and the four fault entries 530 s. ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run. With the timing bench, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, of which the timing bench's corner runs were 968 s of bench time and the four fault entries 715 s. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.
