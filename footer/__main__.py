@@ -21,12 +21,7 @@ def main(argv=None):
     cell.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
     cell.add_argument("--cell", help="subcircuit to measure (default the netlist's first)")
 
-    static = benches.add_parser("static", help="margins, write trip, leakage ratio and drv of a footed bank")
-    static.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
-    static.add_argument("--netlist", help="netlist of the bank in place of $SIGNOFF_NETLIST")
-    static.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
-    static.add_argument("--dir", help="folder for the runs in place of $SIGNOFF_DIR (default build/runs/static)")
-    static.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
+    bank_bench(benches, "static", "margins, write trip, leakage ratio and drv of a footed bank")
 
     runs = commands.add_parser("runs", help="bank loads and seconds of a bank bench's runs in a signoff folder")
     runs.add_argument("folder", help="signoff's folder of the bench, e.g. build/signoff/wake_buffer/spec/static")
@@ -38,12 +33,7 @@ def main(argv=None):
     sheet.add_argument("--run", required=True, help="the command and commit that made the runs, for the table's note")
     sheet.add_argument("--bench", default="static", choices=("static", "timing"))
 
-    timing = benches.add_parser("timing", help="wake time, the first read after wake and the bit-line split of a bank")
-    timing.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
-    timing.add_argument("--netlist", help="netlist of the bank in place of $SIGNOFF_NETLIST")
-    timing.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
-    timing.add_argument("--dir", help="folder for the runs in place of $SIGNOFF_DIR (default build/runs/timing)")
-    timing.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
+    bank_bench(benches, "timing", "wake time, the first read after wake and the bit-line split of a bank")
 
     study = commands.add_parser("width-study", help="the timing bench at fractions of the gated-ground width")
     study.add_argument("--name", required=True)
@@ -152,6 +142,15 @@ def _study(args):
     Path(args.output).write_text(text)
     sys.stdout.write(text)
     return 0
+
+
+def bank_bench(benches, name, words):
+    bench = benches.add_parser(name, help=words)
+    bench.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
+    bench.add_argument("--netlist", help="netlist of the bank in place of $SIGNOFF_NETLIST")
+    bench.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
+    bench.add_argument("--dir", help=f"folder for the runs in place of $SIGNOFF_DIR (default build/runs/{name})")
+    bench.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
 
 
 def whole(text):

@@ -13,8 +13,6 @@ from . import cell_bench, spice, static_bench
 from .errors import FooterError
 
 FIGURES = ("wake_ns", "wake_read_errors", "split_ratio")
-WAKE_START = 100e-12
-EDGE = 50e-12
 # the decoder's word-line edge, short against the split so that the split time is the bit lines' own
 LINE_EDGE = 10e-12
 # the word line of the read starts to rise this long after wake's 50% point
@@ -52,11 +50,11 @@ def far_row(bank):
 
 def schedule(vdd):
     """{name: seconds} of the edges, with the pwl sources of wake and the read's word line."""
-    wake_half = WAKE_START + EDGE / 2
+    wake_half = banks.WAKE_START + banks.WAKE_RISE / 2
     line_start = wake_half + READ_DELAY
     times = {"wake_half": wake_half, "line_start": line_start, "line_half": line_start + LINE_EDGE / 2,
              "stop": line_start + LINE_EDGE / 2 + READ_WINDOW}
-    times["wake"] = f"pwl(0 0 {WAKE_START:g} 0 {WAKE_START + EDGE:g} {vdd:.6g})"
+    times["wake"] = f"pwl(0 0 {banks.WAKE_START:g} 0 {banks.WAKE_START + banks.WAKE_RISE:g} {vdd:.6g})"
     times["line"] = f"pwl(0 0 {line_start:g} 0 {line_start + LINE_EDGE:g} {vdd:.6g})"
     return times
 
