@@ -161,4 +161,4 @@ A label that joins vgnd to vss stops xschem's netlister, which would be a crash 
 Cost
 ----
 
-In the same run on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. In the run of commit 6518c70 the timing bench's eleven corner runs took 1130 s (the slowest 116 s at sf -40 C), and the four fault entries 530 s. ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run. With the timing bench, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, of which the timing bench's corner runs were 968 s of bench time and the four fault entries 715 s. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.
+In ``make signoff`` at commit 28ac5c3 on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. In the run of commit 6518c70 the timing bench's eleven corner runs took 1130 s (the slowest 116 s at sf -40 C), and the four fault entries 530 s. ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run. With the timing bench, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, of which the timing bench's corner runs were 968 s of bench time and the four fault entries 715 s. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.
