@@ -8,6 +8,7 @@ NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
 # simulation netlists carry the kit's estimates of diffusion area and perimeter, which the LVS netlists leave out
 SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
+BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 
 .PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study
 .DELETE_ON_ERROR:
@@ -125,9 +126,9 @@ datasheet:
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DEVICES := build/layout/pull_down.gds build/layout/access.gds build/layout/pull_up.gds
+DEVICES := $(addprefix build/layout/,pull_down.gds access.gds pull_up.gds gated_ground.gds diode.gds)
 
-layouts: $(LAYOUTS)
+layouts: $(LAYOUTS) $(BANK_LAYOUTS)
 
 $(DEVICES) &: layout/devices.tcl build/sizes.tcl
 	@mkdir -p build/layout
@@ -138,6 +139,10 @@ $(DEVICES) &: layout/devices.tcl build/sizes.tcl
 $(LAYOUTS) &: layout/bitcell.py $(DEVICES)
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/bitcell.py build/layout build/gds
+
+$(BANK_LAYOUTS) &: layout/bank.py layout/bitcell.py $(SIZING) $(DEVICES)
+	@mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/bank.py $(SIZING) build/layout build/gds
 
 # tests and sign-off
 test: all unit signoff
