@@ -34,6 +34,10 @@ def main(argv=None):
     sheet.add_argument("--bench", default="static", choices=("static", "timing"))
 
     bank_bench(benches, "timing", "wake time, the first read after wake and the bit-line split of a bank")
+    area = benches.add_parser("area", help="the footer's area as a share of the bank without it, from the layout")
+    area.add_argument("--gds", default="build/gds/wake_buffer.gds", help="the bank's layout")
+    area.add_argument("--bank", default="wake_buffer", help="the bank's cell")
+    area.add_argument("--footer", default="footer", help="the footer's cell")
 
     study = commands.add_parser("width-study", help="the timing bench at fractions of the gated-ground width")
     study.add_argument("--name", required=True)
@@ -91,6 +95,10 @@ def main(argv=None):
             from . import timing_bench
 
             return timing_bench.main(args)
+        elif args.command == "bench" and args.bench == "area":
+            from . import area_bench
+
+            return area_bench.main(args)
         elif args.command == "bench" and args.bench == "static":
             from . import static_bench
 
