@@ -31,6 +31,7 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 |---|---|---|
 | cell | `python3 -m footer bench cell` | hold and read SNM and write trip of the lone bitcell |
 | static | `python3 -m footer bench static --testbench build/netlist/sim/wake_buffer_tb.spice` | hold and read SNM, write trip, leakage ratio and drv of the bank, from one load of the bank in its xschem testbench |
+| area | `python3 -m footer bench area` | the footer strip's area as a share of the bank without it, from the bounding boxes in build/gds/wake_buffer.gds |
 
 After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds, which CI prints too. doc/wake_buffer.rst is the wake buffer's datasheet.
 
@@ -40,7 +41,7 @@ The project needs the command `signoff`, installed on the machine, for sign-off.
 
 ## Tools and packages
 
-The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. spicelib starts every ngspice run and reads its raw files. Every package that the requirements name is served by the registries here, so none was replaced.
+The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. spicelib starts every ngspice run and reads its raw files. The area bench reads the layout with KLayout's Python module, which the machine provides. Every package that the requirements name is served by the registries here, so none was replaced.
 
 ## Repository
 
