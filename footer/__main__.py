@@ -38,6 +38,7 @@ def main(argv=None):
     area.add_argument("--gds", default="build/gds/wake_buffer.gds", help="the bank's layout")
     area.add_argument("--bank", default="wake_buffer", help="the bank's cell")
     area.add_argument("--footer", default="footer", help="the footer's cell")
+    area.add_argument("--netlist", help="the bank's netlist in place of $SIGNOFF_NETLIST, which must define the bank")
 
     study = commands.add_parser("width-study", help="the timing bench at fractions of the gated-ground width")
     study.add_argument("--name", required=True)

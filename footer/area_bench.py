@@ -1,10 +1,12 @@
 """The area bench: the footer strip's area as a share of the bank without it, from the bank's GDS."""
 
+import os
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+from . import netlist
 from .errors import FooterError
 
 FIGURES = ("overhead_pct", "footer_um2", "array_um2")
@@ -75,6 +77,14 @@ def beside(bank, footer, placed):
     return found
 
 
+def layout_ports(path, bank_name):
+    """The texts labelled in the bank's top cell."""
+    layout = read(path)
+    top = cell(layout, bank_name, path)
+    return {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
+            if shape.is_text()}
+
+
 def measure(path, bank_name, footer_name):
     layout = read(path)
     bank, footer = cell(layout, bank_name, path), cell(layout, footer_name, path)
@@ -100,8 +110,25 @@ def measure(path, bank_name, footer_name):
     return figures, sizes
 
 
+def netlist_bank(path, bank_name):
+    """The ports of the bank's subcircuit in the netlist under test, so that the figure belongs to that circuit."""
+    if not path:
+        raise AreaError("no netlist: give --netlist or set $SIGNOFF_NETLIST")
+    try:
+        found = netlist.read(path).subcircuit(bank_name)
+    except netlist.NetlistError as error:
+        raise AreaError(str(error)) from None
+    return found.ports
+
+
 def main(options):
     figures, sizes = measure(options.gds, options.bank, options.footer)
+    ports = netlist_bank(options.netlist or os.environ.get("SIGNOFF_NETLIST"), options.bank)
+    labels = layout_ports(options.gds, options.bank)
+    if set(ports) != labels:
+        raise AreaError(f"the netlist's {options.bank} has ports {' '.join(sorted(set(ports) - labels)) or '-'} that the "
+                        f"layout does not label, and the layout labels {' '.join(sorted(labels - set(ports))) or '-'} "
+                        "that the netlist lacks, so the layout is not the circuit under test")
     sys.stdout.write("".join(f"{name} = {figures[name]:.4g}\n" for name in FIGURES))
     print(f"footer: area bench: {sizes}", file=sys.stderr)
     return 0

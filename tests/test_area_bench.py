@@ -11,6 +11,17 @@ MET2 = (69, 20)
 CELL = (2660, 4640)
 STRAP = 1300  # the vdd strap's met1 beyond the array, in layout/bank.py
 GDS = ROOT / "build/gds"
+PORTS = ("wake", "vgnd", "vss")
+LABEL = (68, 5)
+
+
+@pytest.fixture(autouse=True)
+def bank_netlist(tmp_path, monkeypatch):
+    """A netlist of the bank whose ports the test banks label, given as signoff gives it."""
+    path = tmp_path / "bank.spice"
+    path.write_text(f".subckt wake_buffer {' '.join(PORTS)}\nr1 wake vgnd 1k\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(path))
+    return path
 
 
 def bank_gds(path, rows=4, columns=3, cell=CELL, footer=(7980, 3185), strap=STRAP, footer_y=0, footers=1,
@@ -38,6 +49,8 @@ def bank_gds(path, rows=4, columns=3, cell=CELL, footer=(7980, 3185), strap=STRA
         bank.shapes(layout.layer(*MET2)).insert(db.Box(width, array_y, width + strap, array_y + rows * cell[1]))
     if extra:
         bank.shapes(layout.layer(*MET2)).insert(extra)
+    for index, port in enumerate(PORTS):
+        bank.shapes(layout.layer(*LABEL)).insert(db.Text(port, db.Trans(100 * index, array_y + 100)))
     layout.write(str(path))
     return path
 
@@ -86,7 +99,8 @@ def test_overhead_in_either_cell_order(tmp_path, capsys, footer_first, footer):
     assert figures(capsys, "--gds", path)["overhead_pct"] == pytest.approx(expected, rel=1e-3)
 
 
-def test_named_cells(tmp_path, capsys):
+def test_named_cells(tmp_path, capsys, bank_netlist):
+    bank_netlist.write_text(bank_netlist.read_text() + bank_netlist.read_text().replace("wake_buffer", "log_buffer"))
     layout = db.Layout()
     layout.read(str(bank_gds(tmp_path / "bank.gds")))
     layout.rename_cell(layout.cell("wake_buffer").cell_index(), "log_buffer")
@@ -104,7 +118,8 @@ def test_swapped_cells_fail(tmp_path, capsys):
 
 # the drawn wake buffer, which CI builds with make all before the unit tests
 
-def test_wake_buffer_layout_by_hand(capsys):
+def test_wake_buffer_layout_by_hand(capsys, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "build/netlist/wake_buffer.spice"))
     for name in ("wake_buffer", "bitcell", "footer"):
         assert (GDS / f"{name}.gds").is_file(), f"{GDS / name}.gds is missing: run make layouts"
     boxes = {}
@@ -167,3 +182,19 @@ def test_footer_on_top_fails(tmp_path, capsys):
 def test_shape_beside_the_footer_fails(tmp_path, capsys):
     path = bank_gds(tmp_path / "bank.gds", extra=db.Box(3 * CELL[0] + 100, 0, 3 * CELL[0] + 600, 1000))
     assert "reach below its top edge at 3.185 um" in failure(capsys, "--gds", path)
+
+
+def test_missing_netlist_fails(tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    assert "no netlist" in failure(capsys, "--gds", bank_gds(tmp_path / "bank.gds"))
+
+
+def test_netlist_without_the_bank_fails(tmp_path, capsys, bank_netlist):
+    bank_netlist.write_text(".subckt other a b\nr1 a b 1k\n.ends\n")
+    assert "no .subckt wake_buffer" in failure(capsys, "--gds", bank_gds(tmp_path / "bank.gds"))
+
+
+def test_netlist_with_other_ports_fails(tmp_path, capsys, bank_netlist):
+    bank_netlist.write_text(".subckt wake_buffer wake vgnd vdd\nr1 wake vgnd 1k\n.ends\n")
+    error = failure(capsys, "--gds", bank_gds(tmp_path / "bank.gds"))
+    assert "ports vdd that the layout does not label" in error and "labels vss that the netlist lacks" in error
