@@ -88,9 +88,11 @@ def corner_cells(bank, stored):
 
 
 def footer_elements(bank):
-    """The bank's elements outside its cells, which must hold a transistor."""
+    """The bank's elements outside its cells but its capacitors, which must hold a transistor. The reduced decks
+    are DC runs, where a capacitor is open, and an extracted bank's coupling capacitors would reach cells that the
+    deck leaves out and float their nodes."""
     own = {id(element) for one in bank.cells for element in one.elements}
-    found = [element for element in bank.flat.elements if id(element) not in own]
+    found = [element for element in bank.flat.elements if id(element) not in own and element.kind != "c"]
     if not any(element.polarity for element in found):
         raise StaticError(f"{bank.name} holds no transistor outside its cells, so it has no footer")
     return found
