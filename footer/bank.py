@@ -149,13 +149,14 @@ def checkerboard(bank):
 
 
 def nodesets(bank, stored, vdd):
-    """{deck node: volts} on every piece of every storage net of the cells, each cell given its high half."""
-    pieces = bank.cells[0].nets.pieces()
+    """{deck node: volts} on the output piece of every storage net of the cells, each cell given its high half.
+    One piece a net is enough, since wiring resistors join the rest to it, and ngspice looks up every nodeset
+    node on each DC iteration: on an extracted bank with resistance, nodesets on all 3,968 pieces took four
+    fifths of an op's time."""
     levels = {}
     for cell, high in stored:
         for index, half in enumerate(cell.halves):
-            for piece in pieces[half.storage]:
-                levels[bank.node(piece)] = vdd if index == high else 0.0
+            levels[bank.node(cell.output(half))] = vdd if index == high else 0.0
     return levels
 
 
