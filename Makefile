@@ -9,6 +9,7 @@ NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
 SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
+LEFS := build/lef/wake_buffer.lef
 
 .PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study
 .DELETE_ON_ERROR:
@@ -128,7 +129,7 @@ datasheet:
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEVICES := $(addprefix build/layout/,pull_down.gds access.gds pull_up.gds gated_ground.gds diode.gds)
 
-layouts: $(LAYOUTS) $(BANK_LAYOUTS)
+layouts: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS)
 
 $(DEVICES) &: layout/devices.tcl build/sizes.tcl
 	@mkdir -p build/layout
@@ -143,6 +144,12 @@ $(LAYOUTS) &: layout/bitcell.py $(DEVICES)
 $(BANK_LAYOUTS) &: layout/bank.py layout/bitcell.py $(SIZING) $(DEVICES)
 	@mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/bank.py $(SIZING) build/layout build/gds
+
+# a bank's pins are its schematic's ports, with the directions of its PININFO line
+build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
+	@mkdir -p $(@D)
+	CELL=$* GDS=$< NETLIST=build/netlist/$*.spice LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	@test -s $@
 
 # tests and sign-off
 test: all unit signoff

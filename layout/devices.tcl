@@ -29,6 +29,16 @@ proc draw_device {role out options} {
         }
     }
 
+    # the generator draws a device about its centre on the 5 nm grid, so it rounds a w or l that is no multiple
+    # of 10 nm as it paints, after its check has passed the size (0.841 um is drawn as 0.84 um, which LVS's 1% lets through)
+    foreach key {w l} {
+        set value [dict get $wanted $key]
+        if {abs($value * 100 - round($value * 100)) > 1e-6} {
+            set what [expr {$key eq "w" && $fingers > 1 ? "a finger's w" : $key}]
+            error "$role: $what of [format %g $value] um is no multiple of 10 nm, so the generator would draw it rounded"
+        }
+    }
+
     load $role -silent
     box values 0 0 0 0
     sky130::${device}_draw $parameters
