@@ -149,10 +149,11 @@ def checkerboard(bank):
 
 
 def nodesets(bank, stored, vdd):
-    """{deck node: volts} on the output piece of every storage net of the cells, each cell given its high half.
+    """{deck node: volts} on the output piece of both storage nets of every cell, each cell given its high half.
     One piece a net is enough, since wiring resistors join the rest to it, and ngspice looks up every nodeset
     node on each DC iteration: on an extracted bank with resistance, nodesets on all 3,968 pieces took four
-    fifths of an op's time."""
+    fifths of an op's time. A nodeset on the high half alone left the schematic bank at tt 27 C with every cell
+    between its states (Vd 0.74 V), so both halves keep one."""
     levels = {}
     for cell, high in stored:
         for index, half in enumerate(cell.halves):

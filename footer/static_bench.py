@@ -49,12 +49,19 @@ def sampled(header):
 
 
 def distinct(found):
-    """The cells with their own elements: one cell of each group whose devices, values and wiring agree."""
+    """The cells with their own DC circuits: one cell of each group whose devices, values and wiring agree. The
+    butterflies and write trips are DC sweeps, so capacitors, which an extracted bank gives every cell in its own
+    values, are left out of the comparison, and the elements are compared in a sorted order, since extraction
+    lists each cell's devices in an order of its own."""
     groups = {}
     for cell in found:
+        kept = sorted((element for element in cell.elements if element.kind != "c"),
+                      key=lambda element: (element.kind, (element.model or "").lower(), element.value or "",
+                                           tuple(sorted(element.params.items())),
+                                           tuple(node in cell.ports for node in element.nodes)))
         local = {}
         shape = []
-        for element in cell.elements:
+        for element in kept:
             nodes = tuple(local.setdefault(cell.nets.root(node), len(local)) for node in element.nodes)
             shape.append((element.kind, (element.model or "").lower(), element.value,
                           tuple(sorted(element.params.items())), nodes))
@@ -212,6 +219,34 @@ def session(bank, stored, settings, sample):
     return sleep, {row: runs[name] for row, name in reads.items()}
 
 
+def sample_hold(bank, stored, settings, notes, seconds):
+    """Hold SNM of one mismatch sample, on the reduced deck of the footer and one cell (second review SR1).
+
+    The bank's netlist is read but not simulated. The footer and the first stored cell, each with the sample's
+    mismatch, set the rail, and a mirror repeats the cell's rail current for every other cell of the bank, so the
+    sample's cell stands for all of them. The cell's butterfly is then swept with its rail held at that Vd, in a
+    deck of its own, where ngspice draws its mismatch again. A cell that loses its bit in the reduced deck holds
+    nothing, and its SNM is 0."""
+    mark = time.monotonic()
+    others = len(bank.cells) - 1
+    run, levels, high = reduced(bank, stored, f"fmirror 0 {RAIL} {MIRROR}0 {others}", "sample", settings, ".op", [])
+    vd = float(run.voltage(RAIL)[-1])
+    lost = banks.lost(float(levels[high][-1]), float(levels[1 - high][-1]), settings.vdd)
+    seconds["reduced"] = time.monotonic() - mark
+    cell = stored[0][0]
+    mark = time.monotonic()
+    if lost:
+        notes.append(f"the sample's cell {cell.name} lost its bit in the reduced deck (Vd {vd:.4g} V)")
+        hold = 0.0
+    else:
+        [margins] = cell_bench.butterflies([cell], settings, cases=(("hold", vd),), name="snm")
+        hold = margins[0].margin
+    seconds["snm"] = time.monotonic() - mark
+    notes.append(f"sample: Vd {vd:.4g} V from the reduced deck of the footer and cell {cell.name}, mirrored for "
+                 f"{others} more cells")
+    return Result({"hold_snm_mv": hold * 1e3}, notes, seconds, 0, vd, RAIL, int(lost), True)
+
+
 def row_rail(bank, run):
     return banks.highest({node: banks.last(run, f"v({node})") for node in bank.rails})[1]
 
@@ -255,6 +290,8 @@ def measure(settings, bench_path):
     footer_elements(bank)
     loaded = time.monotonic()
     notes, seconds = [], {"load": loaded - started}
+    if sample:
+        return sample_hold(bank, stored, settings, notes, seconds)
 
     sleep, reads = session(bank, stored, settings, sample)
     seconds["bank"] = sleep.elapsed
@@ -276,8 +313,6 @@ def measure(settings, bench_path):
     hold = 0.0 if sleep.lost else least(margins, 0)
     figures = {"hold_snm_mv": hold * 1e3}
     seconds["snm"] = time.monotonic() - mark
-    if sample:
-        return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, True)
 
     flipped = {row: upset(bank, stored, run, row, settings.vdd) for row, run in reads.items()}
     for row, count in flipped.items():

@@ -86,3 +86,21 @@ def test_retention_deck_matches_the_whole_bank(schematic_bank, tmp_path):
           f"one step below {lost['below.raw']}")
     assert lost["hold.raw"] == 0
     assert lost["below.raw"] > 0
+
+
+def test_sample_deck_matches_the_whole_bank(schematic_bank, tmp_path):
+    # a mismatch sample takes its Vd from the reduced deck of the footer and one mirrored cell; with no mismatch
+    # that Vd and the cell's hold SNM there must be the whole bank's at the samples' corner
+    paths, bench = schematic_bank
+    header, vdd = corner_header("tt_27", tmp_path)
+    loaded = bank.load(paths, bench)
+    stored = bank.checkerboard(loaded)
+    settings = cell_bench.Setup(paths[0], header, tmp_path / "bench", vdd)
+    whole = static_bench.measure(settings, bench)
+    sample = static_bench.sample_hold(loaded, stored, cell_bench.Setup(paths[0], header, tmp_path / "sample", vdd),
+                                      [], {})
+    print(f"tt_27: Vd {whole.vd:.5f} V in the bank, {sample.vd:.5f} V in the reduced deck; hold SNM "
+          f"{whole.figures['hold_snm_mv']:.1f} mV and {sample.figures['hold_snm_mv']:.1f} mV")
+    assert sample.lost == 0
+    assert sample.vd == pytest.approx(whole.vd, rel=0.01)
+    assert sample.figures["hold_snm_mv"] == pytest.approx(whole.figures["hold_snm_mv"], abs=2)
