@@ -93,3 +93,59 @@ def table(records, predictions, order, predicted_columns=PREDICTED, shown=MARGIN
     text += [" ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     text.append(rule)
     return "\n".join(text) + "\n", misses
+
+
+# figures of the extracted and schematic comparison: (bench, key, heading)
+COMPARED = (("static", "vd", "Vd (mV)", 1e3), ("static", "hold_snm_mv", "hold SNM (mV)", 1.0),
+            ("static", "read_snm_mv", "read SNM (mV)", 1.0), ("static", "write_trip_mv", "write trip (mV)", 1.0),
+            ("static", "leakage_ratio_pct", "leakage ratio (%)", 1.0), ("static", "drv_mv", "drv (mV)", 1.0),
+            ("timing", "wake_ns", "wake (ps)", 1e3), ("timing", "wake_read_errors", "read errors", 1.0),
+            ("timing", "split_ratio", "split ratio", 1.0))
+COMPARE_NOTED = 0.05
+
+
+def figure(record, key):
+    """A record's figure, or its Vd, which the static bench keeps beside its figures; None where it is absent."""
+    if key in record["figures"]:
+        return float(record["figures"][key])
+    if key == "vd" and record.get("vd") is not None:
+        return float(record["vd"])
+    return None
+
+
+def compare(extracted, schematic, order):
+    """(rst table, [(corner, heading, extracted, schematic, difference)]) of every compared figure at each corner,
+    with the differences above COMPARE_NOTED. extracted and schematic are {bench: {run name: record}}."""
+    rows, noted = [], []
+    for corner in order:
+        cells = [corner]
+        for bench, key, heading, scale in COMPARED:
+            found = [records.get(bench, {}).get(corner) for records in (extracted, schematic)]
+            if any(record is None for record in found):
+                raise RunsError(f"no {bench} run at {corner} in both the extracted and the schematic runs")
+            values = [figure(record, key) for record in found]
+            if any(value is None for value in values):
+                cells += ["-" if value is None else f"{value * scale:.4g}" for value in values] + ["-"]
+                continue
+            one, other = (value * scale for value in values)
+            if other == 0:
+                cells += [f"{one:.4g}", f"{other:.4g}", "-" if one == 0 else "n/a"]
+                if one != 0:
+                    noted.append((corner, heading, one, other, None))
+                continue
+            change = (one - other) / abs(other)
+            cells += [f"{one:.4g}", f"{other:.4g}", f"{100 * change:+.1f}%"]
+            if abs(change) > COMPARE_NOTED:
+                noted.append((corner, heading, one, other, change))
+        rows.append(cells)
+    headings = ["corner"]
+    for _, _, heading, _ in COMPARED:
+        headings += [f"{heading} ext", "sch", "diff"]
+    return rst_table(headings, rows), noted
+
+
+def rst_table(headings, rows):
+    widths = [max(len(str(cell)) for cell in column) for column in zip(headings, *rows)]
+    rule = " ".join("=" * width for width in widths)
+    line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
+    return "\n".join([rule, line(headings), rule, *(line(row) for row in rows), rule])
