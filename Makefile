@@ -11,7 +11,7 @@ LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 
-.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study
+.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study compare
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -124,6 +124,24 @@ datasheet:
 	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/static --name wake_buffer --run "$(RUN)" > doc/wake_buffer_static.rst
 	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/timing --bench timing --name wake_buffer --run "$(RUN)" \
 	  > doc/wake_buffer_timing.rst
+
+# the extracted bank's static and timing figures beside the schematic bank's, from the runs of the last make signoff;
+# the schematic runs use the same corner headers on xschem's simulation netlist, JOBS at a time; RUN names the commit
+JOBS ?= 4
+SIGNOFF_SPEC := build/signoff/wake_buffer/spec
+compare: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/wake_buffer_tb.spice
+	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the runs"; exit 1; }
+	rm -rf build/schematic
+	for bench in static timing; do \
+	  for header in $(SIGNOFF_SPEC)/$$bench/*/header.spice; do \
+	    corner=$$(basename $$(dirname $$header)); case $$corner in *_sample_*) continue;; esac; \
+	    vdd=$$(sed -n 's/^\.param vdd=//p' $$header); \
+	    echo "$(PYTHON) -m footer bench $$bench --netlist build/netlist/sim/wake_buffer.spice \
+	      --testbench build/netlist/sim/wake_buffer_tb.spice --header $$header --vdd $$vdd \
+	      --dir build/schematic/$$bench/$$corner > /dev/null 2>&1 || echo failed: $$bench $$corner"; \
+	  done; \
+	done | xargs -P $(JOBS) -I{} sh -c '{}'
+	$(PYTHON) -m footer compare $(SIGNOFF_SPEC) build/schematic --name wake_buffer --run "$(RUN)" > doc/wake_buffer_compare.rst
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -69,6 +69,9 @@ class Sleep:
     lower_vd: float
     lower_supply: float
     elapsed: float
+    # why the supply current is not settled, or None: the leakage ratio is then not given, while Vd and the
+    # stored states, which the other figures use, are held to their own check
+    unsettled: str | None = None
 
     @property
     def ratio(self):
@@ -210,12 +213,16 @@ def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
     if tied_supply <= 0:
         raise BankError(f"{tied.folder / tied.name}.raw: the tied bank draws {tied_supply:g} A, so no ratio can be formed")
     settled("Vd", vd, lower_vd, "V", gmin, SETTLE_VOLTS)
-    settled("the sleep supply current", supply, lower_supply, "A", gmin)
+    try:
+        settled("the sleep supply current", supply, lower_supply, "A", gmin)
+        unsettled = None
+    except GminError as error:
+        unsettled = str(error)
 
     count = lost_bits(bank, stored, free, vdd)
     solution = {key[2:-1]: float(values[-1]) for key, values in free.vectors.items()
                 if key.startswith("v(") and key != "v(v-sweep)"}
-    return Sleep(vd, rail, supply, tied_supply, count, solution, lower_vd, lower_supply, elapsed)
+    return Sleep(vd, rail, supply, tied_supply, count, solution, lower_vd, lower_supply, elapsed, unsettled)
 
 
 def lost_bits(bank, stored, run, vdd):
@@ -237,7 +244,11 @@ def sleep(paths, bench, header, vdd, folder, gmin=GMIN):
     runs = spice.simulate(folder, "sleep", f"footer bank {bank.name}: sleep point, tied rail and gmin / 10 (generated)",
                           header, deck(bank, 0) + saves(kept(bank)), nodesets=nodesets(bank, stored, vdd),
                           known=bank.known, control=[*control, "quit"], outputs=outputs, abstol=spice.LEAKAGE_ABSTOL)
-    return sleep_result(bank, stored, runs, vdd, time.monotonic() - started, gmin)
+    found = sleep_result(bank, stored, runs, vdd, time.monotonic() - started, gmin)
+    # confirm and brute force take the leakage ratio from here, so its current must be settled
+    if found.unsettled:
+        raise GminError(found.unsettled)
+    return found
 
 
 def wake(paths, bench, header, vdd, folder, solution):

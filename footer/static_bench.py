@@ -333,7 +333,10 @@ def measure(settings, bench_path):
     figures["write_trip_mv"] = min(trips) * 1e3
     seconds["write"] = time.monotonic() - mark
 
-    figures["leakage_ratio_pct"] = sleep.ratio
+    if sleep.unsettled:
+        notes.append(f"{sleep.unsettled}; no leakage ratio is printed")
+    else:
+        figures["leakage_ratio_pct"] = sleep.ratio
     mark = time.monotonic()
     if sleep.lost:
         notes.append("the bank loses bits at the full supply, so no drv is printed")

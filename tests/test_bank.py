@@ -195,3 +195,31 @@ def test_schematic_bank_at_tt_27(tmp_path):
     assert 0.28 < sleep.vd < 0.36
     assert 9 < sleep.ratio < 15
     assert sum(node.startswith("xbank.") for node in sleep.solution) >= 512
+
+
+
+def small_runs(folder):
+    header, vdd = corner_header("tt_27", folder)
+    loaded = bank.load(SMALL, bench(folder, "bank_4x2"))
+    stored = bank.checkerboard(loaded)
+    control, outputs = bank.sleep_control(loaded, vdd)
+    runs = spice.simulate(folder / "sleep", "sleep", "small bank sleep (generated)", header,
+                          bank.deck(loaded, 0) + bank.saves(bank.kept(loaded)),
+                          nodesets=bank.nodesets(loaded, stored, vdd), known=loaded.known,
+                          control=[*control, "quit"], outputs=outputs, abstol=spice.LEAKAGE_ABSTOL)
+    return loaded, stored, runs, vdd
+
+
+@pytest.mark.parametrize("scale, unsettled", [(1.0099, False), (1.0101, True), (0.9899, True)],
+                         ids=["inside", "just past", "below"])
+def test_an_unsettled_supply_current_is_kept_apart_from_vd(tmp_path, scale, unsettled):
+    # the repeat at a tenth of gmin moves only the sources' currents: Vd stays settled, and only the current,
+    # which the leakage ratio takes, is marked unsettled
+    loaded, stored, runs, vdd = small_runs(tmp_path)
+    lower = runs["lower.raw"]
+    for source in loaded.bench.sources():
+        lower.vectors[f"i({source})"] = runs["free.raw"].vectors[f"i({source})"][-1:] * scale
+    found = bank.sleep_result(loaded, stored, runs, vdd, 0.0)
+    assert (found.unsettled is not None) is unsettled
+    if unsettled:
+        assert "the sleep supply current moves" in found.unsettled
