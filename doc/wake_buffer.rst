@@ -3,7 +3,7 @@ Wake buffer
 
 The wake buffer is a 16x16 array of the project's 6T bitcell whose pull-down sources share one virtual-ground rail, vgnd. A footer at the foot of the array joins vgnd to vss. Its gated-ground nfet (nfet_01v8, 35 fingers of 1 um by 0.15 um) conducts while wake is high. In sleep wake is low, and a diode-connected nfet_01v8 (0.5 um by 0.15 um, gate and drain on vgnd) holds the rail at the voltage Vd where the footer carries the array's leakage. The sizes come from sizing/wake_buffer.json, which ``footer size`` wrote (doc/sizing.rst).
 
-The schematic xschem/wake_buffer.sch and its symbol are written by xschem/generate.py from the sizing file, with the footer cell xschem/footer.sch beside them. ``make`` netlists them with xschem into build/netlist/ (LVS form) and build/netlist/sim/ (simulation form, with the kit's diffusion areas and perimeters). The bank has no layout yet.
+The schematic xschem/wake_buffer.sch and its symbol are written by xschem/generate.py from the sizing file, with the footer cell xschem/footer.sch beside them. ``make`` netlists them with xschem into build/netlist/ (LVS form) and build/netlist/sim/ (simulation form, with the kit's diffusion areas and perimeters), and draws the layout described below.
 
 Pins
 ----
@@ -32,6 +32,22 @@ Pins
    * - vss
      - supply
      - ground and substrate
+
+Layout
+------
+
+``make layouts`` draws the bank. layout/devices.tcl draws the gated-ground device (35 fingers of 1 um, with the generator's gate contacts, which it puts above and below the fingers in turn) and the diode with Magic's sky130 generators, sized from the sizing file, and stops on a size that the generator would change. layout/bank.py places them with klayout.db into the footer strip and tiles the bitcell 16 by 16 over it. Each step stops with a message on a missing device file, a finger or gate whose drawn size is not the sizing file's, or a pin that lands on no shape of its metal (tests/test_layout.py).
+
+The footer strip (cell footer) lies under the array and is as wide as it, 42.56 um, and 3.185 um tall. From its top edge down it holds the vgnd band on met1, which the bottom row's vgnd rail meets; the gated-ground fingers, whose drains reach the band and whose sources reach a vss line on met1; the wake line on met1, which the gate contacts below the fingers reach, with li bars joining the contacts above and below at both ends of the row of fingers; and a row of substrate ties on its own vss line. The diode stands beside the last finger, its gate joined to its drain on li. Met2 straps at the column pitch carry the array's vss straps down to both vss lines and its vgnd straps onto the band, so no tap touches vgnd. The footer is a signed-off cell of its own (drc, lvs and pex with wiring resistance).
+
+The bank wake_buffer mirrors its rows about their shared rails and its columns about their shared edges, as bitcell_2x2 does, so two rows share each vdd rail and each vgnd rail. The vgnd rails and straps join the footer's band, and the vdd rails, which the cell does not join vertically (doc/bitcell.rst), are carried past the last column and joined by a met2 strap there. Every pin is labelled on metal in the top cell: the word lines on met1 at the left edge, the bit lines on met2, wake on the footer's wake line, vgnd on the bottom rail, vdd on its strap and vss on a vss strap. The bank is 43.86 um by 77.425 um (3395.9 um2, signoff's wake_buffer.area_um2). ``make layouts`` also writes its LEF view, build/lef/wake_buffer.lef, with Magic's ``lef write`` (layout/lef.tcl), taking the pins' order and directions from the schematic; vdd is a power pin, vss a ground pin, and vgnd a signal pin, so that no supply hookup at the level above ties the virtual ground to vss.
+
+The area bench (``python3 -m footer bench area``, the stretch row footer_area) reads build/gds/wake_buffer.gds and divides the footer's bounding box by the bank's width times its height above the footer: 135.55 um2 over 3256.2 um2, 4.163% against the stretch limit of 12%. It refuses a layout whose labelled pins are not the ports of the netlist that signoff hands it. tests/test_area_bench.py holds the figure to the hand calculation from the cell and strip dimensions: 16 x 2.66 um plus the 1.3 um vdd strap, by 16 x 4.64 um.
+
+Extraction
+~~~~~~~~~~
+
+signoff extracts the bank with its coupling capacitance only (parasitics "c", 1614 fF of wiring), not with wiring resistance as the architecture asks, and the item stays open on signoff/pending as layout:wake_buffer. The bank extracted with resistance holds 28,854 resistors, about 23,000 of them on the vss, vgnd and vdd meshes, and its matrix of 16,073 equations takes about 1.1 s to factorise with KLU in ngspice-45 against 1 ms for the 8,474 equations of the capacitance-only bank (one operating point at tt 27 C, ``rusage all``). A timing corner of that bank ran past the bench's 900 s limit for one ngspice run. Shorting the vdd and vss meshes still left 0.4 s a factorisation, and neither dropping the resistors above 1 GOhm nor those above 100 kOhm outside a spanning tree made it faster. The two extractions are compared at ss -40 C below.
 
 Testbench
 ---------

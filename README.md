@@ -6,7 +6,7 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, then builds the schematic netlists and the layouts from source into build/ |
+| `make` | installs the Python package, then builds the schematic netlists, the layouts and the bank's LEF view from source into build/ |
 | `make test` | runs the unit tests and `signoff run` on every configuration |
 
 `.ci/run` installs every package it uses and calls `make test`. It prints the open items of signoff/pending and its own wall time.
@@ -20,6 +20,7 @@ The sizing tool has targets of its own, which CI does not run because they take 
 | `make sizing` | sizes both banks with `footer size` and rewrites sizing/wake_buffer.json and sizing/log_buffer.json |
 | `make confirm` | runs both banks' schematics at every corner with `footer confirm` and prints the tool's predictions beside ngspice's figures |
 | `make brute-force` | makes the wake buffer's footer choice again from ngspice runs of the whole bank (`footer brute`) |
+| `make compare RUN=...` | runs the static and timing benches on the schematic bank with the corner headers of the last `make signoff` and writes doc/wake_buffer_compare.rst, the extracted figures beside the schematic ones |
 
 doc/sizing.rst describes the tool and its results.
 
@@ -31,6 +32,7 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 |---|---|---|
 | cell | `python3 -m footer bench cell` | hold and read SNM and write trip of the lone bitcell |
 | static | `python3 -m footer bench static --testbench build/netlist/sim/wake_buffer_tb.spice` | hold and read SNM, write trip, leakage ratio and drv of the bank, from one load of the bank in its xschem testbench |
+| timing | `python3 -m footer bench timing --testbench build/netlist/sim/wake_buffer_tb.spice` | wake time, read errors after wake and bit-line split ratio of the bank, from one load of the bank |
 | area | `python3 -m footer bench area` | the footer strip's area as a share of the bank without it, from the bounding boxes in build/gds/wake_buffer.gds |
 
 After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds, which CI prints too. doc/wake_buffer.rst is the wake buffer's datasheet.
