@@ -172,8 +172,10 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
 # tests and sign-off
 test: all unit signoff
 
+# the tests run on every core that the machine gives this process, each test file on one worker, since a file's
+# fixtures are shared by its tests
 unit: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
 signoff: all
 	signoff run signoff/wake_buffer.toml

@@ -21,7 +21,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
      - The benches find each 6T cell by its cross-coupled gate and drain pairs, use only port names, fail when a nodeset node is missing, and give an SNM of 0 when a cell has lost its data.
-     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The static bench reads the bank only through its ports and the cells it finds, checks every nodeset node before each run, and prints an SNM of 0 with the count of lost bits: tests/test_static_bench.py, test_a_bank_that_loses_its_data_gives_zero (a 4x2 bank without its diode at ff 125 C). The opened_diode_hold entry comes with the bank's layout (build step 4).
+     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The static bench reads the bank only through its ports and the cells it finds, checks every nodeset node before each run, and prints an SNM of 0 with the count of lost bits: tests/test_static_bench.py, test_a_bank_that_loses_its_data_gives_zero (a 4x2 bank without its diode at ff 125 C). opened_diode_hold runs on the extracted bank in ``make signoff`` at commit 0a37c78 and gets its netlist even though LVS fails; the bench finds all 256 cells and gives an SNM of 0 at seven corners, but at ff -40 C and fs -40 C the floating gate leaves the sleep point to gmin (Vd moves by 64% and 16% as gmin falls tenfold), the bench refuses it, and the row's error counts as no catch. Pending: wake_buffer:faults:opened_diode_hold (doc/wake_buffer.rst, Faults).
    * - DR3
      - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
      - high
@@ -31,7 +31,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
      - high
      - Seven named fault entries. rail_short_leakage shorts the rail in both the schematic and the layout, and rail_short_lvs in the layout only.
-     - rail_short_leakage runs in signoff run on the schematic bank (tests/faults/rail_short_leakage.patch) and is caught at 100% (doc/wake_buffer.rst, Faults). A label that joins vgnd to vss stops xschem's netlister, so the schematic's short is a footer whose gate is wired to vdd. The layout's short and rail_short_lvs come with the bank's layout (build step 4). Pending: faults:rail_short_lvs.
+     - Seven entries in signoff/wake_buffer.toml, each with its own check. In ``make signoff`` at commit 0a37c78 (report.json, faults) rail_short_leakage (tests/faults/rail_short_leakage.patch, a poly resistor from vgnd to vss in both the footer schematic and its layout, so LVS matches and a netlist is written) is caught by spec:sleep_leakage at 100%, rail_short_lvs (tests/faults/rail_short_lvs.patch, a met1 bridge in the layout only) and opened_diode_lvs are caught by lvs, and pulldown_at_access_width by spec:read_snm (96.61 mV at sf 125 C). opened_diode_hold and both quarter-width entries are listed misses (doc/wake_buffer.rst, Faults). A label that joins vgnd to vss stops xschem's netlister, and a metal resistor crashed Magic's extraction with resistance in a scratch copy, hence the poly resistor.
    * - DR5
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
@@ -51,7 +51,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - At tt 27 C the rail rises at about 1.2 mV/us, so a pattern bench with microsecond sleeps never reaches Vd and tests no sleep.
      - medium
      - Each sleep is reached as an operating point with wake low, seeded from the end of the previous transient.
-     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench's long sleeps come with build step 5. Pending: wake_buffer:spec:pattern.
+     - The timing bench solves its sleep point as an operating point with wake low (the static bench's sleep_control), and each of its transients starts from its own operating point with wake low at time 0, so no transient waits for the rail to rise. The pattern bench, whose sleeps this finding is about, is not built yet (build step 5). Pending: wake_buffer:spec:pattern.
    * - DR9
      - At ss -40 C with high resistance the read at 1 ns lifts a far piece of the rail, which then crosses 50 mV after the read starts or never.
      - medium
@@ -61,12 +61,12 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The 35 mV static-drop rule gives 64 um for any 16-column row, 11 to 15% of the 8x16 bank's area against 12%.
      - medium
      - The sizing tool sizes the gated-ground device from the split row at its worst corner and from the wake goal, and each bank gets its own width.
-     - ``footer size`` (doc/sizing.rst): the width comes from the wake goal at ss -40 C, the split goal at every corner and the read SNM goal at the static read rail, and each bank gets its own. The area bench is not built yet (build step 4). Pending: layout:wake_buffer, which names the stretch row footer_area.
+     - ``footer size`` (doc/sizing.rst): the width comes from the wake goal at ss -40 C, the split goal at every corner and the read SNM goal at the static read rail, and each bank gets its own. The area bench (``python3 -m footer bench area``) gives 4.163% for the wake buffer's 35-finger strip in ``make signoff`` at commit 0a37c78, against the stretch limit of 12%, and tests/test_area_bench.py holds it to the hand calculation from the cell and strip dimensions.
    * - SR1
      - The plan budgets bank loads but never their time. At the plan's 35 s a load, about 91 loads for the wake buffer and 45 for the log buffer would take about 40 of the 60 CI minutes on two cores before anything is solved.
      - high
      - The load itself came out cheaper than the plan's figure (see below), so the 40 minutes do not hold, but the budget still lacks a total. The mismatch samples and the SNM faults run on a reduced deck of the extracted footer and cell, with the bank leakage taken from one full solve, and the bank benches are budgeted in total core-minutes, solving, extraction and fault builds included.
-     - The static bench's sample runs solve the sleeping bank once for Vd and then sweep the loop-cut distinct cells with mismatch drawn (doc/wake_buffer.rst, Static bench), and pulldown_at_access_width measures its read SNM the same way on a loop-cut cell at the bank's active rail. CI prints the bench time of the 30 samples apart from that of the corners. The extracted cell and footer come into the reduced deck with the bank's layout (build step 4). The rule stands in the pending rows wake_buffer:spec:hold_snm_samples, log_buffer:spec:hold_snm_samples and faults:opened_diode_hold.
+     - Each sample of the static bench reads the extracted bank but solves only the reduced deck of the extracted footer and one extracted cell, whose rail current a mirror repeats for the other 255 cells, and sweeps that cell's hold butterfly at the Vd found there, about 4 s a sample against about 100 s for the whole bank (doc/wake_buffer.rst, Mismatch samples). Without mismatch the reduced deck gives the whole bank's Vd and hold SNM (tests/test_bank_second_simulation.py, test_sample_deck_matches_the_whole_bank). The mirror's gain is the cell count rather than a gain from one full solve, since a sample run cannot read the corner run beside it. The SNM faults (opened_diode_hold, pulldown_at_access_width) still run the whole bank at each corner, as signoff runs the row's bench. CI prints the bench time of the samples apart from that of the corners. Pending: log_buffer:spec:hold_snm_samples.
 
 Load time of the bank
 ---------------------

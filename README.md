@@ -43,7 +43,7 @@ The project needs the command `signoff`, installed on the machine, for sign-off.
 
 ## Tools and packages
 
-The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest. spicelib starts every ngspice run and reads its raw files. The area bench reads the layout with KLayout's Python module, which the machine provides. Every package that the requirements name is served by the registries here, so none was replaced.
+The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest, with pytest-xdist to run the test files on every core. spicelib starts every ngspice run and reads its raw files. The area bench reads the layout with KLayout's Python module, which the machine provides. Every package that the requirements name is served by the registries here, so none was replaced.
 
 ## Repository
 
