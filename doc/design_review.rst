@@ -26,7 +26,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
      - high
      - The locked list holds one row for each specification row and fault entry, and rows are narrowed to the items still failing as each part lands.
-     - signoff/pending holds one row per item. The broken-catch run on a copy comes with the fault entries (build step 4).
+     - signoff/pending holds one row per item, and the rows of the wake buffer's met specification rows are gone from it. In a clone of commit 748abe6 with tests/faults/pulldown_at_access_width.patch applied to the product itself, ``signoff run signoff/wake_buffer.toml`` failed its spec group on read_snm (96.61 mV at sf_125 against 120 mV), a row that main meets and that no pending row covers, and ended in DR3_VERDICT, so ``make test`` and with it ``.ci/run`` exit non-zero on such a change. The same clone failed drc, since the bitcell's layout script draws the narrower pull-down with contact errors.
    * - DR4
      - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
      - high

@@ -303,4 +303,8 @@ The schematic's short is a resistor rather than a label, since xschem refuses to
 Cost
 ----
 
-In ``make signoff`` at commit 28ac5c3 on the 8-core development machine, with signoff running up to eight benches at once, the eleven corner runs took 885 s of bench time in all (the slowest 94 s at tt -40 C) and the 30 samples 1404 s (the slowest 62 s), one bank load each. In the run of commit 6518c70 the timing bench's eleven corner runs took 1130 s (the slowest 116 s at sf -40 C), and the four fault entries 530 s. ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run. With the timing bench, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, of which the timing bench's corner runs were 968 s of bench time and the four fault entries 715 s. ``.ci/run`` on a fresh clone of commit a855740, held to two cores by ``taskset -c 0,1``, took 1680 s in all. There the corner runs took 692 s and the samples 1055 s of bench time, and the two fault entries 465 s.
+In ``make signoff`` at commit 0a37c78 on the 8-core development machine, with signoff running up to eight benches at once and ``make compare`` running beside it for part of the time, the static bench's eleven corner runs on the extracted bank took 1154 s of bench time in all (the slowest 116 s at tt 27 C), its 30 samples 141 s (the slowest 7 s, with no bank session), and the timing bench's eleven corner runs 1741 s (the slowest 186 s at tt 125 C), one bank load each. signoff's spec group took 431 s and its faults group 1070 s of wall time. In a corner run about four fifths of the static bench's bank session goes to ngspice's handling of the 512 nodesets, which it looks up on every DC iteration that holds them (28.7 s of matrix loading against 0.15 s of factorisation in one run at tt 27 C). ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run.
+
+CI_TIMING
+
+Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
