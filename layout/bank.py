@@ -80,16 +80,8 @@ class Fingers:
 def read_footer_devices(layout, folder, sizing):
     devices = {}
     for role in FOOTER_DEVICES:
-        path = Path(folder, f"{role}.gds")
-        if not path.exists():
-            raise LayoutError(f"missing {path}; run devices.tcl first")
-        source = db.Layout()
-        source.read(str(path))
-        if source.dbu != layout.dbu or not source.has_cell(role):
-            raise LayoutError(f"{path} must hold the cell {role} in nm")
-        cell = layout.create_cell(f"footer_{role}")
-        cell.copy_tree(source.cell(role))
         size = sizing["footer"][role]
+        cell = cell_layout.read_device(layout, folder, role, f"footer_{role}")
         devices[role] = Fingers(cell, int(size.get("fingers", 1)), size["w"], size["l"])
     return devices
 

@@ -80,20 +80,23 @@ def grid(value):
     return int(math.ceil(value / 5)) * 5
 
 
+def read_device(layout, folder, role, name):
+    """A copy, named name, of the cell that devices.tcl drew for role."""
+    path = Path(folder, f"{role}.gds")
+    if not path.exists():
+        raise SystemExit(f"missing {path}; run devices.tcl first")
+    source = db.Layout()
+    source.read(str(path))
+    if source.dbu != layout.dbu or not source.has_cell(role):
+        raise SystemExit(f"{path} must hold the cell {role} in nm")
+    cell = layout.create_cell(name)
+    cell.copy_tree(source.cell(role))
+    return cell
+
+
 def read_devices(layout, folder):
-    devices = {}
-    for role in ("pull_down", "access", "pull_up"):
-        path = Path(folder, f"{role}.gds")
-        if not path.exists():
-            raise SystemExit(f"missing {path}; run devices.tcl first")
-        source = db.Layout()
-        source.read(str(path))
-        if source.dbu != layout.dbu or not source.has_cell(role):
-            raise SystemExit(f"{path} must hold the cell {role} in nm")
-        cell = layout.create_cell(f"bitcell_{role}")
-        cell.copy_tree(source.cell(role))
-        devices[role] = Device(cell)
-    return devices
+    return {role: Device(read_device(layout, folder, role, f"bitcell_{role}"))
+            for role in ("pull_down", "access", "pull_up")}
 
 
 class Drawing:

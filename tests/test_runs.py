@@ -107,3 +107,41 @@ def test_timing_table_compares_the_wake_time_in_picoseconds(tmp_path, tool, list
                               ["ss_m40"], runs.TIMING_PREDICTED, runs.TIMING_SHOWN)
     assert "wake (ps)" in text and " 100 " in text
     assert [words for _, words, _, _, _ in misses] == (["wake (ps)"] if listed else [])
+
+
+# the extracted and schematic comparison
+
+def compared_records(hold=500.0, wake=0.1, vd=0.3):
+    static = {"figures": {"hold_snm_mv": hold, "read_snm_mv": 300.0, "write_trip_mv": 900.0, "leakage_ratio_pct": 10.0,
+                          "drv_mv": 500.0}, "vd": vd}
+    timing = {"figures": {"wake_ns": wake, "wake_read_errors": 0, "split_ratio": 1.02}}
+    return {"static": {"tt_27": static}, "timing": {"tt_27": timing}}
+
+
+@pytest.mark.parametrize("extracted, noted", [(525.0, False), (526.0, True), (474.0, True)],
+                         ids=["at five percent", "just past", "below"])
+def test_a_difference_past_five_percent_is_noted(extracted, noted):
+    _, found = runs.compare(compared_records(hold=extracted), compared_records(hold=500.0), ["tt_27"])
+    assert any(heading == "hold SNM (mV)" for _, heading, *_ in found) is noted
+
+
+def test_compared_differences_are_taken_against_the_schematic():
+    text, found = runs.compare(compared_records(wake=0.13), compared_records(wake=0.1), ["tt_27"])
+    [(corner, heading, one, other, change)] = found
+    assert (corner, heading, one, other) == ("tt_27", "wake (ps)", 130.0, 100.0)
+    assert change == pytest.approx(0.3)
+    assert "+30.0%" in text
+
+
+def test_a_corner_missing_from_either_side_fails():
+    schematic = compared_records()
+    schematic["timing"] = {}
+    with pytest.raises(runs.RunsError, match="no timing run at tt_27"):
+        runs.compare(compared_records(), schematic, ["tt_27"])
+
+
+def test_a_figure_missing_from_one_side_is_shown_as_missing():
+    extracted = compared_records()
+    del extracted["static"]["tt_27"]["figures"]["drv_mv"]
+    text, found = runs.compare(extracted, compared_records(), ["tt_27"])
+    assert not found and " - " in text
