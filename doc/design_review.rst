@@ -26,7 +26,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
      - high
      - The locked list holds one row for each specification row and fault entry, and rows are narrowed to the items still failing as each part lands.
-     - signoff/pending holds one row per item, and the rows of the wake buffer's met specification rows are gone from it. In a clone of commit 748abe6 with tests/faults/pulldown_at_access_width.patch applied to the product itself, ``signoff run signoff/wake_buffer.toml`` failed its spec group on read_snm (96.61 mV at sf_125 against 120 mV), a row that main meets and that no pending row covers, and ended in DR3_VERDICT, so ``make test`` and with it ``.ci/run`` exit non-zero on such a change. The same clone failed drc, since the bitcell's layout script draws the narrower pull-down with contact errors.
+     - signoff/pending holds one row per item, and the rows of the wake buffer's met specification rows are gone from it. In a clone of commit 748abe6 with tests/faults/pulldown_at_access_width.patch applied to the product itself, ``signoff run signoff/wake_buffer.toml`` failed its spec group on read_snm (96.61 mV at sf_125 against 120 mV), a row that main meets and that no pending row covers, and ended in SIGNOFF FAIL with exit status 1 (the copy lay outside the folder beside ../shared, so its lock check was not applicable), so ``make test`` and with it ``.ci/run`` exit non-zero on such a change. The same clone failed drc, since the bitcell's layout script draws the narrower pull-down with contact errors.
    * - DR4
      - A rail short drawn in the layout alone stops extraction, so the leakage row ends in an error rather than a catch, and one fault entry names one check while the four faults aim at seven.
      - high
@@ -36,7 +36,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
      - Four benches that load the bank once per corner and use alter and alterparam between measurements, about 90 loads per bank. CI prints its load count and wall time.
-     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. The timing, pattern and area benches come with build steps 3 to 5. See also SR1.
+     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. On the extracted bank, ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s: 316 s of unit tests on both cores, 773 s for the spec group (22 bank loads; the samples run on the reduced deck and load no bank session) and 1486 s for the seven fault entries. The pattern bench comes with build step 5. See also SR1.
    * - DR6
      - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
      - medium

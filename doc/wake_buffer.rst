@@ -214,11 +214,11 @@ Outside CI, the bank extracted with resistance (``signoff extract signoff/wake_b
      - 130.8 ps
      - 101.1 ps
    * - split ratio
-     - not finished (see below)
+     - 1.026
      - 1.025
      - 1.015
 
-The static bench's whole run with resistance did not finish: its bank session wrote every operating point, and the figures above were read from them, but the butterflies of all 256 cells, each of which the extraction with resistance makes distinct, did not end, and its process was gone without output when next looked at. The wake time was read from the wake transient's raw file by the bench's own rule (the latest first fall of a vgnd piece below 50 mV after wake's 50% point). The rail's resistance adds 63 ps to the wake, which stays under a fifth of the 1 ns limit, and lifts the read rail's far piece by 28 mV. Swept as the static bench sweeps its read butterflies, the extracted cell's read SNM at ss -40 C is 365.3 mV at a 44.0 mV rail and 358.6 mV at 71.8 mV, and at sf 125 C, the read row's worst corner, 209.2 mV at 44 mV and 207.5 mV at 100 mV, against the limit of 120 mV. So the rows that the rail's resistance bears on keep a wide margin at the corners run, but the extraction with resistance is not signed off at every corner, and the item stays open on signoff/pending (layout:wake_buffer).
+The static bench's whole run with resistance did not finish: its bank session wrote every operating point, and the figures above were read from them, but the butterflies of all 256 cells, each of which the extraction with resistance makes distinct, did not end, and its process was gone without output when next looked at. After a sleep session of 7 minutes, the timing bench's three transients took 32 to 40 minutes each on the busy 8-core machine; its process was stopped before it read them, since spicelib's reading of a raw file of 8,196 vectors had been killed for memory at 17 GB, and the wake time and split ratio were taken from the raw files with numpy by the bench's own functions (footer.bank.fall and latest for the latest first fall of a vgnd piece below 50 mV after wake's 50% point; footer.timing_bench.split_times and slowest for the slowest column to a 100 mV split after the word line's 50% point, column 14 in both: 42.5 ps free and 41.4 ps tied). The read errors after wake were not counted on this run. The rail's resistance adds 63 ps to the wake, which stays under a fifth of the 1 ns limit, moves the split ratio from 1.025 to 1.026 against 1.1, and lifts the read rail's far piece by 28 mV. Swept as the static bench sweeps its read butterflies, the extracted cell's read SNM at ss -40 C is 365.3 mV at a 44.0 mV rail and 358.6 mV at 71.8 mV, and at sf 125 C, the read row's worst corner, 209.2 mV at 44 mV and 207.5 mV at 100 mV, against the limit of 120 mV. So the rows that the rail's resistance bears on keep a wide margin at the corners run, but the extraction with resistance is not signed off at every corner, and the item stays open on signoff/pending (layout:wake_buffer).
 
 Results on the schematic bank
 -----------------------------
@@ -305,6 +305,6 @@ Cost
 
 In ``make signoff`` at commit 0a37c78 on the 8-core development machine, with signoff running up to eight benches at once and ``make compare`` running beside it for part of the time, the static bench's eleven corner runs on the extracted bank took 1154 s of bench time in all (the slowest 116 s at tt 27 C), its 30 samples 141 s (the slowest 7 s, with no bank session), and the timing bench's eleven corner runs 1741 s (the slowest 186 s at tt 125 C), one bank load each. signoff's spec group took 431 s and its faults group 1070 s of wall time. In a corner run about four fifths of the static bench's bank session goes to ngspice's handling of the 512 nodesets, which it looks up on every DC iteration that holds them (28.7 s of matrix loading against 0.15 s of factorisation in one run at tt 27 C). ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run.
 
-CI_TIMING
+``.ci/run`` on a fresh clone of commit f4ae0fe, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1``, took 2607 s and ended green with SIGNOFF OPEN: 292 unit tests in 316 s (pytest-xdist on both cores), signoff's spec group 773 s (the static bench's eleven corners 542 s of bench time, its 30 samples 74 s, the timing bench's eleven corners 821 s, 22 bank loads) and the seven fault entries 1486 s. The slowest static corner took 65 s (sf -40 C) and the slowest timing corner 87 s (tt 27 C).
 
 Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
