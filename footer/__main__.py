@@ -46,6 +46,7 @@ def main(argv=None):
     area.add_argument("--bank", default="wake_buffer", help="the bank's cell")
     area.add_argument("--footer", default="footer", help="the footer's cell")
     area.add_argument("--netlist", help="the bank's netlist in place of $SIGNOFF_NETLIST, which must define the bank")
+    area.add_argument("--reduced", help="the reduced netlist that the netlist under test must be, from --gds")
 
     study = commands.add_parser("width-study", help="the timing bench at fractions of the gated-ground width")
     study.add_argument("--name", required=True)
@@ -85,8 +86,15 @@ def main(argv=None):
     brute.add_argument("--dir", default="build/brute", help="folder for the runs")
     brute.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
 
+    reduced = commands.add_parser("reduce", help="reduce a bank's rc extraction for sign-off")
+    reduced.add_argument("netlist", help="the rc netlist of signoff extract")
+    reduced.add_argument("--layout", required=True, help="the GDS that the netlist was extracted from")
+    reduced.add_argument("--output", required=True, help="the reduced netlist to write")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "reduce":
+            return _reduce(args)
         if args.command == "size":
             return _size(args, argv)
         if args.command == "confirm":
@@ -127,6 +135,15 @@ def main(argv=None):
     except (sizes.SizingError, FooterError) as error:
         print(f"footer: {error}", file=sys.stderr)
         return 2 if args.command == "sizes" else 1
+    return 0
+
+
+def _reduce(args):
+    from . import reduce
+
+    summary = reduce.write(args.netlist, args.layout, args.output)
+    print(f"footer: {args.output}: {summary.bodies} bodies moved to the vss port, {summary.grounded} couplings of "
+          f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept", file=sys.stderr)
     return 0
 
 
@@ -188,6 +205,8 @@ def bank_bench(benches, name, words):
     bench.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
     bench.add_argument("--dir", help=f"folder for the runs in place of $SIGNOFF_DIR (default build/runs/{name})")
     bench.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
+    bench.add_argument("--reduced", help="the reduced netlist that the netlist under test must be, whose layout must "
+                       "not have changed since")
 
 
 def whole(text):

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from . import netlist
+from . import netlist, reduce
 from .errors import FooterError
 
 FIGURES = ("overhead_pct", "footer_um2", "array_um2")
@@ -79,10 +79,20 @@ def beside(bank, footer, placed):
 
 def layout_ports(path, bank_name):
     """The texts labelled in the bank's top cell."""
+    return set(label_places(path, bank_name))
+
+
+def label_places(path, bank_name):
+    """{text: (x, y) in um} of the labels in the bank's top cell, each text at its first place."""
     layout = read(path)
     top = cell(layout, bank_name, path)
-    return {shape.text_string for index in layout.layer_indexes() for shape in top.shapes(index).each()
-            if shape.is_text()}
+    places = {}
+    for index in layout.layer_indexes():
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                where = shape.text.trans.disp
+                places.setdefault(shape.text_string, (where.x * layout.dbu, where.y * layout.dbu))
+    return places
 
 
 def measure(path, bank_name, footer_name):
@@ -122,6 +132,10 @@ def netlist_bank(path, bank_name):
 
 
 def main(options):
+    if options.reduced:
+        layout = reduce.check(options.netlist or os.environ.get("SIGNOFF_NETLIST") or "", options.reduced)
+        if layout.resolve() != Path(options.gds).resolve():
+            raise AreaError(f"{options.reduced} was reduced from {layout}, not from {options.gds}")
     figures, sizes = measure(options.gds, options.bank, options.footer)
     ports = netlist_bank(options.netlist or os.environ.get("SIGNOFF_NETLIST"), options.bank)
     labels = layout_ports(options.gds, options.bank)

@@ -5,7 +5,7 @@ import re
 from collections import defaultdict
 
 from .errors import FooterError
-from .netlist import GROUND, number
+from .netlist import GROUND, Element, number
 
 # Magic's extraction ties floating metal to ground through 1e15 ohm so that ngspice finds a DC path. Such a
 # resistor is not wiring, so only resistors below this join the nets on their two ends.
@@ -109,11 +109,20 @@ class Cell:
     nets: Nets
     ports: dict
     ground: str | None
+    terminals: set = dataclasses.field(default_factory=set)
 
     @property
     def name(self):
         wordline = self.halves[0].wordline
         return f"{self.ports.get(wordline, f'net {wordline}')} {'/'.join(half.label for half in self.halves)}"
+
+    def local(self, node):
+        """The node as the cell's own circuits take it: a piece of a shared net that no device of the cell touches
+        is that net's port."""
+        root = self.nets.root(node)
+        if root in self.ports and node not in self.terminals:
+            return self.ports[root]
+        return node
 
     def pieces(self, half):
         """Every node of the half's storage net, each piece of it that wiring resistors join."""
@@ -213,15 +222,37 @@ def _cell(first, second, by_channel, nets, ports, ground, resistive, subcircuit)
         own.add(ground)
     for half in halves:
         _rails(half, nets, storage, subcircuit)
+    # a shared net keeps only the wiring between the cell's own device terminals, and the rest of it is its port.
+    # Each terminal's segments to the rest are then in parallel and become one resistor to the port, its contact
+    # and spreading resistance. With the whole word line, bit lines and rails, every cell of an rc bank would be
+    # distinct and carry the bank's meshes into each cut deck
+    terminals = {node for device in devices for node in device.element.nodes} - set(ports.values())
+    shared = {root for root in own if root in ports or root == ground}
     parasitics, chosen = [], set()
+    conductance = defaultdict(float)
     for root in own:
         for element in resistive.get(root, []):
-            if id(element) not in chosen and all(nets.root(node) in own for node in element.nodes[:2]):
-                chosen.add(id(element))
+            ends = element.nodes[:2]
+            if id(element) in chosen or not all(nets.root(node) in own for node in ends):
+                continue
+            chosen.add(id(element))
+            inside = [node in terminals for node in ends]
+            if not all(nets.root(node) in shared for node in ends) or all(inside):
                 parasitics.append(element)
+            elif any(inside) and element.kind == "r" and not element.model and nets.root(ends[0]) == nets.root(ends[1]):
+                ohms = number(element.value.split()[0]) if element.value else None
+                if not ohms or ohms <= 0:
+                    raise CellError(f"{element.where}: cannot read the value of {element.name}")
+                conductance[ends[inside.index(True)]] += 1 / ohms
+            elif any(inside):
+                parasitics.append(element)
+    for terminal in sorted(conductance, key=nets.order.get):
+        port = ports[nets.root(terminal)]
+        parasitics.append(Element(f"Rport_{safe(terminal)}", [terminal, port], value=f"{1 / conductance[terminal]:.4g}",
+                                  where=subcircuit.where))
     place = {id(element): index for index, element in enumerate(subcircuit.elements)}
-    parasitics.sort(key=lambda element: place[id(element)])
-    cell = Cell(tuple(halves), [device.element for device in devices] + parasitics, nets, ports, ground)
+    parasitics.sort(key=lambda element: place.get(id(element), len(place)))
+    cell = Cell(tuple(halves), [device.element for device in devices] + parasitics, nets, ports, ground, terminals)
     for net, roles in cell.driven().items():
         if net not in ports and net != ground:
             raise CellError(f"{subcircuit.where}: the cell on {storage} has its {_words(roles)} on net {net}, "
@@ -285,6 +316,7 @@ def render(cell, prefix, voltages, cut=None):
     taken = set()
 
     def node(name):
+        name = cell.local(name)
         if name.lower() in GROUND:
             return "0"
         if name not in nodes:

@@ -135,7 +135,8 @@ def read_raw(path):
     from spicelib import RawRead
 
     try:
-        raw = RawRead(str(path), verbose=False)
+        # every trace in one pass: read one at a time, a raw file of 8,000 vectors took minutes and 24 GB
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         names = raw.get_trace_names()
         vectors = {name.lower(): np.asarray(raw.get_trace(name).get_wave(), dtype=float) for name in names}
     except Exception as error:  # spicelib raises several kinds on a cut or odd file

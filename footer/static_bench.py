@@ -9,7 +9,7 @@ import time
 
 
 from . import bank as banks
-from . import cell_bench, cells, netlist, spice, write
+from . import cell_bench, cells, netlist, reduce, spice, write
 from .errors import FooterError
 
 FIGURES = ("hold_snm_mv", "read_snm_mv", "write_trip_mv", "leakage_ratio_pct", "drv_mv")
@@ -62,7 +62,7 @@ def distinct(found):
         local = {}
         shape = []
         for element in kept:
-            nodes = tuple(local.setdefault(cell.nets.root(node), len(local)) for node in element.nodes)
+            nodes = tuple(local.setdefault(cell.local(node), len(local)) for node in element.nodes)
             shape.append((element.kind, (element.model or "").lower(), element.value,
                           tuple(sorted(element.params.items())), nodes))
         groups.setdefault(tuple(shape), cell)
@@ -95,11 +95,15 @@ def corner_cells(bank, stored):
 
 
 def footer_elements(bank):
-    """The bank's elements outside its cells but its capacitors, which must hold a transistor. The reduced decks
-    are DC runs, where a capacitor is open, and an extracted bank's coupling capacitors would reach cells that the
-    deck leaves out and float their nodes."""
+    """The bank's elements outside its cells but its capacitors and the wiring between pieces of its ports, which
+    must hold a transistor. The reduced decks are DC runs, where a capacitor is open, and an extracted bank's
+    coupling capacitors would reach cells that the deck leaves out and float their nodes. The decks take each
+    port's pieces as the port, so the port meshes' own wiring is left out too."""
     own = {id(element) for one in bank.cells for element in one.elements}
-    found = [element for element in bank.flat.elements if id(element) not in own and element.kind != "c"]
+    nets = bank.cells[0].nets
+    ports = set(bank.flat.ports)
+    found = [element for element in bank.flat.elements if id(element) not in own and element.kind != "c"
+             and not (cells.is_wire(element) and all(nets.root(node) in ports for node in element.nodes[:2]))]
     if not any(element.polarity for element in found):
         raise StaticError(f"{bank.name} holds no transistor outside its cells, so it has no footer")
     return found
@@ -120,9 +124,10 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
     def node(name):
         if name.lower() in netlist.GROUND:
             return "0"
-        if name in outside:
-            return outside[name]
-        line = banks.LINE_PORT.fullmatch(name)
+        root = cell.nets.root(name)
+        if root in outside:
+            return outside[root]
+        line = banks.LINE_PORT.fullmatch(root)
         if line:
             return "0" if line[1] == "wl" else cell_bench.SUPPLY
         return name if name in bank.shared else f"f_{cells.safe(name)}"
@@ -370,6 +375,8 @@ def main(options):
     settings = cell_bench.setup(options, default_folder="build/runs/static")
     if not options.testbench:
         raise StaticError("no testbench netlist: give --testbench")
+    if options.reduced:
+        reduce.check(settings.netlist, options.reduced)
     result = measure(settings, options.testbench)
     names = SAMPLE_FIGURES if sampled(settings.header) else FIGURES
     text, missing = report(result.figures, names)

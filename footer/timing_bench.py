@@ -9,7 +9,7 @@ import time
 import numpy as np
 
 from . import bank as banks
-from . import cell_bench, spice, static_bench
+from . import cell_bench, reduce, spice, static_bench
 from .errors import FooterError
 
 FIGURES = ("wake_ns", "wake_read_errors", "split_ratio")
@@ -43,9 +43,21 @@ class Result:
     vd: float | None = None
 
 
-def far_row(bank):
-    """The row farthest from the footer, which the schematic and the layout both place beyond the last row."""
-    return bank.rows[0]
+def far_row(bank, layout=None):
+    """The row whose word-line pin lies farthest from the wake pin, on the footer, in the layout; without a layout
+    the last row, which layout/bank.py stacks farthest from the footer."""
+    if layout is None:
+        return bank.rows[-1]
+    from . import area_bench
+
+    places = area_bench.label_places(layout, bank.name)
+    if "wake" not in places:
+        raise TimingError(f"{layout} labels no wake pin in {bank.name}, so the footer cannot be found")
+    missing = [row for row in bank.rows if f"wl[{row}]" not in places]
+    if missing:
+        raise TimingError(f"{layout} labels no word line {missing[0]} in {bank.name}")
+    footer = places["wake"]
+    return max(bank.rows, key=lambda row: abs(places[f"wl[{row}]"][1] - footer[1]))
 
 
 def schedule(vdd):
@@ -59,13 +71,12 @@ def schedule(vdd):
     return times
 
 
-def session(bank, stored, settings):
+def session(bank, stored, settings, row):
     """One ngspice run: the sleep point as the static bench finds it, the wake and the first read, then the
     active bank's read with the rail free and with it tied."""
     vdd = settings.vdd
     plan = schedule(vdd)
     bench = bank.bench
-    row = far_row(bank)
     line = bench.wordlines[row]
     control, outputs = banks.sleep_control(bank, vdd)
     if set(outputs) & set(RUNS):
@@ -172,17 +183,17 @@ def pairs(bank, run):
             for column in bank.columns}
 
 
-def measure(settings, bench_path):
+def measure(settings, bench_path, layout=None):
     started = time.monotonic()
     bank = banks.load([settings.netlist], bench_path)
     stored = banks.checkerboard(bank)
     static_bench.footer_elements(bank)
+    row = far_row(bank, layout)
     notes, seconds = [], {"load": time.monotonic() - started}
-    sleep, runs, elapsed = session(bank, stored, settings)
+    sleep, runs, elapsed = session(bank, stored, settings, row)
     seconds["bank"] = elapsed
     if sleep.lost:
         notes.append(f"{sleep.lost} of {len(stored)} cells lost their bit in sleep (Vd {sleep.vd:.4g} V)")
-    row = far_row(bank)
     line = bank.top[f"wl[{row}]"]
     half = settings.vdd / 2
 
@@ -222,10 +233,10 @@ def measure(settings, bench_path):
     figures = {"wake_ns": wake * 1e9, "wake_read_errors": len(wrong) + disturbed,
                "split_ratio": ratio["split_free.raw"][1] / ratio["split_tied.raw"][1]}
     points = {name: len(transient(runs[name])) for name in RUNS}
-    notes.append(f"wake {wake * 1e12:.1f} ps on {piece}; split {ratio['split_free.raw'][1] * 1e12:.1f} ps (column "
+    notes.append(f"wake {wake * 1e12:.1f} ps on {piece}; row {row} read; split {ratio['split_free.raw'][1] * 1e12:.1f} ps (column "
                  f"{ratio['split_free.raw'][0]}) against {ratio['split_tied.raw'][1] * 1e12:.1f} ps tied (column "
                  f"{ratio['split_tied.raw'][0]}); Vd {sleep.vd:.4g} V")
-    details = { "wake_piece": piece, "split_free_s": ratio["split_free.raw"][1],
+    details = {"row": row, "wake_piece": piece, "split_free_s": ratio["split_free.raw"][1],
                "split_tied_s": ratio["split_tied.raw"][1], "wrong_columns": wrong, "disturbed": disturbed}
     return Result(figures, notes, seconds, points, details, vd=sleep.vd)
 
@@ -233,7 +244,8 @@ def measure(settings, bench_path):
 def main(options):
     started = time.monotonic()
     settings = cell_bench.setup(options, default_folder="build/runs/timing")
-    result = measure(settings, options.testbench)
+    layout = reduce.check(settings.netlist, options.reduced) if options.reduced else None
+    result = measure(settings, options.testbench, layout)
     sys.stdout.write("".join(f"{name} = {result.figures[name]:.4g}\n" for name in FIGURES))
     for note in result.notes:
         print(f"footer: note: {note}", file=sys.stderr)

@@ -1,0 +1,231 @@
+"""The reduced rc netlist of an extracted bank, on which the bank is signed off."""
+
+import collections
+import dataclasses
+import hashlib
+import re
+from pathlib import Path
+
+from .errors import FooterError
+
+GROUND_NET = "vss"
+SUPPLY_NETS = ("vdd", "vgnd", "vss")
+BODY_NETS = ("vss", "vdd")
+# a pair of signal nets keeps its couplings only from this share of the smaller net's capacitance up
+SHARE = 0.10
+RECORD = re.compile(r"^\* layout (\S+) sha256 ([0-9a-f]{64})$", re.M)
+NUMBER = re.compile(r"[-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?", re.I)
+
+
+class ReduceError(FooterError):
+    pass
+
+
+@dataclasses.dataclass
+class Summary:
+    bodies: int = 0
+    grounded: int = 0
+    kept: int = 0
+    pairs: int = 0
+    capacitance: dict = dataclasses.field(default_factory=dict)
+
+
+def net_of(node):
+    """Net of a node: Magic names the pieces of a net NET__PIECE."""
+    return node.split("__", 1)[0]
+
+
+def checksum(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ReduceError(f"{path}: no such layout")
+    return hashlib.sha256(path.read_bytes()).hexdigest()
+
+
+def _lines(text, path):
+    """(line number, words) of each logical line, comments left out."""
+    logical = []
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+"):
+            if not logical:
+                raise ReduceError(f"{path}:{number}: a continuation line opens the netlist")
+            logical[-1][1].extend(stripped[1:].split())
+            continue
+        logical.append((number, stripped.split()))
+    return logical
+
+
+def _value(words, where):
+    if len(words) != 4 or not NUMBER.fullmatch(words[3]):
+        raise ReduceError(f"{where}: expected NAME NODE NODE VALUE in farads or ohms, found {' '.join(words)}")
+    return float(words[3])
+
+
+def _device(words, where):
+    """(nodes, model, parameters) of a subcircuit call."""
+    named = [index for index, word in enumerate(words) if "=" in word]
+    end = named[0] if named else len(words)
+    if end < 3 or any("=" not in word for word in words[end:]):
+        raise ReduceError(f"{where}: cannot read the device line {' '.join(words)}")
+    return words[1:end - 1], words[end - 1], words[end:]
+
+
+def totals(capacitors):
+    """{net: capacitance of every capacitor with a node on it}, each counted once for the net."""
+    found = collections.Counter()
+    for first, second, farads in capacitors:
+        for net in {net_of(first), net_of(second)}:
+            found[net] += farads
+    return found
+
+
+def reduce(text, path="<netlist>"):
+    """The reduced netlist's lines and a summary. Every body terminal on a piece of vss moves to the vss port.
+    Where the couplings between two signal nets add up to less than SHARE of the smaller net's capacitance, each
+    of them becomes one capacitor of its value from each end to vss; couplings to vdd and vgnd stay."""
+    logical = _lines(text, path)
+    headers = [(number, words) for number, words in logical if words[0].lower() == ".subckt"]
+    if len(headers) != 1:
+        raise ReduceError(f"{path}: expected one .subckt, found {len(headers)}")
+    ports = headers[0][1][2:]
+    if GROUND_NET not in ports:
+        raise ReduceError(f"{path}: the subcircuit has no {GROUND_NET} port to take the bodies and couplings")
+
+    summary = Summary()
+    output, capacitors = [], []
+    for number, words in logical:
+        where = f"{path}:{number}"
+        kind = words[0][0].lower()
+        if words[0].lower() in (".subckt", ".ends"):
+            output.append(words)
+        elif kind == "x":
+            nodes, model, parameters = _device(words, where)
+            if re.search(r"[np]fet", model, re.I):
+                if len(nodes) != 4:
+                    raise ReduceError(f"{where}: transistor {words[0]} has {len(nodes)} nodes, not 4")
+                body = net_of(nodes[3])
+                if body not in BODY_NETS:
+                    raise ReduceError(f"{where}: the body of {words[0]} is on {nodes[3]}, a piece of neither "
+                                      f"{' nor '.join(BODY_NETS)}")
+                if body == GROUND_NET and nodes[3] != GROUND_NET:
+                    nodes = [*nodes[:3], GROUND_NET]
+                    summary.bodies += 1
+            output.append([words[0], *nodes, model, *parameters])
+        elif kind == "r":
+            _value(words, where)
+            output.append(words)
+        elif kind == "c":
+            capacitors.append((words[1], words[2], _value(words, where)))
+            output.append(("capacitor", words))
+        else:
+            raise ReduceError(f"{where}: no rule for the line {' '.join(words)}")
+
+    net_totals = totals(capacitors)
+    coupled = collections.Counter()
+    for first, second, farads in capacitors:
+        pair = _pair(first, second)
+        if pair:
+            coupled[pair] += farads
+    weak = {pair for pair, farads in coupled.items()
+            if farads < SHARE * min(net_totals[pair[0]], net_totals[pair[1]])}
+    summary.pairs = len(weak)
+
+    names = {(entry[1] if isinstance(entry, tuple) else entry)[0].lower() for entry in output}
+    lines = []
+    for entry in output:
+        if not isinstance(entry, tuple):
+            lines.append(" ".join(entry))
+            continue
+        words = entry[1]
+        if _pair(words[1], words[2]) not in weak:
+            summary.kept += 1
+            lines.append(" ".join(words))
+            continue
+        for end, node in (("a", words[1]), ("b", words[2])):
+            name = f"{words[0]}{end}"
+            if name.lower() in names:
+                raise ReduceError(f"{path}: {name} is taken, so {words[0]} cannot be split")
+            names.add(name.lower())
+            lines.append(f"{name} {node} {GROUND_NET} {words[3]}")
+        summary.grounded += 1
+
+    # vss takes both ends of every grounded coupling, and every other net keeps its own total
+    after = totals(_capacitors_of(lines))
+    for net, farads in net_totals.items():
+        if net != GROUND_NET and abs(after[net] - farads) > 1e-6 * farads:
+            raise ReduceError(f"{path}: {net} holds {after[net]:g} F after the reduction against {farads:g} F")
+    summary.capacitance = dict(net_totals)
+    return lines, summary
+
+
+def _pair(first, second):
+    """The two signal nets that a capacitor couples, in order, or None."""
+    nets = sorted({net_of(first), net_of(second)})
+    if len(nets) != 2 or any(net in SUPPLY_NETS or net in ("0", "gnd") for net in nets):
+        return None
+    return tuple(nets)
+
+
+def _capacitors_of(lines):
+    found = []
+    for line in lines:
+        words = line.split()
+        if words[0][0].lower() == "c":
+            found.append((words[1], words[2], float(words[3])))
+    return found
+
+
+def write(source, layout, target):
+    source, layout, target = Path(source), Path(layout), Path(target)
+    try:
+        text = source.read_text()
+    except FileNotFoundError:
+        raise ReduceError(f"{source}: no such netlist") from None
+    except UnicodeDecodeError:
+        raise ReduceError(f"{source}: not a text file") from None
+    lines, summary = reduce(text, str(source))
+    head = [f"* {source.stem}, reduced from {source} by footer reduce (generated)",
+            f"* layout {layout} sha256 {checksum(layout)}"]
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text("\n".join(head + lines) + "\n")
+    return summary
+
+
+def recorded(path):
+    """(layout, checksum) that a reduced netlist records."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReduceError(f"{path}: no such reduced netlist")
+    with path.open(errors="replace") as stream:
+        head = "".join(stream.readline() for _ in range(3))
+    found = RECORD.search(head)
+    if not found:
+        raise ReduceError(f"{path} records no layout, so it is no netlist of footer reduce")
+    return Path(found[1]), found[2]
+
+
+def _body(path):
+    path = Path(path)
+    try:
+        text = path.read_text(errors="replace")
+    except FileNotFoundError:
+        raise ReduceError(f"{path}: no such netlist") from None
+    return [" ".join(line.split()).lower() for line in text.splitlines() if line.strip() and not line.startswith("*")]
+
+
+def check(netlist, reduced):
+    """The layout of a reduced netlist, after checking that the netlist under test is that reduced netlist and that
+    the layout has not changed since the reduction. signoff hands the benches a copy without comments, so the
+    record is read from the reduced file itself."""
+    layout, expected = recorded(reduced)
+    if _body(netlist) != _body(reduced):
+        raise ReduceError(f"{netlist} is not the reduced netlist {reduced}")
+    if not layout.is_file():
+        raise ReduceError(f"{reduced} was reduced from {layout}, which is gone")
+    if checksum(layout) != expected:
+        raise ReduceError(f"{reduced} was reduced from another {layout} than the one there now; remake it with "
+                          "make layouts")
+    return layout
