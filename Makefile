@@ -10,6 +10,7 @@ SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
 BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
+REDUCED := build/reduced/wake_buffer.spice
 
 .PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study compare
 .DELETE_ON_ERROR:
@@ -147,7 +148,7 @@ compare: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/wake_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEVICES := $(addprefix build/layout/,pull_down.gds access.gds pull_up.gds gated_ground.gds diode.gds)
 
-layouts: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS)
+layouts: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS) $(REDUCED)
 
 $(DEVICES) &: layout/devices.tcl build/sizes.tcl
 	@mkdir -p build/layout
@@ -168,6 +169,17 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
 	@mkdir -p $(@D)
 	CELL=$* GDS=$< NETLIST=build/netlist/$*.spice LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	@test -s $@
+
+# the bank is signed off on its rc extraction as footer reduce leaves it, remade with every layout. reduced= takes
+# the configuration's extracted key away, so that signoff extract gives Magic's netlist, and a failed extraction
+# removes the old one, so that no fault is simulated on the good bank's
+build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
+	@mkdir -p $(@D)
+	signoff extract -D reduced= --out build/extract/$* signoff/$*.toml $* || { rm -f $@; exit 1; }
+	@test -s $@
+
+build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py | build/.installed
+	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off
 test: all unit signoff

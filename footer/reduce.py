@@ -186,6 +186,9 @@ def write(source, layout, target):
         raise ReduceError(f"{source}: no such netlist") from None
     except UnicodeDecodeError:
         raise ReduceError(f"{source}: not a text file") from None
+    # with the configuration's extracted key set, signoff extract hands back the reduced netlist itself
+    if "extracted by Magic" not in text.split("\n", 1)[0]:
+        raise ReduceError(f"{source} does not open as Magic's extraction, so it may be a reduced netlist already")
     lines, summary = reduce(text, str(source))
     head = [f"* {source.stem}, reduced from {source} by footer reduce (generated)",
             f"* layout {layout} sha256 {checksum(layout)}"]
