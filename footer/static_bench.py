@@ -2,6 +2,7 @@
 one load of the bank in its testbench at one corner."""
 
 import dataclasses
+import hashlib
 import json
 import re
 import sys
@@ -49,24 +50,52 @@ def sampled(header):
 
 
 def distinct(found):
-    """The cells with their own DC circuits: one cell of each group whose devices, values and wiring agree. The
-    butterflies and write trips are DC sweeps, so capacitors, which an extracted bank gives every cell in its own
-    values, are left out of the comparison, and the elements are compared in a sorted order, since extraction
-    lists each cell's devices in an order of its own."""
+    """One cell of each group whose devices and storage-net wiring agree, the one with the highest contact
+    resistance to its pull-down rail. The butterflies are DC sweeps, so capacitors are left out. Cells of one group
+    differ only in the wiring from their own contacts to the shared nets, a few ohms at the rail, and the read
+    current through the highest of it lifts the source of the low side most. Nodes are compared by their place in
+    the circuit, refined from the ports inwards, since extraction names and lists each cell's nets in an order of
+    its own."""
     groups = {}
     for cell in found:
-        kept = sorted((element for element in cell.elements if element.kind != "c"),
-                      key=lambda element: (element.kind, (element.model or "").lower(), element.value or "",
-                                           tuple(sorted(element.params.items())),
-                                           tuple(node in cell.ports for node in element.nodes)))
-        local = {}
-        shape = []
-        for element in kept:
-            nodes = tuple(local.setdefault(cell.local(node), len(local)) for node in element.nodes)
-            shape.append((element.kind, (element.model or "").lower(), element.value,
-                          tuple(sorted(element.params.items())), nodes))
-        groups.setdefault(tuple(shape), cell)
-    return list(groups.values())
+        groups.setdefault(shape(cell), []).append(cell)
+    return [max(members, key=rail_contact) for members in groups.values()]
+
+
+def shape(cell, rounds=3):
+    """The cell's devices and storage-net wiring, with each node labelled by its surroundings."""
+    roles = cell.driven()
+
+    def shared(element):
+        return element.kind == "r" and all(cell.nets.root(node) in cell.ports for node in element.nodes[:2])
+
+    kept = [element for element in cell.elements if element.kind != "c" and not shared(element)]
+    labels, incident = {}, {}
+    for element in kept:
+        for index, node in enumerate(element.nodes):
+            local, root = cell.local(node), cell.nets.root(node)
+            labels[local] = ",".join(sorted(roles.get(root, ()))) or "port" if root in cell.ports else "inner"
+            incident.setdefault(local, []).append((element, index))
+
+    def words(element, labelled):
+        return repr((element.kind, (element.model or "").lower(), element.value, tuple(sorted(element.params.items())),
+                     tuple(labelled[cell.local(node)] for node in element.nodes)))
+
+    for _ in range(rounds):
+        labels = {node: hashlib.sha1("|".join([label, *sorted(f"{index}{words(element, labels)}"
+                                                             for element, index in incident[node])]).encode()).hexdigest()
+                  for node, label in labels.items()}
+    return tuple(sorted(words(element, labels) for element in kept))
+
+
+def rail_contact(cell):
+    """Highest resistance of the cell's own pull-down source contacts to the rail's port, 0 without wiring."""
+    sources = {device.far_end(half.storage) for half in cell.halves for device in half.pull_down}
+    ohms = [netlist.number(element.value) for element in cell.elements
+            if element.kind == "r" and element.name.startswith("Rport_") and element.nodes[0] in
+            {node for half in cell.halves for device in half.pull_down for node in device.element.nodes[0:3:2]}
+            and cell.nets.root(element.nodes[0]) in sources]
+    return max(ohms, default=0.0)
 
 
 def least(margins, case):
