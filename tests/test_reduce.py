@@ -1,0 +1,315 @@
+import collections
+import hashlib
+import os
+import subprocess
+import sys
+
+import pytest
+
+from footer import reduce
+from footer.__main__ import main
+
+from conftest import CASES, ROOT, write_testbench
+
+FEMTOFARAD = 1e-15
+PORTS = "wl bl blb wake vgnd vdd vss".split()
+REDUCING = ["reduce_pair_under.spice", "reduce_pair_over.spice", "reduce_pair_summed.spice", "reduce_supplies.spice",
+            "reduce_bodies.spice", "reduce_cell.spice"]
+PAIRS = [("Cc1", "a1__t1", "b1__t1"), ("Cc2", "b2__t1", "a2__t1"), ("Cc3", "a3__t1", "b3__t1"),
+         ("Cc4", "b4__t1", "a4__t1")]
+PAIR_IDS = ["a_smaller_a_listed_first", "a_smaller_b_listed_first", "b_smaller_a_listed_first",
+            "b_smaller_b_listed_first"]
+
+
+def reduced(name):
+    path = CASES / name
+    return reduce.reduce(path.read_text(), str(path))
+
+
+def capacitance(lines):
+    found = collections.Counter()
+    for line in lines:
+        words = line.split()
+        if words and words[0][0].lower() == "c":
+            for net in {words[1].split("__")[0], words[2].split("__")[0]}:
+                found[net] += float(words[3])
+    return found
+
+
+def flip_one_byte(path):
+    data = bytearray(path.read_bytes())
+    data[100] ^= 0x01
+    path.write_bytes(bytes(data))
+
+
+@pytest.fixture
+def record(tmp_path):
+    """(layout, reduced netlist, the reduced netlist without comments as signoff hands it to the benches)"""
+    layout = tmp_path / "reduce_cell.gds"
+    layout.write_bytes(bytes(range(256)) * 4)
+    target = tmp_path / "reduced" / "reduce_cell.spice"
+    reduce.write(CASES / "reduce_cell.spice", layout, target)
+    netlist = tmp_path / "netlist.spice"
+    netlist.write_text("".join(line for line in target.read_text().splitlines(keepends=True) if not line.startswith("*")))
+    return layout, target, netlist
+
+
+# refusals
+
+def test_a_netlist_without_a_vss_port_is_refused():
+    with pytest.raises(reduce.ReduceError, match="no vss port"):
+        reduced("reduce_no_vss.spice")
+
+
+@pytest.mark.parametrize("case, body", [("reduce_body_on_vgnd.spice", "vgnd__t1"),
+                                        ("reduce_body_on_signal.spice", "q__t1")], ids=["vgnd", "signal"])
+def test_a_body_on_neither_vss_nor_vdd_is_refused(case, body):
+    with pytest.raises(reduce.ReduceError, match=f"body of XM1 is on {body}, a piece of neither vss nor vdd"):
+        reduced(case)
+
+
+@pytest.mark.parametrize("case", ["reduce_capacitor_no_value.spice", "reduce_capacitor_cut_value.spice"],
+                         ids=["no_value", "cut_value"])
+def test_a_garbled_capacitor_line_is_refused(case):
+    with pytest.raises(reduce.ReduceError, match=f"{case}:4: expected NAME NODE NODE VALUE"):
+        reduced(case)
+
+
+def test_a_missing_netlist_is_refused(tmp_path):
+    layout = tmp_path / "bank.gds"
+    layout.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    with pytest.raises(reduce.ReduceError, match="no such netlist"):
+        reduce.write(tmp_path / "missing.spice", layout, tmp_path / "reduced.spice")
+    assert not (tmp_path / "reduced.spice").exists()
+
+
+def test_a_missing_layout_is_refused(tmp_path):
+    with pytest.raises(reduce.ReduceError, match="no such layout"):
+        reduce.write(CASES / "reduce_cell.spice", tmp_path / "missing.gds", tmp_path / "reduced.spice")
+    assert not (tmp_path / "reduced.spice").exists()
+
+
+def test_a_netlist_with_two_subcircuits_is_refused():
+    with pytest.raises(reduce.ReduceError, match="expected one .subckt, found 2"):
+        reduced("reduce_two_subcircuits.spice")
+
+
+def test_a_grounded_half_that_would_take_another_capacitor_name_is_refused():
+    with pytest.raises(reduce.ReduceError, match="C1a is taken"):
+        reduced("reduce_name_taken.spice")
+
+
+# bodies
+
+def test_an_nfet_body_on_a_piece_of_vss_moves_to_the_vss_port():
+    lines, summary = reduced("reduce_bodies.spice")
+    assert ("XM1 out__t0 in__t0 vss__t1 vss sky130_fd_pr__nfet_01v8 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 w=0.42 "
+            "l=0.15") in lines
+    assert summary.bodies == 1
+
+
+def test_a_pfet_body_on_a_piece_of_vdd_is_unchanged():
+    lines, _ = reduced("reduce_bodies.spice")
+    assert ("XM2 out__t1 in__t1 vdd__t1 vdd__t2 sky130_fd_pr__pfet_01v8 ad=0.2436 pd=2.26 as=0.2436 ps=2.26 w=0.84 "
+            "l=0.15") in lines
+
+
+def test_every_body_of_the_cell_ends_on_vss_or_a_piece_of_vdd():
+    lines, summary = reduced("reduce_cell.spice")
+    bodies = {line.split()[0]: line.split()[4] for line in lines if line.startswith("X")}
+    assert bodies == {"X0": "vdd__t1", "X1": "vdd__t1", "X2": "vss", "X3": "vss", "X4": "vss", "X5": "vss",
+                      "X6": "vss", "X7": "vss"}
+    assert summary.bodies == 4
+
+
+# couplings between signal nets
+
+@pytest.mark.parametrize("name, first, second", PAIRS, ids=PAIR_IDS)
+def test_a_coupling_just_under_a_tenth_of_the_smaller_net_is_grounded(name, first, second):
+    smaller = 90.01e-15 + 9.99e-15
+    larger = 200e-15 + 9.99e-15
+    assert 9.99e-15 < reduce.SHARE * smaller < reduce.SHARE * larger
+
+    lines, summary = reduced("reduce_pair_under.spice")
+    assert f"{name} {first} {second} 9.99e-15" not in lines
+    assert f"{name}a {first} vss 9.99e-15" in lines
+    assert f"{name}b {second} vss 9.99e-15" in lines
+    assert summary.pairs == 4 and summary.grounded == 4
+
+
+@pytest.mark.parametrize("name, first, second", PAIRS, ids=PAIR_IDS)
+def test_a_coupling_just_over_a_tenth_of_the_smaller_net_is_kept(name, first, second):
+    smaller = 89.99e-15 + 10.01e-15
+    larger = 200e-15 + 10.01e-15
+    assert reduce.SHARE * smaller < 10.01e-15 < reduce.SHARE * larger
+
+    lines, summary = reduced("reduce_pair_over.spice")
+    assert f"{name} {first} {second} 10.01e-15" in lines
+    assert not any(line.startswith((f"{name}a ", f"{name}b ")) for line in lines)
+    assert summary.pairs == 0 and summary.grounded == 0
+
+
+def test_the_couplings_of_a_pair_are_added_before_they_are_held_to_the_share():
+    smaller = 88e-15 + 6e-15 + 6e-15
+    assert 6e-15 < reduce.SHARE * smaller < 6e-15 + 6e-15
+
+    lines, summary = reduced("reduce_pair_summed.spice")
+    assert "Cc1 a__t1 b__t1 6e-15" in lines
+    assert "Cc2 b__t2 a__t2 6e-15" in lines
+    assert summary.grounded == 0
+
+
+def test_couplings_to_vdd_and_vgnd_are_kept_however_small():
+    lines, summary = reduced("reduce_supplies.spice")
+    for line in ("Cv1 wl__t1 vdd__t3 0.1e-15", "Cv2 vdd wl__t2 0.1e-15", "Cg1 vgnd__t7 wl__t2 0.1e-15",
+                 "Cg2 wl vgnd 0.1e-15"):
+        assert line in lines
+    assert "Cla wl__t2 vss 0.1e-15" in lines and "Clb bl__t1 vss 0.1e-15" in lines
+    assert summary.grounded == 1
+
+
+def test_the_cell_grounds_its_weak_couplings_only():
+    lines, summary = reduced("reduce_cell.spice")
+    names = {line.split()[0] for line in lines if line.startswith("C")}
+    assert {"C1", "C2", "C3", "C4"}.isdisjoint(names)
+    assert {"C1a", "C1b", "C2a", "C2b", "C3a", "C3b", "C4a", "C4b"} <= names
+    assert {"C0", "C5", "C6", "C7", "C8"} <= names
+    assert (summary.pairs, summary.grounded, summary.kept) == (4, 4, 13)
+
+
+# totals
+
+@pytest.mark.parametrize("case", REDUCING)
+def test_every_net_but_vss_keeps_its_total_capacitance(case):
+    before = capacitance((CASES / case).read_text().splitlines())
+    lines, _ = reduced(case)
+    after = capacitance(lines)
+    del before["vss"], after["vss"]
+    assert after == pytest.approx(before, abs=FEMTOFARAD)
+
+
+def test_vss_takes_both_ends_of_every_grounded_coupling():
+    before = capacitance((CASES / "reduce_pair_under.spice").read_text().splitlines())
+    lines, _ = reduced("reduce_pair_under.spice")
+    assert capacitance(lines)["vss"] == pytest.approx(before["vss"] + 4 * 2 * 9.99e-15, abs=FEMTOFARAD)
+
+
+# record of the layout
+
+def test_a_reduced_netlist_records_its_layout_and_passes_the_check(record):
+    layout, target, netlist = record
+    head = target.read_text().splitlines()[:2]
+    assert head[1] == f"* layout {layout} sha256 {hashlib.sha256(bytes(range(256)) * 4).hexdigest()}"
+    assert reduce.check(netlist, target) == layout
+    assert reduce.check(target, target) == layout
+
+
+def test_a_layout_changed_by_one_byte_after_the_reduction_fails_the_check(record):
+    layout, target, netlist = record
+    flip_one_byte(layout)
+    with pytest.raises(reduce.ReduceError, match=f"reduced from another {layout}"):
+        reduce.check(netlist, target)
+
+
+def test_a_layout_removed_after_the_reduction_fails_the_check(record):
+    layout, target, netlist = record
+    layout.unlink()
+    with pytest.raises(reduce.ReduceError, match=f"{layout}, which is gone"):
+        reduce.check(netlist, target)
+
+
+def test_a_netlist_with_one_element_line_changed_fails_the_check(record):
+    _, target, netlist = record
+    text = netlist.read_text()
+    assert "C8 wake__t0 wl 3e-15\n" in text
+    netlist.write_text(text.replace("C8 wake__t0 wl 3e-15\n", "C8 wake__t0 wl 3.1e-15\n"))
+    with pytest.raises(reduce.ReduceError, match="is not the reduced netlist"):
+        reduce.check(netlist, target)
+
+
+def test_the_unreduced_extraction_fails_the_check(record):
+    _, target, _ = record
+    with pytest.raises(reduce.ReduceError, match="is not the reduced netlist"):
+        reduce.check(CASES / "reduce_cell.spice", target)
+
+
+def test_a_reduced_file_without_the_record_fails_the_check(record):
+    _, target, netlist = record
+    lines = target.read_text().splitlines(keepends=True)
+    target.write_text(lines[0] + "".join(lines[2:]))
+    with pytest.raises(reduce.ReduceError, match="records no layout"):
+        reduce.check(netlist, target)
+
+
+def test_a_missing_netlist_or_reduced_file_fails_the_check(record, tmp_path):
+    _, target, netlist = record
+    with pytest.raises(reduce.ReduceError, match="no such netlist"):
+        reduce.check(tmp_path / "missing.spice", target)
+    with pytest.raises(reduce.ReduceError, match="no such reduced netlist"):
+        reduce.check(netlist, tmp_path / "missing.spice")
+
+
+# commands
+
+def test_the_reduce_command_writes_a_netlist_that_passes_the_check(tmp_path, capsys):
+    layout = tmp_path / "reduce_cell.gds"
+    layout.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    target = tmp_path / "reduce_cell.spice"
+    assert main(["reduce", str(CASES / "reduce_cell.spice"), "--layout", str(layout), "--output", str(target)]) == 0
+    assert "4 bodies moved to the vss port, 4 couplings of 4 weak pairs grounded" in capsys.readouterr().err
+    assert reduce.check(target, target) == layout
+
+
+def test_the_reduce_command_stops_on_a_missing_netlist(tmp_path, capsys):
+    layout = tmp_path / "reduce_cell.gds"
+    layout.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    code = main(["reduce", str(tmp_path / "missing.spice"), "--layout", str(layout), "--output",
+                 str(tmp_path / "reduced.spice")])
+    assert code == 1
+    assert capsys.readouterr().err.startswith("footer: ") and not (tmp_path / "reduced.spice").exists()
+
+
+def run_footer(arguments, environment=None):
+    return subprocess.run([sys.executable, "-m", "footer", *map(str, arguments)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60, env=environment)
+
+
+@pytest.mark.parametrize("bench", ["timing", "static"])
+def test_a_bank_bench_stops_on_a_layout_changed_after_the_reduction(bench, record, plain_header, tmp_path):
+    layout, target, netlist = record
+    flip_one_byte(layout)
+    testbench = write_testbench(tmp_path, "reduce_cell", PORTS)
+    runs = tmp_path / "runs"
+    done = run_footer(["bench", bench, "--testbench", testbench, "--netlist", netlist, "--header", plain_header,
+                       "--vdd", "1.8", "--dir", runs, "--reduced", target])
+    assert done.returncode == 1, done.stderr
+    assert done.stderr.startswith("footer: ") and str(layout) in done.stderr
+    assert done.stdout == "" and not runs.exists()
+
+
+def test_the_area_bench_stops_on_a_layout_changed_after_the_reduction(record):
+    layout, target, netlist = record
+    flip_one_byte(layout)
+    done = run_footer(["bench", "area", "--gds", layout, "--netlist", netlist, "--reduced", target])
+    assert done.returncode == 1, done.stderr
+    assert done.stderr.startswith("footer: ") and str(layout) in done.stderr
+
+
+def test_the_area_bench_stops_on_a_reduced_netlist_of_another_layout(record, tmp_path):
+    _, target, netlist = record
+    other = tmp_path / "other.gds"
+    other.write_bytes(b"\x00\x06\x00\x02\x02\x58")
+    done = run_footer(["bench", "area", "--gds", other, "--netlist", netlist, "--reduced", target])
+    assert done.returncode == 1, done.stderr
+    assert done.stderr.startswith("footer: ") and f"not from {other}" in done.stderr
+
+
+@pytest.mark.xfail(strict=True, reason="the area bench hands reduce.check an empty path when neither --netlist nor "
+                   "$SIGNOFF_NETLIST is given, and reduce._body catches only FileNotFoundError, so the "
+                   "IsADirectoryError of reading '.' escapes as a traceback")
+def test_the_area_bench_without_a_netlist_stops_with_a_message(record):
+    layout, target, _ = record
+    environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
+    done = run_footer(["bench", "area", "--gds", layout, "--reduced", target], environment)
+    assert done.returncode == 1, done.stderr
+    assert done.stderr.startswith("footer: ")
