@@ -10,7 +10,7 @@ from .errors import FooterError
 
 GROUND_NET = "vss"
 SUPPLY_NETS = ("vdd", "vgnd", "vss")
-BODY_NETS = ("vss", "vdd")
+BODY_NETS = {"n": "vss", "p": "vdd"}
 # a pair of signal nets keeps its couplings only from this share of the smaller net's capacitance up
 SHARE = 0.10
 RECORD = re.compile(r"^\* layout (\S+) sha256 ([0-9a-f]{64})$", re.M)
@@ -59,8 +59,9 @@ def _lines(text, path):
 
 
 def _value(words, where):
-    if len(words) != 4 or not NUMBER.fullmatch(words[3]):
-        raise ReduceError(f"{where}: expected NAME NODE NODE VALUE in farads or ohms, found {' '.join(words)}")
+    if len(words) != 4 or not NUMBER.fullmatch(words[3]) or float(words[3]) < 0:
+        raise ReduceError(f"{where}: expected NAME NODE NODE VALUE, a value of farads or ohms not below 0, found "
+                          f"{' '.join(words)}")
     return float(words[3])
 
 
@@ -103,13 +104,14 @@ def reduce(text, path="<netlist>"):
             output.append(words)
         elif kind == "x":
             nodes, model, parameters = _device(words, where)
-            if re.search(r"[np]fet", model, re.I):
+            polarity = re.search(r"([np])fet", model, re.I)
+            if polarity:
                 if len(nodes) != 4:
                     raise ReduceError(f"{where}: transistor {words[0]} has {len(nodes)} nodes, not 4")
                 body = net_of(nodes[3])
-                if body not in BODY_NETS:
-                    raise ReduceError(f"{where}: the body of {words[0]} is on {nodes[3]}, a piece of neither "
-                                      f"{' nor '.join(BODY_NETS)}")
+                wanted = BODY_NETS[polarity[1].lower()]
+                if body != wanted:
+                    raise ReduceError(f"{where}: the body of {words[0]} is on {nodes[3]}, not on a piece of {wanted}")
                 if body == GROUND_NET and nodes[3] != GROUND_NET:
                     nodes = [*nodes[:3], GROUND_NET]
                     summary.bodies += 1
@@ -212,10 +214,9 @@ def recorded(path):
 
 def _body(path):
     path = Path(path)
-    try:
-        text = path.read_text(errors="replace")
-    except FileNotFoundError:
-        raise ReduceError(f"{path}: no such netlist") from None
+    if not path.is_file():
+        raise ReduceError(f"{path}: no such netlist")
+    text = path.read_text(errors="replace")
     return [" ".join(line.split()).lower() for line in text.splitlines() if line.strip() and not line.startswith("*")]
 
 

@@ -64,8 +64,23 @@ def test_a_netlist_without_a_vss_port_is_refused():
 @pytest.mark.parametrize("case, body", [("reduce_body_on_vgnd.spice", "vgnd__t1"),
                                         ("reduce_body_on_signal.spice", "q__t1")], ids=["vgnd", "signal"])
 def test_a_body_on_neither_vss_nor_vdd_is_refused(case, body):
-    with pytest.raises(reduce.ReduceError, match=f"body of XM1 is on {body}, a piece of neither vss nor vdd"):
+    with pytest.raises(reduce.ReduceError, match=f"body of XM1 is on {body}, not on a piece of vss"):
         reduced(case)
+
+
+@pytest.mark.parametrize("model, body, wanted", [("sky130_fd_pr__nfet_01v8", "vdd__t1", "vss"),
+                                                 ("sky130_fd_pr__pfet_01v8", "vss__t1", "vdd")], ids=["nfet", "pfet"])
+def test_a_body_on_the_other_supply_is_refused(model, body, wanted):
+    text = (f".subckt cell a vdd vss\nXM1 a a vss {body} {model} w=1 l=0.15\nRw1 vdd vdd__t1 1\n"
+            "Rw2 vss vss__t1 1\n.ends cell\n")
+    with pytest.raises(reduce.ReduceError, match=f"body of XM1 is on {body}, not on a piece of {wanted}"):
+        reduce.reduce(text)
+
+
+def test_a_negative_capacitor_is_refused():
+    text = ".subckt cell a b vss\nC1 a b -1e-15\n.ends cell\n"
+    with pytest.raises(reduce.ReduceError, match="not below 0"):
+        reduce.reduce(text)
 
 
 @pytest.mark.parametrize("case", ["reduce_capacitor_no_value.spice", "reduce_capacitor_cut_value.spice"],
@@ -304,12 +319,15 @@ def test_the_area_bench_stops_on_a_reduced_netlist_of_another_layout(record, tmp
     assert done.stderr.startswith("footer: ") and f"not from {other}" in done.stderr
 
 
-@pytest.mark.xfail(strict=True, reason="the area bench hands reduce.check an empty path when neither --netlist nor "
-                   "$SIGNOFF_NETLIST is given, and reduce._body catches only FileNotFoundError, so the "
-                   "IsADirectoryError of reading '.' escapes as a traceback")
 def test_the_area_bench_without_a_netlist_stops_with_a_message(record):
     layout, target, _ = record
     environment = {name: value for name, value in os.environ.items() if name != "SIGNOFF_NETLIST"}
     done = run_footer(["bench", "area", "--gds", layout, "--reduced", target], environment)
     assert done.returncode == 1, done.stderr
     assert done.stderr.startswith("footer: ")
+
+
+def test_a_netlist_reduced_already_is_refused(record, tmp_path):
+    layout, target, _ = record
+    with pytest.raises(reduce.ReduceError, match="reduced netlist already"):
+        reduce.write(target, layout, tmp_path / "again.spice")

@@ -1,4 +1,4 @@
-* one cell over its footer in the form of Magic's rc extraction, the ports continued on a second line
+* reduce_cell, in the form extracted by Magic: one cell over its footer, the ports continued on a second line
 .subckt reduce_cell wl bl blb wake vgnd vdd
 + vss
 X0 q__t0 qb__t0 vdd__t0 vdd__t1 sky130_fd_pr__pfet_01v8 ad=0.1323 pd=1.05 as=0.1218 ps=1.42 w=0.42 l=0.35
