@@ -175,9 +175,11 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
     outputs = [named(cell.output(half)) for half in cell.halves]
     if len(rails) != 1:
         raise StaticError(f"cell {cell.name} has {len(rails)} pull-down rails, where the retention deck takes one")
-    lines.append(".save " + " ".join([*(f"v({one})" for one in [cell_bench.SUPPLY, RAIL, *outputs]), *saved]))
+    seeded = seeds(cell, high, named, settings.vdd)
+    lines.append(".save " + " ".join(dict.fromkeys([*(f"v({one})" for one in [cell_bench.SUPPLY, RAIL, *outputs, *seeded]),
+                                                    *saved])))
     run = spice.simulate(settings.folder / name, name, f"footer bench static: {name} of {bank.name}, footer and "
-                         "one cell (generated)", settings.header, lines, nodesets=seeds(cell, high, named, settings.vdd),
+                         "one cell (generated)", settings.header, lines, nodesets=seeded,
                          known=rendered_nodes(cell, named), seed=settings.seed, abstol=spice.LEAKAGE_ABSTOL)
     supply = run.voltage(cell_bench.SUPPLY)
     if abs(supply[0] - settings.vdd) > 1e-6:
@@ -304,10 +306,12 @@ def write_trip(cell, high, rail, settings, name):
     body = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", f"vsweep {cell_bench.SWEEP} 0 {{vdd}}", f"vactive nactive 0 {rail:.6g}",
             *lines, f".dc vsweep {settings.vdd:.6g} 0 {-cell_bench.STEP_VOLTS:g}"]
     outputs = [named(cell.output(one)) for one in (half, cell.halves[1 - high])]
-    body.append(".save " + " ".join(f"v({one})" for one in [cell_bench.SWEEP, cell_bench.SUPPLY, *outputs]))
+    seeded = seeds(cell, high, named, settings.vdd)
+    body.append(".save " + " ".join(dict.fromkeys(f"v({one})" for one in [cell_bench.SWEEP, cell_bench.SUPPLY, *outputs,
+                                                                          *seeded])))
     run = spice.simulate(settings.folder / name, name, f"footer bench static: write trip of {cell.name} from "
                          f"{half.label} (generated)", settings.header, body,
-                         nodesets=seeds(cell, high, named, settings.vdd),
+                         nodesets=seeded,
                          known=rendered_nodes(cell, named), seed=settings.seed)
     try:
         return write.trip(run.voltage(cell_bench.SWEEP), run.voltage(outputs[0]), run.voltage(outputs[1]),
