@@ -408,7 +408,7 @@ def main(options):
     settings = cell_bench.setup(options, default_folder="build/runs/static")
     if not options.testbench:
         raise StaticError("no testbench netlist: give --testbench")
-    if options.reduced:
+    if getattr(options, "reduced", None):
         reduce.check(settings.netlist, options.reduced)
     result = measure(settings, options.testbench)
     names = SAMPLE_FIGURES if sampled(settings.header) else FIGURES

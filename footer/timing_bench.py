@@ -18,6 +18,8 @@ LINE_EDGE = 10e-12
 # the word line of the read starts to rise this long after wake's 50% point
 READ_DELAY = 1e-9
 READ_WINDOW = 0.5e-9
+# the split runs start from the active bank's own operating point, so their word line needs no wake before it
+SPLIT_START = 0.1e-9
 SPLIT_VOLTS = 0.1
 STEP = 1e-12
 # a tenth of the fastest edge the bench times: the wake fall of about 40 ps at ff
@@ -66,8 +68,10 @@ def schedule(vdd):
     line_start = wake_half + READ_DELAY
     times = {"wake_half": wake_half, "line_start": line_start, "line_half": line_start + LINE_EDGE / 2,
              "stop": line_start + LINE_EDGE / 2 + READ_WINDOW}
+    times["split_stop"] = SPLIT_START + LINE_EDGE / 2 + READ_WINDOW
     times["wake"] = f"pwl(0 0 {banks.WAKE_START:g} 0 {banks.WAKE_START + banks.WAKE_RISE:g} {vdd:.6g})"
     times["line"] = f"pwl(0 0 {line_start:g} 0 {line_start + LINE_EDGE:g} {vdd:.6g})"
+    times["split_line"] = f"[ 0 0 {SPLIT_START:g} 0 {SPLIT_START + LINE_EDGE:g} {vdd:.6g} ]"
     return times
 
 
@@ -82,6 +86,7 @@ def session(bank, stored, settings, row):
     if set(outputs) & set(RUNS):
         raise TimingError(f"the sleep point and the transients would both write {', '.join(set(outputs) & set(RUNS))}")
     tran = f"tran {STEP:g} {plan['stop']:g} 0 {TMAX:g}"
+    split = f"tran {STEP:g} {plan['split_stop']:g} 0 {TMAX:g}"
     # the precharge lets go of the bit lines when the transients start, and .ic holds them at vdd in the
     # transients' own operating points
     release = [f"alter rpre_{source} {OPEN_OHMS:g}" for source in sorted(bench.bitlines.values())]
@@ -89,8 +94,9 @@ def session(bank, stored, settings, row):
         # the leakage abstol stalls a transient's steps; the transient's own operating point starts from the sleep
         # point just solved, which the bench checks on the rail
         "option abstol=1e-12", *release, tran, "write wake_read.raw",
-        f"alter @{bench.wake}[pwl] = [ 0 {vdd:.6g} {plan['stop']:g} {vdd:.6g} ]", tran, "write split_free.raw",
-        f"alter {bench.tie} {banks.TIED_OHMS}", tran, "write split_tied.raw", f"alter {bench.tie} {bench.tie_ohms:g}",
+        f"alter @{bench.wake}[pwl] = [ 0 {vdd:.6g} {plan['stop']:g} {vdd:.6g} ]",
+        f"alter @{line}[pwl] = {plan['split_line']}", split, "write split_free.raw",
+        f"alter {bench.tie} {banks.TIED_OHMS}", split, "write split_tied.raw", f"alter {bench.tie} {bench.tie_ohms:g}",
         "quit"]
     outputs += list(RUNS)
 
@@ -99,8 +105,7 @@ def session(bank, stored, settings, row):
     watched += [bank.node(cell.output(half)) for cell, _ in stored for half in cell.halves]
     lines = banks.deck(bank, plan["wake"], {line: plan["line"]}, precharge=f"{SHUT_OHMS:g}")
     lines += [f".ic v({bank.top[f'{side}[{column}]']})={vdd:.6g}" for column in bank.columns for side in ("bl", "blb")]
-    kept = dict.fromkeys([*(f"v({node})" for node in watched), *(f"i({source})" for source in bench.sources()),
-                          *(f"v({node})" for node in sorted(bank.known))])
+    kept = dict.fromkeys([*(f"v({node})" for node in watched), *(f"i({source})" for source in bench.sources())])
     started = time.monotonic()
     runs = spice.simulate(settings.folder / "bank", "bank", f"footer bench timing: {bank.name} (generated)",
                           settings.header, lines + banks.saves(kept), nodesets=banks.nodesets(bank, stored, vdd),
@@ -244,7 +249,8 @@ def measure(settings, bench_path, layout=None):
 def main(options):
     started = time.monotonic()
     settings = cell_bench.setup(options, default_folder="build/runs/timing")
-    layout = reduce.check(settings.netlist, options.reduced) if options.reduced else None
+    reduced = getattr(options, "reduced", None)
+    layout = reduce.check(settings.netlist, reduced) if reduced else None
     result = measure(settings, options.testbench, layout)
     sys.stdout.write("".join(f"{name} = {result.figures[name]:.4g}\n" for name in FIGURES))
     for note in result.notes:
