@@ -78,11 +78,24 @@ def shape(cell, rounds=3):
             incident.setdefault(local, []).append((element, index))
 
     def words(element, labelled):
+        ends = [labelled[cell.local(node)] for node in element.nodes]
+        # a two-terminal element and a channel conduct either way round
+        if element.kind in "rc" and len(ends) == 2:
+            ends = sorted(ends)
+        elif element.polarity and len(ends) == 4:
+            ends = [*sorted(ends[0:3:2]), ends[1], ends[3]]
         return repr((element.kind, (element.model or "").lower(), element.value, tuple(sorted(element.params.items())),
-                     tuple(labelled[cell.local(node)] for node in element.nodes)))
+                     tuple(ends)))
+
+    def terminal(element, index):
+        if element.kind in "rc" and len(element.nodes) == 2:
+            return "end"
+        if element.polarity and index in (0, 2):
+            return "channel"
+        return str(index)
 
     for _ in range(rounds):
-        labels = {node: hashlib.sha1("|".join([label, *sorted(f"{index}{words(element, labels)}"
+        labels = {node: hashlib.sha1("|".join([label, *sorted(f"{terminal(element, index)}{words(element, labels)}"
                                                              for element, index in incident[node])]).encode()).hexdigest()
                   for node, label in labels.items()}
     return tuple(sorted(words(element, labels) for element in kept))

@@ -106,16 +106,12 @@ def test_footer_elements_leave_out_the_wiring_between_port_pieces(tmp_path):
     assert [element.name for element in static_bench.footer_elements(found)] == ["XMG0", "XMD0"]
 
 
-@pytest.mark.xfail(strict=True, reason="shape compares a resistor's node labels in netlist order, so the same "
-                                       "storage resistor written with its ends the other way round splits the group")
 def test_storage_resistor_ends_in_either_order_give_one_group():
     text = (CASES / "rc_row_contacts.spice").read_text()
     text = text.replace("R10 a_212_330#__2 a_212_330#__1", "R10 a_212_330#__1 a_212_330#__2")
     assert len(static_bench.distinct(row_cells(text))) == 1
 
 
-@pytest.mark.xfail(strict=True, reason="shape compares a transistor's node labels in netlist order, so a pull-down "
-                                       "with drain and source listed the other way round splits the group")
 def test_pull_down_drain_and_source_in_either_order_give_one_group():
     text = (CASES / "rc_row_contacts.spice").read_text()
     text = text.replace("X14 a_120_40#__3 a_212_330#__1 vgnd__6", "X14 vgnd__6 a_212_330#__1 a_120_40#__3")
