@@ -193,20 +193,30 @@ def find(subcircuit):
     for port in subcircuit.ports:
         ports.setdefault(nets.root(port), port)
     ground = next((nets.root(node) for node in nets.parent if node.lower() in GROUND), None)
-    resistive = _parasitics_by_net(subcircuit, nets)
-    return [_cell(first, second, by_channel, nets, ports, ground, resistive, subcircuit) for first, second in pairs]
+    parasitics = _parasitics(subcircuit, nets)
+    return [_cell(first, second, by_channel, nets, ports, ground, parasitics, subcircuit) for first, second in pairs]
 
 
-def _parasitics_by_net(subcircuit, nets):
-    found = defaultdict(list)
+@dataclasses.dataclass
+class _Parasitics:
+    by_net: dict
+    by_node: dict
+    place: dict
+
+
+def _parasitics(subcircuit, nets):
+    """The wiring elements by the net and by the node they touch, and every element's place in the netlist."""
+    by_net, by_node = defaultdict(list), defaultdict(list)
     for element in subcircuit.elements:
         if element.kind in "rc" and not element.model:
             for root in {nets.root(node) for node in element.nodes[:2]}:
-                found[root].append(element)
-    return found
+                by_net[root].append(element)
+            for node in set(element.nodes[:2]):
+                by_node[node].append(element)
+    return _Parasitics(by_net, by_node, {id(element): index for index, element in enumerate(subcircuit.elements)})
 
 
-def _cell(first, second, by_channel, nets, ports, ground, resistive, subcircuit):
+def _cell(first, second, by_channel, nets, ports, ground, wiring, subcircuit):
     halves = [_half(first, second, by_channel, nets, ports), _half(second, first, by_channel, nets, ports)]
     order = {port: index for index, port in enumerate(subcircuit.ports)}
     halves.sort(key=lambda half: (half.bitline not in ports, order.get(ports.get(half.bitline), 0), nets.order[half.storage]))
@@ -230,28 +240,28 @@ def _cell(first, second, by_channel, nets, ports, ground, resistive, subcircuit)
     shared = {root for root in own if root in ports or root == ground}
     parasitics, chosen = [], set()
     conductance = defaultdict(float)
-    for root in own:
-        for element in resistive.get(root, []):
-            ends = element.nodes[:2]
-            if id(element) in chosen or not all(nets.root(node) in own for node in ends):
-                continue
-            chosen.add(id(element))
-            inside = [node in terminals for node in ends]
-            if not all(nets.root(node) in shared for node in ends) or all(inside):
-                parasitics.append(element)
-            elif any(inside) and element.kind == "r" and not element.model and nets.root(ends[0]) == nets.root(ends[1]):
-                ohms = number(element.value.split()[0]) if element.value else None
-                if not ohms or ohms <= 0:
-                    raise CellError(f"{element.where}: cannot read the value of {element.name}")
-                conductance[ends[inside.index(True)]] += 1 / ohms
-            elif any(inside):
-                parasitics.append(element)
+    candidates = [element for root in sorted(own - shared, key=nets.order.get) for element in wiring.by_net.get(root, [])]
+    candidates += [element for terminal in sorted(terminals, key=nets.order.get) for element in wiring.by_node.get(terminal, [])]
+    for element in candidates:
+        ends = element.nodes[:2]
+        if id(element) in chosen or not all(nets.root(node) in own for node in ends):
+            continue
+        chosen.add(id(element))
+        inside = [node in terminals for node in ends]
+        if not all(nets.root(node) in shared for node in ends) or all(inside):
+            parasitics.append(element)
+        elif any(inside) and element.kind == "r" and not element.model and nets.root(ends[0]) == nets.root(ends[1]):
+            ohms = number(element.value.split()[0]) if element.value else None
+            if not ohms or ohms <= 0:
+                raise CellError(f"{element.where}: cannot read the value of {element.name}")
+            conductance[ends[inside.index(True)]] += 1 / ohms
+        elif any(inside):
+            parasitics.append(element)
     for terminal in sorted(conductance, key=nets.order.get):
         port = ports[nets.root(terminal)]
         parasitics.append(Element(f"Rport_{safe(terminal)}", [terminal, port], value=f"{1 / conductance[terminal]:.4g}",
                                   where=subcircuit.where))
-    place = {id(element): index for index, element in enumerate(subcircuit.elements)}
-    parasitics.sort(key=lambda element: place.get(id(element), len(place)))
+    parasitics.sort(key=lambda element: wiring.place.get(id(element), len(wiring.place)))
     cell = Cell(tuple(halves), [device.element for device in devices] + parasitics, nets, ports, ground, terminals)
     for net, roles in cell.driven().items():
         if net not in ports and net != ground:
