@@ -100,7 +100,7 @@ def session(bank, stored, settings, row):
         "quit"]
     outputs += list(RUNS)
 
-    watched = [*bank.rails, "wake", bank.top[f"wl[{row}]"]]
+    watched = [*bank.rails, "wake", "vdd", bank.top[f"wl[{row}]"]]
     watched += [bank.top[f"{side}[{column}]"] for column in bank.columns for side in ("bl", "blb")]
     watched += [bank.node(cell.output(half)) for cell, _ in stored for half in cell.halves]
     lines = banks.deck(bank, plan["wake"], {line: plan["line"]}, precharge=f"{SHUT_OHMS:g}")
