@@ -12,7 +12,7 @@ BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 REDUCED := build/reduced/wake_buffer.spice
 
-.PHONY: all setup netlists layouts test unit signoff lock clean sizing confirm brute-force datasheet width-study compare
+.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -148,7 +148,11 @@ compare: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/wake_buffer
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 DEVICES := $(addprefix build/layout/,pull_down.gds access.gds pull_up.gds gated_ground.gds diode.gds)
 
-layouts: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS) $(REDUCED)
+layouts: drawn $(REDUCED)
+
+# a layout fault that LVS must catch is built with drawn alone, since signoff extract writes no netlist for a
+# layout that does not match its schematic; the benches refuse the reduced netlist left from the good layout
+drawn: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS)
 
 $(DEVICES) &: layout/devices.tcl build/sizes.tcl
 	@mkdir -p build/layout
