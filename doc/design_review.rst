@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR10 come from "Design review of the plan", which worked them out by hand calculation and short schematic-level ngspice runs with the kit's combined models, before any design work. SR1 comes from a later reading of the plan and the specification, in which nothing was simulated, and was checked here with the run given below. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
+The findings DR1 to DR10 come from "Design review of the plan", which worked them out by hand calculation and short schematic-level ngspice runs with the kit's combined models, before any design work. SR1 comes from a later reading of the plan and the specification, in which nothing was simulated, and was checked here with the run given below. TR1 to TR5 come from the third review, which read the plan's changes after the bank layout (the reduced rc netlist, the datasheet's wake row, the second form of the opened diode, the views and the pattern bench's sleeps) with the measured figures of the capacitance-only bank and of one rc run, and simulated nothing. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +67,31 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - high
      - The load itself came out cheaper than the plan's figure (see below), so the 40 minutes do not hold, but the budget still lacks a total. The mismatch samples and the SNM faults run on a reduced deck of the extracted footer and cell, with the bank leakage taken from one full solve, and the bank benches are budgeted in total core-minutes, solving, extraction and fault builds included.
      - Each sample of the static bench reads the extracted bank but solves only the reduced deck of the extracted footer and one extracted cell, whose rail current a mirror repeats for the other 255 cells, and sweeps that cell's hold butterfly at the Vd found there, about 4 s a sample against about 100 s for the whole bank (doc/wake_buffer.rst, Mismatch samples). Without mismatch the reduced deck gives the whole bank's Vd and hold SNM (tests/test_bank_second_simulation.py, test_sample_deck_matches_the_whole_bank). The mirror's gain is the cell count rather than a gain from one full solve, since a sample run cannot read the corner run beside it. The SNM faults (opened_diode_hold, pulldown_at_access_width) still run the whole bank at each corner, as signoff runs the row's bench. CI prints the bench time of the samples apart from that of the corners. Pending: log_buffer:spec:hold_snm_samples.
+   * - TR1
+     - The reduced rc netlist is a file that the project builds and gives to signoff, which checks it only against the schematic. A fault that patches the layout alone, with a build that remakes only the GDS, leaves the good bank's reduced netlist in place, so the hold row reads 408 mV and the fault is not caught.
+     - high
+     - ``make layouts`` remakes the GDS, Magic's rc extraction (``signoff extract`` with the configuration's extracted key taken away, since with it signoff hands back the project's own netlist) and the reduction in one chain, and the reduced netlist records the checksum of its GDS. The static, timing and area benches take the reduced file through ``--reduced`` and stop unless the netlist that signoff hands them is that file, comments aside, and the GDS still has the recorded checksum. signoff extract writes no netlist for a layout that fails LVS, so faults in the layout alone (rail_short_lvs, opened_diode_lvs, opened_diode_hold, opened_diode_rail_lvs) are built with ``make drawn``, and a bench run on such a copy stops on the checksum rather than measuring the good bank.
+     - tests/test_reduce.py: test_a_layout_changed_by_one_byte_after_the_reduction_fails_the_check, test_a_netlist_with_one_element_line_changed_fails_the_check and test_a_bank_bench_stops_on_a_layout_changed_after_the_reduction (the static and timing benches exit with status 1 before any simulation). In signoff run, opened_diode_hold ends in the benches' stop, which signoff counts as no catch, and stays a listed miss (doc/wake_buffer.rst, Faults).
+   * - TR2
+     - The datasheet's wake row did not follow from its definition: the sizing goal plus one corner's rc excess gives 0.163 ns, which the good rc bank misses by 31 ps at ss -40 C, and the 0.25 ns quoted came from no figure.
+     - high
+     - The guarantee is the good rc bank's slowest wake over the eleven corners times 1.3, recorded once with its run, held by the project's own row wake_guarantee at every corner, and the quarter-width footer is held to it by the fault entry quarter_width_footer_datasheet, which must see a wake above 1.5 times the guarantee.
+     - GUARANTEE_COVER
+   * - TR3
+     - The Liberty wake constraint had the wrong sense: a setup of the word line against wake's rising edge lets a word line rise 0.05 ns after wake, and nothing checked the Liberty, since the configurations are of kind analog.
+     - high
+     - A non-sequential hold of each word line on wake's rising edge, and an own check of its value at one corner against that corner's wake_ns, with cases for swapped pins, the wrong edge and a value off by a factor of 2.
+     - The views of the wake buffer are not written yet (build step 6). Pending: views:wake_buffer.
+   * - TR4
+     - The tool's wake prediction has no rail resistance: it sizes for 0.1 ns and predicts about 0.1 ns where the rc bank wakes in 0.194 ns at ss -40 C, a 48% miss that would stand on the agreement row. The plan also gave the quarter-width wake as 0.13 ns where the 9-finger bank measures 0.486 ns.
+     - medium
+     - The vgnd straps' resistance enters the wake equation as a line in series with the device, tested against the rc run, and the plan's quarter-width figure is corrected.
+     - Not built yet: the agreement table comes with build step 6. The misses on the rc bank stand in signoff/pending under sizing:agreement, and the quarter-width wake on the rc bank is given in doc/wake_buffer.rst, Faults.
+   * - TR5
+     - The behavioural model kept a word whose word line was still high when wake fell, though the row's read current of about 2.7 mA then charges a rail that only the diode holds, at first about 2 mV/ps, and can upset the word.
+     - medium
+     - The Verilog makes that word unknown, the Liberty adds a non-sequential setup of the word line on wake's falling edge, and the datasheet states the rule.
+     - The views of the wake buffer are not written yet (build step 6). Pending: views:wake_buffer.
 
 Load time of the bank
 ---------------------

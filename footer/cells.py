@@ -10,6 +10,8 @@ from .netlist import GROUND, Element, number
 # Magic's extraction ties floating metal to ground through 1e15 ohm so that ngspice finds a DC path. Such a
 # resistor is not wiring, so only resistors below this join the nets on their two ends.
 WIRE_OHMS = 1e6
+# a branch of a reduced mesh below this is left open
+LEAST_SIEMENS = 1e-12
 
 ROLES = ("pull-down", "pull-up", "access")
 
@@ -57,6 +59,85 @@ class Nets:
         found = defaultdict(list)
         for node in self.parent:
             found[self.root(node)].append(node)
+        return found
+
+
+class Meshes:
+    """The resistor mesh of each port's net, reduced on request to a few of its pieces and the port."""
+
+    def __init__(self, subcircuit, nets, ports):
+        self.nets, self.ports = nets, ports
+        self.edges = defaultdict(list)
+        for element in subcircuit.elements:
+            if element.kind != "r" or element.model or len(element.nodes) < 2:
+                continue
+            first, second = element.nodes[:2]
+            root = nets.root(first)
+            if root in ports and nets.root(second) == root and first != second:
+                ohms = number(element.value.split()[0]) if element.value else None
+                if not ohms or ohms <= 0:
+                    raise CellError(f"{element.where}: cannot read the value of {element.name}")
+                self.edges[root].append((first, second, 1 / ohms))
+        self.factors = {}
+        self.columns = {}
+
+    def _factor(self, root):
+        if root not in self.factors:
+            import numpy as np
+            from scipy.sparse import coo_matrix
+            from scipy.sparse.linalg import splu
+
+            port = self.ports[root]
+            index = {}
+            for first, second, _ in self.edges[root]:
+                for node in (first, second):
+                    if node != port:
+                        index.setdefault(node, len(index))
+            rows, columns, values = [], [], []
+            for first, second, conductance in self.edges[root]:
+                ends = [index.get(node) for node in (first, second)]
+                for one, other in (ends, ends[::-1]):
+                    if one is not None:
+                        rows.append(one)
+                        columns.append(one)
+                        values.append(conductance)
+                        if other is not None:
+                            rows.append(one)
+                            columns.append(other)
+                            values.append(-conductance)
+            size = len(index)
+            matrix = coo_matrix((np.array(values), (rows, columns)), shape=(size, size)).tocsc()
+            try:
+                self.factors[root] = (index, splu(matrix))
+            except RuntimeError:
+                raise CellError(f"the wiring of {port} does not reach its port everywhere") from None
+        return self.factors[root]
+
+    def reduced(self, root, terminals):
+        """[(node, node, ohms)]: the net's wiring as seen from the terminals with the port held, exact at DC while
+        no other device draws current from the net."""
+        import numpy as np
+
+        port = self.ports[root]
+        index, factor = self._factor(root)
+        missing = [node for node in terminals if node not in index]
+        if missing:
+            raise CellError(f"{missing[0]} is on {port} but on none of its wiring")
+        for node in terminals:
+            if node not in self.columns:
+                unit = np.zeros(len(index))
+                unit[index[node]] = 1.0
+                self.columns[node] = factor.solve(unit)
+        resistance = np.array([[self.columns[node][index[other]] for other in terminals] for node in terminals])
+        conductance = np.linalg.inv(resistance)
+        found = []
+        for one, node in enumerate(terminals):
+            to_port = conductance[one].sum()
+            if to_port > LEAST_SIEMENS:
+                found.append((node, port, 1 / to_port))
+            for other in range(one + 1, len(terminals)):
+                if -conductance[one, other] > LEAST_SIEMENS:
+                    found.append((node, terminals[other], -1 / conductance[one, other]))
         return found
 
 
@@ -194,7 +275,9 @@ def find(subcircuit):
         ports.setdefault(nets.root(port), port)
     ground = next((nets.root(node) for node in nets.parent if node.lower() in GROUND), None)
     parasitics = _parasitics(subcircuit, nets)
-    return [_cell(first, second, by_channel, nets, ports, ground, parasitics, subcircuit) for first, second in pairs]
+    meshes = Meshes(subcircuit, nets, ports)
+    return [_cell(first, second, by_channel, nets, ports, ground, parasitics, meshes, subcircuit)
+            for first, second in pairs]
 
 
 @dataclasses.dataclass
@@ -216,7 +299,7 @@ def _parasitics(subcircuit, nets):
     return _Parasitics(by_net, by_node, {id(element): index for index, element in enumerate(subcircuit.elements)})
 
 
-def _cell(first, second, by_channel, nets, ports, ground, wiring, subcircuit):
+def _cell(first, second, by_channel, nets, ports, ground, wiring, meshes, subcircuit):
     halves = [_half(first, second, by_channel, nets, ports), _half(second, first, by_channel, nets, ports)]
     order = {port: index for index, port in enumerate(subcircuit.ports)}
     halves.sort(key=lambda half: (half.bitline not in ports, order.get(ports.get(half.bitline), 0), nets.order[half.storage]))
@@ -232,14 +315,12 @@ def _cell(first, second, by_channel, nets, ports, ground, wiring, subcircuit):
         own.add(ground)
     for half in halves:
         _rails(half, nets, storage, subcircuit)
-    # a shared net keeps only the wiring between the cell's own device terminals, and the rest of it is its port.
-    # Each terminal's segments to the rest are then in parallel and become one resistor to the port, its contact
-    # and spreading resistance. With the whole word line, bit lines and rails, every cell of an rc bank would be
-    # distinct and carry the bank's meshes into each cut deck
+    # each shared net's wiring is reduced to resistors among the cell's own terminals on it and its port, exact at
+    # DC while no other cell draws current from it. With the whole word line, bit lines and rails, every cell of an
+    # rc bank would carry the bank's meshes into each cut deck
     terminals = {node for device in devices for node in device.element.nodes} - set(ports.values())
-    shared = {root for root in own if root in ports or root == ground}
+    shared = {root for root in own if root in ports}
     parasitics, chosen = [], set()
-    conductance = defaultdict(float)
     candidates = [element for root in sorted(own - shared, key=nets.order.get) for element in wiring.by_net.get(root, [])]
     candidates += [element for terminal in sorted(terminals, key=nets.order.get) for element in wiring.by_node.get(terminal, [])]
     for element in candidates:
@@ -247,20 +328,19 @@ def _cell(first, second, by_channel, nets, ports, ground, wiring, subcircuit):
         if id(element) in chosen or not all(nets.root(node) in own for node in ends):
             continue
         chosen.add(id(element))
-        inside = [node in terminals for node in ends]
-        if not all(nets.root(node) in shared for node in ends) or all(inside):
+        roots = {nets.root(node) for node in ends}
+        if not roots <= shared:
             parasitics.append(element)
-        elif any(inside) and element.kind == "r" and not element.model and nets.root(ends[0]) == nets.root(ends[1]):
-            ohms = number(element.value.split()[0]) if element.value else None
-            if not ohms or ohms <= 0:
-                raise CellError(f"{element.where}: cannot read the value of {element.name}")
-            conductance[ends[inside.index(True)]] += 1 / ohms
-        elif any(inside):
+        elif not (element.kind == "r" and len(roots) == 1) and any(node in terminals for node in ends):
             parasitics.append(element)
-    for terminal in sorted(conductance, key=nets.order.get):
-        port = ports[nets.root(terminal)]
-        parasitics.append(Element(f"Rport_{safe(terminal)}", [terminal, port], value=f"{1 / conductance[terminal]:.4g}",
-                                  where=subcircuit.where))
+    for root in sorted(shared, key=nets.order.get):
+        touching = sorted((node for node in terminals if nets.root(node) == root), key=nets.order.get)
+        if not touching:
+            continue
+        for first, second, ohms in meshes.reduced(root, touching):
+            kind = "Rport" if second == ports[root] else "Rmesh"
+            parasitics.append(Element(f"{kind}_{safe(first)}" + ("" if kind == "Rport" else f"_{safe(second)}"),
+                                      [first, second], value=f"{ohms:.6g}", where=subcircuit.where))
     parasitics.sort(key=lambda element: wiring.place.get(id(element), len(wiring.place)))
     cell = Cell(tuple(halves), [device.element for device in devices] + parasitics, nets, ports, ground, terminals)
     for net, roles in cell.driven().items():

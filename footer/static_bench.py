@@ -50,12 +50,11 @@ def sampled(header):
 
 
 def distinct(found):
-    """One cell of each group whose devices and storage-net wiring agree, the one with the highest contact
-    resistance to its pull-down rail. The butterflies are DC sweeps, so capacitors are left out. Cells of one group
-    differ only in the wiring from their own contacts to the shared nets, a few ohms at the rail, and the read
-    current through the highest of it lifts the source of the low side most. Nodes are compared by their place in
-    the circuit, refined from the ports inwards, since extraction names and lists each cell's nets in an order of
-    its own."""
+    """One cell of each group whose devices and storage-net wiring agree, the one with the highest resistance from
+    its pull-down sources to the rail's port. The butterflies are DC sweeps, so capacitors are left out. Cells of
+    one group differ only in their wiring to the shared nets' ports, and the read current through the highest
+    resistance lifts the source of the low side most. Nodes are compared by their place in the circuit, refined
+    from the ports inwards, since extraction names and lists each cell's nets in an order of its own."""
     groups = {}
     for cell in found:
         groups.setdefault(shape(cell), []).append(cell)

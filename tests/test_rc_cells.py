@@ -42,12 +42,24 @@ def layout_with(folder, labels, name="rc_bank"):
 
 # port resistors
 
-def test_two_segments_to_the_rail_become_one_120_ohm_port_resistor():
+def test_the_rail_mesh_reduces_to_its_resistance_to_the_port():
     cell = one_cell()
     port = next(element for element in cell.elements if element.name == "Rport_vgnd__1")
     assert port.nodes == ["vgnd__1", "vgnd"]
-    assert netlist.number(port.value) == pytest.approx(120)
+    # 200 ohm beside 300 + 50 ohm, then 10 ohm to the port
+    assert netlist.number(port.value) == pytest.approx(10 + 1 / (1 / 200 + 1 / 350), rel=1e-5)
     assert [element for element in cell.elements if element.kind == "r" and "vgnd__1" in element.nodes] == [port]
+    other = next(element for element in cell.elements if element.name == "Rport_vgnd__2")
+    assert netlist.number(other.value) == pytest.approx(4.0, rel=1e-5)
+
+
+def test_terminals_that_share_wiring_are_joined_by_the_reduced_mesh(tmp_path):
+    cell = next(cell for cell in loaded("rc_row_contacts", tmp_path).cells if cell.name == "wl[0] bl[0]/blb[0]")
+    values = {element.name: netlist.number(element.value) for element in cell.elements if element.kind == "r"}
+    # 100 and 4 ohm meet at a piece 2 ohm from the port: Z = [[102, 2], [2, 6]]
+    assert values["Rport_vgnd__1"] == pytest.approx(152, rel=1e-5)
+    assert values["Rport_vgnd__2"] == pytest.approx(608 / 100, rel=1e-5)
+    assert values["Rmesh_vgnd__1_vgnd__2"] == pytest.approx(304, rel=1e-5)
 
 
 def test_wiring_between_rail_pieces_that_no_device_touches_is_left_out():
@@ -62,7 +74,7 @@ def test_render_takes_the_far_rail_pieces_as_the_port():
     lines, named = cells.render(one_cell(), "c", {})
     assert not [line for line in lines if "vgnd__3" in line or "vgnd__4" in line]
     assert named("vgnd__3") == named("vgnd__4") == named("vgnd") == "c_vgnd"
-    assert "Rc_Rport_vgnd__1 c_vgnd__1 c_vgnd 120" in lines
+    assert "Rc_Rport_vgnd__1 c_vgnd__1 c_vgnd 137.273" in lines
 
 
 # garbled values
@@ -79,10 +91,11 @@ def test_garbled_resistor_on_a_merged_rail_segment_fails(value):
 @pytest.mark.parametrize("name", ["rc_row_contacts", "rc_row_contacts_swapped"])
 def test_cells_differing_in_rail_contact_form_one_group_measured_on_the_150_ohm_cell(name, tmp_path):
     found = loaded(name, tmp_path)
-    assert sorted(static_bench.rail_contact(cell) for cell in found.cells) == [100, 150]
+    # the 150 ohm contact and its 4 ohm neighbour meet 4 ohm from the port: Z = [[154, 4], [4, 8]]
+    assert sorted(static_bench.rail_contact(cell) for cell in found.cells) == pytest.approx([152, 304], rel=1e-5)
     [chosen] = static_bench.distinct(found.cells)
     assert chosen.name == "wl[0] bl[1]/blb[1]"
-    assert static_bench.rail_contact(chosen) == pytest.approx(150)
+    assert static_bench.rail_contact(chosen) == pytest.approx(304, rel=1e-5)
 
 
 def test_cells_differing_in_a_storage_resistor_form_two_groups(tmp_path):
