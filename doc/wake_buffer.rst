@@ -47,7 +47,24 @@ The area bench (``python3 -m footer bench area``, the stretch row footer_area) r
 Extraction
 ~~~~~~~~~~
 
-signoff extracts the bank with its coupling capacitance only (parasitics "c", 1614 fF of wiring), not with wiring resistance as the architecture asks, and the item stays open on signoff/pending as layout:wake_buffer. The bank extracted with resistance holds 28,854 resistors, about 23,000 of them on the vss, vgnd and vdd meshes, and its matrix of 16,073 equations takes about 1.1 s to factorise with KLU in ngspice-45 against 1 ms for the 8,474 equations of the capacitance-only bank (one operating point at tt 27 C, ``rusage all``). A timing corner of that bank ran past the bench's 900 s limit for one ngspice run. Shorting the vdd and vss meshes still left 0.4 s a factorisation, and neither dropping the resistors above 1 GOhm nor those above 100 kOhm outside a spanning tree made it faster. The two extractions are compared at ss -40 C below.
+The bank is signed off with its wiring resistance. ``make layouts`` extracts it with ``signoff extract`` (parasitics "rc"), which writes Magic's flat netlist to build/extracted/wake_buffer.spice: 1572 transistors, 28,854 resistors and 22,020 capacitors. ``python3 -m footer reduce`` then writes build/reduced/wake_buffer.spice, and signoff takes that netlist through the cell's ``extracted`` key, checks it against the schematic, and hands it to every bench. The configuration's ``[vars]`` entry ``reduced`` names it, and the Makefile clears it (``-D reduced=``) for the extraction, since with the key set signoff extract hands back the project's own netlist.
+
+Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 million entries under KLU, about 0.35 s a factorisation in a transient (measured on the rc extraction of commit 89e8f61 at tt 85 C with ``rusage all``), and the timing bench's session at ss -40 C took 1113 s against 113 s reduced (the runs below). The fill comes from two sources: the body terminals of every nfet, which Magic attaches to nodes spread over the vss mesh, and coupling capacitors between signal segments far apart in the resistor graph. The reduction removes both with two rules, and keeps every other element as it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - rule
+     - effect on the wake buffer
+   * - Every transistor body on a piece of vss moves to the vss port node. An nfet body on anything but vss, or a pfet body on anything but vdd, stops the reduction.
+     - 1060 bodies moved. The body sees the substrate, which Magic lumps into vss, so the mesh node that it lands on has no meaning of its own. The largest body-bias error is the vss mesh's own rise at the bodies, about 2.3 mV at the wake edge and nanovolts in sleep.
+   * - Where the couplings between two signal nets (neither vdd, vgnd nor vss) add up to less than 10% of the smaller net's total capacitance, each of them is replaced by two capacitors of its value, one from each end to vss. Couplings to vdd and vgnd are kept.
+     - 14,252 couplings of 3563 pairs grounded, 7768 capacitors kept. Every net but vss keeps its total capacitance, which the reduction checks. A grounded coupling loses its Miller effect, so two nets that move together see it as load, and two that move apart lose at most a tenth of their capacitance to it.
+
+The reduced netlist's second line records the SHA-256 of the GDS that it came from. The static, timing and area benches are given the reduced file by ``--reduced`` and stop unless the netlist that signoff hands them is that file, comments aside (signoff drops them), and the GDS still has the recorded checksum (design review TR1). A fault that changes the layout alone therefore cannot be simulated on the good bank's netlist.
+
+REDUCTION_TABLE
 
 Testbench
 ---------
@@ -70,7 +87,7 @@ Static bench
    * - gmin check
      - The sleep point is solved again at gmin 1e-19 S. Vd and the sleep current must move by less than 1% (Vd may also move by up to 1 uV, the solver's voltage tolerance, which matters only for a rail near 0 V), or the bench stops with both values.
    * - hold_snm_mv
-     - Loop-cut half cells of every distinct cell of the netlist (cells whose devices, values and wiring agree are measured once), rail at Vd, word line low, bit lines at vdd, swept in 1 mV steps. The smaller lobe of the largest square, least over the cells, and 0 when the bank lost a bit.
+     - Loop-cut half cells of one cell of each group whose devices and storage-net wiring agree, rail at Vd, word line low, bit lines at vdd, swept in 1 mV steps. The smaller lobe of the largest square, least over the cells, and 0 when the bank lost a bit.
    * - read_snm_mv
      - The same with the word line and bit lines at vdd and the rail at the higher of the two active rails found while row 0 and row 15 read with wake high, and 0 when a cell of a reading row lost its bit.
    * - write_trip_mv
@@ -88,6 +105,8 @@ A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alo
 
 The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
 
+A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring (read SNM 199.6 mV at sf 125 C both ways). The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, about 151 Ohm, since read current through it lifts the low side most.
+
 Timing bench
 ------------
 
@@ -102,11 +121,11 @@ Timing bench
    * - wake_ns
      - From the sleep point, wake rises with a 50 ps edge at 100 ps. For each piece of vgnd, the first fall below 50 mV between wake's 50% point and the word line's 50% point, and the latest piece. A piece that does not fall in that window takes the whole window, which fails the row. The transient checks that the rail starts within 5 mV of the sleep point's Vd.
    * - wake_read_errors
-     - In the same transient, word line 0 (the row farthest from the footer, which the schematic and the layout both place beyond the last row) starts to rise 1 ns after wake's 50% point, with a 10 ps edge, so a rail piece that never falls takes a window of 1.005 ns, past the 1 ns limit. The sign of each column's split at 100 mV, or at the end of the 0.5 ns window, is the bit read. The count of wrong bits, plus every cell of the bank that no longer holds its bit at the end.
+     - In the same transient, the word line of the row farthest from the footer starts to rise 1 ns after wake's 50% point, with a 10 ps edge, so a rail piece that never falls takes a window of 1.005 ns, past the 1 ns limit. The sign of each column's split at 100 mV, or at the end of the 0.5 ns window, is the bit read. The count of wrong bits, plus every cell of the bank that no longer holds its bit at the end.
    * - split_ratio
-     - The same transient with wake high throughout, so the bank is active and settled: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
+     - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-Each transient keeps only the bank's own nets (the rail pieces, wake, the word and bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), about 430 time points each. The bench prints its time points and seconds.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 167 for each split run. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 

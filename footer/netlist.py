@@ -99,14 +99,17 @@ def number(word):
 
 
 def read(path, title=False):
+    return parse(read_text(path), str(path), title)
+
+
+def read_text(path, error=NetlistError):
     path = Path(path)
     try:
-        text = path.read_text()
+        return path.read_text()
     except FileNotFoundError:
-        raise NetlistError(f"{path}: no such netlist") from None
+        raise error(f"{path}: no such netlist") from None
     except UnicodeDecodeError:
-        raise NetlistError(f"{path}: not a text file") from None
-    return parse(text, str(path), title)
+        raise error(f"{path}: not a text file") from None
 
 
 def parse(text, path="<netlist>", title=False):

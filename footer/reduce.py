@@ -6,6 +6,7 @@ import hashlib
 import re
 from pathlib import Path
 
+from . import netlist
 from .errors import FooterError
 
 GROUND_NET = "vss"
@@ -182,12 +183,7 @@ def _capacitors_of(lines):
 
 def write(source, layout, target):
     source, layout, target = Path(source), Path(layout), Path(target)
-    try:
-        text = source.read_text()
-    except FileNotFoundError:
-        raise ReduceError(f"{source}: no such netlist") from None
-    except UnicodeDecodeError:
-        raise ReduceError(f"{source}: not a text file") from None
+    text = netlist.read_text(source, ReduceError)
     # with the configuration's extracted key set, signoff extract hands back the reduced netlist itself
     if "extracted by Magic" not in text.split("\n", 1)[0]:
         raise ReduceError(f"{source} does not open as Magic's extraction, so it may be a reduced netlist already")

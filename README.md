@@ -6,7 +6,7 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, then builds the schematic netlists, the layouts and the bank's LEF view from source into build/ |
+| `make` | installs the Python package, then builds the schematic netlists, the layouts, the bank's LEF view and its reduced rc netlist from source into build/ |
 | `make test` | runs the unit tests and `signoff run` on every configuration |
 
 `.ci/run` installs every package it uses and calls `make test`. It prints the open items of signoff/pending and its own wall time.
@@ -34,6 +34,8 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 | static | `python3 -m footer bench static --testbench build/netlist/sim/wake_buffer_tb.spice` | hold and read SNM, write trip, leakage ratio and drv of the bank, from one load of the bank in its xschem testbench |
 | timing | `python3 -m footer bench timing --testbench build/netlist/sim/wake_buffer_tb.spice` | wake time, read errors after wake and bit-line split ratio of the bank, from one load of the bank |
 | area | `python3 -m footer bench area` | the footer strip's area as a share of the bank without it, from the bounding boxes in build/gds/wake_buffer.gds |
+
+The bank is signed off on its rc extraction as `python3 -m footer reduce` leaves it (build/reduced/wake_buffer.spice, doc/wake_buffer.rst, Extraction), which `make layouts` remakes after `signoff extract`. The reduced netlist records the checksum of its GDS, and the bank benches, given it by `--reduced`, stop when the netlist under test is another or the GDS has changed since. `make drawn` remakes the layouts and LEF alone, for faults in the layout that LVS must catch, since signoff extract writes no netlist for a layout that fails LVS.
 
 After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds, which CI prints too. doc/wake_buffer.rst is the wake buffer's datasheet.
 
