@@ -64,7 +64,37 @@ Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 mil
 
 The reduced netlist's second line records the SHA-256 of the GDS that it came from. The static, timing and area benches are given the reduced file by ``--reduced`` and stop unless the netlist that signoff hands them is that file, comments aside (signoff drops them), and the GDS still has the recorded checksum (design review TR1). A fault that changes the layout alone therefore cannot be simulated on the good bank's netlist.
 
-REDUCTION_TABLE
+The reduction was held to the unreduced rc bank once, outside CI, at ss -40 C (the wake row's corner): the timing bench of commit 540105d was run on build/extracted/wake_buffer.spice and on build/reduced/wake_buffer.spice of the same layout, with the corner header of signoff, the unreduced run through ``python3 -c "import sys; from footer import spice, __main__; spice.HANG_SECONDS = 28800; sys.exit(__main__.main(sys.argv[1:]))" bench timing ...``, since its session outlasts the bench's 900 s guard.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure at ss -40 C, row 15 read
+     - reduced
+     - unreduced
+     - difference
+   * - Vd
+     - 396.1 mV
+     - 396.4 mV
+     - -0.08%
+   * - wake time
+     - 198.6 ps
+     - 194.0 ps
+     - +2.4%
+   * - time to 100 mV of split, rail free
+     - 42.3 ps
+     - 43.2 ps
+     - -2.1%
+   * - split ratio
+     - 1.022
+     - 1.026
+     - -0.43%
+   * - bank session
+     - 113 s
+     - 1116 s
+     -
+
+The wake time moves by more than 2%. The likely cause, which no run has isolated, is the second rule: the stored-zero nodes of neighbouring cells fall with the rail during the wake, and a coupling between two of them, once grounded at both ends, is load that the gated-ground device must discharge, where unreduced it carried no charge. The change is 4.6 ps on the slow side, against the 1 ns limit and the datasheet's guarantee of 0.3845 ns. The other corners were not run unreduced, since one session there takes about 19 minutes.
 
 Testbench
 ---------
@@ -125,7 +155,7 @@ Timing bench
    * - split_ratio
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 167 for each split run. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 92 for each split run, whose window is 0.2 ns. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -279,7 +309,7 @@ In ``make signoff`` at commit 0a37c78 the least hold SNM was 518.9 mV (sample 30
 Faults
 ------
 
-Seven entries of the fault table are planted by signoff in a copy of the project and rebuilt with ``make netlists layouts``, so that the schematic, the layout and their extraction all follow a patch. The outcomes are those of ``make signoff`` at commit 0a37c78, on the extracted bank.
+Ten entries of the fault table are planted by signoff in a copy of the project. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of FAULT_RUN.
 
 .. list-table::
    :header-rows: 1
@@ -291,11 +321,11 @@ Seven entries of the fault table are planted by signoff in a copy of the project
    * - pulldown_at_access_width
      - tests/faults/pulldown_at_access_width.patch, the pull-downs at 0.42 um in sizing/wake_buffer.json
      - spec:read_snm
-     - caught: read SNM 96.61 mV at sf 125 C against 120 mV (the other ten corners at 120 mV or more, up to 299.7 mV). The bitcell's layout script draws this width with mcons outside li and an li spacing error, so the copy fails DRC too; LVS still matches.
+     - caught: read SNM PULLDOWN_READ at sf 125 C against 120 mV. The bitcell's layout script draws this width with mcons outside li and an li spacing error, so the copy fails DRC too; LVS still matches.
    * - rail_short_leakage
      - tests/faults/rail_short_leakage.patch, a poly resistor (res_generic_po, 0.33 um by 0.35 um, about 62 Ohm at tt) from vgnd to vss in both the footer schematic and the footer layout
      - spec:sleep_leakage
-     - caught: leakage ratio 100% at tt 27 C and 99.98% at ff 125 C against 50%
+     - caught: leakage ratio RAIL_LEAK
    * - rail_short_lvs
      - tests/faults/rail_short_lvs.patch, a met1 bridge from the footer's vss line to its vgnd band, in the layout only
      - lvs
@@ -307,17 +337,31 @@ Seven entries of the fault table are planted by signoff in a copy of the project
    * - opened_diode_hold
      - the same patch
      - spec:hold_snm
-     - not caught: a listed miss on signoff/pending. The diode's gate floats, and at ff -40 C and fs -40 C the sleep point depends on gmin (Vd moves by 64% and 16% as gmin falls tenfold), so the static bench refuses it and the row ends in an error, which signoff does not count as a catch. At seven other corners every bit is lost in sleep (Vd from 0.84 V at ss -40 C to 1.46 V at fs 125 C) and the hold SNM is 0; at ss 125 C and tt 125 C the cells hold (569.5 mV and 465.5 mV).
+     - not caught, a listed miss on signoff/pending: the static bench stops at every corner because the reduced netlist is the good layout's (its checksum differs from the patched GDS), and signoff counts an error as no catch. On the capacitance-only bank, which signoff extracted itself, the floating gate left the sleep point to gmin at ff -40 C and fs -40 C and the bench refused it there (``make signoff`` at commit 0a37c78).
+   * - opened_diode_rail_lvs
+     - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
+     - lvs
+     - caught by lvs: vgnd lacks the diode's gate and drain in footer and wake_buffer
+   * - opened_diode_rail_hold
+     - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so LVS matches
+     - spec:hold_snm
+     - caught: RAIL_HOLD
    * - quarter_width_footer_wake
      - tests/faults/quarter_width_footer.patch, 9 of the 35 gated-ground fingers in sizing/wake_buffer.json
      - spec:wake_time
-     - not caught: 0.486 ns at ss -40 C against 1 ns, a listed miss on signoff/pending
+     - not caught: QW_WAKE at ss -40 C against 1 ns, a listed miss on signoff/pending
    * - quarter_width_footer_bitline
      - the same patch
      - spec:bitline_split
-     - not caught: 1.033 at ss -40 C against 1.1, a listed miss on signoff/pending
+     - not caught: QW_SPLIT against 1.1, a listed miss on signoff/pending
+   * - quarter_width_footer_datasheet
+     - the same patch
+     - spec:wake_guarantee
+     - caught: QW_GUARANTEE
 
-The schematic's short is a resistor rather than a label, since xschem refuses to netlist a label that joins vgnd to vss. In a scratch copy a metal resistor (res_generic_m1, and the li one) in both views passed DRC and LVS, but Magic 8.3.629 exited on signal 11 in the extraction with resistance, so the short is a poly resistor, whose extraction runs. The LVS entries need no netlist of the faulty bank: signoff's ``extract`` writes none while LVS fails.
+The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch, with the quarter-width wake above 1.5 times the guarantee at every corner where it is measured.
+
+The schematic's short is a resistor rather than a label, since xschem refuses to netlist a label that joins vgnd to vss. In a scratch copy a metal resistor (res_generic_m1, and the li one) in both views passed DRC and LVS, but Magic 8.3.629 exited on signal 11 in the extraction with resistance, so the short is a poly resistor, whose extraction runs.
 
 Cost
 ----

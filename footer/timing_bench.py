@@ -18,8 +18,10 @@ LINE_EDGE = 10e-12
 # the word line of the read starts to rise this long after wake's 50% point
 READ_DELAY = 1e-9
 READ_WINDOW = 0.5e-9
-# the split runs start from the active bank's own operating point, so their word line needs no wake before it
+# the split runs start from the active bank's own operating point, so their word line needs no wake before it,
+# and their window is four times the slowest split seen, 50 ps for the quarter-width footer
 SPLIT_START = 0.1e-9
+SPLIT_WINDOW = 0.2e-9
 SPLIT_VOLTS = 0.1
 STEP = 1e-12
 # a tenth of the fastest edge the bench times: the wake fall of about 40 ps at ff
@@ -68,7 +70,7 @@ def schedule(vdd):
     line_start = wake_half + READ_DELAY
     times = {"wake_half": wake_half, "line_start": line_start, "line_half": line_start + LINE_EDGE / 2,
              "stop": line_start + LINE_EDGE / 2 + READ_WINDOW}
-    times["split_stop"] = SPLIT_START + LINE_EDGE / 2 + READ_WINDOW
+    times["split_stop"] = SPLIT_START + LINE_EDGE / 2 + SPLIT_WINDOW
     times["wake"] = f"pwl(0 0 {banks.WAKE_START:g} 0 {banks.WAKE_START + banks.WAKE_RISE:g} {vdd:.6g})"
     times["line"] = f"pwl(0 0 {line_start:g} 0 {line_start + LINE_EDGE:g} {vdd:.6g})"
     times["split_line"] = f"[ 0 0 {SPLIT_START:g} 0 {SPLIT_START + LINE_EDGE:g} {vdd:.6g} ]"
