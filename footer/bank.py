@@ -11,7 +11,9 @@ LINE_PORT = testbench.LINE_PORT
 RAIL = "vgnd"
 
 TIED_OHMS = "1m"
-SWEEP_STEPS = 10
+# each step of the sleep sweep costs about 1.6 s on the 16x16 rc bank, where 2, 5 and 10 steps gave the same
+# sleep point to 1e-15 V at tt 27 C
+SWEEP_STEPS = 4
 SETTLE_FRACTION = 0.01
 # ngspice's default vntol: a rail that moves by less is settled whatever its fraction, as near 0 V
 SETTLE_VOLTS = 1e-6
