@@ -289,11 +289,11 @@ The wake time grows about as the inverse of the width, from 0.10 ns at 35 finger
 Mismatch samples
 ----------------
 
-Each of the 30 samples that signoff draws at tt 27 C reads the extracted bank's netlist but does not simulate the whole bank (second review SR1). The static bench builds the reduced deck of the footer's devices and the first cell of the checkerboard, each with the sample's mismatch, lets a mirror repeat the cell's rail current for the other 255 cells, and takes Vd from one operating point. It then sweeps that cell's butterfly with its rail held at Vd, in a deck of its own, where ngspice draws the cell's mismatch again. A cell that loses its bit in the reduced deck has a hold SNM of 0. A sample takes about 4 s, against about 100 s for a whole-bank session.
+Each of the 30 samples that signoff draws at tt 27 C reads the extracted bank's netlist but does not simulate the whole bank (second review SR1). The static bench builds the reduced deck of the footer's devices and the first cell of the checkerboard, each with the sample's mismatch, lets a mirror repeat the cell's rail current for the other 255 cells, and takes Vd from one operating point. It then sweeps that cell's butterfly with its rail held at Vd, in a deck of its own, where ngspice draws the cell's mismatch again. A cell that loses its bit in the reduced deck has a hold SNM of 0. A sample takes about 3 s, against about 60 s for a corner of the static bench.
 
 The mirror makes every cell leak as the sampled one does, so each sample moves Vd by the whole bank's share of that cell's mismatch, which widens the spread of Vd rather than averaging it over 256 cells. Without mismatch the reduced deck gives the whole bank's Vd and hold SNM: tests/test_bank_second_simulation.py, test_sample_deck_matches_the_whole_bank, gave 0.34214 V against 0.34213 V and 546.8 mV against 546.8 mV on the schematic bank at tt 27 C.
 
-In ``make signoff`` at commit 0a37c78 the least hold SNM was 518.9 mV (sample 30) against the every-sample limit of 150 mV, and the mean less three sigma 495.84 mV against the stretch limit of 100 mV. The schematic bank's whole-bank samples of commit 6518c70 gave 506.3 mV and 497.9 mV.
+In the two-core ``.ci/run`` at commit aa2b891, on the reduced rc bank, the least hold SNM was 518.9 mV (sample 30) against the every-sample limit of 150 mV, and the mean less three sigma 495.83 mV against the stretch limit of 100 mV; the capacitance-only bank gave 518.9 mV and 495.84 mV in ``make signoff`` at commit 0a37c78. The schematic bank's whole-bank samples of commit 6518c70 gave 506.3 mV and 497.9 mV.
 
 Faults
 ------
