@@ -28,7 +28,6 @@ class Summary:
     grounded: int = 0
     kept: int = 0
     pairs: int = 0
-    capacitance: dict = dataclasses.field(default_factory=dict)
 
 
 def net_of(node):
@@ -160,7 +159,6 @@ def reduce(text, path="<netlist>"):
     for net, farads in net_totals.items():
         if net != GROUND_NET and abs(after[net] - farads) > 1e-6 * farads:
             raise ReduceError(f"{path}: {net} holds {after[net]:g} F after the reduction against {farads:g} F")
-    summary.capacitance = dict(net_totals)
     return lines, summary
 
 
