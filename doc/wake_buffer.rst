@@ -355,8 +355,8 @@ The schematic's short is a resistor rather than a label, since xschem refuses to
 Cost
 ----
 
-In ``make signoff`` at commit 0a37c78 on the 8-core development machine, with signoff running up to eight benches at once and ``make compare`` running beside it for part of the time, the static bench's eleven corner runs on the extracted bank took 1154 s of bench time in all (the slowest 116 s at tt 27 C), its 30 samples 141 s (the slowest 7 s, with no bank session), and the timing bench's eleven corner runs 1741 s (the slowest 186 s at tt 125 C), one bank load each. signoff's spec group took 431 s and its faults group 1070 s of wall time. In a corner run about four fifths of the static bench's bank session goes to ngspice's handling of the 512 nodesets, which it looks up on every DC iteration that holds them (28.7 s of matrix loading against 0.15 s of factorisation in one run at tt 27 C). ``python3 -m footer runs`` prints these totals for each bench, and CI prints them after every run.
+On the reduced rc bank a corner of the static bench takes about 45 s and one of the timing bench about 85 s on an idle core, one bank load each, and a mismatch sample about 3 s. Four changes brought a timing corner there from about 4 minutes: spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of an unreduced timing run took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V at tt 27 C, in 11.6, 16.3 and 24.0 s). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
-``.ci/run`` on a fresh clone of commit f4ae0fe, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1``, took 2607 s and ended green with SIGNOFF OPEN: 292 unit tests in 316 s (pytest-xdist on both cores), signoff's spec group 773 s (the static bench's eleven corners 542 s of bench time, its 30 samples 74 s, the timing bench's eleven corners 821 s, 22 bank loads) and the seven fault entries 1486 s. The slowest static corner took 65 s (sf -40 C) and the slowest timing corner 87 s (tt 27 C).
+CI_COST
 
-Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
+The capacitance-only bank's ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s with seven fault entries. Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
