@@ -298,7 +298,7 @@ In the two-core ``.ci/run`` at commit aa2b891, on the reduced rc bank, the least
 Faults
 ------
 
-Ten entries of the fault table are planted by signoff in a copy of the project. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of FAULT_RUN.
+Nine entries of the fault table are planted by signoff in a copy of the project. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of the two-core ``.ci/run`` on a fresh clone of commit aa2b891.
 
 .. list-table::
    :header-rows: 1
@@ -310,11 +310,11 @@ Ten entries of the fault table are planted by signoff in a copy of the project. 
    * - pulldown_at_access_width
      - tests/faults/pulldown_at_access_width.patch, the pull-downs at 0.42 um in sizing/wake_buffer.json
      - spec:read_snm
-     - caught: read SNM PULLDOWN_READ at sf 125 C against 120 mV. The bitcell's layout script draws this width with mcons outside li and an li spacing error, so the copy fails DRC too; LVS still matches.
+     - caught: read SNM 92.93 mV at sf 125 C against 120 mV (the other ten corners from 120 mV up to 298.9 mV). The bitcell's layout script draws this width with mcons outside li and an li spacing error, so the copy fails DRC too; LVS still matches.
    * - rail_short_leakage
      - tests/faults/rail_short_leakage.patch, a poly resistor (res_generic_po, 0.33 um by 0.35 um, about 62 Ohm at tt) from vgnd to vss in both the footer schematic and the footer layout
      - spec:sleep_leakage
-     - caught: leakage ratio RAIL_LEAK
+     - caught: leakage ratio 100% at tt 27 C and 99.84% at ff 125 C against 50%
    * - rail_short_lvs
      - tests/faults/rail_short_lvs.patch, a met1 bridge from the footer's vss line to its vgnd band, in the layout only
      - lvs
@@ -331,24 +331,22 @@ Ten entries of the fault table are planted by signoff in a copy of the project. 
      - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
      - lvs
      - caught by lvs: vgnd lacks the diode's gate and drain in footer and wake_buffer
-   * - opened_diode_rail_hold
-     - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so LVS matches
-     - spec:hold_snm
-     - caught: RAIL_HOLD
    * - quarter_width_footer_wake
      - tests/faults/quarter_width_footer.patch, 9 of the 35 gated-ground fingers in sizing/wake_buffer.json
      - spec:wake_time
-     - not caught: QW_WAKE at ss -40 C against 1 ns, a listed miss on signoff/pending
+     - not caught: 0.6623 ns at ss -40 C against 1 ns, a listed miss on signoff/pending
    * - quarter_width_footer_bitline
      - the same patch
      - spec:bitline_split
-     - not caught: QW_SPLIT against 1.1, a listed miss on signoff/pending
+     - not caught: 1.028 at ss -40 C and fs -40 C against 1.1, a listed miss on signoff/pending
    * - quarter_width_footer_datasheet
      - the same patch
      - spec:wake_guarantee
-     - caught: QW_GUARANTEE
+     - caught: 0.9817 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4393 ns)
 
-The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch, with the quarter-width wake above 1.5 times the guarantee at every corner where it is measured.
+The diode's drain cut from the rail in both views (tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own, diode_drain, in the footer schematics, so that LVS matches) is not an entry yet, though its patch is committed and applies (tests/test_faults.py). In ``signoff run`` started at commit efbbf2d it lost every bit at seven corners (hold SNM 0, Vd from 0.81 V at ss -40 C to 1.73 V at ff -40 C) and held at tt 125 C and ss 125 C (465.1 mV and 569.1 mV), but at tt -40 C, sf -40 C and fs -40 C gmin still moved its Vd (0.699 V to 0.554 V at tt -40 C), so the static bench stopped there and signoff counted no catch. Only the gated-ground device's off current holds the rail then, and at -40 C the gmin of the bank's devices carries as much. The run also took 144 to 639 s a corner, about 80 core-minutes in all, which would put CI past its hour on two cores. The entry waits for a sleep solve that settles such a rail within the budget; the check is not relaxed for it.
+
+The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch: its slowest wake, 0.9817 ns at fs 125 C, lies above 1.5 times the guarantee (0.577 ns).
 
 The schematic's short is a resistor rather than a label, since xschem refuses to netlist a label that joins vgnd to vss. In a scratch copy a metal resistor (res_generic_m1, and the li one) in both views passed DRC and LVS, but Magic 8.3.629 exited on signal 11 in the extraction with resistance, so the short is a poly resistor, whose extraction runs.
 
@@ -357,6 +355,6 @@ Cost
 
 On the reduced rc bank a corner of the static bench takes about 45 s and one of the timing bench about 85 s on an idle core, one bank load each, and a mismatch sample about 3 s. Four changes brought a timing corner there from about 4 minutes: spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of an unreduced timing run took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V at tt 27 C, in 11.6, 16.3 and 24.0 s). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
-CI_COST
+``.ci/run`` on a fresh clone of commit 6a01459, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` style affinity (cores 2 and 3, beside other runs on the 8-core machine), reached the faults in 17 minutes: 373 unit tests in 95 s and signoff's spec group in 892 s (the static bench's eleven corners 543 s of bench time, its 30 samples 77 s, the timing bench's eleven corners 1094 s, 22 bank loads). Its nine fault entries other than opened_diode_rail_hold ran from 17 to 37 minutes after the start. The run was stopped in opened_diode_rail_hold, which is not an entry now (Faults, above).
 
 The capacitance-only bank's ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s with seven fault entries. Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
