@@ -4,6 +4,10 @@ import dataclasses
 import re
 from collections import defaultdict
 
+import numpy as np
+from scipy.sparse import coo_matrix
+from scipy.sparse.linalg import splu
+
 from .errors import FooterError
 from .netlist import GROUND, Element, number
 
@@ -66,7 +70,7 @@ class Meshes:
     """The resistor mesh of each port's net, reduced on request to a few of its pieces and the port."""
 
     def __init__(self, subcircuit, nets, ports):
-        self.nets, self.ports = nets, ports
+        self.ports = ports
         self.edges = defaultdict(list)
         for element in subcircuit.elements:
             if element.kind != "r" or element.model or len(element.nodes) < 2:
@@ -83,10 +87,6 @@ class Meshes:
 
     def _factor(self, root):
         if root not in self.factors:
-            import numpy as np
-            from scipy.sparse import coo_matrix
-            from scipy.sparse.linalg import splu
-
             port = self.ports[root]
             index = {}
             for first, second, _ in self.edges[root]:
@@ -116,8 +116,6 @@ class Meshes:
     def reduced(self, root, terminals):
         """[(node, node, ohms)]: the net's wiring as seen from the terminals with the port held, exact at DC while
         no other device draws current from the net."""
-        import numpy as np
-
         port = self.ports[root]
         index, factor = self._factor(root)
         missing = [node for node in terminals if node not in index]
