@@ -73,7 +73,7 @@ def shape(cell, rounds=3):
     for element in kept:
         for index, node in enumerate(element.nodes):
             local, root = cell.local(node), cell.nets.root(node)
-            labels[local] = ",".join(sorted(roles.get(root, ()))) or "port" if root in cell.ports else "inner"
+            labels[local] = (",".join(sorted(roles.get(root, ()))) or "port") if root in cell.ports else "inner"
             incident.setdefault(local, []).append((element, index))
 
     def words(element, labelled):
