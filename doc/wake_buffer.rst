@@ -49,7 +49,7 @@ Extraction
 
 The bank is signed off with its wiring resistance. ``make layouts`` extracts it with ``signoff extract`` (parasitics "rc"), which writes Magic's flat netlist to build/extracted/wake_buffer.spice: 1572 transistors, 28,854 resistors and 22,020 capacitors. ``python3 -m footer reduce`` then writes build/reduced/wake_buffer.spice, and signoff takes that netlist through the cell's ``extracted`` key, checks it against the schematic, and hands it to every bench. The configuration's ``[vars]`` entry ``reduced`` names it, and the Makefile clears it (``-D reduced=``) for the extraction, since with the key set signoff extract hands back the project's own netlist.
 
-Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 million entries under KLU, about 0.35 s a factorisation in a transient (measured on the rc extraction of commit 89e8f61 at tt 85 C with ``rusage all``), and the timing bench's session at ss -40 C took 1113 s against 113 s reduced (the runs below). The fill comes from two sources: the body terminals of every nfet, which Magic attaches to nodes spread over the vss mesh, and coupling capacitors between signal segments far apart in the resistor graph. The reduction removes both with two rules, and keeps every other element as it is.
+Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 million entries under KLU, about 0.35 s a factorisation in a transient (measured on the rc extraction of commit 89e8f61 at tt 85 C with ``rusage all``, as were the 2.3 mV below), and the timing bench's session at ss -40 C took 1116 s against 113 s reduced (the runs below). The fill comes from two sources: the body terminals of every nfet, which Magic attaches to nodes spread over the vss mesh, and coupling capacitors between signal segments far apart in the resistor graph. The reduction removes both with two rules, and keeps every other element as it is.
 
 .. list-table::
    :header-rows: 1
