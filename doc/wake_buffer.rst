@@ -355,6 +355,6 @@ Cost
 
 On the reduced rc bank a corner of the static bench takes about 45 s and one of the timing bench about 85 s on an idle core, one bank load each, and a mismatch sample about 3 s. Four changes brought a timing corner there from about 4 minutes: spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of an unreduced timing run took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V at tt 27 C, in 11.6, 16.3 and 24.0 s). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
-``.ci/run`` on a fresh clone of commit 6a01459, with CI=true and an empty HOME, held to two cores by ``taskset -c 2,3`` while other runs used the rest of the 8-core machine, reached the faults in 17 minutes: 373 unit tests in 95 s and signoff's spec group in 892 s (the static bench's eleven corners 543 s of bench time, its 30 samples 77 s, the timing bench's eleven corners 1094 s, 22 bank loads). Its nine fault entries other than opened_diode_rail_hold ran from 17 to 37 minutes after the start. The run was stopped in opened_diode_rail_hold, which is not an entry now (Faults, above).
+``.ci/run`` on a fresh clone of commit bc4da77, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another run used the other six cores for most of the time), took 2756 s and ended green with SIGNOFF OPEN: 373 unit tests in 97 s, signoff's spec group 938 s (the static bench's eleven corners 547 s of bench time, its 30 samples 89 s, the timing bench's eleven corners 1152 s, 22 bank loads) and the nine fault entries 1698 s, of which the two quarter-width entries that run the timing bench at every corner took about 19 minutes each, one on each core. An earlier two-core run, of commit 6a01459, was stopped in the diode-rail hold fault, which ran for 144 to 639 s a corner and is not an entry now (Faults, above).
 
 The capacitance-only bank's ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s with seven fault entries. Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.
