@@ -174,11 +174,12 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
 	CELL=$* GDS=$< NETLIST=build/netlist/$*.spice LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	@test -s $@
 
+# kept after the build, since make would remove it as an intermediate and extract again on the next call
+.PRECIOUS: build/extracted/%.spice
+
 # the bank is signed off on its rc extraction as footer reduce leaves it, remade with every layout. reduced= takes
 # the configuration's extracted key away, so that signoff extract gives Magic's netlist, and a failed extraction
 # removes the old one, so that no fault is simulated on the good bank's
-# kept after the build, since make would remove it as an intermediate and extract again on the next call
-.PRECIOUS: build/extracted/%.spice
 build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 	@mkdir -p $(@D)
 	signoff extract -D reduced= --out build/extract/$* signoff/$*.toml $* || { rm -f $@; exit 1; }

@@ -135,7 +135,7 @@ A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alo
 
 The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
 
-A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring (read SNM 199.6 mV at sf 125 C both ways). The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, about 151 Ohm, since read current through it lifts the low side most.
+A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring: read SNM 199.6 mV at sf 125 C, both in ``make signoff`` at commit 0a37c78, where the cell kept all its wiring, and in ``signoff sim signoff/wake_buffer.toml cell --corner sf_125`` at commit 0512188. The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, 149.7 to 151.0 Ohm over the four groups (footer.static_bench.rail_contact on the reduced netlist of ``make layouts`` at commit 0512188), since read current through it lifts the low side most.
 
 Timing bench
 ------------
@@ -155,7 +155,7 @@ Timing bench
    * - split_ratio
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 92 for each split run, whose window is 0.2 ns. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 92 for each split run, whose window is 0.2 ns. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C, with the timing bench of commit 540105d and its step set in a scratch script: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -353,7 +353,7 @@ The schematic's short is a resistor rather than a label, since xschem refuses to
 Cost
 ----
 
-On the reduced rc bank a corner of the static bench takes about 45 s and one of the timing bench about 85 s on an idle core, one bank load each, and a mismatch sample about 3 s. Four changes brought a timing corner there from about 4 minutes: spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of an unreduced timing run took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V at tt 27 C, in 11.6, 16.3 and 24.0 s). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
+On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
 ``.ci/run`` on a fresh clone of commit bc4da77, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another run used the other six cores for most of the time), took 2756 s and ended green with SIGNOFF OPEN: 373 unit tests in 97 s, signoff's spec group 938 s (the static bench's eleven corners 547 s of bench time, its 30 samples 89 s, the timing bench's eleven corners 1152 s, 22 bank loads) and the nine fault entries 1698 s, of which the two quarter-width entries that run the timing bench at every corner took about 19 minutes each, one on each core. An earlier two-core run, of commit 6a01459, was stopped in the diode-rail hold fault, which ran for 144 to 639 s a corner and is not an entry now (Faults, above).
 

@@ -240,9 +240,9 @@ def measure(settings, bench_path, layout=None):
     figures = {"wake_ns": wake * 1e9, "wake_read_errors": len(wrong) + disturbed,
                "split_ratio": ratio["split_free.raw"][1] / ratio["split_tied.raw"][1]}
     points = {name: len(transient(runs[name])) for name in RUNS}
-    notes.append(f"wake {wake * 1e12:.1f} ps on {piece}; row {row} read; split {ratio['split_free.raw'][1] * 1e12:.1f} ps (column "
-                 f"{ratio['split_free.raw'][0]}) against {ratio['split_tied.raw'][1] * 1e12:.1f} ps tied (column "
-                 f"{ratio['split_tied.raw'][0]}); Vd {sleep.vd:.4g} V")
+    notes.append(f"wake {wake * 1e12:.1f} ps on {piece}; row {row} read; split "
+                 f"{ratio['split_free.raw'][1] * 1e12:.1f} ps (column {ratio['split_free.raw'][0]}) against "
+                 f"{ratio['split_tied.raw'][1] * 1e12:.1f} ps tied (column {ratio['split_tied.raw'][0]}); Vd {sleep.vd:.4g} V")
     details = {"row": row, "wake_piece": piece, "split_free_s": ratio["split_free.raw"][1],
                "split_tied_s": ratio["split_tied.raw"][1], "wrong_columns": wrong, "disturbed": disturbed}
     return Result(figures, notes, seconds, points, details, vd=sleep.vd)
