@@ -71,7 +71,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The reduced rc netlist is a file that the project builds and gives to signoff, which checks it only against the schematic. A fault that patches the layout alone, with a build that remakes only the GDS, leaves the good bank's reduced netlist in place, so the hold row reads 408 mV and the fault is not caught.
      - high
      - ``make layouts`` remakes the GDS, Magic's rc extraction (``signoff extract`` with the configuration's extracted key taken away, since with it signoff hands back the project's own netlist) and the reduction in one chain, and the reduced netlist records the checksum of its GDS. The static, timing and area benches take the reduced file through ``--reduced`` and stop unless the netlist that signoff hands them is that file, comments aside, and the GDS still has the recorded checksum. signoff extract writes no netlist for a layout that fails LVS, so faults in the layout alone (rail_short_lvs, opened_diode_lvs, opened_diode_hold, opened_diode_rail_lvs) are built with ``make drawn``, and a bench run on such a copy stops on the checksum rather than measuring the good bank.
-     - tests/test_reduce.py: test_a_layout_changed_by_one_byte_after_the_reduction_fails_the_check, test_a_netlist_with_one_element_line_changed_fails_the_check and test_a_bank_bench_stops_on_a_layout_changed_after_the_reduction (the static and timing benches exit with status 1 before any simulation). In the same run, opened_diode_hold ends in the benches' stop, which signoff counts as no catch, and stays a listed miss (doc/wake_buffer.rst, Faults).
+     - tests/test_reduce.py: test_a_layout_changed_by_one_byte_after_the_reduction_fails_the_check, test_a_netlist_with_one_element_line_changed_fails_the_check and test_a_bank_bench_stops_on_a_layout_changed_after_the_reduction (the static and timing benches exit with status 1 before any simulation). In the two-core ``.ci/run`` at commit aa2b891, opened_diode_hold ends in the benches' stop, which signoff counts as no catch, and stays a listed miss (doc/wake_buffer.rst, Faults).
    * - TR2
      - The datasheet's wake row did not follow from its definition: the sizing goal plus one corner's rc excess gives 0.163 ns, which the good rc bank misses by 31 ps at ss -40 C, and the 0.25 ns quoted came from no figure.
      - high
