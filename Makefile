@@ -12,7 +12,7 @@ BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 REDUCED := build/reduced/wake_buffer.spice
 
-.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare
+.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -50,11 +50,12 @@ build/netlist/sim/%.spice: xschem/%.sch xschem/bitcell.sch xschem/bitcell.sym bu
 # footer, bank and testbench views, written by xschem/generate.py from the sizing files
 VIEW_SIZING := sizing/wake_buffer.json sizing/log_buffer.json
 VIEWS := $(addprefix xschem/,footer.sch footer.sym wake_buffer.sch wake_buffer.sym wake_buffer_tb.sch \
-  log_buffer_footer.sch log_buffer_footer.sym log_buffer.sch log_buffer.sym log_buffer_tb.sch)
+  wake_buffer_pattern_tb.sch log_buffer_footer.sch log_buffer_footer.sym log_buffer.sch log_buffer.sym log_buffer_tb.sch \
+  log_buffer_pattern_tb.sch)
 WAKE_CELLS := footer wake_buffer
 LOG_CELLS := log_buffer_footer log_buffer
 CELL_NETLISTS := $(foreach cell,$(WAKE_CELLS) $(LOG_CELLS),build/netlist/$(cell).spice build/netlist/sim/$(cell).spice)
-TESTBENCHES := wake_buffer_tb log_buffer_tb
+TESTBENCHES := wake_buffer_tb log_buffer_tb wake_buffer_pattern_tb log_buffer_pattern_tb
 TESTBENCH_NETLISTS := $(foreach bench,$(TESTBENCHES),build/netlist/$(bench).spice build/netlist/sim/$(bench).spice)
 XSCHEM_NETLIST = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSCHEMRC) -n -s -q -x
 
@@ -68,8 +69,8 @@ build/sizes/%.tcl: sizing/%.json footer/sizes.py
 	$(PYTHON) -m footer sizes $< > $@
 
 # each bank's cells take their sizes from that bank's own sizing file
-$(foreach cell,$(WAKE_CELLS) wake_buffer_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/wake_buffer.tcl
-$(foreach cell,$(LOG_CELLS) log_buffer_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/log_buffer.tcl
+$(foreach cell,$(WAKE_CELLS) wake_buffer_tb wake_buffer_pattern_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/wake_buffer.tcl
+$(foreach cell,$(LOG_CELLS) log_buffer_tb log_buffer_pattern_tb,build/netlist/$(cell).spice build/netlist/sim/$(cell).spice): build/sizes/log_buffer.tcl
 
 $(filter-out build/netlist/sim/%,$(CELL_NETLISTS)): build/netlist/%.spice: xschem/%.sch $(VIEWS) xschem/bitcell.sch xschem/bitcell.sym
 	@mkdir -p $(@D) $(HOME)/.xschem
@@ -198,6 +199,13 @@ unit: setup
 
 signoff: all
 	signoff run signoff/wake_buffer.toml
+
+# 500 fixed-seed mismatch samples of the static bench at tt_27 on the extracted bank, outside CI
+SAMPLES := 500
+montecarlo: all
+	signoff sim -j $(JOBS) --samples $(SAMPLES) --corner tt_27 --out build/montecarlo signoff/wake_buffer.toml static
+	$(PYTHON) -m footer montecarlo build/montecarlo/spec/static --samples $(SAMPLES) \
+	  --run "make montecarlo JOBS=$(JOBS) at commit $$(git rev-parse --short HEAD)" --output doc/wake_buffer_montecarlo.rst
 
 # developers only: CI never reads the shared lock
 lock:

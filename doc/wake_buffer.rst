@@ -101,6 +101,28 @@ Testbench
 
 xschem/wake_buffer_tb.sch places the bank's symbol among the sources that stand in for the decoder, the precharge and the write drivers: vvdd on vdd, vwake on wake, one source on each word line (low) and on each bit line (at vdd), and 15 fF on every bit line outside the bank. The resistor rtie from vgnd to ground is 1e15 Ohm, so the rail is free. The static bench closes it to 1 mOhm for the grounded reference. The bench reads the testbench's simulation netlist, finds each source by the bank pin that it drives, and puts the netlist that signoff hands it in place of the bank's own subcircuits.
 
+The pattern testbench, xschem/wake_buffer_pattern_tb.sch, places the bank among kit devices in place of the bit-line sources, and generate.py writes it beside the first. Its devices belong to the testbench, not to the block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 50
+
+   * - element
+     - device
+     - connection
+   * - MPblN, MPblbN
+     - sky130_fd_pr__pfet_01v8, W 2 um, L 0.15 um
+     - precharge, between vdd and each bit line, gate on pre_b (low to precharge)
+   * - MNblN, MNblbN
+     - sky130_fd_pr__nfet_01v8, W 2 um, L 0.15 um
+     - write driver, from each bit line to ground, gate on its own source (vwblN, vwblbN)
+   * - cblN, cblbN
+     - 15 fF
+     - the bit-line load of the other testbench
+   * - vwlN, vwake, vpre, vvdd
+     - sources
+     - the decoder's word lines, wake, the precharge enable and the supply
+
 Static bench
 ------------
 
@@ -158,6 +180,23 @@ Timing bench
 The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 92 for each split run, whose window is 0.2 ns. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C, with the timing bench of commit 540105d and its step set in a scratch script: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
+
+Pattern bench
+-------------
+
+``python3 -m footer bench pattern`` runs the node's use of the bank at tt 27 C and ff 125 C, the corners of the pattern row. The bank starts awake from an operating point that holds the inverse of the checkerboard, so that every write of the first pattern flips its cell. Then, for the checkerboard and again for its inverse:
+
+1. Each of the 16 words is written in turn. The precharge turns off and the write drivers pull the zero side of every column low, the word line rises 50 ps later for 300 ps, and 50 ps after it falls the drivers let go and the precharge turns on for 300 ps.
+2. Twenty cycles of sleep and wake follow. wake falls with the timing bench's 50 ps edge and stays low for 4 ms, with the word lines low and the bit lines precharged, then rises, and stays high for 1 ns after its 50% point (the timing bench's read delay).
+3. After the twentieth wake the 16 words are read. The first word line rises 1 ns after wake's 50% point, as in the timing bench, 20 ps after the precharge turns off. Each bit line pair is sampled 0.5 ns after the word line's 50% point (the timing bench's window), the word line falls, and the precharge restores the bit lines for 300 ps before the next word.
+
+A bit is read right when bl minus blb has split by at least 100 mV in the stored direction at the sample. The row's figure, errors, is the count of bits read wrong or split by less over both patterns (512 bits), and the bench prints each with its pattern, row, column and split.
+
+The rail's level at the end of each sleep is the highest piece of vgnd when wake starts to rise. Before the transient the bench finds Vd by the static bench's method (the sweep of wake from the checkerboard's nodesets, and its repeat at a tenth of gmin) in an ngspice run of its own, and a sleep that ends more than 10% from that Vd stops the bench with an error, so that a sleep too short to reach its sleep point is never counted as a pass. The bench prints all 40 end levels.
+
+The sleeps are phases of the one transient, with a largest step of 500 us, rather than operating points. Both were measured on the reduced rc bank at tt 27 C (hand runs of the decks of ``signoff run`` at commit 664392d on one core, ``rusage``). An operating point with wake low, seeded by nodesets as an op after a transient would need to be, took 19 Newton iterations and 5.8 s, and since ngspice reads nodesets when it parses a deck, each sleep seeded from the last state would also pay for a fresh load of the bank, about 6.3 s, so about 12 s a sleep. A 3 ms transient from the awake bank with wake falling took 105 time points and 8.9 s, and left the rail at 337.8 mV against Vd 342.2 mV (1.3% short); 2 ms left it 8.6% short. In the pattern bench each 4 ms sleep takes 40 time points. A transient phase also keeps each cell's state as the circuit leaves it, with no seeding step that could put a lost bit back. The largest step was chosen from two runs of the bench at tt 27 C: 50 us gave 7820 time points and 779 s, 500 us gave 5100 points and 586 s, and both ended every sleep within 0.14% of Vd.
+
+The transient's own operating point, every write, wake and read edge lies on a corner of a pwl source, which ngspice takes as a breakpoint, and the transient saves only the rail pieces, wake, vdd, the word lines, the bit lines and the cells' storage nodes.
 
 Results on the extracted bank
 -----------------------------

@@ -1,5 +1,6 @@
 import argparse
 import sys
+from pathlib import Path
 
 from . import sizes
 from .errors import FooterError
@@ -25,7 +26,7 @@ def main(argv=None):
 
     runs = commands.add_parser("runs", help="bank loads and seconds of a bank bench's runs in a signoff folder")
     runs.add_argument("folder", help="signoff's folder of the bench, e.g. build/signoff/wake_buffer/spec/static")
-    runs.add_argument("--bench", default="static", choices=("static", "timing"))
+    runs.add_argument("--bench", default="static", choices=("static", "timing", "pattern"))
 
     sheet = commands.add_parser("datasheet", help="the static bench's table at every corner beside the sizing tool's")
     sheet.add_argument("folder", help="signoff's folder of the static bench")
@@ -41,6 +42,7 @@ def main(argv=None):
     compared.add_argument("--run", required=True, help="the commands and commit that made the runs")
 
     bank_bench(benches, "timing", "wake time, the first read after wake and the bit-line split of a bank")
+    bank_bench(benches, "pattern", "the checkerboard and its inverse through sleep and wake cycles, read back")
     area = benches.add_parser("area", help="the footer's area as a share of the bank without it, from the layout")
     area.add_argument("--gds", default="build/gds/wake_buffer.gds", help="the bank's layout")
     area.add_argument("--bank", default="wake_buffer", help="the bank's cell")
@@ -86,6 +88,13 @@ def main(argv=None):
     brute.add_argument("--dir", default="build/brute", help="folder for the runs")
     brute.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
 
+    carlo = commands.add_parser("montecarlo", help="statistics and histogram of the static bench's mismatch samples")
+    carlo.add_argument("folder", help="signoff's folder of the static bench, holding CORNER_sample_N runs")
+    carlo.add_argument("--corner", default="tt_27")
+    carlo.add_argument("--samples", required=True, type=whole, help="the count of samples that the run must hold")
+    carlo.add_argument("--run", required=True, help="the command and commit that made the samples")
+    carlo.add_argument("--output", required=True, help="reStructuredText file for the tables")
+
     reduced = commands.add_parser("reduce", help="reduce a bank's rc extraction for sign-off")
     reduced.add_argument("netlist", help="the rc netlist of signoff extract")
     reduced.add_argument("--layout", required=True, help="the GDS that the netlist was extracted from")
@@ -95,6 +104,11 @@ def main(argv=None):
     try:
         if args.command == "reduce":
             return _reduce(args)
+        if args.command == "montecarlo":
+            from . import montecarlo
+
+            Path(args.output).write_text(montecarlo.report(args.folder, args.corner, args.samples, args.run))
+            return 0
         if args.command == "size":
             return _size(args, argv)
         if args.command == "confirm":
@@ -113,6 +127,10 @@ def main(argv=None):
             from . import timing_bench
 
             return timing_bench.main(args)
+        elif args.command == "bench" and args.bench == "pattern":
+            from . import pattern_bench
+
+            return pattern_bench.main(args)
         elif args.command == "bench" and args.bench == "area":
             from . import area_bench
 
@@ -148,8 +166,6 @@ def _reduce(args):
 
 
 def _compare(args):
-    from pathlib import Path
-
     from . import corners, runs
 
     found = [{bench: runs.collect(Path(folder, bench), bench) for bench in ("static", "timing")}
@@ -185,8 +201,6 @@ def _runs(args):
 
 
 def _study(args):
-    from pathlib import Path
-
     from . import sizing, study
 
     counts, names, results = study.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),
@@ -219,7 +233,6 @@ def whole(text):
 def _size(args, argv):
     import json
     import shlex
-    from pathlib import Path
 
     from . import sizing
 
@@ -239,8 +252,6 @@ def _size(args, argv):
 
 
 def _confirm(args):
-    from pathlib import Path
-
     from . import confirm, sizing
 
     folder = Path(args.dir) / args.name
@@ -255,8 +266,6 @@ def _confirm(args):
 
 
 def _brute(args):
-    from pathlib import Path
-
     from . import brute, sizing
 
     diode, fingers, seconds, log = brute.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),

@@ -65,7 +65,7 @@ class Sleep:
     vd: float
     rail: str
     supply: float
-    tied: float
+    tied: float | None
     lost: int
     solution: dict
     lower_vd: float
@@ -89,9 +89,9 @@ class Wake:
     elapsed: float
 
 
-def load(paths, bench):
+def load(paths, bench, periphery=False):
     """The bank that the testbench netlist instantiates, from one or more netlists, flattened, with its cells and the
-    nodes of its deck."""
+    nodes of its deck. periphery reads a testbench with precharge and write devices on its bit lines."""
     paths = [Path(path) for path in paths]
     if not paths:
         raise BankError("no netlist given")
@@ -108,7 +108,7 @@ def load(paths, bench):
         cards += source.cards
     merged = netlist.Netlist(", ".join(str(path) for path in paths), subcircuits, [], cards)
     netlist._check_instances(merged)
-    bench = testbench.read(bench, lambda model: merged.subcircuit(model).ports)
+    bench = testbench.read(bench, lambda model: merged.subcircuit(model).ports, periphery)
     top = merged.subcircuit(bench.model)
 
     rows, columns = set(), set()
@@ -185,13 +185,22 @@ def kept(bank):
     return [*(f"v({node})" for node in sorted(bank.known)), *(f"i({source})" for source in bank.bench.sources())]
 
 
+def sweep(bank, vdd):
+    return f"dc {bank.bench.wake} {vdd:.6g} 0 {-vdd / SWEEP_STEPS:.6g}"
+
+
+def rail_control(bank, vdd, gmin=GMIN):
+    """Control lines of the sleep point and its repeat at a tenth of gmin, and the raw files that they write."""
+    control = [f"option gmin={gmin:g}", sweep(bank, vdd), "write free.raw",
+               f"option gmin={gmin / 10:g}", "op", "write lower.raw", f"option gmin={gmin:g}"]
+    return control, ["free.raw", "lower.raw"]
+
+
 def sleep_control(bank, vdd, gmin=GMIN):
     """Control lines of the sleep point, the tied rail and the repeat at a tenth of gmin, and the raw files that
     they write."""
-    step = -vdd / SWEEP_STEPS
-    sweep = f"dc {bank.bench.wake} {vdd:.6g} 0 {step:.6g}"
     tie = bank.bench.tie
-    control = [f"option gmin={gmin:g}", sweep, "write free.raw",
+    control = [f"option gmin={gmin:g}", sweep(bank, vdd), "write free.raw",
                f"alter {tie} {TIED_OHMS}", "op", "write tied.raw",
                # the repeat starts from scratch but lands on the same branch through the nodesets, and an op costs
                # a third of the sweep
@@ -200,21 +209,28 @@ def sleep_control(bank, vdd, gmin=GMIN):
     return control, ["free.raw", "tied.raw", "lower.raw"]
 
 
-def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
-    """The sleep point from the runs of sleep_control."""
-    free, tied, lower = runs["free.raw"], runs["tied.raw"], runs["lower.raw"]
+def rail_point(bank, free, lower, vdd, gmin=GMIN):
+    """(piece, Vd) of the highest rail piece at the end of the sweep, held to its repeat at a tenth of gmin."""
     for run in (free, lower):
         if abs(last(run, "v(wake)")) > 1e-6:
             raise BankError(f"{run.folder / run.name}.raw: the sweep ends with wake at {last(run, 'v(wake)'):g} V, not 0")
         if abs(last(run, "v(vdd)") - vdd) > 1e-6:
             raise BankError(f"the header sets vdd to {last(run, 'v(vdd)'):g} V, but the bench sweeps from {vdd:g} V")
-
     rail, vd = highest({node: last(free, f"v({node})") for node in bank.rails})
     _, lower_vd = highest({node: last(lower, f"v({node})") for node in bank.rails})
-    supply, lower_supply, tied_supply = (current(run, bank) for run in (free, lower, tied))
-    if tied_supply <= 0:
-        raise BankError(f"{tied.folder / tied.name}.raw: the tied bank draws {tied_supply:g} A, so no ratio can be formed")
     settled("Vd", vd, lower_vd, "V", gmin, SETTLE_VOLTS)
+    return rail, vd, lower_vd
+
+
+def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
+    """The sleep point from the runs of sleep_control, or of rail_control, which leave the tied bank out."""
+    free, lower = runs["free.raw"], runs["lower.raw"]
+    rail, vd, lower_vd = rail_point(bank, free, lower, vdd, gmin)
+    supply, lower_supply = current(free, bank), current(lower, bank)
+    tied = runs.get("tied.raw")
+    tied_supply = None if tied is None else current(tied, bank)
+    if tied is not None and tied_supply <= 0:
+        raise BankError(f"{tied.folder / tied.name}.raw: the tied bank draws {tied_supply:g} A, so no ratio can be formed")
     try:
         settled("the sleep supply current", supply, lower_supply, "A", gmin)
         unsettled = None

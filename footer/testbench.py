@@ -31,6 +31,10 @@ class Testbench:
     tie_ohms: float
     wordlines: dict
     bitlines: dict
+    # the pattern testbench's periphery: the source on the precharge pfets' gates, and the source on the gate of
+    # each bit line's write driver
+    precharge: str | None = None
+    drivers: dict = dataclasses.field(default_factory=dict)
 
     def lines(self, values=None, precharge=None):
         """The testbench's elements as deck lines, with the sources in values given new values.
@@ -69,11 +73,15 @@ def plain(node):
     return f"{line[1]}{line[2]}" if line else node.lower()
 
 
-def read(path, ports_of):
-    """The testbench around its one bank, whose ports in order ports_of gives from the bank's subcircuit name."""
+def read(path, ports_of, periphery=False):
+    """The testbench around its one bank, whose ports in order ports_of gives from the bank's subcircuit name.
+
+    With periphery, each bit line has a precharge pfet and a write driver of kit devices in place of a source,
+    and the rail needs no tie."""
     path = Path(path)
     source = netlist.read(path)
-    banks = [element for element in source.elements if element.kind == "x"]
+    banks = [element for element in source.elements
+             if element.kind == "x" and not (periphery and element.polarity)]
     if len(banks) != 1:
         raise TestbenchError(f"{path}: the testbench holds {len(banks)} subcircuit instances, where it must hold "
                              "exactly the bank")
@@ -105,18 +113,34 @@ def read(path, ports_of):
             raise TestbenchError(f"{path}: {len(found)} sources from ground drive {what} ({node}), where one must")
         return found[0].name.lower()
 
-    wordlines, bitlines = {}, {}
+    wordlines, bitlines, gates = {}, {}, {}
     for port, node in at.items():
         line = LINE_PORT.fullmatch(port)
         if not line:
             continue
         if line[1] == "wl":
             wordlines[int(line[2])] = driver(node, f"word line {port}")
+        elif periphery:
+            gates[line[1], int(line[2])] = _periphery(elements, node, port, path)
         else:
             bitlines[line[1], int(line[2])] = driver(node, f"bit line {port}")
 
+    precharge, drivers = None, {}
+    if periphery:
+        pulls = {driver(pfet.nodes[1], f"the precharge gate of {port}") for port, (pfet, _) in gates.items()}
+        if len(pulls) != 1:
+            raise TestbenchError(f"{path}: the precharge pfets have their gates on {len(pulls)} sources, where one "
+                                 "must drive them all")
+        precharge = pulls.pop()
+        drivers = {port: driver(nfet.nodes[1], f"the write driver of {port[0]}[{port[1]}]")
+                   for port, (_, nfet) in gates.items()}
+
     ties = [element for element in elements
             if element.kind == "r" and sorted(element.nodes) == sorted([at["vgnd"], "0"])]
+    if periphery and not ties:
+        return Testbench(path, bank.name.lower(), bank.model.lower(), [plain(node) for node in bank.nodes], elements,
+                         driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), None, float("inf"),
+                         wordlines, bitlines, precharge, drivers)
     if len(ties) != 1:
         raise TestbenchError(f"{path}: {len(ties)} resistors tie the rail {at['vgnd']} to ground, where the bench "
                              "needs one to close")
@@ -127,4 +151,16 @@ def read(path, ports_of):
 
     return Testbench(path, bank.name.lower(), bank.model.lower(), [plain(node) for node in bank.nodes], elements,
                      driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), ties[0].name.lower(), ohms,
-                     wordlines, bitlines)
+                     wordlines, bitlines, precharge, drivers)
+
+
+def _periphery(elements, node, port, path):
+    """(precharge pfet, write driver nfet) of the bit line on node: a pfet from it to the supply side, and an
+    nfet from it to ground."""
+    touching = [element for element in elements if element.polarity and node in element.nodes[0:3:2]]
+    pfets = [element for element in touching if element.polarity == "p"]
+    nfets = [element for element in touching if element.polarity == "n" and "0" in element.nodes[0:3:2]]
+    if len(pfets) != 1 or len(nfets) != 1 or len(touching) != 2:
+        raise TestbenchError(f"{path}: bit line {port} ({node}) has {len(pfets)} precharge pfets and {len(nfets)} "
+                             f"write drivers to ground among {len(touching)} transistors, where it must have one of each")
+    return pfets[0], nfets[0]

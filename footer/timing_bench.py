@@ -78,13 +78,13 @@ def schedule(vdd):
 
 
 def session(bank, stored, settings, row):
-    """One ngspice run: the sleep point as the static bench finds it, the wake and the first read, then the
-    active bank's read with the rail free and with it tied."""
+    """One ngspice run: the sleep point as the static bench finds it, less its tied bank, the wake and the first
+    read, then the active bank's read with the rail free and with it tied."""
     vdd = settings.vdd
     plan = schedule(vdd)
     bench = bank.bench
     line = bench.wordlines[row]
-    control, outputs = banks.sleep_control(bank, vdd)
+    control, outputs = banks.rail_control(bank, vdd)
     if set(outputs) & set(RUNS):
         raise TimingError(f"the sleep point and the transients would both write {', '.join(set(outputs) & set(RUNS))}")
     tran = f"tran {STEP:g} {plan['stop']:g} 0 {TMAX:g}"

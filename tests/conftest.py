@@ -56,3 +56,25 @@ def write_testbench(folder, model, ports, tie="1e15", skip=()):
     path = Path(folder) / f"{model}_tb.spice"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def write_pattern_testbench(folder, model, ports, skip=()):
+    """A pattern testbench in the form that xschem writes: a precharge pfet and a write driver on every bit line,
+    less the elements in skip."""
+    nodes = ["GND" if port == "vss" else port for port in ports]
+    lines = [f"** pattern testbench of {model}", f"xbank {' '.join(nodes)} {model}",
+             "vvdd vdd GND {vdd}", "vwake wake GND {vdd}", "vpre pre_b GND 0"]
+    device = "L=0.15 W=2 nf=1 mult=1 m=1"
+    for port in ports:
+        name = re.sub(r"\[(\d+)\]", r"\1", port)
+        if port.startswith("wl"):
+            lines.append(f"v{name} {port} GND 0")
+        elif port.startswith("bl"):
+            lines += [f"XMP{name} vdd pre_b {port} vdd sky130_fd_pr__pfet_01v8 {device}",
+                      f"XMN{name} {port} w{name} GND GND sky130_fd_pr__nfet_01v8 {device}",
+                      f"vw{name} w{name} GND 0", f"c{name} {port} GND 15f m=1"]
+    lines = [line for line in lines if line.split()[0] not in skip]
+    lines += [".GLOBAL GND", ".end"]
+    path = Path(folder) / f"{model}_pattern_tb.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path

@@ -11,6 +11,9 @@ SUBCIRCUIT = 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="na
 FOOTERS = {"wake_buffer": "footer"}
 TESTBENCHES = ("wake_buffer", "log_buffer")
 PITCH = 280
+# the pattern testbench's periphery, the testbench's own devices rather than the bank's
+PRECHARGE = {"model": "pfet_01v8", "l": 0.15, "w": 2}
+WRITE_DRIVER = {"model": "nfet_01v8", "l": 0.15, "w": 2}
 
 
 class Sheet:
@@ -179,6 +182,38 @@ def write_testbench(folder, name, rows, columns, note):
     sheet.write(folder / f"{name}_tb.sch")
 
 
+def write_pattern_testbench(folder, name, rows, columns, note):
+    sheet = Sheet(note)
+    sheet.place(f"{name}.sym", 0, 0, "name=xbank")
+    for net, _, x, y in bank_pins(rows, columns):
+        if net == "vss":
+            sheet.ground(x, y)
+        else:
+            sheet.label(x, y, net, int(x > 0))
+
+    sheet.text("supplies, wake and the precharge enable (low to precharge)", 400, -200)
+    supply(sheet, "vvdd", 400, -100, "vdd", r"\{vdd\}")
+    supply(sheet, "vwake", 500, -100, "wake", r"\{vdd\}")
+    supply(sheet, "vpre", 600, -100, "pre_b", "0")
+
+    sheet.text("word lines", 400, 100)
+    for r in range(rows):
+        supply(sheet, f"vwl{r}", 400 + r * 100, 200, f"wl[{r}]", "0")
+
+    sheet.text("bit lines: precharge pfet, write driver, 15 fF outside the bank", 400, 400)
+    for side, y in (("bl", 500), ("blb", 1100)):
+        for c in range(columns):
+            x = 400 + c * 200
+            transistor(sheet, f"MP{side}{c}", x, y, PRECHARGE, PRECHARGE["w"], f"{side}[{c}]", "pre_b", "vdd", "vdd")
+            transistor(sheet, f"MN{side}{c}", x, y + 150, WRITE_DRIVER, WRITE_DRIVER["w"], f"{side}[{c}]",
+                       f"w{side}{c}", "GND", "GND")
+            supply(sheet, f"vw{side}{c}", x + 100, y + 250, f"w{side}{c}", "0")
+            sheet.place("capa.sym", x, y + 350, f"name=c{side}{c}\nvalue=15f")
+            sheet.label(x, y + 320, f"{side}[{c}]")
+            sheet.ground(x, y + 380)
+    sheet.write(folder / f"{name}_pattern_tb.sch")
+
+
 def generate(paths, folder):
     banks = []
     for path in paths:
@@ -198,6 +233,7 @@ def generate(paths, folder):
         write_bank(folder, name, footer, rows, columns, note)
         if name in TESTBENCHES:
             write_testbench(folder, name, rows, columns, note)
+            write_pattern_testbench(folder, name, rows, columns, note)
 
 
 def main(argv=None):
