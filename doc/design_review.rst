@@ -46,12 +46,12 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A long transient with a small tstep takes the smallest step throughout and keeps every node, 17 to 83 hours and 29 GB for twenty sleeps.
      - medium
      - Explicit tmax for each phase, breakpoints at the edges, and .save of the measured nets only.
-     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench's long sleeps come with build step 5. Pending: wake_buffer:spec:pattern.
+     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench runs its twenty sleeps of 4 ms as phases of one transient with tmax 500 us, every edge on a pwl corner, and saves the rail, wake, word lines, bit lines and storage nodes only: 5100 time points and about 600 s a corner on the reduced rc bank (doc/wake_buffer.rst, Pattern bench).
    * - DR8
      - At tt 27 C the rail rises at about 1.2 mV/us, so a pattern bench with microsecond sleeps never reaches Vd and tests no sleep.
      - medium
      - Each sleep is reached as an operating point with wake low, seeded from the end of the previous transient.
-     - The timing bench solves its sleep point as an operating point with wake low (the static bench's sleep_control), and each of its transients starts from its own operating point with wake low at time 0, so no transient waits for the rail to rise. The pattern bench, whose sleeps this finding is about, is not built yet (build step 5). Pending: wake_buffer:spec:pattern.
+     - The timing bench solves its sleep point as an operating point with wake low (the static bench's method), and each of its transients starts from its own operating point with wake low at time 0, so no transient waits for the rail to rise. The pattern bench takes the other way that the fix allows: each sleep is a 4 ms phase of one transient, which measured cheaper on the reduced rc bank than an operating point seeded from the last state (about 9 s against about 12 s a sleep, doc/wake_buffer.rst, Pattern bench), and it stops with an error when a sleep ends more than 10% from the static bench's Vd. tests/test_pattern_bench.py, test_a_sleep_more_than_10_percent_from_vd_fails_the_run, holds the check at 9.7% and 10.3% either side. In the pattern row's runs every sleep ended within 0.14% of Vd at tt 27 C and 0.53% at ff 125 C (``signoff sim signoff/wake_buffer.toml pattern`` on the tree of commit e632c1c).
    * - DR9
      - At ss -40 C with high resistance the read at 1 ns lifts a far piece of the rail, which then crosses 50 mV after the read starts or never.
      - medium

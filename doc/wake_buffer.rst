@@ -177,7 +177,7 @@ Timing bench
    * - split_ratio
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 4 ps (a tenth of the fastest wake fall), 429 time points for the wake and 92 for each split run, whose window is 0.2 ns. The bench prints its time points and seconds. A largest step of 10 ps was tried once at ss -40 C, with the timing bench of commit 540105d and its step set in a scratch script: 186 time points, wake 198.3 ps against 198.6 ps and split ratio 1.024 against 1.022, and the bank session took 100 s against 113 s on a busy machine, so the step was kept.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.01% to +0.04% against the 4 ps runs of ``signoff run`` at commit 664392d, read the same bits, and took 50 to 55 s a corner against 121 to 162 s, in 282 time points rather than 763.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -334,10 +334,16 @@ The mirror makes every cell leak as the sampled one does, so each sample moves V
 
 In the two-core ``.ci/run`` at commit aa2b891, on the reduced rc bank, the least hold SNM was 518.9 mV (sample 30) against the every-sample limit of 150 mV, and the mean less three sigma 495.83 mV against the stretch limit of 100 mV; the capacitance-only bank gave 518.9 mV and 495.84 mV in ``make signoff`` at commit 0a37c78. The schematic bank's whole-bank samples of commit 6518c70 gave 506.3 mV and 497.9 mV.
 
+``make montecarlo`` runs 500 fixed-seed samples of the same sample mode at tt 27 C on the reduced rc bank, outside CI (``signoff sim --samples 500 --corner tt_27``), and ``footer montecarlo`` writes the table below from the samples' records. Its run at commit e632c1c with JOBS=4 took about 7 minutes on four cores, 1359 s of sample bench time in all. signoff's own statistic over the same run agreed: mean less three sigma 500.26 mV, least 504 mV (sample 272).
+
+.. include:: wake_buffer_montecarlo.rst
+
+The spread is narrow against both limits: the least of 500 samples lies 354 mV above the every-sample limit of 150 mV, and the mean less three sigma 400 mV above the stretch limit of 100 mV.
+
 Faults
 ------
 
-Nine entries of the fault table are planted by signoff in a copy of the project. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of the two-core ``.ci/run`` on a fresh clone of commit aa2b891.
+Ten entries of the fault table are planted by signoff in a copy of the project, nine in every run and one only with ``--release``. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of the two-core ``.ci/run`` on a fresh clone of commit aa2b891.
 
 .. list-table::
    :header-rows: 1
@@ -366,6 +372,10 @@ Nine entries of the fault table are planted by signoff in a copy of the project.
      - the same patch
      - spec:hold_snm
      - not caught, a listed miss on signoff/pending: the static bench stops at every corner because the reduced netlist is the good layout's (its checksum differs from the patched GDS), and signoff counts an error as no catch. On the capacitance-only bank, which signoff extracted itself, the floating gate left the sleep point to gmin at ff -40 C and fs -40 C and the bench refused it there (``make signoff`` at commit 0a37c78).
+   * - opened_diode_rail_hold (``--release`` only)
+     - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so that LVS matches
+     - spec:hold_snm
+     - not caught (below): no settled sleep point at tt -40 C, sf -40 C and fs -40 C, so the row ends in an error there
    * - opened_diode_rail_lvs
      - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
      - lvs
@@ -383,7 +393,7 @@ Nine entries of the fault table are planted by signoff in a copy of the project.
      - spec:wake_guarantee
      - caught: 0.9817 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4393 ns)
 
-The diode's drain cut from the rail in both views (tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own, diode_drain, in the footer schematics, so that LVS matches) is not an entry yet, though its patch is committed and applies (tests/test_faults.py). In ``signoff run`` started at commit efbbf2d it lost every bit at seven corners (hold SNM 0, Vd from 0.81 V at ss -40 C to 1.73 V at ff -40 C) and held at tt 125 C and ss 125 C (465.1 mV and 569.1 mV), but at tt -40 C, sf -40 C and fs -40 C gmin still moved its Vd (0.699 V to 0.554 V at tt -40 C), so the static bench stopped there and signoff counted no catch. Only the gated-ground device's off current holds the rail then, and at -40 C the gmin of the bank's devices carries as much. The run also took 144 to 639 s a corner, about 80 core-minutes in all, which would put CI past its hour on two cores. The entry waits for a sleep solve that settles such a rail within the budget; the check is not relaxed for it.
+The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold, which signoff plants only with ``--release``. With the diode gone only the gated-ground device's off current holds the rail. In ``signoff run`` started at commit efbbf2d it lost every bit at seven corners (hold SNM 0, Vd from 0.81 V at ss -40 C to 1.73 V at ff -40 C) and held at tt 125 C and ss 125 C (465.1 mV and 569.1 mV), but at tt -40 C, sf -40 C and fs -40 C gmin still moved its Vd, so the static bench stopped there and signoff counted no catch. At -40 C the currents that set this rail are so small that gmin's own currents move it, and ngspice finds no settled operating point for it. ``signoff sim --samples 0 --corner tt_m40 signoff/wake_buffer.toml static`` on a copy with the patch (commit 664392d) stopped after 391 s with Vd moving from 0.376 V to 0.594 V as gmin fell from 1e-18 to 1e-19 S, and six operating points of that run's deck with wake low, at gmin 1e-18 to 1e-23 S, each reached only after gmin stepping and source stepping had failed and ngspice's transient operating point took over, gave 0.595, 0.594, 0.773, 0.784, 0.891 and 0.620 V (12.7 minutes on one core). The bench's check is not relaxed for this bank, so the entry is not caught, and the lock's list of pending rows has no row for it. The entry therefore runs only with ``--release``, where nothing may stand open in any case, and its cost, 144 to 639 s a corner and about 80 core-minutes in one run, stays out of CI.
 
 The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch: its slowest wake, 0.9817 ns at fs 125 C, lies above 1.5 times the guarantee (0.577 ns).
 
