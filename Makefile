@@ -12,7 +12,7 @@ BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 REDUCED := build/reduced/wake_buffer.spice
 
-.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo
+.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts
@@ -98,6 +98,17 @@ $(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: 
 	$(XSCHEM_NETLIST) --tcl "set undo_type memory; source $(CURDIR)/$(filter %.tcl,$^)" \
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
+
+# behavioural Verilog views: the datasheet's guaranteed wake time, the timing bench's read window and the pattern
+# bench's word-line pulse, for both banks until the log buffer has figures of its own
+WAKE_NS := 0.3845
+READ_NS := 0.5
+WRITE_NS := 0.3
+views:
+	$(PYTHON) -m footer verilog --sizing sizing/wake_buffer.json --wake-ns $(WAKE_NS) --read-ns $(READ_NS) \
+	  --write-ns $(WRITE_NS) --output views/wake_buffer.v
+	$(PYTHON) -m footer verilog --sizing sizing/log_buffer.json --wake-ns $(WAKE_NS) --read-ns $(READ_NS) \
+	  --write-ns $(WRITE_NS) --output views/log_buffer.v
 
 # sizing, outside CI: each run rewrites a committed sizing file
 sizing: setup

@@ -33,6 +33,61 @@ Pins
      - supply
      - ground and substrate
 
+Behavioural model
+-----------------
+
+views/wake_buffer.v is a behavioural Verilog model of the bank for simulation with the node's logic. footer/verilog.py writes it from the rows and columns of the sizing file and from three timing figures, and ``make views`` writes it again together with views/log_buffer.v, the 8x16 log buffer's model. Each model is a module named after its bank, with the pins of the table above in the layout's order (wl, bl, blb, wake, vgnd, vdd, vss). wl and wake are inputs and the other pins are inout. The model holds one word per row and does not model vgnd or vss.
+
+In a write, one word line is high while the write drivers hold the two bit lines of each column apart, and each such column stores the level of bl (bl at 1 and blb at 0 store a 1). A write begins as the word line rises on bit lines that are apart, or later, when a column is driven against its stored bit while the word line is high. The word line must then stay high for at least the write window after the latest such start.
+
+In a read, one word line rises while both bit lines of each column are held at 1 by the precharge. From the read window after the word line's rise the bank pulls the bit line of the zero side low (blb for a stored 1, bl for a stored 0), and until then it pulls both bit lines towards x. The pull has pull0 strength, so it overrides a weak1 hold, which stands for the charge that the precharge leaves, and gives way to a strong precharge or write driver, so a testbench can read the split as a sense amplifier would. With wake low and vdd at 1 the bank keeps every word through any number of sleeps.
+
+Breaking a rule makes the words involved x and prints a line that begins with ``angle-footer:`` and gives the instance, the time, the word and the rule. A word line pulse that broke a rule writes nothing until it falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - rule broken
+     - words lost
+   * - a word line rises while wake is low
+     - the row's word
+   * - a word line rises less than the wake time after wake's rising edge
+     - the row's word
+   * - a word line is still high when wake falls, so that the row's read current would charge a rail that only the diode holds
+     - the row's word
+   * - two word lines are high at once
+     - the words of every row whose word line is high
+   * - a word line falls less than the write window after its write began
+     - the row's word
+   * - vdd leaves 1
+     - every word
+
+A word line counts as high only at 1. A wake that is high from time 0 counts as risen at time 0. A limit is met at equality.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - parameter
+     - default
+     - source
+   * - WAKE_NS
+     - 0.3845 ns
+     - the datasheet's guaranteed wake time, 1.3 times the slowest wake of the extracted bank (Results on the extracted bank)
+   * - READ_NS
+     - 0.5 ns
+     - the timing bench's window, from the word line's 50% point to the sample of the split
+   * - WRITE_NS
+     - 0.3 ns
+     - the pattern bench's word-line pulse in a write
+
+views/log_buffer.v takes the same three figures, which come from the wake buffer's benches. The module's time unit is 1 ns with a precision of 1 fs, and the rules compare times in whole femtoseconds, so the generator refuses a figure below 1 fs as well as a figure that is not a positive number, and a sizing file that is missing, is not JSON or lacks whole row and column counts above 0. The rules are checked in behavioural code rather than in a specify block, because iverilog parses specify timing checks but does not run them. yosys defines SYNTHESIS and does not take real variables, so the behavioural code stands inside ```ifndef SYNTHESIS`` and yosys reads the module as a black box with its ports and parameters.
+
+``python3 -m pytest -q tests/test_verilog.py`` writes the 16x16 and the 8x16 models into a temporary folder with the generator, compiles each against tests/verilog/bank_tb.v with ``iverilog -g2012 -Wall``, where no warning may appear, runs it with vvp and reads the results that the testbench prints. The testbench precharges both bit lines before every read and holds them at weak1 afterwards. It writes the checkerboard (a 1 on bl where row plus column is odd) into every word, takes the bank through 20 cycles of sleep and wake, raising no word line until twice the wake time after wake rises, and reads every word back. It then does the same with the inverse.
+
+Each rule of the table is then broken just past its limit: a word line and a write that rise 1 ps after wake falls, a word line at 0.99 times the wake time, a word line that falls 1 ps after wake, the first and the last word line high together for 1 ps in both orders, writes of 0.99 times the write window, and vdd at 0 for 50 ps, awake and asleep. Exactly the words involved must read x, with one message each, and every other word must read back. On the legal side of each limit (1.01 times the wake time and the write window, a word line that falls 1 ps before wake, two word lines 1 ps apart) no word may be lost and no message printed. A sample at 0.99 times the read window must find both bit lines at x, and a sample at 1.01 times it the stored word. The same testbench runs on a 16x16 model generated with other figures (1.2, 0.7 and 0.45 ns), and tests/verilog/tied_wake_tb.v holds wake at 1 from time 0. The test file also checks that the committed views are the generator's output, that yosys reads them without a warning, and that the generator refuses missing or garbled sizing files and bad figures. A missing iverilog, vvp or yosys fails the test.
+
 Layout
 ------
 

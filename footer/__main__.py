@@ -100,8 +100,21 @@ def main(argv=None):
     reduced.add_argument("--layout", required=True, help="the GDS that the netlist was extracted from")
     reduced.add_argument("--output", required=True, help="the reduced netlist to write")
 
+    view = commands.add_parser("verilog", help="write a bank's behavioural Verilog view from its sizing file")
+    view.add_argument("--sizing", required=True, help="the bank's sizing file, e.g. sizing/wake_buffer.json")
+    view.add_argument("--wake-ns", required=True, help="the guaranteed wake time in ns")
+    view.add_argument("--read-ns", required=True, help="the read window in ns")
+    view.add_argument("--write-ns", required=True, help="the least word-line pulse of a write in ns")
+    view.add_argument("--output", help="the view to write (default views/NAME.v)")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "verilog":
+            from . import verilog
+
+            output = verilog.write(args.sizing, args.wake_ns, args.read_ns, args.write_ns, args.output)
+            print(f"wrote {output}")
+            return 0
         if args.command == "reduce":
             return _reduce(args)
         if args.command == "montecarlo":
