@@ -13,7 +13,7 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 
 Developers copy the specification's locked limits with `make lock`. CI never reads the lock's folder itself: `signoff run` compares the copies with it.
 
-The sizing tool has targets of its own, which CI does not run because they take minutes and rewrite committed files.
+The sizing tool, the datasheet and the views have targets of their own, which CI does not run because they take minutes or rewrite committed files.
 
 | command | what it does |
 |---|---|
@@ -21,6 +21,8 @@ The sizing tool has targets of its own, which CI does not run because they take 
 | `make confirm` | runs both banks' schematics at every corner with `footer confirm` and prints the tool's predictions beside ngspice's figures |
 | `make brute-force` | makes the wake buffer's footer choice again from ngspice runs of the whole bank (`footer brute`) |
 | `make compare RUN=...` | runs the static and timing benches on the schematic bank with the corner headers of the last `make signoff` and writes doc/wake_buffer_compare.rst, the extracted figures beside the schematic ones |
+| `make montecarlo JOBS=N` | runs 500 fixed-seed mismatch samples of the static bench at tt_27 on the reduced rc bank (`signoff sim --samples 500`) and writes their statistics and histogram to doc/wake_buffer_montecarlo.rst |
+| `make views` | writes the behavioural Verilog of both banks, views/wake_buffer.v and views/log_buffer.v, with `footer verilog` |
 
 doc/sizing.rst describes the tool and its results.
 
@@ -33,11 +35,12 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 | cell | `python3 -m footer bench cell` | hold and read SNM and write trip of the lone bitcell |
 | static | `python3 -m footer bench static --testbench build/netlist/sim/wake_buffer_tb.spice` | hold and read SNM, write trip, leakage ratio and drv of the bank, from one load of the bank in its xschem testbench |
 | timing | `python3 -m footer bench timing --testbench build/netlist/sim/wake_buffer_tb.spice` | wake time, read errors after wake and bit-line split ratio of the bank, from one load of the bank |
+| pattern | `python3 -m footer bench pattern --testbench build/netlist/sim/wake_buffer_pattern_tb.spice` | bits read wrong after the checkerboard and its inverse are each written, kept through 20 sleep and wake cycles and read back, on the testbench with a precharge pfet and a write driver on every bit line |
 | area | `python3 -m footer bench area` | the footer strip's area as a share of the bank without it, from the bounding boxes in build/gds/wake_buffer.gds |
 
 The bank is signed off on its rc extraction as `python3 -m footer reduce` leaves it (build/reduced/wake_buffer.spice, doc/wake_buffer.rst, Extraction), which `make layouts` remakes after `signoff extract`. The reduced netlist records the checksum of its GDS, and the bank benches, given it by `--reduced`, stop when the netlist under test is another or the GDS has changed since. `make drawn` remakes the layouts and LEF alone, for faults in the layout that LVS must catch, since signoff extract writes no netlist for a layout that fails LVS.
 
-After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds, which CI prints too. doc/wake_buffer.rst is the wake buffer's datasheet.
+After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds (`--bench timing` and `--bench pattern` for the others), which CI prints too. The tests run the behavioural Verilog with iverilog and read it with yosys, so CI needs both on PATH. doc/wake_buffer.rst is the wake buffer's datasheet.
 
 ## Sign-off
 
