@@ -232,7 +232,7 @@ Timing bench
    * - split_ratio
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.01% to +0.04% against the 4 ps runs of ``signoff run`` at commit 664392d, read the same bits, and took 50 to 55 s a corner against 121 to 162 s, in 282 time points rather than 763.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.00% to +0.04% against the 4 ps runs of the two-core ``.ci/run`` at that commit, read the same bits, and took 50 to 55 s a corner on four otherwise idle cores against 76 to 88 s on CI's two, in 282 time points rather than 613.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -252,6 +252,10 @@ The rail's level at the end of each sleep is the highest piece of vgnd when wake
 The sleeps are phases of the one transient, with a largest step of 500 us, rather than operating points. Both were measured on the reduced rc bank at tt 27 C (hand runs of the decks of ``signoff run`` at commit 664392d on one core, ``rusage``). An operating point with wake low, seeded by nodesets as an op after a transient would need to be, took 19 Newton iterations and 5.8 s, and since ngspice reads nodesets when it parses a deck, each sleep seeded from the last state would also pay for a fresh load of the bank, about 6.3 s, so about 12 s a sleep. A 3 ms transient from the awake bank with wake falling took 105 time points and 8.9 s, and left the rail at 337.8 mV against Vd 342.2 mV (1.3% short); 2 ms left it 8.6% short. In the pattern bench each 4 ms sleep takes 40 time points. A transient phase also keeps each cell's state as the circuit leaves it, with no seeding step that could put a lost bit back. The largest step was chosen from two runs of the bench at tt 27 C: 50 us gave 7820 time points and 779 s, 500 us gave 5100 points and 586 s, and both ended every sleep within 0.14% of Vd.
 
 The transient's own operating point, every write, wake and read edge lies on a corner of a pwl source, which ngspice takes as a breakpoint, and the transient saves only the rail pieces, wake, vdd, the word lines, the bit lines and the cells' storage nodes.
+
+In the two-core ``.ci/run`` on a fresh clone of commit e632c1c both patterns read back without an error at both corners, 512 bits each. At tt 27 C every sleep ended with the rail at 342.0 mV against Vd 342.2 mV (the worst, checkerboard sleep 11, 0.05% short), and at ff 125 C at 437.5 mV against 439.8 mV (the worst, inverse sleep 2, 0.53% short). The bench took 588 s at tt 27 C and 613 s at ff 125 C, in 5100 and 5181 time points, one bank load each.
+
+The first read of each run is held against the timing bench as a second simulation: the time from the first word line's 50% point to 100 mV of split on the slowest column was 30.67 ps at tt 27 C and 24.23 ps at ff 125 C, against 29.86 ps and 23.66 ps for the timing bench's read of the active bank in the same CI run (2.7% and 2.4% longer; the pattern bench reads row 0 after a wake, through a precharge pfet that turns off 20 ps before the word line rises). tests/test_pattern_bench.py, test_first_read_splits_as_fast_as_the_timing_bench_reads, holds the same comparison within 10% on the 4x2 bank at tt 27 C (12.70 ps against 11.99 ps), and test_a_cell_that_cannot_hold_a_one_in_sleep_is_counted_alone runs that bank with one cell whose bl-side pull-up takes its supply from wake: the bench counts its one bit in the inverse and no other.
 
 Results on the extracted bank
 -----------------------------
@@ -326,11 +330,11 @@ signoff holds every row to the reduced rc netlist of the bank (Extraction, above
      - fs_125
      - 0.2958 ns
      - not run
-   * - pattern
+   * - pattern (tt_27 and ff_125)
      - no bit
-     - not measured
-     - the pattern bench is not built, and the row stays on signoff/pending
-     - 
+     - both
+     - 0 bits (two-core ``.ci/run`` at commit e632c1c)
+     - not run
 
 The rail's resistance lengthens the wake by about half at every corner (0.1987 ns against 0.1308 ns at ss -40 C), since the gated-ground device now discharges the rail through its straps, and lowers the worst read SNM by 9.2 mV, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2958 ns at fs 125 C, sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, while the split runs were still being changed (the wake transient is the same in every later commit), and ``signoff run`` at commit 6991221 and the run above gave the same 0.2958 ns at fs 125 C.
 
@@ -459,6 +463,8 @@ Cost
 
 On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
-``.ci/run`` on a fresh clone of commit bc4da77, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another run used the other six cores for most of the time), took 2756 s and ended green with SIGNOFF OPEN: 373 unit tests in 97 s, signoff's spec group 938 s (the static bench's eleven corners 547 s of bench time, its 30 samples 89 s, the timing bench's eleven corners 1152 s, 22 bank loads) and the nine fault entries 1698 s, of which the two quarter-width entries that run the timing bench at every corner took about 19 minutes each, one on each core. An earlier two-core run, of commit 6a01459, was stopped in the diode-rail hold fault, which ran for 144 to 639 s a corner and is not an entry now (Faults, above).
+With the pattern bench added, ``.ci/run`` on a fresh clone of commit e632c1c, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (other runs used some of the other six cores), took 2934 s and ended green with SIGNOFF OPEN: 419 unit tests in 83 s, signoff's spec group 1343 s (static corners 445 s of bench time, 30 samples 74 s, timing corners 898 s, the pattern bench's two corners 1202 s, 24 bank loads) and the nine fault entries 1488 s. The timing bench then still took a largest step of 4 ps; at 10 ps (Timing bench, above) its corners take about a third less.
+
+``.ci/run`` on a fresh clone of commit bc4da77, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another run used the other six cores for most of the time), took 2756 s and ended green with SIGNOFF OPEN: 373 unit tests in 97 s, signoff's spec group 938 s (the static bench's eleven corners 547 s of bench time, its 30 samples 89 s, the timing bench's eleven corners 1152 s, 22 bank loads) and the nine fault entries 1698 s, of which the two quarter-width entries that run the timing bench at every corner took about 19 minutes each, one on each core. An earlier two-core run, of commit 6a01459, was stopped in the diode-rail hold fault, which ran for 144 to 639 s a corner and now runs only with ``--release`` (Faults, above).
 
 The capacitance-only bank's ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s with seven fault entries. Earlier runs on the schematic bank: ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s, and on a fresh clone of commit a855740 1680 s.

@@ -36,6 +36,8 @@ class Result:
     rail: str | None = None
     lost: int = 0
     sample: bool = False
+    # supply current in sleep and with wake high, word lines low and bit lines at vdd, in amperes
+    supply: dict = dataclasses.field(default_factory=dict)
 
 
 def sampled(header):
@@ -249,7 +251,8 @@ def session(bank, stored, settings, sample):
     reads = {}
     if not sample:
         bench = bank.bench
-        control.append(f"alter {bench.wake} = {settings.vdd:.6g}")
+        control += [f"alter {bench.wake} = {settings.vdd:.6g}", "op", "write active.raw"]
+        reads["active"] = "active.raw"
         for row in dict.fromkeys((bank.rows[0], bank.rows[-1])):
             line = bench.wordlines[row]
             reads[row] = f"read{row}.raw"
@@ -344,6 +347,8 @@ def measure(settings, bench_path):
         return sample_hold(bank, stored, settings, notes, seconds)
 
     sleep, reads = session(bank, stored, settings, sample)
+    active = reads.pop("active")
+    supply = {"sleep": sleep.supply, "active": banks.current(active, bank)}
     seconds["bank"] = sleep.elapsed
     if sleep.lost:
         notes.append(f"{sleep.lost} of {len(stored)} cells lost their bit in sleep (Vd {sleep.vd:.4g} V on {sleep.rail})")
@@ -406,7 +411,7 @@ def measure(settings, bench_path):
             notes.append(f"retention: the mirror stands for {gain:.1f} cells beside the one simulated, against "
                          f"{len(bank.cells) - 1} in the bank")
     seconds["retention"] = time.monotonic() - mark
-    return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost)
+    return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, supply=supply)
 
 
 def report(figures, names=FIGURES):

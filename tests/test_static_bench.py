@@ -131,10 +131,12 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
     assert 100 < float(figures["drv_mv"]) < 1000
     kept = json.loads((tmp_path / "runs/static.json").read_text())
     assert kept["lost"] == 0 and 0.1 < kept["vd"] < 0.5 and kept["figures"]["leakage_ratio_pct"] > 0
+    assert 0 < kept["supply"]["sleep"] < kept["supply"]["active"]
     assert "1 bank load" in err
     # one bank session: the sleep sweep, the tie, the gmin repeat and the reads of the end rows
     deck = (tmp_path / "runs/bank/bank.sp").read_text()
-    assert deck.count("\nop\n") == 4 and "alter rtie 1m" in deck and "alter vwl3 = 1.8" in deck
+    # tied rail, gmin repeat, the active bank and two reads
+    assert deck.count("\nop\n") == 5 and "alter rtie 1m" in deck and "alter vwl3 = 1.8" in deck
 
 
 def test_a_sample_prints_only_the_hold_margin(tmp_path, capsys):
