@@ -36,7 +36,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
      - Four benches that load the bank once per corner and use alter and alterparam between measurements, about 90 loads per bank. CI prints its load count and wall time.
-     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. On the extracted bank, ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s: 316 s of unit tests on both cores, 773 s for the spec group (22 bank loads; the samples run on the reduced deck and load no bank session) and 1486 s for the seven fault entries. On the reduced rc bank, ``.ci/run`` on a fresh clone of commit bc4da77 under ``taskset -c 0,1`` took 2756 s: 97 s of unit tests, 938 s for the spec group (22 bank loads) and 1698 s for the nine fault entries (doc/wake_buffer.rst, Cost). The pattern bench comes with build step 5. See also SR1.
+     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. On the extracted bank, ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s: 316 s of unit tests on both cores, 773 s for the spec group (22 bank loads; the samples run on the reduced deck and load no bank session) and 1486 s for the seven fault entries. On the reduced rc bank, ``.ci/run`` on a fresh clone of commit bc4da77 under ``taskset -c 0,1`` took 2756 s: 97 s of unit tests, 938 s for the spec group (22 bank loads) and 1698 s for the nine fault entries (doc/wake_buffer.rst, Cost). With the pattern bench, ``.ci/run`` on a fresh clone of commit e632c1c under ``taskset -c 0,1`` took 2934 s: 83 s of unit tests, 1343 s for the spec group (24 bank loads, the pattern bench's two corners 1202 s of them) and 1488 s for the nine fault entries run in CI. See also SR1.
    * - DR6
      - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
      - medium
@@ -46,12 +46,12 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - A long transient with a small tstep takes the smallest step throughout and keeps every node, 17 to 83 hours and 29 GB for twenty sleeps.
      - medium
      - Explicit tmax for each phase, breakpoints at the edges, and .save of the measured nets only.
-     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench runs its twenty sleeps of 4 ms as phases of one transient with tmax 500 us, every edge on a pwl corner, and saves the rail, wake, word lines, bit lines and storage nodes only: 5100 time points and about 600 s a corner on the reduced rc bank (doc/wake_buffer.rst, Pattern bench).
+     - The timing bench sets tmax to 4 ps, puts its edges on pwl corners and saves only the nets it measures, and prints its time points and seconds. tests/test_timing_bench.py, test_small_bank_at_tt_27, holds each transient under 1000 points. The pattern bench runs its twenty sleeps of 4 ms as phases of one transient with tmax 500 us, every edge on a pwl corner, and saves the rail, wake, word lines, bit lines and storage nodes only: 5100 and 5181 time points and 588 s and 613 s at its two corners in the two-core ``.ci/run`` at commit e632c1c (doc/wake_buffer.rst, Pattern bench).
    * - DR8
      - At tt 27 C the rail rises at about 1.2 mV/us, so a pattern bench with microsecond sleeps never reaches Vd and tests no sleep.
      - medium
      - Each sleep is reached as an operating point with wake low, seeded from the end of the previous transient.
-     - The timing bench solves its sleep point as an operating point with wake low (the static bench's method), and each of its transients starts from its own operating point with wake low at time 0, so no transient waits for the rail to rise. The pattern bench takes the other way that the fix allows: each sleep is a 4 ms phase of one transient, which measured cheaper on the reduced rc bank than an operating point seeded from the last state (about 9 s against about 12 s a sleep, doc/wake_buffer.rst, Pattern bench), and it stops with an error when a sleep ends more than 10% from the static bench's Vd. tests/test_pattern_bench.py, test_a_sleep_more_than_10_percent_from_vd_fails_the_run, holds the check at 9.7% and 10.3% either side. In the pattern row's runs every sleep ended within 0.14% of Vd at tt 27 C and 0.53% at ff 125 C (``signoff sim signoff/wake_buffer.toml pattern`` on the tree of commit e632c1c).
+     - The timing bench solves its sleep point as an operating point with wake low (the static bench's method), and each of its transients starts from its own operating point with wake low at time 0, so no transient waits for the rail to rise. The pattern bench takes the other way that the fix allows: each sleep is a 4 ms phase of one transient, which measured cheaper on the reduced rc bank than an operating point seeded from the last state (about 9 s against about 12 s a sleep, doc/wake_buffer.rst, Pattern bench), and it stops with an error when a sleep ends more than 10% from the static bench's Vd. tests/test_pattern_bench.py, test_a_sleep_more_than_10_percent_from_vd_fails_the_run, holds the check at 9.7% and 10.3% either side. In the two-core ``.ci/run`` at commit e632c1c every sleep ended within 0.05% of Vd at tt 27 C and 0.53% at ff 125 C, and the pattern row read all 512 bits right at both corners.
    * - DR9
      - At ss -40 C with high resistance the read at 1 ns lifts a far piece of the rail, which then crosses 50 mV after the read starts or never.
      - medium
