@@ -12,10 +12,10 @@ BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 REDUCED := build/reduced/wake_buffer.spice
 
-.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views
+.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views built-views views-check models
 .DELETE_ON_ERROR:
 
-all: setup netlists layouts
+all: setup netlists layouts built-views
 
 setup: build/.installed
 
@@ -104,11 +104,37 @@ $(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: 
 WAKE_NS := 0.3845
 READ_NS := 0.5
 WRITE_NS := 0.3
-views:
-	$(PYTHON) -m footer verilog --sizing sizing/wake_buffer.json --wake-ns $(WAKE_NS) --read-ns $(READ_NS) \
-	  --write-ns $(WRITE_NS) --output views/wake_buffer.v
-	$(PYTHON) -m footer verilog --sizing sizing/log_buffer.json --wake-ns $(WAKE_NS) --read-ns $(READ_NS) \
-	  --write-ns $(WRITE_NS) --output views/log_buffer.v
+BUILT_VIEWS := build/views/wake_buffer.v build/views/log_buffer.v build/views/.liberty
+
+built-views: $(BUILT_VIEWS)
+
+build/views/%.v: sizing/%.json footer/verilog.py | build/.installed
+	@mkdir -p $(@D)
+	$(PYTHON) -m footer verilog --sizing $< --wake-ns $(WAKE_NS) --read-ns $(READ_NS) --write-ns $(WRITE_NS) --output $@
+
+# the Liberty of every corner, from ngspice runs of the reduced rc bank
+build/views/.liberty: $(REDUCED) build/netlist/sim/wake_buffer_tb.spice build/gds/wake_buffer.gds footer/liberty.py \
+  footer/bank.py footer/timing_bench.py signoff/wake_buffer.limits.toml sizing/wake_buffer.json
+	@mkdir -p $(@D)
+	$(PYTHON) -m footer liberty --netlist $(REDUCED) --testbench build/netlist/sim/wake_buffer_tb.spice \
+	  --limits signoff/wake_buffer.limits.toml --gds build/gds/wake_buffer.gds --sizing sizing/wake_buffer.json \
+	  --output build/views --dir build/liberty
+	@touch $@
+
+# the committed views, which signoff's rebuilt check holds to the built ones
+views: built-views
+	cp build/views/*.v build/views/*.lib views/
+	$(PYTHON) -m footer liberty-table views --name wake_buffer \
+	  --run "make views at commit $$(git rev-parse --short HEAD)" > doc/wake_buffer_liberty.rst
+
+# signoff's models checks of the committed views, outside CI (doc/wake_buffer.rst, Liberty)
+models: built-views
+	signoff run signoff/wake_buffer_models.toml
+
+# the Liberty's leakage against the static bench and its wake constraint against the timing bench
+views-check:
+	$(PYTHON) -m footer liberty-check views --name wake_buffer --static build/signoff/wake_buffer/spec/static \
+	  --timing build/signoff/wake_buffer/spec/timing --wake-corner ss_m40
 
 # sizing, outside CI: each run rewrites a committed sizing file
 sizing: setup
@@ -201,7 +227,7 @@ build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py 
 	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off
-test: all unit signoff
+test: all unit signoff views-check
 
 # the tests run on every core that the machine gives this process, each test file on one worker, since a file's
 # fixtures are shared by its tests

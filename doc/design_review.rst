@@ -81,7 +81,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The Liberty wake constraint had the wrong sense: a setup of the word line against wake's rising edge lets a word line rise 0.05 ns after wake, and nothing checked the Liberty, since the configurations are of kind analog.
      - high
      - A non-sequential hold of each word line on wake's rising edge, and an own check of its value at one corner against that corner's wake_ns, with cases for swapped pins, the wrong edge and a value off by a factor of 2.
-     - The views of the wake buffer are not written yet (build step 6). Pending: views:wake_buffer.
+     - views/wake_buffer_CORNER.lib puts a non_seq_hold_rising of the word lines on wake (the run's wake time plus 10 ps) and a non_seq_setup_falling (10 ps). ``make views-check``, run by CI after signoff, holds the ss -40 C value to the timing bench's wake_ns plus 10 ps within 5%, and tests/test_liberty.py makes it fail with the pins swapped, the constraint moved onto wake, the falling edge in place of the rising one and the value doubled (test_swapped_pins_fail, test_a_constraint_moved_onto_wake_fails, test_the_falling_edge_in_place_of_the_rising_one_fails, test_a_wake_constraint_off_by_a_factor_of_2_fails). signoff's models checks cannot judge the bank's arcs, so views:wake_buffer stays pending with a 'tool:' reason (doc/wake_buffer.rst, Liberty).
    * - TR4
      - The tool's wake prediction has no rail resistance: it sizes for 0.1 ns and predicts about 0.1 ns where the rc bank wakes in 0.194 ns at ss -40 C, a 48% miss that would stand on the agreement row. The plan also gave the quarter-width wake as 0.13 ns where the 9-finger bank measures 0.486 ns.
      - medium
@@ -91,7 +91,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The behavioural model kept a word whose word line was still high when wake fell, though the row's read current of about 2.7 mA then charges a rail that only the diode holds, at first about 2 mV/ps, and can upset the word.
      - medium
      - The Verilog makes that word unknown, the Liberty adds a non-sequential setup of the word line on wake's falling edge, and the datasheet states the rule.
-     - The views of the wake buffer are not written yet (build step 6). Pending: views:wake_buffer.
+     - views/wake_buffer.v makes the row's word x, with a message, when its word line is still high as wake falls, and tests/test_verilog.py breaks the rule by 1 ps, where the word must be lost, and keeps it by 1 ps, where it must not (doc/wake_buffer.rst, Behavioural model). The Liberty's non_seq_setup_falling of the word lines on wake states the rule (doc/wake_buffer.rst, Liberty).
 
 Load time of the bank
 ---------------------

@@ -88,6 +88,38 @@ views/log_buffer.v takes the same three figures, which come from the wake buffer
 
 Each rule of the table is then broken just past its limit: a word line and a write that rise 1 ps after wake falls, a word line at 0.99 times the wake time, a word line that falls 1 ps after wake, the first and the last word line high together for 1 ps in both orders, writes of 0.99 times the write window, and vdd at 0 for 50 ps, awake and asleep. Exactly the words involved must read x, with one message each, and every other word must read back. On the legal side of each limit (1.01 times the wake time and the write window, a word line that falls 1 ps before wake, two word lines 1 ps apart) no word may be lost and no message printed. A sample at 0.99 times the read window must find both bit lines at x, and a sample at 1.01 times it the stored word. The same testbench runs on a 16x16 model generated with other figures (1.2, 0.7 and 0.45 ns), and tests/verilog/tied_wake_tb.v holds wake at 1 from time 0. The test file also checks that the committed views are the generator's output, that yosys reads them without a warning, and that the generator refuses missing or garbled sizing files and bad figures. A missing iverilog, vvp or yosys fails the test.
 
+Liberty
+-------
+
+views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the same files into build/views, and signoff's rebuilt check holds the committed files to them (Liberty figures within 1%). Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - entry
+     - how it is measured
+   * - leakage_power, when "!wake", and cell_leakage_power
+     - The sleep point as the static bench finds it (wake swept to 0 from the checkerboard's nodesets, repeated at a tenth of gmin, which must not move the current by 1%), word lines low and bit lines at vdd: the current from vdd and the 32 bit-line sources, times vdd. The node spends nearly all its time asleep, so this is also the cell's leakage.
+   * - leakage_power, when "wake"
+     - The same with wake at vdd, from an operating point.
+   * - capacitance of wake
+     - Charge over swing: the charge that the wake source delivers while wake rises from the sleep point in 50 ps and the rail falls, over the swing of vdd, in one transient of 1.35 ns.
+   * - capacitance of wl, bl and blb
+     - Charge over swing of wl[0], bl[0] and blb[0] in a transient of the awake bank: wl[0] rises in 10 ps with the bit lines held at vdd by their sources and is integrated for 0.35 ns, then bl[0] and later blb[0] fall in 10 ps with every word line low. The testbench's 15 fF on the column is set to 1 zF while it is measured. Every bit of a bus takes the first bit's figure.
+   * - non_seq_hold_rising of wl against wake
+     - A word line must not rise for the wake time after wake rises: the run's wake time, from wake's 50% point until every piece of vgnd has fallen below 50 mV, as the timing bench measures it, plus one word-line edge (10 ps).
+   * - non_seq_setup_falling of wl against wake
+     - A word line must be low one word-line edge (10 ps) before wake falls, since a row still reading when wake falls charges a rail that only the diode holds (third design review, TR5). The figure is the rule, not a measurement.
+
+.. include:: wake_buffer_liberty.rst
+
+By hand, the wake pin's 35 gates of 1 um by 0.15 um at about 8.4 fF/um2 (4.1 nm of oxide) give 44 fF, and their overlap and fringe at about 0.25 fF/um on each side of each finger another 17 fF, 61 fF against the 64.75 fF measured at tt 27 C; wl[0]'s 32 access gates of 0.42 um by 0.15 um give 17 fF and 7 fF, 24 fF against 26.39 fF with its wiring. A run takes 63 to 71 s a corner (``make built-views`` at commit 3bbf1f8's tree with the Liberty writer added, four corners at a time). Its wake times come out 1.5% to 1.7% longer than the timing bench's at the three corners compared (175.5 ps against 172.6 ps at tt 27 C, 201.6 ps against 198.3 ps at ss -40 C, 299.9 ps against 295.6 ps at fs 125 C, the latter from ``signoff sim`` with the 10 ps step). The two decks differ: the Liberty run holds the bit lines at vdd with their sources, where the timing bench lets them float from a 1 kOhm precharge, and it has no word line rising in the wake's transient. The cause of the difference was not looked into further.
+
+``make views-check``, which CI runs after signoff, holds each corner's two leakage states to the static bench's sleep and active supply currents of the same signoff run within 10%, and the ss -40 C constraint to that corner's timing-bench wake_ns plus 10 ps within 5%. It fails when a corner's file is missing or the constraint sits on another pin, names another related pin or another edge (tests/test_liberty.py, with cases for swapped pins, the falling edge, a value twice as large and leakage states swapped). tests/test_liberty.py also reads every committed file with OpenSTA and Yosys, where no warning may appear, and one with OpenROAD after the kit's technology LEF and the bank's LEF (Magic's LEF writer leaves an obsolete NOWIREEXTENSIONATPIN statement in the LEF, on which OpenROAD warns; nothing else may). As second simulations on the 4x2 bank at tt 27 C, the measured wl capacitance is held within 25% to a capacitive divider (wl[0] driven through 50 fF, so its swing is about half the bench's), and the active leakage within 5% to a plain operating point of a deck of its own.
+
+signoff's models checks were run once on the eleven files, outside CI, in a configuration of their own (``signoff run signoff/wake_buffer_models.toml``, ``make models``). Its liberty check passed all 66 items (OpenSTA and Yosys read each file, and its voltage, temperature, pins and area agree with the other views). Its logic check judged nothing ("no output, so no logic to simulate": the bank's only signals besides its inputs are the analog bit lines), and its arcs check stopped with "the libs hold no entry that is simulated here", since the bank has no delay table, so signoff holds neither the leakage nor the pin capacitances to the transistors. The own checks above stand in, and views:wake_buffer stays on signoff/pending with a reason that starts with 'tool:'.
+
 Layout
 ------
 

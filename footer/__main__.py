@@ -107,8 +107,44 @@ def main(argv=None):
     view.add_argument("--write-ns", required=True, help="the least word-line pulse of a write in ns")
     view.add_argument("--output", help="the view to write (default views/NAME.v)")
 
+    lib = commands.add_parser("liberty", help="characterise a bank at every corner and write its Liberty views")
+    lib.add_argument("--netlist", required=True, help="the bank's reduced rc netlist")
+    lib.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
+    lib.add_argument("--limits", required=True, help="limits file with the corners")
+    lib.add_argument("--gds", required=True, help="the bank's layout, for its area")
+    lib.add_argument("--sizing", required=True, help="the bank's sizing file, for its rows and columns")
+    lib.add_argument("--corner", action="append", help="these corners only (repeatable)")
+    lib.add_argument("--output", default="build/views", help="folder for NAME_CORNER.lib")
+    lib.add_argument("--dir", default="build/liberty", help="folder for the runs")
+    lib.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
+
+    held = commands.add_parser("liberty-check", help="hold Liberty views to the static and timing benches' runs")
+    held.add_argument("views", help="folder holding NAME_CORNER.lib")
+    held.add_argument("--name", required=True)
+    held.add_argument("--static", required=True, help="signoff's folder of the static bench")
+    held.add_argument("--timing", required=True, help="signoff's folder of the timing bench")
+    held.add_argument("--wake-corner", required=True, help="the corner whose wake constraint is held to wake_ns")
+
+    shown = commands.add_parser("liberty-table", help="the Liberty views' figures as a reStructuredText table")
+    shown.add_argument("views", help="folder holding NAME_CORNER.lib")
+    shown.add_argument("--name", required=True)
+    shown.add_argument("--run", required=True, help="the command and commit that made the views")
+
     args = parser.parse_args(argv)
     try:
+        if args.command == "liberty-table":
+            from . import liberty
+
+            sys.stdout.write(liberty.table(args.views, args.name, args.run))
+            return 0
+        if args.command == "liberty":
+            return _liberty(args)
+        if args.command == "liberty-check":
+            from . import liberty
+
+            for line in liberty.check(args.views, args.name, args.static, args.timing, args.wake_corner):
+                print(line)
+            return 0
         if args.command == "verilog":
             from . import verilog
 
@@ -175,6 +211,25 @@ def _reduce(args):
     summary = reduce.write(args.netlist, args.layout, args.output)
     print(f"footer: {args.output}: {summary.bodies} bodies moved to the vss port, {summary.grounded} couplings of "
           f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept", file=sys.stderr)
+    return 0
+
+
+def _liberty(args):
+    import json
+    import os
+
+    from . import liberty
+
+    sizing = json.loads(Path(args.sizing).read_text())
+    name = Path(args.sizing).stem
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    found = liberty.build(args.netlist, args.testbench, args.limits, args.gds, name, sizing["rows"], sizing["columns"],
+                          args.dir, args.output, jobs, "make views", args.corner)
+    for figures in found:
+        print(f"{figures.corner}: sleep {figures.sleep_a * 1e9:.4g} nA, active {figures.active_a * 1e9:.4g} nA, "
+              f"wake {figures.wake_s * 1e12:.1f} ps, " + ", ".join(f"{pin} {farads * 1e15:.2f} fF"
+                                                                 for pin, farads in figures.capacitance.items())
+              + f", {figures.seconds:.0f} s")
     return 0
 
 
