@@ -215,12 +215,11 @@ def _reduce(args):
 
 
 def _liberty(args):
-    import json
     import os
 
     from . import liberty
 
-    sizing = json.loads(Path(args.sizing).read_text())
+    sizing = sizes.read(args.sizing)
     name = Path(args.sizing).stem
     jobs = args.jobs or len(os.sched_getaffinity(0))
     found = liberty.build(args.netlist, args.testbench, args.limits, args.gds, name, sizing["rows"], sizing["columns"],

@@ -11,14 +11,22 @@ class SizingError(Exception):
     pass
 
 
-def load(path):
+def read(path):
+    """The sizing file's JSON object, unchecked."""
     path = Path(path)
     try:
         sizing = json.loads(path.read_text())
     except FileNotFoundError:
         raise SizingError(f"{path}: no such sizing file") from None
-    except json.JSONDecodeError as error:
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizingError(f"{path}: not valid JSON ({error})") from None
+    if not isinstance(sizing, dict):
+        raise SizingError(f"{path}: not a sizing file, which holds an object")
+    return sizing
+
+
+def load(path):
+    sizing = read(path)
     for group, names in (("cell", CELL_DEVICES), ("footer", FOOTER_DEVICES)):
         for name in names:
             device = sizing.get(group, {}).get(name)

@@ -1,8 +1,8 @@
-import json
 import math
 import re
 from pathlib import Path
 
+from . import sizes
 from .errors import FooterError
 
 FIGURES = (("wake-ns", "WAKE_NS"), ("read-ns", "READ_NS"), ("write-ns", "WRITE_NS"))
@@ -15,13 +15,9 @@ class VerilogError(FooterError):
 def load(path):
     path = Path(path)
     try:
-        sizing = json.loads(path.read_text())
-    except FileNotFoundError:
-        raise VerilogError(f"{path}: no such sizing file") from None
-    except (json.JSONDecodeError, UnicodeDecodeError) as error:
-        raise VerilogError(f"{path}: not valid JSON ({error})") from None
-    if not isinstance(sizing, dict):
-        raise VerilogError(f"{path}: not a sizing file, which holds an object")
+        sizing = sizes.read(path)
+    except sizes.SizingError as error:
+        raise VerilogError(str(error)) from None
     name = sizing.get("name")
     if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
         raise VerilogError(f"{path}: name must be a Verilog identifier, not {name!r}")

@@ -149,7 +149,7 @@ def supply(sheet, name, x, y, net, value):
     sheet.ground(x, y + 30)
 
 
-def write_testbench(folder, name, rows, columns, note):
+def bank_sheet(name, rows, columns, note):
     sheet = Sheet(note)
     sheet.place(f"{name}.sym", 0, 0, "name=xbank")
     for net, _, x, y in bank_pins(rows, columns):
@@ -157,6 +157,17 @@ def write_testbench(folder, name, rows, columns, note):
             sheet.ground(x, y)
         else:
             sheet.label(x, y, net, int(x > 0))
+    return sheet
+
+
+def word_lines(sheet, rows):
+    sheet.text("word lines", 400, 100)
+    for r in range(rows):
+        supply(sheet, f"vwl{r}", 400 + r * 100, 200, f"wl[{r}]", "0")
+
+
+def write_testbench(folder, name, rows, columns, note):
+    sheet = bank_sheet(name, rows, columns, note)
 
     sheet.text("supplies", 400, -200)
     supply(sheet, "vvdd", 400, -100, "vdd", r"\{vdd\}")
@@ -167,9 +178,7 @@ def write_testbench(folder, name, rows, columns, note):
     sheet.label(700, -130, "vgnd")
     sheet.ground(700, -70)
 
-    sheet.text("word lines", 400, 100)
-    for r in range(rows):
-        supply(sheet, f"vwl{r}", 400 + r * 100, 200, f"wl[{r}]", "0")
+    word_lines(sheet, rows)
 
     sheet.text("bit lines, 15 fF each outside the bank", 400, 400)
     for side, y in (("bl", 500), ("blb", 900)):
@@ -183,22 +192,14 @@ def write_testbench(folder, name, rows, columns, note):
 
 
 def write_pattern_testbench(folder, name, rows, columns, note):
-    sheet = Sheet(note)
-    sheet.place(f"{name}.sym", 0, 0, "name=xbank")
-    for net, _, x, y in bank_pins(rows, columns):
-        if net == "vss":
-            sheet.ground(x, y)
-        else:
-            sheet.label(x, y, net, int(x > 0))
+    sheet = bank_sheet(name, rows, columns, note)
 
     sheet.text("supplies, wake and the precharge enable (low to precharge)", 400, -200)
     supply(sheet, "vvdd", 400, -100, "vdd", r"\{vdd\}")
     supply(sheet, "vwake", 500, -100, "wake", r"\{vdd\}")
     supply(sheet, "vpre", 600, -100, "pre_b", "0")
 
-    sheet.text("word lines", 400, 100)
-    for r in range(rows):
-        supply(sheet, f"vwl{r}", 400 + r * 100, 200, f"wl[{r}]", "0")
+    word_lines(sheet, rows)
 
     sheet.text("bit lines: precharge pfet, write driver, 15 fF outside the bank", 400, 400)
     for side, y in (("bl", 500), ("blb", 1100)):
