@@ -142,7 +142,7 @@ def measure(bank, stored, header, vdd, folder, row=0, column=0):
     return sleep.supply, active, seconds, sleep.vd, capacitance
 
 
-def characterise(netlist, testbench, limits, name, folder, corner):
+def characterise(netlist, testbench, limits, folder, corner):
     started = time.monotonic()
     _, [chosen] = corners.load(limits, [corner])
     run = Path(folder) / chosen.name
@@ -230,7 +230,7 @@ def build(netlist, testbench, limits, gds, name, rows, columns, folder, output, 
     square_um = area(gds, name)
     output = Path(output)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        found = list(pool.map(characterise, *zip(*[(netlist, testbench, limits, name, folder, corner.name)
+        found = list(pool.map(characterise, *zip(*[(netlist, testbench, limits, folder, corner.name)
                                                     for corner in every])))
     output.mkdir(parents=True, exist_ok=True)
     for figures in found:

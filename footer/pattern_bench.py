@@ -21,7 +21,7 @@ WRITE_LEAD = 50e-12
 WRITE_PULSE = 300e-12
 READ_LEAD = 20e-12
 PRECHARGE = 300e-12
-# at tt 27 C the rail of the rc bank is within 1.2% of Vd 3 ms after wake falls, and 2 ms leaves it 8.6% short
+# at tt 27 C the rail of the rc bank is within 1.3% of Vd 3 ms after wake falls, and 2 ms leaves it 8.6% short
 SLEEP = 4e-3
 SLEEP_TOLERANCE = 0.10
 # the largest step serves the sleeps, and every edge of the active phases is a breakpoint of its source; at tt
@@ -208,15 +208,14 @@ def pattern_run(bank, settings, stored, plan):
     lines += banks.saves(dict.fromkeys(f"v({node})" for node in watched))
     control = ["option abstol=1e-12", f"tran {STEP:g} {plan.stop:.15g} 0 {TMAX:g}", "write pattern.raw", "quit"]
     runs = spice.simulate(settings.folder / "pattern", "pattern", f"footer bench pattern: {bank.name} (generated)",
-                          settings.header, lines, nodesets=seeds, known=bank.known, control=control, outputs=["pattern.raw"], seed=settings.seed)
+                          settings.header, lines, nodesets=seeds, known=bank.known, control=control,
+                          outputs=["pattern.raw"], seed=settings.seed)
     return runs["pattern.raw"]
 
 
 def measure(settings, bench_path):
     started = time.monotonic()
     bank = banks.load([settings.netlist], bench_path, periphery=True)
-    if bank.bench.precharge is None:
-        raise PatternError(f"{bench_path}: the testbench has no precharge and write drivers on its bit lines")
     stored = banks.checkerboard(bank)
     seconds = {"load": time.monotonic() - started}
 
@@ -241,9 +240,10 @@ def measure(settings, bench_path):
     worst = max(ends, key=lambda end: abs(end[3] - vd))
     split = first_split(run, bank, times, plan.reads[0])
 
-    notes = [f"the {pattern}'s {len(chosen)} sleeps end with the rail at "
-             + ", ".join(f"{volts:.4g}" for volts in chosen) + f" V against Vd {vd:.4g} V"
-             for pattern in PATTERNS for chosen in [[end[3] for end in ends if end[0] == pattern]]]
+    notes = []
+    for pattern in PATTERNS:
+        levels = ", ".join(f"{end[3]:.4g}" for end in ends if end[0] == pattern)
+        notes.append(f"the {pattern}'s sleeps end with the rail at {levels} V against Vd {vd:.4g} V")
     for (pattern, row), missed in sorted(wrong.items()):
         bits = ", ".join(f"column {column} split {split_volts * 1e3:.1f} mV" for column, split_volts in missed)
         notes.append(f"{pattern} row {row} read wrong: {bits}")

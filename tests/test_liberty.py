@@ -177,7 +177,7 @@ def test_a_garbled_liberty_fails(text):
 def test_a_missing_netlist_fails(tmp_path):
     with pytest.raises(Exception):
         liberty.characterise(tmp_path / "none.spice", write_testbench(tmp_path, "bank_4x2", PORTS),
-                             ROOT / "signoff/wake_buffer.limits.toml", "bank_4x2", tmp_path, "tt_27")
+                             ROOT / "signoff/wake_buffer.limits.toml", tmp_path, "tt_27")
 
 
 @pytest.mark.parametrize("content", [None, b"", b"Title: cut\nNo. Variables: 3\nBinary:\n\x01\x02"],
