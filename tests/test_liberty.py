@@ -9,6 +9,7 @@ import pytest
 
 from footer import bank as banks
 from footer import liberty, spice
+from footer.errors import FooterError
 
 from conftest import CASES, ROOT, kit_header, write_testbench
 
@@ -175,7 +176,7 @@ def test_a_garbled_liberty_fails(text):
 
 
 def test_a_missing_netlist_fails(tmp_path):
-    with pytest.raises(Exception):
+    with pytest.raises(FooterError, match="none.spice"):
         liberty.characterise(tmp_path / "none.spice", write_testbench(tmp_path, "bank_4x2", PORTS),
                              ROOT / "signoff/wake_buffer.limits.toml", tmp_path, "tt_27")
 
