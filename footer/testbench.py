@@ -137,21 +137,19 @@ def read(path, ports_of, periphery=False):
 
     ties = [element for element in elements
             if element.kind == "r" and sorted(element.nodes) == sorted([at["vgnd"], "0"])]
-    if periphery and not ties:
-        return Testbench(path, bank.name.lower(), bank.model.lower(), [plain(node) for node in bank.nodes], elements,
-                         driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), None, float("inf"),
-                         wordlines, bitlines, precharge, drivers)
-    if len(ties) != 1:
-        raise TestbenchError(f"{path}: {len(ties)} resistors tie the rail {at['vgnd']} to ground, where the bench "
-                             "needs one to close")
-    ohms = netlist.number(ties[0].value or "")
-    if ohms is None or ohms < OPEN_OHMS:
-        raise TestbenchError(f"{ties[0].where}: the rail tie {ties[0].name} is {ties[0].value} Ohm, which is not open "
-                             f"(at least {OPEN_OHMS:g} Ohm)")
+    tie, ohms = None, float("inf")
+    if ties or not periphery:
+        if len(ties) != 1:
+            raise TestbenchError(f"{path}: {len(ties)} resistors tie the rail {at['vgnd']} to ground, where the bench "
+                                 "needs one to close")
+        tie, ohms = ties[0].name.lower(), netlist.number(ties[0].value or "")
+        if ohms is None or ohms < OPEN_OHMS:
+            raise TestbenchError(f"{ties[0].where}: the rail tie {ties[0].name} is {ties[0].value} Ohm, which is not "
+                                 f"open (at least {OPEN_OHMS:g} Ohm)")
 
     return Testbench(path, bank.name.lower(), bank.model.lower(), [plain(node) for node in bank.nodes], elements,
-                     driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), ties[0].name.lower(), ohms,
-                     wordlines, bitlines, precharge, drivers)
+                     driver(at["vdd"], "the supply"), driver(at["wake"], "wake"), tie, ohms, wordlines, bitlines,
+                     precharge, drivers)
 
 
 def _periphery(elements, node, port, path):
