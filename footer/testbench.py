@@ -121,7 +121,7 @@ def read(path, ports_of, periphery=False):
         if line[1] == "wl":
             wordlines[int(line[2])] = driver(node, f"word line {port}")
         elif periphery:
-            gates[line[1], int(line[2])] = _periphery(elements, node, port, path)
+            gates[line[1], int(line[2])] = _periphery(elements, node, port, at["vdd"], path)
         else:
             bitlines[line[1], int(line[2])] = driver(node, f"bit line {port}")
 
@@ -152,13 +152,13 @@ def read(path, ports_of, periphery=False):
                      precharge, drivers)
 
 
-def _periphery(elements, node, port, path):
-    """(precharge pfet, write driver nfet) of the bit line on node: a pfet from it to the supply side, and an
-    nfet from it to ground."""
+def _periphery(elements, node, port, supply, path):
+    """(precharge pfet, write driver nfet) of the bit line on node: a pfet from it to the supply, and an nfet from
+    it to ground."""
     touching = [element for element in elements if element.polarity and node in element.nodes[0:3:2]]
-    pfets = [element for element in touching if element.polarity == "p"]
+    pfets = [element for element in touching if element.polarity == "p" and supply in element.nodes[0:3:2]]
     nfets = [element for element in touching if element.polarity == "n" and "0" in element.nodes[0:3:2]]
     if len(pfets) != 1 or len(nfets) != 1 or len(touching) != 2:
-        raise TestbenchError(f"{path}: bit line {port} ({node}) has {len(pfets)} precharge pfets and {len(nfets)} "
-                             f"write drivers to ground among {len(touching)} transistors, where it must have one of each")
+        raise TestbenchError(f"{path}: bit line {port} ({node}) has {len(pfets)} precharge pfets to the supply and "
+                             f"{len(nfets)} write drivers to ground among {len(touching)} transistors, where it must have one of each")
     return pfets[0], nfets[0]

@@ -210,6 +210,13 @@ def test_a_missing_periphery_element_fails(tmp_path, skip, words):
                        periphery=True)
 
 
+def test_a_precharge_pfet_off_the_supply_fails(tmp_path):
+    path = write_pattern_testbench(tmp_path, "bank_4x2", PORTS)
+    path.write_text(path.read_text().replace("XMPbl1 vdd pre_b", "XMPbl1 wake pre_b"))
+    with pytest.raises(testbench.TestbenchError, match="0 precharge pfets to the supply"):
+        testbench.read(path, lambda model: PORTS, periphery=True)
+
+
 def test_the_timing_testbench_is_no_pattern_testbench(tmp_path, header):
     from conftest import write_testbench
 
