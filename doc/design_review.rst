@@ -36,7 +36,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The extracted 16x16 bank costs about 35 s of CPU and 1.2 GB to load, and one bench per row would need about 125 CPU minutes a configuration.
      - high
      - Four benches that load the bank once per corner and use alter and alterparam between measurements, about 90 loads per bank. CI prints its load count and wall time.
-     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. On the extracted bank, ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s: 316 s of unit tests on both cores, 773 s for the spec group (22 bank loads; the samples run on the reduced deck and load no bank session) and 1486 s for the seven fault entries. On the reduced rc bank, ``.ci/run`` on a fresh clone of commit bc4da77 under ``taskset -c 0,1`` took 2756 s: 97 s of unit tests, 938 s for the spec group (22 bank loads) and 1698 s for the nine fault entries (doc/wake_buffer.rst, Cost). With the pattern bench, ``.ci/run`` on a fresh clone of commit e632c1c under ``taskset -c 0,1`` took 2934 s: 83 s of unit tests, 1343 s for the spec group (24 bank loads, the pattern bench's two corners 1202 s of them) and 1488 s for the nine fault entries run in CI. See also SR1.
+     - The static bench loads the bank once per corner and per sample and makes every bank measurement of that corner in one ngspice session. CI prints the loads and the bench time after signoff run (``python3 -m footer runs``, doc/wake_buffer.rst, Cost) and its own wall time. ``.ci/run`` on a fresh clone of commit a855740 under ``taskset -c 0,1`` took 1680 s with an empty HOME: 262 s of unit tests, 925 s for signoff's spec group (11 corner runs of 692 s bench time in all and 30 samples of 1055 s, 41 bank loads) and 465 s for the two fault entries. With the timing bench added, ``.ci/run`` on a fresh clone of commit 771f611 under ``taskset -c 0,1`` took 2516 s: 490 s of unit tests, 1283 s for the spec group (52 bank loads) and 715 s for the four fault entries. On the extracted bank, ``.ci/run`` on a fresh clone of commit f4ae0fe under ``taskset -c 0,1`` took 2607 s: 316 s of unit tests on both cores, 773 s for the spec group (22 bank loads; the samples run on the reduced deck and load no bank session) and 1486 s for the seven fault entries. On the reduced rc bank, ``.ci/run`` on a fresh clone of commit bc4da77 under ``taskset -c 0,1`` took 2756 s: 97 s of unit tests, 938 s for the spec group (22 bank loads) and 1698 s for the nine fault entries (doc/wake_buffer.rst, Cost). With the pattern bench, ``.ci/run`` on a fresh clone of commit e632c1c under ``taskset -c 0,1`` took 2934 s: 83 s of unit tests, 1343 s for the spec group (24 bank loads, the pattern bench's two corners 1202 s of them) and 1488 s for the nine fault entries run in CI. With the Liberty views and the timing bench at a 10 ps step, ``.ci/run`` on a fresh clone of commit bfd357e under ``taskset -c 0,1`` took 2942 s: 79 s of unit tests, about 6 minutes of Liberty characterisation in ``make``, 1255 s for the spec group and 1217 s for the fault entries. See also SR1.
    * - DR6
      - The plan's wake time R times C is 12 to 16 ps against 33 to 40 ps in ngspice, a miss beyond the 30% agreement.
      - medium
