@@ -12,7 +12,7 @@ BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
 LEFS := build/lef/wake_buffer.lef
 REDUCED := build/reduced/wake_buffer.spice
 
-.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views built-views views-check models
+.PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views built-views views-check models agreement-check
 .DELETE_ON_ERROR:
 
 all: setup netlists layouts built-views
@@ -104,7 +104,7 @@ $(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: 
 WAKE_NS := 0.3845
 READ_NS := 0.5
 WRITE_NS := 0.3
-BUILT_VIEWS := build/views/wake_buffer.v build/views/log_buffer.v build/views/.liberty
+BUILT_VIEWS := build/views/wake_buffer.v build/views/log_buffer.v build/views/.liberty build/wiring/wiring.json
 
 built-views: $(BUILT_VIEWS)
 
@@ -121,9 +121,18 @@ build/views/.liberty: $(REDUCED) build/netlist/sim/wake_buffer_tb.spice build/gd
 	  --output build/views --dir build/liberty
 	@touch $@
 
+# the rail's wiring rule of the sizing tool, from the rc extractions of the footer and the 2x2 cells
+build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/gds/bitcell.gds build/netlist/footer.spice \
+  build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/wiring.py | build/.installed
+	@mkdir -p $(@D)
+	signoff extract --out build/wiring/extract --to build/wiring signoff/wake_buffer.toml footer bitcell_2x2
+	$(PYTHON) -m footer wiring --footer build/wiring/footer.spice --tile build/wiring/bitcell_2x2.spice \
+	  --gds build/gds/bitcell.gds --output $@
+
 # the committed views, which signoff's rebuilt check holds to the built ones
 views: built-views
 	cp build/views/*.v build/views/*.lib views/
+	cp build/wiring/wiring.json sizing/wiring.json
 	$(PYTHON) -m footer liberty-table views --name wake_buffer \
 	  --run "make views at commit $$(git rev-parse --short HEAD)" > doc/wake_buffer_liberty.rst
 
@@ -135,6 +144,17 @@ models: built-views
 views-check:
 	$(PYTHON) -m footer liberty-check views --name wake_buffer --static build/signoff/wake_buffer/spec/static \
 	  --timing build/signoff/wake_buffer/spec/timing --wake-corner ss_m40
+
+# the sizing tool's Vd, wake time and leakage ratio with the rail's wiring, against the extracted bank's runs
+PREDICTIONS := build/predict/wake_buffer.json
+$(PREDICTIONS): sizing/wake_buffer.json sizing/wiring.json signoff/wake_buffer.limits.toml footer/agreement.py \
+  footer/equations.py footer/tables.py | build/.installed
+	$(PYTHON) -m footer predict --sizing sizing/wake_buffer.json --wiring sizing/wiring.json \
+	  --limits signoff/wake_buffer.limits.toml --output $@
+
+agreement-check: $(PREDICTIONS)
+	$(PYTHON) -m footer agreement build/signoff/wake_buffer/spec --predictions $(PREDICTIONS) \
+	  --sizing sizing/wake_buffer.json --limits signoff/wake_buffer.limits.toml --check
 
 # sizing, outside CI: each run rewrites a committed sizing file
 sizing: setup
@@ -157,12 +177,27 @@ width-study: setup build/netlist/sim/wake_buffer_tb.spice
 	$(PYTHON) -m footer width-study --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice \
 	  $(addprefix --corner ,$(WIDTH_CORNERS)) --run "$(RUN)" --output doc/wake_buffer_width.rst
 
-# the datasheet tables of the static and timing benches, from the runs of the last make signoff; RUN names them
-datasheet:
-	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the runs"; exit 1; }
-	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/static --name wake_buffer --run "$(RUN)" > doc/wake_buffer_static.rst
-	$(PYTHON) -m footer datasheet build/signoff/wake_buffer/spec/timing --bench timing --name wake_buffer --run "$(RUN)" \
-	  > doc/wake_buffer_timing.rst
+# the datasheet's generated tables and plots, all from one sign-off run: RUN names its command and commit, and
+# DATASHEET_RUN is its folder; every file is made in build/datasheet first, so a failed step leaves doc/ as it was
+DATASHEET_RUN ?= build/signoff/wake_buffer
+SHEET := build/datasheet
+datasheet: setup
+	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the run"; exit 1; }
+	@test -f $(DATASHEET_RUN)/report.json || { echo "$(DATASHEET_RUN) holds no sign-off report"; exit 1; }
+	rm -rf $(SHEET) && mkdir -p $(SHEET)
+	$(MAKE) $(PREDICTIONS)
+	$(PYTHON) -m footer summary $(DATASHEET_RUN)/report.json --config signoff/wake_buffer.toml --run "$(RUN)" \
+	  > $(SHEET)/wake_buffer_summary.rst
+	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/static --name wake_buffer --predictions $(PREDICTIONS) \
+	  --run "$(RUN)" > $(SHEET)/wake_buffer_static.rst
+	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/timing --bench timing --name wake_buffer \
+	  --predictions $(PREDICTIONS) --run "$(RUN)" > $(SHEET)/wake_buffer_timing.rst
+	$(PYTHON) -m footer agreement $(DATASHEET_RUN)/spec --predictions $(PREDICTIONS) --sizing sizing/wake_buffer.json \
+	  --limits signoff/wake_buffer.limits.toml --run "$(RUN)" --output $(SHEET)/wake_buffer_agreement.rst
+	$(PYTHON) -m footer leakage-terms --sizing sizing/wake_buffer.json --output $(SHEET)/wake_buffer_leakage_terms.rst
+	$(PYTHON) -m footer plots $(DATASHEET_RUN) --name wake_buffer --limits signoff/wake_buffer.limits.toml \
+	  --output $(SHEET) --run "$(RUN)"
+	cp $(SHEET)/wake_buffer_* doc/
 
 # the extracted bank's static and timing figures beside the schematic bank's, from the runs of the last make signoff;
 # the schematic runs use the same corner headers on xschem's simulation netlist, JOBS at a time; RUN names the commit
@@ -227,7 +262,7 @@ build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py 
 	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off
-test: all unit signoff views-check
+test: all unit signoff views-check agreement-check
 
 # the tests run on every core that the machine gives this process, each test file on one worker, since a file's
 # fixtures are shared by its tests

@@ -33,6 +33,7 @@ def main(argv=None):
     sheet.add_argument("--name", required=True)
     sheet.add_argument("--run", required=True, help="the command and commit that made the runs, for the table's note")
     sheet.add_argument("--bench", default="static", choices=("static", "timing"))
+    sheet.add_argument("--predictions", help="predictions file of footer predict in place of the sizing file's")
 
     compared = commands.add_parser("compare", help="the static and timing figures of the extracted bank beside the "
                                    "schematic bank's, at every corner")
@@ -70,6 +71,7 @@ def main(argv=None):
     size.add_argument("--dir", default="build/sizing", help="folder for the runs and the table cache")
     size.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
     size.add_argument("--cell-from", help="take the cell from this sizing file and size only the footer")
+    size.add_argument("--wiring", help="the rail's wiring rule of footer wiring (default none)")
 
     confirm = commands.add_parser("confirm", help="hold a sizing file's predictions against ngspice runs of the bank")
     confirm.add_argument("--name", required=True)
@@ -130,6 +132,41 @@ def main(argv=None):
     shown.add_argument("--name", required=True)
     shown.add_argument("--run", required=True, help="the command and commit that made the views")
 
+    wired = commands.add_parser("wiring", help="the rail's wiring rule from the rc extractions of the footer and 2x2 cells")
+    wired.add_argument("--footer", required=True, help="the footer's rc netlist")
+    wired.add_argument("--tile", required=True, help="the 2x2 cells' rc netlist")
+    wired.add_argument("--gds", required=True, help="the bitcell's layout, for its rail strap")
+    wired.add_argument("--output", required=True, help="the wiring file to write")
+
+    told = commands.add_parser("predict", help="the sizing tool's figures for a sized bank with the rail's wiring")
+    told.add_argument("--sizing", required=True, help="the bank's sizing file")
+    told.add_argument("--wiring", required=True, help="the wiring file of footer wiring")
+    told.add_argument("--limits", required=True, help="limits file with the corners")
+    told.add_argument("--output", required=True, help="the predictions file to write")
+    told.add_argument("--corner", action="append", help="these corners only (repeatable)")
+    told.add_argument("--dir", default="build/predict", help="folder for the runs and the table cache")
+    told.add_argument("--jobs", type=whole, help="ngspice runs at once (default the CPUs this process may use)")
+
+    agreed = commands.add_parser("agreement", help="the tool's Vd, wake time and leakage ratio against a sign-off run")
+    agreed.add_argument("spec", help="signoff's spec folder, holding static/ and timing/ run folders")
+    agreed.add_argument("--predictions", required=True, help="the predictions file of footer predict")
+    agreed.add_argument("--sizing", required=True, help="the sizing file, whose predictions were made without wiring")
+    agreed.add_argument("--limits", required=True, help="limits file with the corners, in the table's order")
+    agreed.add_argument("--run", help="the command and commit that made the runs, for the table's note")
+    agreed.add_argument("--output", help="reStructuredText file for the table")
+    agreed.add_argument("--check", action="store_true", help="print each figure's worst agreement and fail on a miss")
+
+    summed = commands.add_parser("summary", help="every specification row's limit, worst corner and figure")
+    summed.add_argument("report", help="the report.json of a sign-off run")
+    summed.add_argument("--config", required=True, help="the configuration that the run took")
+    summed.add_argument("--run", required=True, help="the command and commit of the run, for the table's note")
+
+    terms = commands.add_parser("leakage-terms", help="the leakage terms that the kit's models carry for a bank's devices")
+    terms.add_argument("arguments", nargs=argparse.REMAINDER)
+
+    plotted = commands.add_parser("plots", help="the datasheet's plots from a sign-off run")
+    plotted.add_argument("arguments", nargs=argparse.REMAINDER)
+
     args = parser.parse_args(argv)
     try:
         if args.command == "liberty-table":
@@ -153,6 +190,21 @@ def main(argv=None):
             return 0
         if args.command == "reduce":
             return _reduce(args)
+        if args.command == "summary":
+            from . import summary
+
+            sys.stdout.write(summary.write(args.report, args.config, args.run))
+            return 0
+        if args.command == "leakage-terms":
+            from . import model_terms
+
+            return model_terms.main(args.arguments)
+        if args.command == "plots":
+            from . import plots
+
+            return plots.main(args.arguments)
+        if args.command in ("wiring", "predict", "agreement"):
+            return _agreement(args)
         if args.command == "montecarlo":
             from . import montecarlo
 
@@ -202,6 +254,38 @@ def main(argv=None):
     except (sizes.SizingError, FooterError) as error:
         print(f"footer: {error}", file=sys.stderr)
         return 2 if args.command == "sizes" else 1
+    return 0
+
+
+def _agreement(args):
+    from . import agreement, confirm, corners, wiring
+
+    if args.command == "wiring":
+        found = wiring.measure(args.footer, args.tile, args.gds)
+        wiring.write(found, args.output, "footer wiring", ("the rc extractions of footer and bitcell_2x2",
+                                                           "the bitcell layout"))
+        print(f"wrote {args.output}")
+        return 0
+    if args.command == "predict":
+        found = agreement.predict(args.sizing, wiring.load(args.wiring), args.limits, args.dir, workers=args.jobs,
+                                  names=args.corner)
+        agreement.write(found, args.output, f"footer predict --sizing {args.sizing} --wiring {args.wiring}")
+        print(f"wrote {args.output}")
+        return 0
+    predicted = agreement.read(args.predictions)
+    _, unwired = confirm.predictions(args.sizing)
+    _, order = corners.load(args.limits)
+    rows, misses = agreement.compare(predicted, unwired, agreement.measured(args.spec), [corner.name for corner in order])
+    if args.output:
+        if not args.run:
+            raise agreement.AgreementError("a table needs --run, the command and commit of the runs")
+        Path(args.output).write_text(agreement.table(rows, misses, args.run, "the wiring file"))
+    for heading, (corner, text) in agreement.worst(rows).items():
+        print(f"{heading}: worst agreement {text} at {corner}")
+    if args.check and misses:
+        for corner, heading, tool, value, miss in misses:
+            print(f"miss: {corner} {heading}: tool {tool:.4g}, extracted {value:.4g} ({100 * miss:+.1f}%)")
+        return 1
     return 0
 
 
@@ -256,7 +340,12 @@ def _runs(args):
         print("\n".join(runs.summary(runs.collect(args.folder, args.bench), args.bench)))
         return 0
     records = runs.collect(args.folder, args.bench)
-    _, predicted = confirm.predictions(f"sizing/{args.name}.json")
+    if args.predictions:
+        from . import agreement
+
+        predicted = agreement.read(args.predictions)
+    else:
+        _, predicted = confirm.predictions(f"sizing/{args.name}.json")
     _, chosen = corners.load(f"signoff/{args.name}.limits.toml")
     columns = {} if args.bench == "static" else {"predicted_columns": runs.TIMING_PREDICTED, "shown": runs.TIMING_SHOWN}
     text, misses = runs.table(records, predicted, [corner.name for corner in chosen], **columns)
@@ -301,13 +390,14 @@ def _size(args, argv):
     import json
     import shlex
 
-    from . import sizing
+    from . import sizing, wiring
 
     limits = args.limits or f"signoff/{args.name}.limits.toml"
     output = Path(args.output or f"sizing/{args.name}.json")
     sizer = sizing.Sizer(args.rows, args.cols, args.name, limits, Path(args.dir) / args.name, kit=args.kit,
                          workers=args.jobs, corner_names=args.corner, cache=Path(args.dir) / "cache",
-                         cell=sizes.load(args.cell_from)["cell"] if args.cell_from else None)
+                         cell=sizes.load(args.cell_from)["cell"] if args.cell_from else None,
+                         wiring=wiring.load(args.wiring) if args.wiring else wiring.NONE)
     request, footer, predictions = sizer.size()
     command = "footer " + shlex.join(sys.argv[1:] if argv is None else argv)
     result = sizing.sizing_file(args.name, args.rows, args.cols, request, footer, predictions, command, sizer.unmet)

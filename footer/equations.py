@@ -8,12 +8,14 @@ from scipy.integrate import solve_ivp, trapezoid
 from scipy.optimize import brentq
 
 from .errors import FooterError
+from .wiring import NONE
 
 WAKE_END_VOLTS = 0.05
 WAKE_EDGE_SECONDS = 50e-12
 SPLIT_VOLTS = 0.1
 BITLINE_OUTSIDE_FARADS = 15e-15
 POINTS = 400
+BISECTIONS = 48
 
 
 class EquationError(FooterError):
@@ -80,15 +82,33 @@ def leakage_ratio(tables, rail):
     return float(cell_supply_current(tables, rail) / cell_supply_current(tables, 0.0))
 
 
-def rail_capacitance(tables, bank, fingers, rail):
-    """dQ/dV of the rail with every stored zero on it and the gated-ground drains, at the given voltages."""
+def rail_capacitance(tables, bank, fingers, rail, wiring=NONE):
+    """dQ/dV of the rail with every stored zero on it, the gated-ground drains and the wiring, at the given voltages."""
     rail = np.asarray(rail, dtype=float)
     step = 1e-3
     top = tables.arrays["ramp_volts"][-1]
     low, high = np.clip(rail - step, 0.0, top - 2 * step), np.clip(rail + step, 2 * step, top)
     per_cell = (tables.charge("cell", high) - tables.charge("cell", low)) / (high - low)
     per_finger = (tables.charge("finger", high) - tables.charge("finger", low)) / (high - low)
-    return bank.cells * per_cell + fingers * per_finger
+    return bank.cells * per_cell + fingers * per_finger + wiring.capacitance(bank, fingers)
+
+
+def gated_current(tables, fingers, rail, wiring=NONE):
+    """Current of the on gated-ground device with the rail at the given voltages, through the wiring's resistance on
+    its rail side and its ground side. The ground side's drop also lowers the gate drive; the body effect of the
+    raised source is left out."""
+    rail = np.asarray(rail, dtype=float)
+    full = fingers * tables.on("finger", tables.vdd, rail)
+    drain, source = wiring.series(fingers)
+    if drain + source == 0:
+        return full
+    low, high = np.zeros_like(rail), np.minimum(full, rail / (drain + source))
+    for _ in range(BISECTIONS):
+        middle = (low + high) / 2
+        through = fingers * tables.on("finger", tables.vdd - middle * source, np.maximum(rail - middle * (drain + source), 0.0))
+        above = through > middle
+        low, high = np.where(above, middle, low), np.where(above, high, middle)
+    return (low + high) / 2
 
 
 def gate_delay(tables, drain, edge=WAKE_EDGE_SECONDS):
@@ -104,36 +124,47 @@ def gate_delay(tables, drain, edge=WAKE_EDGE_SECONDS):
     return edge * (0.5 - trapezoid(share, gates) / tables.vdd)
 
 
-def discharge(tables, fingers, start, capacitance, other=None, end=WAKE_END_VOLTS, edge=WAKE_EDGE_SECONDS):
+def discharge(tables, fingers, start, capacitance, other=None, end=WAKE_END_VOLTS, edge=WAKE_EDGE_SECONDS, wiring=NONE,
+              line=None):
     """Time from the gate edge's 50% point until the rail falls from start to end.
 
     t = integral of C(V) dV / I(V) from end to start, plus the gate's own delay. With I(V) = V / R(V) the
     integral is the mean of R C over ln V times ln(start / end): the log term. capacitance(V) is in farads, and
-    other(V) is any current besides the gated-ground device's that leaves the rail (negative where it enters)."""
+    other(V) is any current besides the gated-ground device's that leaves the rail (negative where it enters).
+    line is (ohms, farads(V)): a uniform strap of that resistance from the footer to the far end, with that
+    capacitance spread along it, in series with the device. The far end's Elmore delay adds half the strap's
+    resistance times its capacitance to the time constant."""
     if not start > end:
         raise EquationError(f"the rail starts at {start * 1e3:.1f} mV, not above the {end * 1e3:g} mV it must fall to")
     volts = np.geomspace(end, start, POINTS)
-    current = fingers * tables.on("finger", tables.vdd, volts)
+    current = gated_current(tables, fingers, volts, wiring)
     if other is not None:
         current = current + other(volts)
     if np.any(current <= 0):
         raise EquationError("the gated-ground device does not pull the rail down over the whole range")
     time_constant = capacitance(volts) * volts / current
+    if line is not None:
+        ohms, farads = line
+        time_constant = time_constant + ohms * farads(volts) / 2
     log_term = math.log(start / end)
     mean_time_constant = trapezoid(time_constant, np.log(volts)) / log_term
     return mean_time_constant * log_term + gate_delay(tables, start, edge)
 
 
-def wake_time(tables, bank, footer, rail, edge=WAKE_EDGE_SECONDS):
+def wake_time(tables, bank, footer, rail, edge=WAKE_EDGE_SECONDS, wiring=NONE):
     """Wake time of the bank from the sleep rail: the gated-ground fingers and the diode discharge the rail and
-    every stored zero against the bank's leakage."""
+    every stored zero against the bank's leakage, through the footer's wiring and the straps up to the far row."""
     def capacitance(volts):
-        return rail_capacitance(tables, bank, footer.fingers, volts)
+        return rail_capacitance(tables, bank, footer.fingers, volts, wiring)
+
+    def cells(volts):
+        return rail_capacitance(tables, bank, 0, volts) + bank.cells * wiring.cell_farads
 
     def other(volts):
         return tables.diode(footer.diode, volts) - bank.cells * cell_rail_current(tables, volts)
 
-    return discharge(tables, footer.fingers, rail, capacitance, other, edge=edge)
+    return discharge(tables, footer.fingers, rail, capacitance, other, edge=edge, wiring=wiring,
+                     line=(wiring.line(bank), cells))
 
 
 def bitline_capacitance(tables, bank):
@@ -141,7 +172,7 @@ def bitline_capacitance(tables, bank):
     return bank.bitline_outside + bank.rows * per_cell
 
 
-def split_times(tables, bank, fingers):
+def split_times(tables, bank, fingers, wiring=NONE):
     """(time to 100 mV of split with the footer, time with the rail held at ground) for one full row reading.
 
     Each column's read current comes from its bit line and flows into the rail. The rail's own capacitance
@@ -153,8 +184,8 @@ def split_times(tables, bank, fingers):
     def slope(_, state):
         rail, split = min(max(state[0], 0.0), top), state[1]
         read = tables.read(rail)
-        drain = fingers * tables.on("finger", tables.vdd, rail)
-        return [(bank.columns * read - drain) / rail_capacitance(tables, bank, fingers, rail), read / bitline]
+        drain = gated_current(tables, fingers, rail, wiring)
+        return [(bank.columns * read - drain) / rail_capacitance(tables, bank, fingers, rail, wiring), read / bitline]
 
     def reached(_, state):
         return state[1] - SPLIT_VOLTS
@@ -169,15 +200,15 @@ def split_times(tables, bank, fingers):
     return float(solution.t_events[0][0]), float(grounded)
 
 
-def split_ratio(tables, bank, fingers):
-    footed, grounded = split_times(tables, bank, fingers)
+def split_ratio(tables, bank, fingers, wiring=NONE):
+    footed, grounded = split_times(tables, bank, fingers, wiring)
     return footed / grounded
 
 
-def read_rail(tables, bank, fingers):
+def read_rail(tables, bank, fingers, wiring=NONE):
     """Static rail voltage while one full row reads through the gated-ground device."""
     def balance(rail):
-        return bank.columns * tables.read(rail) - fingers * tables.on("finger", tables.vdd, rail)
+        return bank.columns * tables.read(rail) - gated_current(tables, fingers, rail, wiring)
     return brentq(balance, 0.0, tables.arrays["rail_volts"][-1], xtol=1e-6)
 
 

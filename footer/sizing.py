@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import cell_bench, cells, corners, equations, netlist, tables
+from . import cell_bench, cells, corners, equations, netlist, tables, wiring
 from .errors import FooterError
 
 PULL_UP_LENGTHS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.60)
@@ -158,7 +158,7 @@ def jobs():
 
 class Sizer:
     def __init__(self, rows, columns, name, limits, folder, kit=None, goals=Goals(), workers=None, corner_names=None,
-                 cache=None, cell=None):
+                 cache=None, cell=None, wiring=wiring.NONE):
         for value, what in ((rows, "rows"), (columns, "columns")):
             if isinstance(value, bool) or not isinstance(value, int) or value <= 0:
                 raise SizingError(f"{what} must be a whole number above 0, not {value!r}")
@@ -178,6 +178,7 @@ class Sizer:
         self.log = []
         self.unmet = []
         self.cell = None if cell is None else given_cell(cell)
+        self.wiring = wiring
 
     def say(self, line):
         self.log.append(line)
@@ -221,12 +222,12 @@ class Sizer:
         footer = equations.Footer(fingers, diode)
         wake_result = results[self.goals.wake_corner]
         rail = equations.sleep_rail(wake_result.tables, self.bank, footer)
-        if equations.wake_time(wake_result.tables, self.bank, footer, rail) > self.goals.wake_seconds:
+        if equations.wake_time(wake_result.tables, self.bank, footer, rail, wiring=self.wiring) > self.goals.wake_seconds:
             return False
         for result in results.values():
-            if equations.split_ratio(result.tables, self.bank, fingers) > self.goals.split_ratio:
+            if equations.split_ratio(result.tables, self.bank, fingers, self.wiring) > self.goals.split_ratio:
                 return False
-            read_rail = equations.read_rail(result.tables, self.bank, fingers)
+            read_rail = equations.read_rail(result.tables, self.bank, fingers, self.wiring)
             if read_rail > READ_RAILS[-1] or result.read_snm(read_rail) < self.goals.read_snm:
                 return False
         return True
@@ -318,12 +319,12 @@ class Sizer:
         for name, result in results.items():
             found = result.tables
             rail = equations.sleep_rail(found, self.bank, footer)
-            read_rail = equations.read_rail(found, self.bank, fingers)
+            read_rail = equations.read_rail(found, self.bank, fingers, self.wiring)
             predictions[name] = {
                 "vd_v": rail,
                 "leakage_ratio_pct": 100 * equations.leakage_ratio(found, rail),
-                "wake_ns": 1e9 * equations.wake_time(found, self.bank, footer, rail),
-                "split_ratio": equations.split_ratio(found, self.bank, fingers),
+                "wake_ns": 1e9 * equations.wake_time(found, self.bank, footer, rail, wiring=self.wiring),
+                "split_ratio": equations.split_ratio(found, self.bank, fingers, self.wiring),
                 "read_rail_mv": 1e3 * read_rail,
                 "hold_snm_mv": 1e3 * result.hold_snm(rail),
                 "read_snm_mv": 1e3 * result.read_snm(read_rail),
