@@ -194,7 +194,7 @@ datasheet: setup
 	  --predictions $(PREDICTIONS) --run "$(RUN)" > $(SHEET)/wake_buffer_timing.rst
 	$(PYTHON) -m footer agreement $(DATASHEET_RUN)/spec --predictions $(PREDICTIONS) --sizing sizing/wake_buffer.json \
 	  --limits signoff/wake_buffer.limits.toml --run "$(RUN)" --output $(SHEET)/wake_buffer_agreement.rst
-	$(PYTHON) -m footer leakage-terms --sizing sizing/wake_buffer.json --output $(SHEET)/wake_buffer_leakage_terms.rst
+	$(PYTHON) -m footer leakage-terms --sizing sizing/wake_buffer.json > $(SHEET)/wake_buffer_leakage_terms.rst
 	$(PYTHON) -m footer plots $(DATASHEET_RUN) --name wake_buffer --limits signoff/wake_buffer.limits.toml \
 	  --output $(SHEET) --run "$(RUN)"
 	cp $(SHEET)/wake_buffer_* doc/

@@ -161,11 +161,23 @@ def main(argv=None):
     summed.add_argument("--config", required=True, help="the configuration that the run took")
     summed.add_argument("--run", required=True, help="the command and commit of the run, for the table's note")
 
-    terms = commands.add_parser("leakage-terms", help="the leakage terms that the kit's models carry for a bank's devices")
-    terms.add_argument("arguments", nargs=argparse.REMAINDER)
+    # these two parse their own options
+    commands.add_parser("leakage-terms", help="the leakage terms that the kit's models carry for a bank's devices",
+                        add_help=False)
+    commands.add_parser("plots", help="the datasheet's plots from a sign-off run", add_help=False)
+    words = sys.argv[1:] if argv is None else list(argv)
+    if words and words[0] in ("leakage-terms", "plots"):
+        try:
+            if words[0] == "plots":
+                from . import plots
 
-    plotted = commands.add_parser("plots", help="the datasheet's plots from a sign-off run")
-    plotted.add_argument("arguments", nargs=argparse.REMAINDER)
+                return plots.main(words[1:])
+            from . import model_terms
+
+            return model_terms.main(words[1:])
+        except FooterError as error:
+            print(f"footer: {error}", file=sys.stderr)
+            return 1
 
     args = parser.parse_args(argv)
     try:
@@ -195,14 +207,6 @@ def main(argv=None):
 
             sys.stdout.write(summary.write(args.report, args.config, args.run))
             return 0
-        if args.command == "leakage-terms":
-            from . import model_terms
-
-            return model_terms.main(args.arguments)
-        if args.command == "plots":
-            from . import plots
-
-            return plots.main(args.arguments)
         if args.command in ("wiring", "predict", "agreement"):
             return _agreement(args)
         if args.command == "montecarlo":
