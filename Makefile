@@ -180,14 +180,14 @@ width-study: setup build/netlist/sim/wake_buffer_tb.spice
 # the datasheet's generated tables and plots, all from one sign-off run: RUN names its command and commit, and
 # DATASHEET_RUN is its folder; every file is made in build/datasheet first, so a failed step leaves doc/ as it was
 DATASHEET_RUN ?= build/signoff/wake_buffer
-SHEET := build/datasheet
+SHEET ?= build/datasheet
 datasheet: setup
 	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the run"; exit 1; }
 	@test -f $(DATASHEET_RUN)/report.json || { echo "$(DATASHEET_RUN) holds no sign-off report"; exit 1; }
 	rm -rf $(SHEET) && mkdir -p $(SHEET)
-	$(MAKE) $(PREDICTIONS)
 	$(PYTHON) -m footer summary $(DATASHEET_RUN)/report.json --config signoff/wake_buffer.toml --run "$(RUN)" \
 	  > $(SHEET)/wake_buffer_summary.rst
+	$(MAKE) $(PREDICTIONS)
 	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/static --name wake_buffer --predictions $(PREDICTIONS) \
 	  --run "$(RUN)" > $(SHEET)/wake_buffer_static.rst
 	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/timing --bench timing --name wake_buffer \
