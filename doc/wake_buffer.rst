@@ -242,6 +242,8 @@ A butterfly can have five crossings, with a third stable point near q = qb betwe
 
 drv is set by the lost-bit rule rather than by the end of bistability. At low vdd the rail stays near Vd while vdd falls, so the low node sits at the rail and the cell counts as lost once vdd - Vd falls below vdd/2, which happens before the two inverters lose their gain.
 
+Outside a sample run the bench also writes butterflies.json into its run folder, for the datasheet's plots. For the hold and the read case it holds the rail voltage, the cell with the least margin, that margin (exactly the bench's hold_snm_mv or read_snm_mv) and the cell's two transfer curves against the swept gate, rounded to 0.1 mV.
+
 A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alone. It solves the sleeping bank once for Vd, with mismatch drawn in every device, and then sweeps the loop-cut distinct cells with mismatch drawn afresh. The rail and the margin therefore come from different draws of the same run.
 
 The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
@@ -267,6 +269,8 @@ Timing bench
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
 The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.00% to +0.04% against the 4 ps runs of the two-core ``.ci/run`` at that commit, read the same bits, and took 50 to 55 s a corner on four otherwise idle cores against 76 to 88 s on CI's two, in 282 time points rather than 613.
+
+The bench also writes wake.json into its run folder: the wake gate voltage, the piece of vgnd that fell last (the one that sets wake_ns) and the piece that fell first, against time from wake's 50% point, from 50 ps before it until 100 ps after the last piece fell below 50 mV, with wake_ns and Vd. The transient's own points are kept, so the last piece crosses 50 mV at wake_ns, unless the window holds more than 400, when 400 evenly spaced points are interpolated.
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -432,6 +436,28 @@ In the two-core ``.ci/run`` at commit aa2b891, on the reduced rc bank, the least
 .. include:: wake_buffer_montecarlo.rst
 
 The spread is narrow against both limits: the least of 500 samples lies 354 mV above the every-sample limit of 150 mV, and the mean less three sigma 400 mV above the stretch limit of 100 mV.
+
+Plots
+-----
+
+footer/plots.py draws the datasheet's plots from the records and values files of one sign-off folder, such as build/signoff/wake_buffer, as PNG files of 600 by 400 pixels. Each butterfly is taken at the worst corner of its row in the limits file, the corner with the least figure for a row with a min limit. The sample runs are not corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - file
+     - content
+   * - NAME_hold_butterfly.png
+     - butterflies.json's hold case at the corner with the least hold_snm_mv, with the largest square of each lobe
+   * - NAME_read_butterfly.png
+     - butterflies.json's read case at the corner with the least read_snm_mv
+   * - NAME_wake_rail.png
+     - wake.json at ss -40 C, with the 50 mV level and wake_ns
+   * - NAME_samples.png
+     - histogram of hold_snm_mv over the sample runs that the limits file's sample rows ask for, in 10 mV bins
+
+Every file carries the command and commit that made the run. A missing folder, record or values file stops the plots, as do a garbled values file, a count of samples other than the limits file's, and a values file whose margin or wake time is not its record's figure, which means that the file is from another run.
 
 Faults
 ------

@@ -125,10 +125,11 @@ def levels(roles, swept=None, selected=(), rail=GROUND):
     return driven
 
 
-def butterflies(found, settings, cases=(("hold", 0.0), ("read", 0.0)), name="snm"):
+def butterflies(found, settings, cases=(("hold", 0.0), ("read", 0.0)), name="snm", curves=False):
     """Butterflies of each cell for each (mode, rail volts) case, from one sweep of every loop-cut copy.
 
-    Each cell gives a tuple in the order of the cases. A read case has the cell's word line at vdd."""
+    Each cell gives a tuple in the order of the cases. A read case has the cell's word line at vdd. With curves,
+    the gate sweep and each cell's (first, second) outputs for each case follow the butterflies."""
     body = [f"vvdd {SUPPLY} 0 {{vdd}}", f"vsweep {SWEEP} 0 0"]
     rails = {}
     for mode, rail in cases:
@@ -158,8 +159,11 @@ def butterflies(found, settings, cases=(("hold", 0.0), ("read", 0.0)), name="snm
                          settings.header, body, seed=settings.seed)
     _check_supply(run, settings)
     gate = run.voltage(SWEEP)
-    return [tuple(snm.butterfly(gate, run.voltage(first), run.voltage(second)) for first, second in each)
-            for each in outputs]
+    margins = [tuple(snm.butterfly(gate, run.voltage(first), run.voltage(second)) for first, second in each)
+               for each in outputs]
+    if not curves:
+        return margins
+    return margins, gate, [[(run.voltage(first), run.voltage(second)) for first, second in each] for each in outputs]
 
 
 def write_trips(found, top, flat, settings):

@@ -18,6 +18,9 @@ SAMPLE_FIGURES = ("hold_snm_mv",)
 DRV_STEP = 0.01
 # the reduced retention deck stands in for the bank only while its rail agrees with the bank's
 RAIL_AGREEMENT = 0.05
+# the least cell's transfer curves, kept to 0.1 mV for the datasheet's plots
+BUTTERFLIES = "butterflies.json"
+KEPT_DECIMALS = 4
 SWITCH = re.compile(r"(?im)^\.param\s+mc_mm_switch\s*=\s*(\S+)\s*$")
 RAIL, SENSE, MIRROR = "nrail", "ncell", "vsense"
 
@@ -298,6 +301,23 @@ def sample_hold(bank, stored, settings, notes, seconds):
     return Result({"hold_snm_mv": hold * 1e3}, notes, seconds, 0, vd, RAIL, int(lost), True)
 
 
+def keep_butterflies(settings, found, cases, margins, gate, curves, figures):
+    """Write the butterfly of the cell with the least margin in each case into the run folder. The margin is the
+    bench's own figure, which is 0 where the bank lost a bit even though the curves still show two lobes."""
+    kept = {"vdd_v": settings.vdd}
+    for number, (mode, rail) in enumerate(cases):
+        index = min(range(len(found)), key=lambda one: margins[one][number].margin)
+        first, second = curves[index][number]
+        kept[mode] = {"rail_v": float(rail), "cell": found[index].name, "margin_mv": figures[f"{mode}_snm_mv"],
+                      "gate_v": rounded(gate), "first_v": rounded(first), "second_v": rounded(second)}
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    (settings.folder / BUTTERFLIES).write_text(json.dumps(kept) + "\n")
+
+
+def rounded(values):
+    return [round(float(value), KEPT_DECIMALS) for value in values]
+
+
 def row_rail(bank, run):
     return banks.highest({node: banks.last(run, f"v({node})") for node in bank.rails})[1]
 
@@ -359,7 +379,7 @@ def measure(settings, bench_path):
     if not sample:
         read_rail = max(row_rail(bank, run) for run in reads.values())
         cases.append(("read", read_rail))
-    margins = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm")
+    margins, gate, curves = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm", curves=True)
     for cell, each in zip(found, margins):
         for (mode, _), one in zip(cases, each):
             if getattr(one, "third", False):
@@ -375,6 +395,7 @@ def measure(settings, bench_path):
             notes.append(f"{count} cells of row {row} lost their bit while it read")
     read = 0.0 if any(flipped.values()) else least(margins, 1)
     figures["read_snm_mv"] = read * 1e3
+    keep_butterflies(settings, found, cases, margins, gate, curves, figures)
 
     mark = time.monotonic()
     trips = []

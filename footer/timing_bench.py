@@ -31,6 +31,10 @@ TMAX = 10e-12
 # than the solver resolves, and the sleep point's currents would be noise
 SHUT_OHMS, OPEN_OHMS = 1e3, 1e12
 RUNS = ("wake_read.raw", "split_free.raw", "split_tied.raw")
+# values of the wake for the datasheet's plot
+WAKE_VALUES = "wake.json"
+BEFORE_WAKE, AFTER_FALL = 50e-12, 100e-12
+MOST_POINTS = 400
 
 
 class TimingError(FooterError):
@@ -143,6 +147,31 @@ def wake_time(times, rails, start, stop):
     return banks.latest(falls, window)
 
 
+def keep_wake(settings, times, gate, rails, woken, wake, piece, fell, vd):
+    """Write wake.json into the run folder: the wake gate, the piece that fell last (the bench's wake piece) and
+    the piece that fell first, against ps from wake's 50% point. The transient's own points are kept where they
+    number MOST_POINTS or fewer, so the last piece crosses 50 mV where the bench found it."""
+    falls = {name: banks.fall(times, values, woken, banks.AWAKE_VOLTS) for name, values in rails.items()}
+    first = min(rails, key=lambda name: np.inf if falls[name] is None else falls[name])
+    start = max(woken - BEFORE_WAKE, times[0])
+    stop = min(woken + wake + AFTER_FALL, times[-1])
+    inside = times[(times > start) & (times < stop)]
+    if len(inside) + 2 > MOST_POINTS:
+        kept = np.linspace(start, stop, MOST_POINTS)
+    else:
+        kept = np.concatenate([[start], inside, [stop]])
+
+    def volts(values):
+        return [round(float(value), 4) for value in np.interp(kept, times, np.asarray(values, dtype=float))]
+
+    values = {"wake_ns": wake * 1e9, "vd_v": vd, "vdd_v": settings.vdd, "fell": fell,
+              "time_ps": [round(float(value), 2) for value in (kept - woken) * 1e12], "wake_v": volts(gate),
+              "last": {"piece": piece, "volts": volts(rails[piece])},
+              "first": {"piece": first, "volts": volts(rails[first])}}
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    (settings.folder / WAKE_VALUES).write_text(json.dumps(values) + "\n")
+
+
 def split_times(times, pairs, start, stop):
     """{column: (seconds from start to 100 mV of split, sign of the split)}; a column that never splits by
     100 mV before stop takes the whole window and the sign at stop."""
@@ -240,6 +269,7 @@ def measure(settings, bench_path, layout=None):
 
     figures = {"wake_ns": wake * 1e9, "wake_read_errors": len(wrong) + disturbed,
                "split_ratio": ratio["split_free.raw"][1] / ratio["split_tied.raw"][1]}
+    keep_wake(settings, times, run.voltage("wake"), rails, woken, wake, piece, fell, sleep.vd)
     points = {name: len(transient(runs[name])) for name in RUNS}
     notes.append(f"wake {wake * 1e12:.1f} ps on {piece}; row {row} read; split "
                  f"{ratio['split_free.raw'][1] * 1e12:.1f} ps (column {ratio['split_free.raw'][0]}) against "

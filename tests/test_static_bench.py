@@ -4,7 +4,7 @@ import types
 import numpy as np
 import pytest
 
-from footer import corners, spice, static_bench
+from footer import corners, snm, spice, static_bench
 from footer.__main__ import main
 from footer.snm import Butterfly
 
@@ -132,6 +132,15 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
     kept = json.loads((tmp_path / "runs/static.json").read_text())
     assert kept["lost"] == 0 and 0.1 < kept["vd"] < 0.5 and kept["figures"]["leakage_ratio_pct"] > 0
     assert 0 < kept["supply"]["sleep"] < kept["supply"]["active"]
+    # the least cell's curves, whose own margin is the figure to within their rounding
+    curves = json.loads((tmp_path / "runs/butterflies.json").read_text())
+    assert curves["hold"]["rail_v"] == kept["vd"]
+    for mode in ("hold", "read"):
+        one = curves[mode]
+        assert one["margin_mv"] == kept["figures"][f"{mode}_snm_mv"]
+        assert len(one["gate_v"]) == len(one["first_v"]) == len(one["second_v"]) == round(vdd * 1e3) + 1
+        assert snm.butterfly(one["gate_v"], one["first_v"], one["second_v"]).margin * 1e3 == pytest.approx(
+            one["margin_mv"], abs=0.5)
     assert "1 bank load" in err
     # one bank session: the sleep sweep, the tie, the gmin repeat and the reads of the end rows
     deck = (tmp_path / "runs/bank/bank.sp").read_text()
@@ -145,6 +154,7 @@ def test_a_sample_prints_only_the_hold_margin(tmp_path, capsys):
     out, _ = capsys.readouterr()
     assert out.splitlines()[0].startswith("hold_snm_mv = ") and len(out.splitlines()) == 1
     assert not (tmp_path / "runs/write_0_0").exists()
+    assert not (tmp_path / "runs/butterflies.json").exists()
 
 
 def test_a_bank_that_loses_its_data_gives_zero(tmp_path, capsys):

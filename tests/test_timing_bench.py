@@ -1,3 +1,4 @@
+import json
 import types
 
 import numpy as np
@@ -124,6 +125,17 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
     # explicit largest step: a few hundred points for each transient, not one a picosecond
     points = [int(word) for word in err.split("time points ")[1].replace(",", " ").split() if word.isdigit()]
     assert len(points) == 3 and max(points) < 1000
+
+    # the last piece in wake.json crosses 50 mV at the bench's wake time, to within one of its steps
+    record = json.loads((tmp_path / "runs/timing.json").read_text())
+    kept = json.loads((tmp_path / "runs/wake.json").read_text())
+    assert kept["wake_ns"] == record["figures"]["wake_ns"] and kept["vd_v"] == record["vd"]
+    assert kept["last"]["piece"] == record["details"]["wake_piece"]
+    times, last = np.array(kept["time_ps"]), np.array(kept["last"]["volts"])
+    assert len(times) == len(last) == len(kept["wake_v"]) == len(kept["first"]["volts"]) <= timing_bench.MOST_POINTS
+    assert times[0] == pytest.approx(-50) and np.all(np.diff(times) > 0)
+    index = np.flatnonzero((times >= 0) & (last < 0.05))[0]
+    assert 0 <= times[index] - kept["wake_ns"] * 1e3 <= times[index] - times[index - 1]
 
 
 def test_a_read_moved_to_0_2_ns_still_times_the_wake(tmp_path, capsys, monkeypatch):
