@@ -255,7 +255,41 @@ Confirmation against the schematic bank
      - 149.5
      - 163.3
 
-Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stand on the pending item sizing:agreement, which also waits for the extracted bank.
+Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stood on the pending item sizing:agreement until the wake buffer's were held against its extracted bank (The rail's wiring, below); the log buffer's stand there until it is drawn.
+
+The rail's wiring
+-----------------
+
+The equations above count the devices on the rail and nothing else. On the extracted bank that left the wake time 50% to 58% short at every corner (design review TR4), because the rail's wiring adds about 550 fF and the footer reaches the rail and ground through contacts and metal. ``footer wiring`` reads that wiring from the rc extractions of two signed-off cells, the footer and bitcell_2x2, and writes it as a rule per cell and per finger into sizing/wiring.json, which ``make`` writes again from every layout and signoff's rebuilt check holds to the committed file.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - entry
+     - taken from
+     - value (the wake buffer's cells)
+   * - cell_farads
+     - every capacitor on vgnd in bitcell_2x2, over its four cells
+     - 2.249 fF a cell
+   * - finger_farads
+     - every capacitor on vgnd in the footer, over its fingers
+     - 0.567 fF a finger
+   * - drain_ohms
+     - the footer's vgnd mesh with 1 A shared by the fingers' rail-side terminals and taken out at the vgnd port: the terminals' mean voltage, times the fingers
+     - 208.7 Ohm a finger (5.96 Ohm for 35)
+   * - source_ohms
+     - the same on the vss mesh, from the fingers' ground-side terminals to the vss port
+     - 276.4 Ohm a finger (7.90 Ohm for 35)
+   * - strap_ohms
+     - met2 at 0.125 Ohm a square over the squares of the vgnd strap through the middle of the bitcell in its GDS
+     - 0.935 Ohm a cell
+
+A wiring file gives the tool three changes. The rail's capacitance gains cells times cell_farads and fingers times finger_farads. The gated-ground device's current at a rail voltage V is found with drain_ohms/fingers between the rail and its drains and source_ohms/fingers between its sources and ground, whose drop also lowers the gate drive (the body effect of the raised source is left out), by bisection on the current. The straps form a uniform line of strap_ohms times rows over columns from the footer to the far row, with the cells' capacitance spread along it, in series with the device, and the wake time is that of the far end, so half the line's resistance times the cells' capacitance joins the time constant (its Elmore delay). The split ratio and the read rail use the same current and capacitance.
+
+Most of the series resistance is in the footer's own contacts, not in the straps. Each drain or source column of the fingers, shared by two of them, reaches the band or the vss line through three diffusion contacts, for which Magic's sky130A tech file gives 185 Ohm each, and a run of li (110 contacts on the diffusion of build/gds/footer.gds), so the 35 fingers add 13.9 Ohm to a device whose own resistance V/I at ss -40 C is 29 Ohm at 50 mV and 43 Ohm at 0.4 V (the tool's tables), while the straps add 0.94 Ohm. The bank's own extraction agrees: 1 A spread over the 512 pull-down sources of the reduced rc netlist, with the finger drains held at 0 V, stands 5.9 Ohm above them, against the footer's 5.96 Ohm from finger drains to its port (a hand run of the mesh solve of footer/wiring.py on build/reduced/wake_buffer.spice, not committed).
+
+``footer predict`` computes the tool's figures for the drawn sizes of a sizing file with a wiring file, and ``footer agreement`` sets them beside the extracted bank's static and timing runs (doc/wake_buffer.rst, Agreement with the sizing tool). ``footer size --wiring sizing/wiring.json`` sizes with the wiring. Both banks were sized without it, and their sizing files keep the predictions made then. With the wiring the tool gives the drawn wake buffer 191.9 ps at ss -40 C, so the bank misses the project's goal of 0.1 ns, though not the specification's limit of 1 ns. By the same equations the goal alone would take about 75 fingers for the wake buffer and 38 for the log buffer (106.4 ps at 70 fingers and 80.8 ps at 100; 106.0 ps at 35 and 80.1 ps at 50 for the log buffer), with the footer's per-finger wiring scaled as the rule says, from a hand run of footer.equations at ss -40 C on the tables of ``footer predict``. The banks are not sized again here: the footer strip holds its fingers in one row under the array, which would have to be drawn anew for twice as many, and the specification's rows are met with the drawn sizes.
 
 Checks of the tool itself
 -------------------------
@@ -280,6 +314,18 @@ The tests compare each kind of prediction with a second simulation or a hand sol
    * - Vd, leakage ratio, wake time of the bank
      - ``footer confirm`` above
      - as in the table
+   * - wake time through the wiring and a strap line
+     - eight fingers at ss -40 C in ngspice, each with 200 Ohm on its drain and 300 Ohm on its source, 0.5 pF at the footer and a ladder of 16 sections (50 Ohm and 1 pF in all) to the far end (tests/test_wiring_second_simulation.py)
+     - 704.1 ps against 696.0 ps at the far end, within 10%
+   * - wake time of the drawn bank with its wiring
+     - the reduced rc bank's timing bench at ss -40 C (a fixture from the sign-off run, tests/fixtures/wake_buffer_timing_ss_m40.json)
+     - 191.9 ps against 198.6 ps, within 10%; without the wiring 99.5 ps
+   * - the rail's capacitance, devices and wiring
+     - the reduced rc bank at tt 27 C, its vgnd port driven from 0.3 to 0.4 V in 2 ns with the footer off, charge over swing
+     - 1770 fF against 1932 fF (-8.4%), within 15%
+   * - the wiring rule
+     - hand sums on small netlists (tests/cases/wiring_footer.spice, wiring_tile.spice) and the strap's width from the layout script's rules
+     - exact
 
 Brute force
 -----------

@@ -33,8 +33,63 @@ Pins
      - supply
      - ground and substrate
 
+Summary
+-------
+
+The table holds every row that signoff measures on the bank, the specification's and the project's own, each with its limit, its worst corner and its figure on the reduced rc netlist, from the sign-off run named in its first line. ``make datasheet RUN="..."`` writes it from that run's folder (build/signoff/wake_buffer by default), together with every other generated table and plot of this datasheet: the static and timing tables, the tool's agreement, the leakage terms and the four plots. A missing run folder, a row without a figure or a garbled values file stops it before doc/ is touched (tests/test_datasheet.py, tests/test_summary.py, tests/test_plots.py).
+
+.. include:: wake_buffer_summary.rst
+
+The hold margin is least at sf -40 C and the read margin at sf 125 C. Their butterflies, drawn from the cell with the least margin at that corner, are below.
+
+.. image:: wake_buffer_hold_butterfly.png
+
+.. image:: wake_buffer_read_butterfly.png
+
+Views
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 27 27 28
+
+   * - view
+     - file
+     - made by
+     - held by
+   * - schematic and symbol
+     - xschem/wake_buffer.sch, .sym, with xschem/footer.sch
+     - xschem/generate.py from sizing/wake_buffer.json
+     - signoff's LVS against the layout
+   * - layout
+     - build/gds/wake_buffer.gds (not committed)
+     - layout/devices.tcl (Magic's device generators) and layout/bank.py (klayout.db)
+     - signoff's DRC and LVS, tests/test_layout.py
+   * - abstract
+     - build/lef/wake_buffer.lef (not committed)
+     - layout/lef.tcl (Magic's lef write)
+     - signoff's lef check
+   * - rc netlist
+     - build/reduced/wake_buffer.spice (not committed)
+     - signoff extract (Magic, parasitics rc) and footer reduce
+     - every bench, which checks its GDS checksum
+   * - behavioural model
+     - views/wake_buffer.v
+     - footer verilog
+     - tests/test_verilog.py and signoff's rebuilt check
+   * - timing and power
+     - views/wake_buffer_CORNER.lib, eleven corners
+     - footer liberty, ngspice runs of the rc netlist
+     - make views-check, and signoff's rebuilt check for nine corners
+   * - the rail's wiring rule
+     - sizing/wiring.json
+     - footer wiring, from the rc extractions of footer and bitcell_2x2
+     - signoff's rebuilt check, tests/test_wiring_second_simulation.py
+
+``make`` writes every view into build/, and ``make views`` copies the Verilog, the Liberty and the wiring rule into the tree.
+
 Behavioural model
------------------
+~~~~~~~~~~~~~~~~~
 
 views/wake_buffer.v is a behavioural Verilog model of the bank for simulation with the node's logic. footer/verilog.py writes it from the rows and columns of the sizing file and from three timing figures, and ``make views`` writes it again together with views/log_buffer.v, the 8x16 log buffer's model. Each model is a module named after its bank, with the pins of the table above in the layout's order (wl, bl, blb, wake, vgnd, vdd, vss). wl and wake are inputs and the other pins are inout. The model holds one word per row and does not model vgnd or vss.
 
@@ -89,7 +144,7 @@ views/log_buffer.v takes the same three figures, which come from the wake buffer
 Each rule of the table is then broken just past its limit: a word line and a write that rise 1 ps after wake falls, a word line at 0.99 times the wake time, a word line that falls 1 ps after wake, the first and the last word line high together for 1 ps in both orders, writes of 0.99 times the write window, and vdd at 0 for 50 ps, awake and asleep. Exactly the words involved must read x, with one message each, and every other word must read back. On the legal side of each limit (1.01 times the wake time and the write window, a word line that falls 1 ps before wake, two word lines 1 ps apart) no word may be lost and no message printed. A sample at 0.99 times the read window must find both bit lines at x, and a sample at 1.01 times it the stored word. The same testbench runs on a 16x16 model generated with other figures (1.2, 0.7 and 0.45 ns), and tests/verilog/tied_wake_tb.v holds wake at 1 from time 0. The test file also checks that the committed views are the generator's output, that yosys reads them without a warning, and that the generator refuses missing or garbled sizing files and bad figures. A missing iverilog, vvp or yosys fails the test.
 
 Liberty
--------
+~~~~~~~
 
 views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the same files into build/views, and signoff's rebuilt check holds nine of the committed files to them (Liberty figures within 1%). The ss -40 C and fs -40 C files are not in the rebuilt check: their sleep leakage of one to two picoamperes moved by 0.91% and 1.12% between two rc extractions of the same GDS (Extraction, above, where the cause is given), too close to signoff's 1% to pass every time, and ``make views-check`` holds them, as it holds every corner, to the static bench's supply currents within 10%. The behavioural Verilog files are in the rebuilt check too. Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
 
@@ -250,6 +305,15 @@ The second simulations are tests. tests/test_bank_second_simulation.py runs the 
 
 A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring: read SNM 199.6 mV at sf 125 C, both in ``make signoff`` at commit 0a37c78, where the cell kept all its wiring, and in ``signoff sim signoff/wake_buffer.toml cell --corner sf_125`` at commit 0512188. The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, 149.7 to 151.0 Ohm over the four groups (footer.static_bench.rail_contact on the reduced netlist of ``make layouts`` at commit 0512188), since read current through it lifts the low side most.
 
+Leakage terms
+-------------
+
+The leakage figures of the static bench are ngspice runs of the kit's BSIM4 cards, so they hold exactly the leakage currents that those cards carry. ``footer leakage-terms`` (footer/model_terms.py) finds the binned card that ngspice binds to each device of the bank at its drawn size and reads the parameters that switch or size each term. The table below is its output for sizing/wake_buffer.json, written by ``make datasheet``.
+
+.. include:: wake_buffer_leakage_terms.rst
+
+The sleep leakage is therefore subthreshold and junction current, with the pull-ups' gate-induced drain leakage, and holds no gate tunnelling, which the kit's cards switch off (igcmod and igbmod 0). The junction current is present only because the netlists give every device its drain and source diffusion: the kit's device subcircuits default the areas and perimeters to 0. In the extracted bank they are Magic's drawn diffusions.
+
 Timing bench
 ------------
 
@@ -271,6 +335,10 @@ Timing bench
 The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.00% to +0.04% against the 4 ps runs of the two-core ``.ci/run`` at that commit, read the same bits, and took 50 to 55 s a corner on four otherwise idle cores against 76 to 88 s on CI's two, in 282 time points rather than 613.
 
 The bench also writes wake.json into its run folder: the wake gate voltage, the piece of vgnd that fell last (the one that sets wake_ns) and the piece that fell first, against time from wake's 50% point, from 50 ps before it until 100 ps after the last piece fell below 50 mV, with wake_ns and Vd. The transient's own points are kept, so the last piece crosses 50 mV at wake_ns, unless the window holds more than 400, when 400 evenly spaced points are interpolated.
+
+The plot below is wake.json of the ss -40 C run, the corner that the wake row names.
+
+.. image:: wake_buffer_wake_rail.png
 
 The bench's resistor of 1 kOhm, rather than 1 mOhm, keeps the sleep point's currents resolvable: a sleeping bit line's femtoamperes through 1 mOhm drop less than the solver resolves.
 
@@ -298,85 +366,15 @@ The first read of each run is held against the timing bench as a second simulati
 Results on the extracted bank
 -----------------------------
 
-signoff holds every row to the reduced rc netlist of the bank (Extraction, above). In the two-core ``.ci/run`` on a fresh clone of commit aa2b891 every row that has a bench is met at every corner it names (signoff's table, build/signoff/wake_buffer/spec/table.md). The last column gives the same rows on the bank as Magic extracted it with its coupling capacitance only, in ``make signoff`` at commit 0a37c78, before the bank was signed off with its resistance.
+signoff holds every row to the reduced rc netlist of the bank (Extraction, above). In ``make signoff`` at commit 832e520 every row that has a bench is met at every corner it names (Summary, above), and the tables below are that run's static and timing benches at every corner, generated by ``make datasheet``. The tool columns are the sizing tool's figures for the drawn sizes with the rail's wiring (Agreement with the sizing tool, below), and each difference is taken against the bench's figure.
 
-.. list-table::
-   :header-rows: 1
+.. include:: wake_buffer_static.rst
 
-   * - row
-     - limit
-     - worst corner
-     - reduced rc bank
-     - capacitance only
-   * - hold_snm
-     - at least 150 mV
-     - sf_m40
-     - 408.3 mV
-     - 408.3 mV
-   * - read_snm
-     - at least 120 mV
-     - sf_125
-     - 199.4 mV
-     - 208.6 mV
-   * - write_trip
-     - at least 250 mV
-     - fs_m40
-     - 654.6 mV
-     - 647.6 mV
-   * - sleep_leakage (tt_27 and ff_125)
-     - at most 50%
-     - ff_125
-     - 19.37% (9.605% at tt_27)
-     - 19.37% (9.548% at tt_27)
-   * - wake_time (ss_m40)
-     - at most 1 ns
-     - ss_m40
-     - 0.1987 ns
-     - 0.1308 ns
-   * - wake_read
-     - no bit
-     - every corner
-     - 0 bits
-     - 0 bits
-   * - bitline_split
-     - at most 1.1
-     - ss_m40
-     - 1.022
-     - 1.025
-   * - hold_snm_samples (tt_27, 30 samples)
-     - at least 150 mV each
-     - sample 30
-     - 518.9 mV
-     - 518.9 mV
-   * - hold_snm_mc (stretch)
-     - mean less three sigma at least 100 mV
-     - tt_27
-     - 495.83 mV
-     - 495.84 mV
-   * - footer_area (stretch)
-     - at most 12%
-     - tt_27
-     - 4.163%
-     - 4.163%
-   * - retention_voltage (stretch, no bound)
-     - none
-     - fs_125
-     - 840 mV (570 mV at tt_27, 170 mV at ss_125)
-     - 840 mV (570 mV at tt_27, 170 mV at ss_125)
-   * - wake_guarantee (the project's own row)
-     - at most 0.3845 ns
-     - fs_125
-     - 0.2958 ns
-     - not run
-   * - pattern (tt_27 and ff_125)
-     - no bit
-     - both
-     - 0 bits (two-core ``.ci/run`` at commit e632c1c)
-     - not run
+.. include:: wake_buffer_timing.rst
 
-The rail's resistance lengthens the wake by about half at every corner (0.1987 ns against 0.1308 ns at ss -40 C), since the gated-ground device now discharges the rail through its straps, and lowers the worst read SNM by 9.2 mV, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2958 ns at fs 125 C, sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, while the split runs were still being changed (the wake transient is the same in every later commit), and ``signoff run`` at commit 6991221 and the run above gave the same 0.2958 ns at fs 125 C.
+The leakage ratio of the two corners that the row names is 9.606% at tt 27 C and 19.37% at ff 125 C. It reaches 60.9% at fs 125 C and 60.71% at ss 125 C, corners that the row does not name, where the sizing tool also predicted it. No bit was lost in sleep or in a read at any corner.
 
-The sizing tool's Vd agrees with the reduced rc bank within 24.2% at every corner (ss 125 C) and its leakage ratio within 7.8%, but its wake time is 49.5% to 58.1% short at every corner, because it counts neither the rail's wiring capacitance nor its resistance (design review TR4). The miss stands on signoff/pending as sizing:agreement.
+Before the bank was signed off with its resistance, Magic's extraction with coupling capacitance alone gave the same rows within 5% but two (``make signoff`` at commit 0a37c78): the wake time at ss -40 C was 0.1308 ns against 0.1983 ns now, and the least read SNM 208.6 mV at sf 125 C against 199.4 mV. The rail's resistance lengthens the wake by about half at every corner, since the gated-ground device discharges the rail through its own contacts and the straps, and it lowers the read SNM, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2956 ns at fs 125 C (0.2958 ns in the runs that set it), sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, and the timing bench's step of 10 ps (Timing bench, above) has since moved it by under 0.2%.
 
 The comparison below with the schematic bank was generated by ``make compare`` at commit 0a37c78, on the capacitance-only extraction, and was not run again on the rc bank.
 
@@ -397,21 +395,16 @@ Hold SNM, write trip, read errors and the split ratio move by under 5% at every 
 Results on the schematic bank
 -----------------------------
 
-The table below is generated by ``make datasheet`` from the static bench's runs of ``make signoff`` at commit 6518c70 (the same figures as the first such run at commit 28ac5c3), on the schematic bank (xschem's simulation netlist) at the eleven corners of the specification. The tool columns are the sizing file's predictions, and each difference is taken against the bench's figure.
+Before the layout existed, the rows were held to the schematic bank (xschem's simulation netlist) at the eleven corners, in ``make signoff`` at commit 6518c70. Every row was met at every corner. The least margins were a hold SNM of 408.3 mV at sf -40 C, a read SNM of 202.8 mV at sf 125 C and a write trip of 650.6 mV at fs -40 C. The leakage ratio was 9.548% at tt 27 C and 19.42% at ff 125 C. The wake time was 0.1011 ns at ss -40 C and at most 0.1633 ns at fs 125 C, and the split ratio at most 1.015. The sizing tool's Vd agreed within 0.2% and its wake time, without the wiring, within 9.0% at every corner. Its leakage ratio missed by -31.4% at ss -40 C and -52.2% at fs -40 C, as ``footer confirm`` found (doc/sizing.rst); on the extracted bank, whose cold leakage follows the drawn diffusions, it agrees within 0.3% at both.
 
-.. include:: wake_buffer_static.rst
+Agreement with the sizing tool
+------------------------------
 
-Every schematic item of the four static rows is met at every corner. The least margins are a hold SNM of 408.3 mV at sf -40 C, a read SNM of 202.8 mV at sf 125 C and a write trip of 650.6 mV at fs -40 C. The leakage ratio is 9.548% at tt 27 C and 19.42% at ff 125 C, the two corners that the specification names. It reaches 65.47% at ss 125 C and 61.32% at fs 125 C, corners that the row does not name and that are reported only, as the sizing tool predicted them. No bit was lost in sleep or in a read at any corner. The read butterflies at ss -40 C and fs -40 C have a third stable point, and their margins are those of the data lobes.
+The sizing tool predicts Vd, the wake time and the leakage ratio from device tables, and the requirements hold it to ngspice within 30%. ``footer predict`` computes the three for the drawn sizes with the rail's wiring rule (doc/sizing.rst, The rail's wiring), and ``footer agreement`` sets them beside the extracted bank's static and timing runs. The table below comes from ``make datasheet`` on the run of commit 832e520, and ``make agreement-check`` holds the same comparison on every CI run, where a miss beyond 30% fails.
 
-The sizing tool's Vd agrees within 0.2% at every corner. Its leakage ratio misses by more than 30% at ss -40 C (-31.4%) and fs -40 C (-52.2%), as ``footer confirm`` found before, and both misses stand on the pending item sizing:agreement. The retention deck gives a clue to their cause. There one whole cell, with its rail on a sense source at the bank's Vd, carries 1/258.1 of the footer's current at ss -40 C and 1/251.2 at fs -40 C, so the bank's cells leak as a lone cell does, and the difference lies in how the tool builds the cell's current from separate devices.
+.. include:: wake_buffer_agreement.rst
 
-These schematic figures held the rows until the bank's layout was extracted; signoff now holds them to the extracted bank (above).
-
-The timing table below comes from the same kind of run, ``make signoff`` at commit 6518c70, generated by ``make datasheet``. The tool columns are the sizing file's wake time and split ratio.
-
-.. include:: wake_buffer_timing.rst
-
-Every schematic item of the three timing rows is met at every corner. The wake time is 0.1011 ns at ss -40 C, the one corner that the wake row names, against 1 ns, and the longest at any corner is 0.1633 ns at fs 125 C. No column read a wrong bit and no cell lost its bit at any corner. The largest split ratio is 1.015, at ss -40 C and fs -40 C, against 1.1. The sizing tool's wake time is within 9.0% of the bench's at every corner and its split ratio within 0.3%.
+The worst agreements are all at ss 125 C: Vd -24.2% (122.5 mV against 161.7 mV), the wake time -26.5% (114 ps against 155.2 ps) and the leakage ratio +7.8%. At 125 C the footer's drain junctions leak to the substrate, and the tool's tables give each finger a lone device's diffusion (0.29 um2 of drain, against the 0.165 um2 of a layout finger that shares its drain with a neighbour), so the tool's footer draws more and holds the rail lower, as the schematic footer did (the comparison in Results on the extracted bank, above). A lower rail then discharges sooner. Elsewhere Vd agrees within 3.5%, the wake time within 9.2% (fs 125 C) and the leakage ratio within 1.7%. Without the wiring the tool's wake time was 50% to 58% short at every corner (the column 'no wiring').
 
 Footer width
 ------------
@@ -430,6 +423,10 @@ Each of the 30 samples that signoff draws at tt 27 C reads the extracted bank's 
 The mirror makes every cell leak as the sampled one does, so each sample moves Vd by the whole bank's share of that cell's mismatch, which widens the spread of Vd rather than averaging it over 256 cells. Without mismatch the reduced deck gives the whole bank's Vd and hold SNM: tests/test_bank_second_simulation.py, test_sample_deck_matches_the_whole_bank, gave 0.34214 V against 0.34213 V and 546.8 mV against 546.8 mV on the schematic bank at tt 27 C.
 
 In the two-core ``.ci/run`` at commit aa2b891, on the reduced rc bank, the least hold SNM was 518.9 mV (sample 30) against the every-sample limit of 150 mV, and the mean less three sigma 495.83 mV against the stretch limit of 100 mV; the capacitance-only bank gave 518.9 mV and 495.84 mV in ``make signoff`` at commit 0a37c78. The schematic bank's whole-bank samples of commit 6518c70 gave 506.3 mV and 497.9 mV.
+
+The histogram below is the 30 samples of ``make signoff`` at commit 832e520, the same figures as the run above.
+
+.. image:: wake_buffer_samples.png
 
 ``make montecarlo`` runs 500 fixed-seed samples of the same sample mode at tt 27 C on the reduced rc bank, outside CI (``signoff sim --samples 500 --corner tt_27``), and ``footer montecarlo`` writes the table below from the samples' records. Its run at commit e632c1c with JOBS=4 took about 7 minutes on four cores, 1359 s of sample bench time in all. signoff's own statistic over the same run agreed: mean less three sigma 500.26 mV, least 504 mV (sample 272).
 

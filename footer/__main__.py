@@ -276,14 +276,14 @@ def _agreement(args):
         agreement.write(found, args.output, f"footer predict --sizing {args.sizing} --wiring {args.wiring}")
         print(f"wrote {args.output}")
         return 0
-    predicted = agreement.read(args.predictions)
+    predicted, made = agreement.read(args.predictions, generated=True)
     _, unwired = confirm.predictions(args.sizing)
     _, order = corners.load(args.limits)
     rows, misses = agreement.compare(predicted, unwired, agreement.measured(args.spec), [corner.name for corner in order])
     if args.output:
         if not args.run:
             raise agreement.AgreementError("a table needs --run, the command and commit of the runs")
-        Path(args.output).write_text(agreement.table(rows, misses, args.run, "the wiring file"))
+        Path(args.output).write_text(agreement.table(rows, misses, args.run, made))
     for heading, (corner, text) in agreement.worst(rows).items():
         print(f"{heading}: worst agreement {text} at {corner}")
     if args.check and misses:

@@ -7,7 +7,7 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 | command | what it does |
 |---|---|
 | `make` | installs the Python package, then builds the schematic netlists, the layouts, the bank's LEF view and its reduced rc netlist from source into build/ |
-| `make test` | runs the unit tests and `signoff run` on every configuration |
+| `make test` | runs the unit tests and `signoff run` on every configuration, then holds the Liberty views to the benches (`make views-check`) and the sizing tool's Vd, wake time and leakage ratio to the extracted bank within 30% (`make agreement-check`) |
 
 `.ci/run` installs every package it uses and calls `make test`. It prints the open items of signoff/pending and its own wall time.
 
@@ -22,7 +22,8 @@ The sizing tool, the datasheet and the views have targets of their own, which CI
 | `make brute-force` | makes the wake buffer's footer choice again from ngspice runs of the whole bank (`footer brute`) |
 | `make compare RUN=...` | runs the static and timing benches on the schematic bank with the corner headers of the last `make signoff` and writes doc/wake_buffer_compare.rst, the extracted figures beside the schematic ones |
 | `make montecarlo JOBS=N` | runs 500 fixed-seed mismatch samples of the static bench at tt_27 on the reduced rc bank (`signoff sim --samples 500`) and writes their statistics and histogram to doc/wake_buffer_montecarlo.rst |
-| `make views` | writes the behavioural Verilog of both banks, views/wake_buffer.v and views/log_buffer.v, with `footer verilog` |
+| `make views` | copies the views that `make` writes into the tree: the behavioural Verilog of both banks (`footer verilog`), the wake buffer's Liberty (`footer liberty`) and the rail's wiring rule sizing/wiring.json (`footer wiring`) |
+| `make datasheet RUN=...` | writes the datasheet's generated tables and plots into doc/ from one sign-off run's folder (`DATASHEET_RUN`, by default build/signoff/wake_buffer); RUN names the run's command and commit |
 
 doc/sizing.rst describes the tool and its results.
 
@@ -48,7 +49,7 @@ The project needs the command `signoff`, installed on the machine, for sign-off.
 
 ## Tools and packages
 
-The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy and spicelib from PyPI, and its tests use pytest, with pytest-xdist to run the test files on every core. spicelib starts every ngspice run and reads its raw files. The area bench reads the layout with KLayout's Python module, which the machine provides. Every package that the requirements name is served by the registries here, so none was replaced.
+The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python module in `$PYTHON_EXE`) and the sky130A PDK under `$PDK_ROOT`. The Python package `footer` uses numpy, scipy, spicelib and matplotlib (for the datasheet's plots) from PyPI, and its tests use pytest, with pytest-xdist to run the test files on every core. spicelib starts every ngspice run and reads its raw files. The area bench reads the layout with KLayout's Python module, which the machine provides. Every package that the requirements name is served by the registries here, so none was replaced.
 
 ## Repository
 
