@@ -2,15 +2,19 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/opt/eda/bin/python3)
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 SIZING := sizing/wake_buffer.json
-CONFIGS := signoff/wake_buffer.toml
+BANKS := wake_buffer log_buffer
+# a fault of one bank draws and extracts that bank alone
+LAYOUT_BANKS ?= $(BANKS)
+CONFIGS := $(addprefix signoff/,$(addsuffix .toml,$(BANKS)))
+footer_of = $(if $(filter wake_buffer,$(1)),footer,$(1)_footer)
 
 NETLISTS := build/netlist/bitcell.spice build/netlist/bitcell_2x2.spice
 # simulation netlists carry the kit's estimates of diffusion area and perimeter, which the LVS netlists leave out
 SIM_NETLISTS := build/netlist/sim/bitcell.spice
 LAYOUTS := build/gds/bitcell.gds build/gds/bitcell_2x2.gds
-BANK_LAYOUTS := build/gds/footer.gds build/gds/wake_buffer.gds
-LEFS := build/lef/wake_buffer.lef
-REDUCED := build/reduced/wake_buffer.spice
+BANK_LAYOUTS := $(foreach bank,$(LAYOUT_BANKS),build/gds/$(call footer_of,$(bank)).gds build/gds/$(bank).gds)
+LEFS := $(foreach bank,$(LAYOUT_BANKS),build/lef/$(bank).lef)
+REDUCED := $(foreach bank,$(LAYOUT_BANKS),build/reduced/$(bank).spice)
 
 .PHONY: all setup netlists layouts drawn test unit signoff lock clean sizing confirm brute-force datasheet width-study compare montecarlo views built-views views-check models agreement-check
 .DELETE_ON_ERROR:
@@ -99,29 +103,29 @@ $(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: 
 	  -o $(CURDIR)/$(@D) -N $(@F) $<
 	@test -s $@
 
-# behavioural Verilog views: the datasheet's guaranteed wake time, the timing bench's read window and the pattern
-# bench's word-line pulse, for both banks until the log buffer has figures of its own
-WAKE_NS := 0.3845
+# behavioural Verilog views: each bank's guaranteed wake time from its datasheet, the timing bench's read window and
+# the pattern bench's word-line pulse
+WAKE_NS_wake_buffer := 0.3845
+WAKE_NS_log_buffer := 0.3845
 READ_NS := 0.5
 WRITE_NS := 0.3
-BUILT_VIEWS := build/views/wake_buffer.v build/views/log_buffer.v build/views/.liberty build/wiring/wiring.json
+BUILT_VIEWS := $(foreach bank,$(BANKS),build/views/$(bank).v build/views/.$(bank).liberty) build/wiring/wiring.json
 
 built-views: $(BUILT_VIEWS)
 
 build/views/%.v: sizing/%.json footer/verilog.py | build/.installed
 	@mkdir -p $(@D)
-	$(PYTHON) -m footer verilog --sizing $< --wake-ns $(WAKE_NS) --read-ns $(READ_NS) --write-ns $(WRITE_NS) --output $@
+	$(PYTHON) -m footer verilog --sizing $< --wake-ns $(WAKE_NS_$*) --read-ns $(READ_NS) --write-ns $(WRITE_NS) --output $@
 
 # the Liberty of every corner, from ngspice runs of the reduced rc bank
-build/views/.liberty: $(REDUCED) build/netlist/sim/wake_buffer_tb.spice build/gds/wake_buffer.gds footer/liberty.py \
-  footer/bank.py footer/timing_bench.py signoff/wake_buffer.limits.toml sizing/wake_buffer.json
+build/views/.%.liberty: build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/liberty.py \
+  footer/bank.py footer/timing_bench.py signoff/%.limits.toml sizing/%.json
 	@mkdir -p $(@D)
-	$(PYTHON) -m footer liberty --netlist $(REDUCED) --testbench build/netlist/sim/wake_buffer_tb.spice \
-	  --limits signoff/wake_buffer.limits.toml --gds build/gds/wake_buffer.gds --sizing sizing/wake_buffer.json \
-	  --output build/views --dir build/liberty
+	$(PYTHON) -m footer liberty --netlist $< --testbench build/netlist/sim/$*_tb.spice --limits signoff/$*.limits.toml \
+	  --gds build/gds/$*.gds --sizing sizing/$*.json --output build/views --dir build/liberty/$*
 	@touch $@
 
-# the rail's wiring rule of the sizing tool, from the rc extractions of the footer and the 2x2 cells
+# the rail's wiring rule of the sizing tool, from the rc extractions of the wake buffer's footer and the 2x2 cells
 build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/gds/bitcell.gds build/netlist/footer.spice \
   build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/wiring.py | build/.installed
 	@mkdir -p $(@D)
@@ -133,28 +137,33 @@ build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/g
 views: built-views
 	cp build/views/*.v build/views/*.lib views/
 	cp build/wiring/wiring.json sizing/wiring.json
-	$(PYTHON) -m footer liberty-table views --name wake_buffer \
-	  --run "make views at commit $$(git rev-parse --short HEAD)" > doc/wake_buffer_liberty.rst
+	for bank in $(BANKS); do \
+	  $(PYTHON) -m footer liberty-table views --name $$bank \
+	    --run "make views at commit $$(git rev-parse --short HEAD)" > doc/$${bank}_liberty.rst || exit 1; \
+	done
 
 # signoff's models checks of the committed views, outside CI (doc/wake_buffer.rst, Liberty)
 models: built-views
 	signoff run signoff/wake_buffer_models.toml
 
-# the Liberty's leakage against the static bench and its wake constraint against the timing bench
+# each bank's Liberty leakage against its static bench and its wake constraint against its timing bench
 views-check:
-	$(PYTHON) -m footer liberty-check views --name wake_buffer --static build/signoff/wake_buffer/spec/static \
-	  --timing build/signoff/wake_buffer/spec/timing --wake-corner ss_m40
+	for bank in $(BANKS); do \
+	  $(PYTHON) -m footer liberty-check views --name $$bank --static build/signoff/$$bank/spec/static \
+	    --timing build/signoff/$$bank/spec/timing --wake-corner ss_m40 || exit 1; \
+	done
 
-# the sizing tool's Vd, wake time and leakage ratio with the rail's wiring, against the extracted bank's runs
-PREDICTIONS := build/predict/wake_buffer.json
-$(PREDICTIONS): sizing/wake_buffer.json sizing/wiring.json signoff/wake_buffer.limits.toml footer/agreement.py \
-  footer/equations.py footer/tables.py | build/.installed
-	$(PYTHON) -m footer predict --sizing sizing/wake_buffer.json --wiring sizing/wiring.json \
-	  --limits signoff/wake_buffer.limits.toml --output $@
+# the sizing tool's Vd, wake time and leakage ratio with the rail's wiring, against each extracted bank's runs
+build/predict/%.json: sizing/%.json sizing/wiring.json signoff/%.limits.toml footer/agreement.py footer/equations.py \
+  footer/tables.py | build/.installed
+	$(PYTHON) -m footer predict --sizing sizing/$*.json --wiring sizing/wiring.json --limits signoff/$*.limits.toml \
+	  --output $@ --dir build/predict/$*
 
-agreement-check: $(PREDICTIONS)
-	$(PYTHON) -m footer agreement build/signoff/wake_buffer/spec --predictions $(PREDICTIONS) \
-	  --sizing sizing/wake_buffer.json --limits signoff/wake_buffer.limits.toml --check
+agreement-check: $(foreach bank,$(BANKS),build/predict/$(bank).json)
+	for bank in $(BANKS); do \
+	  $(PYTHON) -m footer agreement build/signoff/$$bank/spec --predictions build/predict/$$bank.json \
+	    --sizing sizing/$$bank.json --limits signoff/$$bank.limits.toml --check || exit 1; \
+	done
 
 # sizing, outside CI: each run rewrites a committed sizing file
 sizing: setup
@@ -177,27 +186,30 @@ width-study: setup build/netlist/sim/wake_buffer_tb.spice
 	$(PYTHON) -m footer width-study --name wake_buffer --testbench build/netlist/sim/wake_buffer_tb.spice \
 	  $(addprefix --corner ,$(WIDTH_CORNERS)) --run "$(RUN)" --output doc/wake_buffer_width.rst
 
-# the datasheet's generated tables and plots, all from one sign-off run: RUN names its command and commit, and
-# DATASHEET_RUN is its folder; every file is made in build/datasheet first, so a failed step leaves doc/ as it was
-DATASHEET_RUN ?= build/signoff/wake_buffer
+# a bank's datasheet tables and plots, all from one sign-off run: NAME is the bank, RUN names the run's command and
+# commit, and DATASHEET_RUN is its folder; every file is made in build/datasheet first, so a failed step leaves doc/
+# as it was
+NAME ?= wake_buffer
+DATASHEET_RUN ?= build/signoff/$(NAME)
 SHEET ?= build/datasheet
 datasheet: setup
 	@test -n "$(RUN)" || { echo "give RUN, the command and commit of the run"; exit 1; }
 	@test -f $(DATASHEET_RUN)/report.json || { echo "$(DATASHEET_RUN) holds no sign-off report"; exit 1; }
 	rm -rf $(SHEET) && mkdir -p $(SHEET)
-	$(PYTHON) -m footer summary $(DATASHEET_RUN)/report.json --config signoff/wake_buffer.toml --run "$(RUN)" \
-	  > $(SHEET)/wake_buffer_summary.rst
-	$(MAKE) $(PREDICTIONS)
-	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/static --name wake_buffer --predictions $(PREDICTIONS) \
-	  --run "$(RUN)" > $(SHEET)/wake_buffer_static.rst
-	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/timing --bench timing --name wake_buffer \
-	  --predictions $(PREDICTIONS) --run "$(RUN)" > $(SHEET)/wake_buffer_timing.rst
-	$(PYTHON) -m footer agreement $(DATASHEET_RUN)/spec --predictions $(PREDICTIONS) --sizing sizing/wake_buffer.json \
-	  --limits signoff/wake_buffer.limits.toml --run "$(RUN)" --output $(SHEET)/wake_buffer_agreement.rst
-	$(PYTHON) -m footer leakage-terms --sizing sizing/wake_buffer.json > $(SHEET)/wake_buffer_leakage_terms.rst
-	$(PYTHON) -m footer plots $(DATASHEET_RUN) --name wake_buffer --limits signoff/wake_buffer.limits.toml \
+	$(PYTHON) -m footer summary $(DATASHEET_RUN)/report.json --config signoff/$(NAME).toml --run "$(RUN)" \
+	  > $(SHEET)/$(NAME)_summary.rst
+	$(MAKE) build/predict/$(NAME).json
+	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/static --name $(NAME) --predictions build/predict/$(NAME).json \
+	  --run "$(RUN)" > $(SHEET)/$(NAME)_static.rst
+	$(PYTHON) -m footer datasheet $(DATASHEET_RUN)/spec/timing --bench timing --name $(NAME) \
+	  --predictions build/predict/$(NAME).json --run "$(RUN)" > $(SHEET)/$(NAME)_timing.rst
+	$(PYTHON) -m footer agreement $(DATASHEET_RUN)/spec --predictions build/predict/$(NAME).json \
+	  --sizing sizing/$(NAME).json --limits signoff/$(NAME).limits.toml --run "$(RUN)" \
+	  --output $(SHEET)/$(NAME)_agreement.rst
+	$(PYTHON) -m footer leakage-terms --sizing sizing/$(NAME).json > $(SHEET)/$(NAME)_leakage_terms.rst
+	$(PYTHON) -m footer plots $(DATASHEET_RUN) --name $(NAME) --limits signoff/$(NAME).limits.toml \
 	  --output $(SHEET) --run "$(RUN)"
-	cp $(SHEET)/wake_buffer_* doc/
+	cp $(SHEET)/$(NAME)_* doc/
 
 # the extracted bank's static and timing figures beside the schematic bank's, from the runs of the last make signoff;
 # the schematic runs use the same corner headers on xschem's simulation netlist, JOBS at a time; RUN names the commit
@@ -219,7 +231,9 @@ compare: setup build/netlist/sim/wake_buffer.spice build/netlist/sim/wake_buffer
 
 # layouts
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-DEVICES := $(addprefix build/layout/,pull_down.gds access.gds pull_up.gds gated_ground.gds diode.gds)
+# each bank's devices, drawn from its own sizing file; the cell's three are the same in both
+DEVICE_NAMES := pull_down access pull_up gated_ground diode
+devices_of = $(addprefix build/layout/$(1)/,$(addsuffix .gds,$(DEVICE_NAMES)))
 
 layouts: drawn $(REDUCED)
 
@@ -227,19 +241,23 @@ layouts: drawn $(REDUCED)
 # layout that does not match its schematic; the benches refuse the reduced netlist left from the good layout
 drawn: $(LAYOUTS) $(BANK_LAYOUTS) $(LEFS)
 
-$(DEVICES) &: layout/devices.tcl build/sizes.tcl
-	@mkdir -p build/layout
-	@rm -f $(DEVICES)
-	SIZES=build/sizes.tcl DEVICES=build/layout magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
-	@for gds in $(DEVICES); do test -s $$gds || { echo "$$gds was not written"; exit 1; }; done
+build/layout/%/.drawn: layout/devices.tcl build/sizes/%.tcl
+	@mkdir -p $(@D)
+	@rm -f $(call devices_of,$*)
+	SIZES=build/sizes/$*.tcl DEVICES=$(@D) magic -dnull -noconsole -rcfile $(MAGICRC) layout/devices.tcl < /dev/null
+	@for gds in $(call devices_of,$*); do test -s $$gds || { echo "$$gds was not written"; exit 1; }; done
+	@touch $@
 
-$(LAYOUTS) &: layout/bitcell.py $(DEVICES)
+$(LAYOUTS) &: layout/bitcell.py build/layout/wake_buffer/.drawn
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/bitcell.py build/layout build/gds
+	$(KLAYOUT_PYTHON) layout/bitcell.py build/layout/wake_buffer build/gds
 
-$(BANK_LAYOUTS) &: layout/bank.py layout/bitcell.py $(SIZING) $(DEVICES)
+define bank_layout
+build/gds/$(call footer_of,$(1)).gds build/gds/$(1).gds &: layout/bank.py layout/bitcell.py sizing/$(1).json build/layout/$(1)/.drawn
 	@mkdir -p build/gds
-	$(KLAYOUT_PYTHON) layout/bank.py $(SIZING) build/layout build/gds
+	$$(KLAYOUT_PYTHON) layout/bank.py sizing/$(1).json build/layout/$(1) build/gds
+endef
+$(foreach bank,$(BANKS),$(eval $(call bank_layout,$(bank))))
 
 # a bank's pins are its schematic's ports, with the directions of its PININFO line
 build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
@@ -247,8 +265,8 @@ build/lef/%.lef: build/gds/%.gds build/netlist/%.spice layout/lef.tcl
 	CELL=$* GDS=$< NETLIST=build/netlist/$*.spice LEF=$@ magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
 	@test -s $@
 
-# kept after the build, since make would remove it as an intermediate and extract again on the next call
-.PRECIOUS: build/extracted/%.spice
+# kept after the build, since make would remove them as intermediates and make them again on the next call
+.PRECIOUS: build/extracted/%.spice build/layout/%/.drawn
 
 # the bank is signed off on its rc extraction as footer reduce leaves it, remade with every layout. reduced= takes
 # the configuration's extracted key away, so that signoff extract gives Magic's netlist, and a failed extraction
@@ -269,8 +287,9 @@ test: all unit signoff views-check agreement-check
 unit: setup
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
+# every configuration runs, even after one that fails
 signoff: all
-	signoff run signoff/wake_buffer.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # 500 fixed-seed mismatch samples of the static bench at tt_27 on the extracted bank, outside CI
 SAMPLES := 500
