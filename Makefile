@@ -106,7 +106,7 @@ $(filter build/netlist/sim/%,$(TESTBENCH_NETLISTS)): build/netlist/sim/%.spice: 
 # behavioural Verilog views: each bank's guaranteed wake time from its datasheet, the timing bench's read window and
 # the pattern bench's word-line pulse
 WAKE_NS_wake_buffer := 0.3845
-WAKE_NS_log_buffer := 0.3845
+WAKE_NS_log_buffer := 0.3611
 READ_NS := 0.5
 WRITE_NS := 0.3
 BUILT_VIEWS := $(foreach bank,$(BANKS),build/views/$(bank).v build/views/.$(bank).liberty) build/wiring/wiring.json
