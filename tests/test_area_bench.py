@@ -116,25 +116,30 @@ def test_swapped_cells_fail(tmp_path, capsys):
                                                                 "--footer", "wake_buffer")
 
 
-# the drawn wake buffer, which CI builds with make all before the unit tests
+# the drawn banks, which CI builds with make all before the unit tests
 
-def test_wake_buffer_layout_by_hand(capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / "build/netlist/wake_buffer.spice"))
-    for name in ("wake_buffer", "bitcell", "footer"):
+# both banks place the cell of bitcell.gds, since the log buffer's sizing file takes its cell from the wake
+# buffer's; the log buffer has 8 rows over a strip as wide as the wake buffer's
+@pytest.mark.parametrize("bank, footer_cell, rows", [("wake_buffer", "footer", 16),
+                                                      ("log_buffer", "log_buffer_footer", 8)],
+                         ids=["wake_buffer", "log_buffer"])
+def test_drawn_bank_by_hand(capsys, monkeypatch, bank, footer_cell, rows):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(ROOT / f"build/netlist/{bank}.spice"))
+    for name in (bank, "bitcell", footer_cell):
         assert (GDS / f"{name}.gds").is_file(), f"{GDS / name}.gds is missing: run make layouts"
     boxes = {}
-    for name in ("bitcell", "footer"):
+    for name in ("bitcell", footer_cell):
         layout = db.Layout()
         layout.read(str(GDS / f"{name}.gds"))
         boxes[name] = layout.cell(name).dbbox()
 
-    cell, footer = boxes["bitcell"], boxes["footer"]
+    cell, footer = boxes["bitcell"], boxes[footer_cell]
     bank_width = 16 * cell.width() + STRAP / 1000
-    bank_height = footer.height() + 16 * cell.height()
+    bank_height = footer.height() + rows * cell.height()
     expected = hand(footer.width(), footer.height(), bank_width, bank_height)
-    found = figures(capsys, "--gds", GDS / "wake_buffer.gds")
+    found = figures(capsys, "--gds", GDS / f"{bank}.gds", "--bank", bank, "--footer", footer_cell)
     assert found["overhead_pct"] == pytest.approx(expected, rel=1e-3)
-    assert found["array_um2"] == pytest.approx(bank_width * 16 * cell.height(), rel=1e-3)
+    assert found["array_um2"] == pytest.approx(bank_width * rows * cell.height(), rel=1e-3)
 
 
 # failures

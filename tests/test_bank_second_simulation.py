@@ -6,22 +6,24 @@ from footer import bank, cell_bench, corners, equations, sizing, spice, static_b
 
 from conftest import ROOT
 
-LIMITS = ROOT / "signoff/wake_buffer.limits.toml"
-NETLIST = ROOT / "build/netlist/sim/wake_buffer.spice"
-BENCH = ROOT / "build/netlist/sim/wake_buffer_tb.spice"
 SETTLE_SECONDS = 5e-6
+
+
+def schematic(bank):
+    netlist, bench = ROOT / f"build/netlist/sim/{bank}.spice", ROOT / f"build/netlist/sim/{bank}_tb.spice"
+    for path in (netlist, bench):
+        if not path.exists():
+            pytest.fail(f"{path} is missing: run make netlists")
+    return [netlist], bench
 
 
 @pytest.fixture
 def schematic_bank():
-    for path in (NETLIST, BENCH):
-        if not path.exists():
-            pytest.fail(f"{path} is missing: run make netlists")
-    return [NETLIST], BENCH
+    return schematic("wake_buffer")
 
 
-def corner_header(name, folder):
-    _, [corner] = corners.load(LIMITS, [name])
+def corner_header(name, folder, bank="wake_buffer"):
+    _, [corner] = corners.load(ROOT / f"signoff/{bank}.limits.toml", [name])
     return corners.header(corner, folder), corner.vdd
 
 
@@ -47,17 +49,19 @@ def test_rail_settles_from_ground_to_the_sleep_point(schematic_bank, tmp_path):
     assert rail[-1] == pytest.approx(sleep.vd, rel=0.05)
 
 
-def test_leakage_ratio_matches_the_hand_calculation(schematic_bank, tmp_path):
+# the log buffer's 8 rows check that the method does not lean on the wake buffer's 16
+@pytest.mark.parametrize("name", ["wake_buffer", "log_buffer"])
+def test_leakage_ratio_matches_the_hand_calculation(name, tmp_path):
     # the sizing tool's equations at the Vd that ngspice finds: the ratio of the cells' supply leakage at Vd and
     # at 0 V, each from one cell's device tables
-    paths, bench = schematic_bank
-    header, vdd = corner_header("tt_27", tmp_path)
+    paths, bench = schematic(name)
+    header, vdd = corner_header("tt_27", tmp_path, name)
     sleep = bank.sleep(paths, bench, header, vdd, tmp_path / "sleep")
-    design = json.loads((ROOT / "sizing/wake_buffer.json").read_text())
+    design = json.loads((ROOT / f"sizing/{name}.json").read_text())
     request = sizing.cell_request(*sizing.given_cell(design["cell"]))
     found = tables.build(request, header, vdd, tmp_path / "tables", tmp_path / "cache")
     hand = 100 * equations.leakage_ratio(found, sleep.vd)
-    print(f"tt_27: Vd {sleep.vd:.4f} V, ngspice ratio {sleep.ratio:.3f}%, hand {hand:.3f}%")
+    print(f"{name} tt_27: Vd {sleep.vd:.4f} V, ngspice ratio {sleep.ratio:.3f}%, hand {hand:.3f}%")
     assert hand == pytest.approx(sleep.ratio, rel=0.15)
 
 

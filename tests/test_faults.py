@@ -12,8 +12,10 @@ FAULTS = [
     ("wake_without_log_term.patch", "tests/test_equations.py::test_discharge_matches_one_device_with_a_lumped_capacitor"),
 ]
 
-# bugs of the layout and schematics, caught by signoff's checks, so here they need only apply to a clean copy
-DRAWN_FAULTS = ["opened_diode_rail_lvs.patch", "opened_diode_rail_hold.patch"]
+# bugs of the layout, schematics and sizing files, caught by signoff's checks, so here they need only apply to a
+# clean copy
+DRAWN_FAULTS = ["opened_diode_rail_lvs.patch", "opened_diode_rail_hold.patch",
+                "log_buffer_quarter_width_footer.patch", "log_buffer_pulldown_at_access_width.patch"]
 
 
 @pytest.mark.parametrize("patch, target", FAULTS, ids=[patch for patch, _ in FAULTS])
@@ -38,7 +40,7 @@ def test_drawn_bug_applies(patch, tmp_path):
     if shutil.which("patch") is None:
         pytest.fail("patch is not on PATH")
     copy = tmp_path / "copy"
-    for part in ("layout", "xschem"):
+    for part in ("layout", "xschem", "sizing"):
         shutil.copytree(ROOT / part, copy / part, ignore=shutil.ignore_patterns("__pycache__"))
     path = ROOT / "tests/faults" / patch
     assert "deliberate test bug" in path.read_text().splitlines()[0].lower()

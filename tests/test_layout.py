@@ -12,7 +12,9 @@ from footer import sizes
 
 from conftest import ROOT
 
-SIZING = ROOT / "sizing" / "wake_buffer.json"
+SIZING = ROOT / "sizing"
+BANKS = ("wake_buffer", "log_buffer")
+FOOTERS = {"wake_buffer": "footer", "log_buffer": "log_buffer_footer"}
 DEVICES = ("pull_down", "access", "pull_up", "diode", "gated_ground")
 
 # the labels of a cell's top level, each checked by bank.check_pins; argv: GDS CELL [MOVES]
@@ -78,13 +80,13 @@ def pins(gds, cell, moves=None):
     return run([klayout_python(), "-c", PINS, str(gds), cell, *([json.dumps(moves)] if moves else [])])
 
 
-def write_lef(gds, netlist, lef, cell="wake_buffer"):
+def write_lef(gds, netlist, lef, cell):
     return run([*magic(), "layout/lef.tcl"], CELL=cell, GDS=str(gds), NETLIST=str(netlist), LEF=str(lef))
 
 
-def sizing(role=None, **values):
-    """The wake buffer's sizing file, with one device's entries changed."""
-    changed = copy.deepcopy(json.loads(SIZING.read_text()))
+def sizing(bank, role=None, **values):
+    """A bank's sizing file, with one device's entries changed."""
+    changed = copy.deepcopy(json.loads((SIZING / f"{bank}.json").read_text()))
     if role:
         group = "footer" if role in sizes.FOOTER_DEVICES else "cell"
         changed[group][role].update(values)
@@ -97,11 +99,13 @@ def ports(sized):
             + [f"blb[{column}]" for column in range(columns)] + ["wake", "vgnd", "vdd", "vss"])
 
 
-def write_netlist(folder, names, cell="wake_buffer"):
+def write_netlist(folder, names, sized):
     """A schematic netlist that holds only the bank's port line, in the form xschem writes."""
+    cell, last_row, last_column = sized["name"], sized["rows"] - 1, sized["columns"] - 1
     path = folder / f"{cell}.spice"
     path.write_text(f"** sch_path: {cell}.sch\n.subckt {cell} {' '.join(names)}\n"
-                    "*.PININFO wl[0:15]:I bl[0:15]:B blb[0:15]:B wake:I vgnd:B vdd:B vss:B\n.ends\n")
+                    f"*.PININFO wl[0:{last_row}]:I bl[0:{last_column}]:B blb[0:{last_column}]:B wake:I vgnd:B vdd:B "
+                    "vss:B\n.ends\n")
     return path
 
 
@@ -112,18 +116,23 @@ def fails(result, message):
     assert "Traceback" not in result.stderr
 
 
+@pytest.fixture(scope="session", params=BANKS)
+def bank(request):
+    return request.param
+
+
 @pytest.fixture(scope="session")
-def devices(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("devices")
-    result = draw_devices(sizing(), folder)
+def devices(bank, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"{bank}_devices")
+    result = draw_devices(sizing(bank), folder)
     assert result.returncode == 0, result.stdout + result.stderr
     return folder
 
 
 @pytest.fixture(scope="session")
-def drawn(devices, tmp_path_factory):
-    folder = tmp_path_factory.mktemp("gds")
-    result = layout_script("bank.py", SIZING, devices, folder)
+def drawn(bank, devices, tmp_path_factory):
+    folder = tmp_path_factory.mktemp(f"{bank}_gds")
+    result = layout_script("bank.py", SIZING / f"{bank}.json", devices, folder)
     assert result.returncode == 0, result.stderr
     return folder
 
@@ -142,14 +151,15 @@ def test_the_sizing_draws_every_device(devices):
         assert (devices / f"{role}.gds").stat().st_size > 0, role
 
 
-def test_every_pin_of_the_bank_lands(drawn):
-    result = pins(drawn / "wake_buffer.gds", "wake_buffer")
+def test_every_pin_of_the_bank_lands(bank, drawn):
+    result = pins(drawn / f"{bank}.gds", bank)
     assert result.returncode == 0, result.stderr
-    assert json.loads(result.stdout) == sorted(ports(sizing()))
+    assert json.loads(result.stdout) == sorted(ports(sizing(bank)))
 
 
-def test_every_pin_of_the_footer_lands(drawn):
-    result = pins(drawn / "footer.gds", "footer")
+def test_every_pin_of_the_footer_lands(bank, drawn):
+    footer = FOOTERS[bank]
+    result = pins(drawn / f"{footer}.gds", footer)
     assert result.returncode == 0, result.stderr
     assert json.loads(result.stdout) == ["vgnd", "vss", "wake"]
 
@@ -157,37 +167,67 @@ def test_every_pin_of_the_footer_lands(drawn):
 # missing devices
 
 @pytest.mark.parametrize("script, role", [("bank.py", "gated_ground"), ("bank.py", "diode"), ("bitcell.py", "pull_up")])
-def test_a_missing_device_stops_the_layout(devices, tmp_path, script, role):
+def test_a_missing_device_stops_the_layout(bank, devices, tmp_path, script, role):
     folder = without(devices, tmp_path / "devices", role)
     out = tmp_path / "gds"
-    arguments = (SIZING, folder, out) if script == "bank.py" else (folder, out)
+    arguments = (SIZING / f"{bank}.json", folder, out) if script == "bank.py" else (folder, out)
     fails(layout_script(script, *arguments), f"missing {folder / role}.gds; run devices.tcl first")
     assert not list(out.glob("*.gds"))
 
 
 # sizes that the generator would change
 
-@pytest.mark.parametrize("role, values, message", [
-    ("gated_ground", {"w": 35.0, "fingers": 3}, "gated_ground: 35 um in 3 fingers gives 11.6667 um a finger, off the 1 nm grid"),
-    ("gated_ground", {"w": 35.175}, "gated_ground: a finger's w of 1.005 um is no multiple of 10 nm"),
-    ("pull_down", {"w": 0.841}, "pull_down: w of 0.841 um is no multiple of 10 nm"),
-    ("pull_up", {"l": 0.355}, "pull_up: l of 0.355 um is no multiple of 10 nm"),
-    ("access", {"w": 0.3}, "access w 0.3 became 0.42"),
-    ("pull_down", {"l": 0.1}, "pull_down l 0.1 became 0.15"),
-], ids=["finger_off_grid", "finger_rounded", "width_rounded", "length_rounded", "width_raised", "length_raised"])
-def test_a_rounded_size_stops_the_generator(tmp_path, role, values, message):
-    fails(draw_devices(sizing(role, **values), tmp_path), f"devices.tcl: {message}")
+# the footer's cases follow each bank's own width and finger count (35 um in 35 fingers, 18 um in 18)
+@pytest.mark.parametrize("bank, role, values, message", [
+    pytest.param("wake_buffer", "gated_ground", {"w": 35.0, "fingers": 3},
+                 "gated_ground: 35 um in 3 fingers gives 11.6667 um a finger, off the 1 nm grid",
+                 id="wake_buffer-finger_off_grid"),
+    pytest.param("wake_buffer", "gated_ground", {"w": 35.175},
+                 "gated_ground: a finger's w of 1.005 um is no multiple of 10 nm", id="wake_buffer-finger_rounded"),
+    pytest.param("wake_buffer", "pull_down", {"w": 0.841}, "pull_down: w of 0.841 um is no multiple of 10 nm",
+                 id="wake_buffer-width_rounded"),
+    pytest.param("wake_buffer", "pull_up", {"l": 0.355}, "pull_up: l of 0.355 um is no multiple of 10 nm",
+                 id="wake_buffer-length_rounded"),
+    pytest.param("wake_buffer", "access", {"w": 0.3}, "access w 0.3 became 0.42", id="wake_buffer-width_raised"),
+    pytest.param("wake_buffer", "pull_down", {"l": 0.1}, "pull_down l 0.1 became 0.15", id="wake_buffer-length_raised"),
+    pytest.param("log_buffer", "gated_ground", {"w": 18.0, "fingers": 7},
+                 "gated_ground: 18 um in 7 fingers gives 2.57143 um a finger, off the 1 nm grid",
+                 id="log_buffer-finger_off_grid"),
+    pytest.param("log_buffer", "gated_ground", {"w": 18.09},
+                 "gated_ground: a finger's w of 1.005 um is no multiple of 10 nm", id="log_buffer-finger_rounded"),
+    pytest.param("log_buffer", "pull_down", {"w": 0.841}, "pull_down: w of 0.841 um is no multiple of 10 nm",
+                 id="log_buffer-width_rounded"),
+    pytest.param("log_buffer", "pull_up", {"l": 0.355}, "pull_up: l of 0.355 um is no multiple of 10 nm",
+                 id="log_buffer-length_rounded"),
+    pytest.param("log_buffer", "access", {"w": 0.3}, "access w 0.3 became 0.42", id="log_buffer-width_raised"),
+    pytest.param("log_buffer", "pull_down", {"l": 0.1}, "pull_down l 0.1 became 0.15", id="log_buffer-length_raised"),
+], indirect=["bank"])
+def test_a_rounded_size_stops_the_generator(bank, tmp_path, role, values, message):
+    fails(draw_devices(sizing(bank, role, **values), tmp_path), f"devices.tcl: {message}")
     assert not (tmp_path / f"{role}.gds").exists()
 
 
-@pytest.mark.parametrize("values, message", [
-    ({"w": 70.0}, "footer_gated_ground: a finger is 1000 nm wide, not the sizing file's 2000 nm"),
-    ({"l": 0.18}, "footer_gated_ground: a gate is 150 nm long, not the sizing file's 180 nm"),
-    ({"w": 5.0, "fingers": 5}, "footer_gated_ground: expected 5 fingers with 6 contact columns, found 35 gates"),
-], ids=["width", "length", "fingers"])
-def test_a_footer_drawn_to_other_sizes_stops_the_bank(devices, tmp_path, values, message):
-    path = tmp_path / "wake_buffer.json"
-    path.write_text(json.dumps(sizing("gated_ground", **values)))
+@pytest.mark.parametrize("bank, values, message", [
+    pytest.param("wake_buffer", {"w": 70.0},
+                 "footer_gated_ground: a finger is 1000 nm wide, not the sizing file's 2000 nm",
+                 id="wake_buffer-width"),
+    pytest.param("wake_buffer", {"l": 0.18},
+                 "footer_gated_ground: a gate is 150 nm long, not the sizing file's 180 nm", id="wake_buffer-length"),
+    pytest.param("wake_buffer", {"w": 5.0, "fingers": 5},
+                 "footer_gated_ground: expected 5 fingers with 6 contact columns, found 35 gates",
+                 id="wake_buffer-fingers"),
+    pytest.param("log_buffer", {"w": 36.0},
+                 "footer_gated_ground: a finger is 1000 nm wide, not the sizing file's 2000 nm",
+                 id="log_buffer-width"),
+    pytest.param("log_buffer", {"l": 0.18},
+                 "footer_gated_ground: a gate is 150 nm long, not the sizing file's 180 nm", id="log_buffer-length"),
+    pytest.param("log_buffer", {"w": 5.0, "fingers": 5},
+                 "footer_gated_ground: expected 5 fingers with 6 contact columns, found 18 gates",
+                 id="log_buffer-fingers"),
+], indirect=["bank"])
+def test_a_footer_drawn_to_other_sizes_stops_the_bank(bank, devices, tmp_path, values, message):
+    path = tmp_path / f"{bank}.json"
+    path.write_text(json.dumps(sizing(bank, "gated_ground", **values)))
     out = tmp_path / "gds"
     fails(layout_script("bank.py", path, devices, out), message)
     assert not list(out.glob("*.gds"))
@@ -200,19 +240,20 @@ def test_a_footer_drawn_to_other_sizes_stops_the_bank(devices, tmp_path, values,
     ("vdd", (0, 0, "met1"), r"pin vdd at \([\d.]+, [\d.]+\) um lands on no 68/20 shape"),
     ("wl[0]", (0, 250, None), r"pin wl\[0\] at \([\d.]+, [\d.]+\) um lands on no 68/20 shape"),
 ], ids=["off_the_strap", "on_the_wrong_metal", "between_lines"])
-def test_a_pin_off_its_metal_stops_the_bank(drawn, name, move, message):
-    result = pins(drawn / "wake_buffer.gds", "wake_buffer", {name: move})
+def test_a_pin_off_its_metal_stops_the_bank(bank, drawn, name, move, message):
+    result = pins(drawn / f"{bank}.gds", bank, {name: move})
     assert result.returncode != 0, result.stdout
-    assert re.search(rf"wake_buffer: {message}", result.stderr), result.stderr
+    assert re.search(rf"{bank}: {message}", result.stderr), result.stderr
     assert "Traceback" not in result.stderr
 
 
 # the LEF abstract
 
-def test_the_lef_holds_every_port_as_a_pin(drawn, tmp_path):
-    names = ports(sizing())
-    lef = tmp_path / "wake_buffer.lef"
-    result = write_lef(drawn / "wake_buffer.gds", write_netlist(tmp_path, names), lef)
+def test_the_lef_holds_every_port_as_a_pin(bank, drawn, tmp_path):
+    sized = sizing(bank)
+    names = ports(sized)
+    lef = tmp_path / f"{bank}.lef"
+    result = write_lef(drawn / f"{bank}.gds", write_netlist(tmp_path, names, sized), lef, bank)
     assert result.returncode == 0, result.stdout + result.stderr
     text = lef.read_text()
     assert re.findall(r"^  PIN (\S+)$", text, re.M) == names
@@ -228,12 +269,14 @@ def test_the_lef_holds_every_port_as_a_pin(drawn, tmp_path):
 
 
 @pytest.mark.parametrize("extra, message", [
-    (["spare"], "wake_buffer has no label spare in its top cell"),
-    ([], "wake_buffer has a label vss that is no port of the schematic"),
+    (["spare"], "has no label spare in its top cell"),
+    ([], "has a label vss that is no port of the schematic"),
 ], ids=["port_without_label", "label_without_port"])
-def test_the_lef_stops_on_a_port_and_label_mismatch(drawn, tmp_path, extra, message):
-    names = ports(sizing())
+def test_the_lef_stops_on_a_port_and_label_mismatch(bank, drawn, tmp_path, extra, message):
+    sized = sizing(bank)
+    names = ports(sized)
     names = names + extra if extra else names[:-1]
-    lef = tmp_path / "wake_buffer.lef"
-    fails(write_lef(drawn / "wake_buffer.gds", write_netlist(tmp_path, names), lef), f"lef.tcl: {message}")
+    lef = tmp_path / f"{bank}.lef"
+    fails(write_lef(drawn / f"{bank}.gds", write_netlist(tmp_path, names, sized), lef, bank),
+          f"lef.tcl: {bank} {message}")
     assert not lef.exists()
