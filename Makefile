@@ -144,7 +144,7 @@ views: built-views
 
 # signoff's models checks of the committed views, outside CI (doc/wake_buffer.rst, Liberty)
 models: built-views
-	signoff run signoff/wake_buffer_models.toml
+	status=0; for bank in $(BANKS); do signoff run signoff/$${bank}_models.toml || status=1; done; exit $$status
 
 # each bank's Liberty leakage against its static bench and its wake constraint against its timing bench
 views-check:

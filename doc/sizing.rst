@@ -255,7 +255,7 @@ Confirmation against the schematic bank
      - 149.5
      - 163.3
 
-Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). The misses beyond 30% stood on the pending item sizing:agreement until the wake buffer's were held against its extracted bank (The rail's wiring, below); the log buffer's stand there until it is drawn.
+Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). These misses beyond 30% stood on the pending item sizing:agreement until both banks were held against their extracted netlists with the rail's wiring (The rail's wiring, below), where every figure agrees within 30% at every corner and the cold leakage agrees within 0.6%.
 
 The rail's wiring
 -----------------

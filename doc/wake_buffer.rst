@@ -137,7 +137,7 @@ A word line counts as high only at 1. A wake that is high from time 0 counts as 
      - 0.3 ns
      - the pattern bench's word-line pulse in a write
 
-views/log_buffer.v takes the same three figures, which come from the wake buffer's benches. The module's time unit is 1 ns with a precision of 1 fs, and the rules compare times in whole femtoseconds, so the generator refuses a figure below 1 fs as well as a figure that is not a positive number, and a sizing file that is missing, is not JSON or lacks whole row and column counts above 0. The rules are checked in behavioural code rather than in a specify block, because iverilog parses specify timing checks but does not run them. yosys defines SYNTHESIS and does not take real variables, so the behavioural code stands inside ```ifndef SYNTHESIS`` and yosys reads the module as a black box with its ports and parameters.
+views/log_buffer.v takes the log buffer's own guaranteed wake time, 0.3611 ns, and the same read and write windows (doc/log_buffer.rst). The module's time unit is 1 ns with a precision of 1 fs, and the rules compare times in whole femtoseconds, so the generator refuses a figure below 1 fs as well as a figure that is not a positive number, and a sizing file that is missing, is not JSON or lacks whole row and column counts above 0. The rules are checked in behavioural code rather than in a specify block, because iverilog parses specify timing checks but does not run them. yosys defines SYNTHESIS and does not take real variables, so the behavioural code stands inside ```ifndef SYNTHESIS`` and yosys reads the module as a black box with its ports and parameters.
 
 ``python3 -m pytest -q tests/test_verilog.py`` writes the 16x16 and the 8x16 models into a temporary folder with the generator, compiles each against tests/verilog/bank_tb.v with ``iverilog -g2012 -Wall``, where no warning may appear, runs it with vvp and reads the results that the testbench prints. The testbench precharges both bit lines before every read and holds them at weak1 afterwards. It writes the checkerboard (a 1 on bl where row plus column is odd) into every word, takes the bank through 20 cycles of sleep and wake, raising no word line until twice the wake time after wake rises, and reads every word back. It then does the same with the inverse.
 

@@ -6,7 +6,7 @@ angle-footer keeps the state of a duty-cycled sensor node through sleep. Two SRA
 
 | command | what it does |
 |---|---|
-| `make` | installs the Python package, then builds the schematic netlists, the layouts, the bank's LEF view and its reduced rc netlist from source into build/ |
+| `make` | installs the Python package, then builds the schematic netlists, both banks' layouts, LEF views and reduced rc netlists, and their Verilog and Liberty views from source into build/ |
 | `make test` | runs the unit tests and `signoff run` on every configuration, then holds the Liberty views to the benches (`make views-check`) and the sizing tool's Vd, wake time and leakage ratio to the extracted bank within 30% (`make agreement-check`) |
 
 `.ci/run` installs every package it uses and calls `make test`. It prints the open items of signoff/pending and its own wall time.
@@ -23,7 +23,7 @@ The sizing tool, the datasheet and the views have targets of their own, which CI
 | `make compare RUN=...` | runs the static and timing benches on the schematic bank with the corner headers of the last `make signoff` and writes doc/wake_buffer_compare.rst, the extracted figures beside the schematic ones |
 | `make montecarlo JOBS=N` | runs 500 fixed-seed mismatch samples of the static bench at tt_27 on the reduced rc bank (`signoff sim --samples 500`) and writes their statistics and histogram to doc/wake_buffer_montecarlo.rst |
 | `make views` | copies the views that `make` writes into the tree: the behavioural Verilog of both banks (`footer verilog`), the wake buffer's Liberty (`footer liberty`) and the rail's wiring rule sizing/wiring.json (`footer wiring`) |
-| `make datasheet RUN=...` | writes the datasheet's generated tables and plots into doc/ from one sign-off run's folder (`DATASHEET_RUN`, by default build/signoff/wake_buffer); RUN names the run's command and commit |
+| `make datasheet NAME=... RUN=...` | writes a bank's generated datasheet tables and plots into doc/ from one sign-off run's folder (`DATASHEET_RUN`, by default build/signoff/NAME; NAME is wake_buffer by default); RUN names the run's command and commit |
 
 doc/sizing.rst describes the tool and its results.
 
@@ -41,7 +41,7 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 
 The bank is signed off on its rc extraction as `python3 -m footer reduce` leaves it (build/reduced/wake_buffer.spice, doc/wake_buffer.rst, Extraction), which `make layouts` remakes after `signoff extract`. The reduced netlist records the checksum of its GDS, and the bank benches, given it by `--reduced`, stop when the netlist under test is another or the GDS has changed since. `make drawn` remakes the layouts and LEF alone, for faults in the layout that LVS must catch, since signoff extract writes no netlist for a layout that fails LVS.
 
-After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds (`--bench timing` and `--bench pattern` for the others), which CI prints too. The tests run the behavioural Verilog with iverilog and read it with yosys, so CI needs both on PATH. doc/wake_buffer.rst is the wake buffer's datasheet.
+After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds (`--bench timing` and `--bench pattern` for the others), which CI prints too. The tests run the behavioural Verilog with iverilog and read it with yosys, so CI needs both on PATH. signoff/log_buffer.toml runs the same benches on the log buffer's testbenches (build/netlist/sim/log_buffer_tb.spice and log_buffer_pattern_tb.spice) and its reduced netlist, and `make test` signs off both configurations. doc/wake_buffer.rst and doc/log_buffer.rst are the two banks' datasheets.
 
 ## Sign-off
 
