@@ -109,7 +109,11 @@ WAKE_NS_wake_buffer := 0.3845
 WAKE_NS_log_buffer := 0.3611
 READ_NS := 0.5
 WRITE_NS := 0.3
-BUILT_VIEWS := $(foreach bank,$(BANKS),build/views/$(bank).v build/views/.$(bank).liberty) build/wiring/wiring.json
+# make builds each bank's Liberty at the corners that signoff's rebuilt check holds to the committed files, and make
+# views writes all eleven; CI's two cores have no time for the other ten corners of both banks, whose leakage and wake
+# make views-check holds to the benches instead
+REBUILT_CORNERS := tt_27
+BUILT_VIEWS := $(foreach bank,$(BANKS),build/views/$(bank).v build/views/.$(bank).rebuilt) build/wiring/wiring.json
 
 built-views: $(BUILT_VIEWS)
 
@@ -117,12 +121,20 @@ build/views/%.v: sizing/%.json footer/verilog.py | build/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m footer verilog --sizing $< --wake-ns $(WAKE_NS_$*) --read-ns $(READ_NS) --write-ns $(WRITE_NS) --output $@
 
-# the Liberty of every corner, from ngspice runs of the reduced rc bank
-build/views/.%.liberty: build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/liberty.py \
-  footer/bank.py footer/timing_bench.py signoff/%.limits.toml sizing/%.json
+# the Liberty from ngspice runs of the reduced rc bank, at the rebuilt corners and at every corner
+LIBERTY_INPUTS = build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/liberty.py footer/bank.py \
+  footer/timing_bench.py signoff/%.limits.toml sizing/%.json
+LIBERTY = $(PYTHON) -m footer liberty --netlist build/reduced/$*.spice --testbench build/netlist/sim/$*_tb.spice \
+  --limits signoff/$*.limits.toml --gds build/gds/$*.gds --sizing sizing/$*.json --output build/views --dir build/liberty/$*
+
+build/views/.%.rebuilt: $(LIBERTY_INPUTS)
 	@mkdir -p $(@D)
-	$(PYTHON) -m footer liberty --netlist $< --testbench build/netlist/sim/$*_tb.spice --limits signoff/$*.limits.toml \
-	  --gds build/gds/$*.gds --sizing sizing/$*.json --output build/views --dir build/liberty/$*
+	$(LIBERTY) $(addprefix --corner ,$(REBUILT_CORNERS))
+	@touch $@
+
+build/views/.%.liberty: $(LIBERTY_INPUTS)
+	@mkdir -p $(@D)
+	$(LIBERTY)
 	@touch $@
 
 # the rail's wiring rule of the sizing tool, from the rc extractions of the wake buffer's footer and the 2x2 cells
@@ -134,7 +146,7 @@ build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/g
 	  --gds build/gds/bitcell.gds --output $@
 
 # the committed views, which signoff's rebuilt check holds to the built ones
-views: built-views
+views: built-views $(foreach bank,$(BANKS),build/views/.$(bank).liberty)
 	cp build/views/*.v build/views/*.lib views/
 	cp build/wiring/wiring.json sizing/wiring.json
 	for bank in $(BANKS); do \
@@ -143,7 +155,7 @@ views: built-views
 	done
 
 # signoff's models checks of the committed views, outside CI (doc/wake_buffer.rst, Liberty)
-models: built-views
+models: built-views $(foreach bank,$(BANKS),build/views/.$(bank).liberty)
 	status=0; for bank in $(BANKS); do signoff run signoff/$${bank}_models.toml || status=1; done; exit $$status
 
 # each bank's Liberty leakage against its static bench and its wake constraint against its timing bench

@@ -73,7 +73,7 @@ Views
      - views/log_buffer_CORNER.lib, eleven corners
      - footer liberty
 
-signoff/log_buffer.toml signs off the footer strip and the bank. Its rebuilt check holds nine of the Liberty files to the ones ``make`` writes; the ss -40 C and fs -40 C files are left to ``make views-check`` for the wake buffer's reason (doc/wake_buffer.rst, Liberty). ``make views-check`` holds every corner's leakage to the log buffer's static bench and the ss -40 C wake constraint to its timing bench, as for the wake buffer. signoff's models checks (``signoff run signoff/log_buffer_models.toml``, run once outside CI) passed the liberty check (66 of 66 items) and, as for the wake buffer, judged nothing in the logic check and found no delay table for the arcs check, so views:log_buffer stands on signoff/pending with a reason that starts with 'tool:'.
+signoff/log_buffer.toml signs off the footer strip and the bank. Its rebuilt check holds the tt 27 C Liberty file to the one ``make`` writes, and ``make views`` writes the other ten outside CI, as for the wake buffer (doc/wake_buffer.rst, Liberty). ``make views-check`` holds every corner's leakage to the log buffer's static bench and the ss -40 C wake constraint to its timing bench, as for the wake buffer. signoff's models checks (``signoff run signoff/log_buffer_models.toml``, run once outside CI) passed the liberty check (66 of 66 items) and, as for the wake buffer, judged nothing in the logic check and found no delay table for the arcs check, so views:log_buffer stands on signoff/pending with a reason that starts with 'tool:'.
 
 The layout is 43.86 um by 40.305 um (1767.8 um2, signoff's log_buffer.area_um2). The footer strip is the wake buffer's width, 42.56 um by 3.185 um, and holds the 18 fingers and the diode.
 

@@ -80,7 +80,7 @@ Views
    * - timing and power
      - views/wake_buffer_CORNER.lib, eleven corners
      - footer liberty, ngspice runs of the rc netlist
-     - make views-check, and signoff's rebuilt check for nine corners
+     - make views-check, and signoff's rebuilt check at tt 27 C
    * - the rail's wiring rule
      - sizing/wiring.json
      - footer wiring, from the rc extractions of footer and bitcell_2x2
@@ -146,7 +146,7 @@ Each rule of the table is then broken just past its limit: a word line and a wri
 Liberty
 ~~~~~~~
 
-views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the same files into build/views, and signoff's rebuilt check holds nine of the committed files to them (Liberty figures within 1%). The ss -40 C and fs -40 C files are not in the rebuilt check: their sleep leakage of one to two picoamperes moved by 0.91% and 1.12% between two rc extractions of the same GDS (Extraction, above, where the cause is given), too close to signoff's 1% to pass every time, and ``make views-check`` holds them, as it holds every corner, to the static bench's supply currents within 10%. The behavioural Verilog files are in the rebuilt check too. Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
+views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the tt 27 C file into build/views, and signoff's rebuilt check holds the committed file to it (Liberty figures within 1%). The other ten corners are written by ``make views`` outside CI: with both banks, CI's two cores have no time for them (about 6 minutes for the wake buffer's eleven), and no row or fault needs them. ``make views-check`` holds every corner of the committed files to the static bench's supply currents within 10% and the ss -40 C constraint to the timing bench. Two of the corners could not have been in the rebuilt check in any case: the sleep leakage of one to two picoamperes at ss -40 C and fs -40 C moved by 0.91% and 1.12% between two rc extractions of the same GDS (Extraction, above, where the cause is given), too close to signoff's 1% to pass every time. The behavioural Verilog files are in the rebuilt check too. Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
 
 .. list-table::
    :header-rows: 1
