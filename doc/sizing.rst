@@ -321,8 +321,8 @@ The tests compare each kind of prediction with a second simulation or a hand sol
      - the reduced rc bank's timing bench at ss -40 C (a fixture from the sign-off run, tests/fixtures/wake_buffer_timing_ss_m40.json)
      - 191.9 ps against 198.6 ps, within 10%; without the wiring 99.5 ps
    * - the rail's capacitance, devices and wiring
-     - the reduced rc bank at tt 27 C, its vgnd port driven from 0.3 to 0.4 V in 2 ns with the footer off, charge over swing
-     - 1770 fF against 1932 fF (-8.4%), within 15%
+     - the reduced rc bank at tt 27 C, its vgnd port driven from 0.3 to 0.4 V in 1 ns with the footer off, charge over swing
+     - 1770 fF against 1937 fF (-8.6%), within 15%
    * - the wiring rule
      - hand sums on small netlists (tests/cases/wiring_footer.spice, wiring_tile.spice) and the strap's width from the layout script's rules
      - exact

@@ -71,7 +71,7 @@ def test_wake_with_the_wiring_meets_the_rc_bank_at_ss_m40(tmp_path):
 
 
 def test_rail_capacitance_matches_the_extracted_bank(tmp_path):
-    # the rc bank's rail driven from 0.3 to 0.4 V in 2 ns with the footer off: the charge that the source gives
+    # the rc bank's rail driven from 0.3 to 0.4 V in 1 ns with the footer off: the charge that the source gives
     # against the tool's devices and wiring over the same swing
     for path in (REDUCED, BENCH):
         if not path.exists():
@@ -80,13 +80,13 @@ def test_rail_capacitance_matches_the_extracted_bank(tmp_path):
     corner, header, found = corner_tables("tt_27", tmp_path, request)
     loaded = bank.load([REDUCED], BENCH)
     levels = bank.nodesets(loaded, bank.checkerboard(loaded), corner.vdd)
-    lines = bank.deck(loaded, 0) + [f"vdrive vgnd 0 pwl(0 {LOW:g} 1n {LOW:g} 3n {HIGH:g} 4n {HIGH:g})",
+    lines = bank.deck(loaded, 0) + [f"vdrive vgnd 0 pwl(0 {LOW:g} 0.5n {LOW:g} 1.5n {HIGH:g} 2n {HIGH:g})",
                                      ".save i(vdrive)", *(f".ic v({node})={volts:g}" for node, volts in levels.items()),
-                                     ".tran 10p 4n 0 10p"]
+                                     ".tran 25p 2n 0 25p"]
     run = spice.simulate(tmp_path / "rail", "rail", "the rc bank's rail driven over 100 mV (generated)", header, lines)
     times = run.vectors["time"]
     current = -np.asarray(run.vectors["i(vdrive)"], dtype=float)
-    window = times >= 1e-9
+    window = times >= 0.5e-9
     extracted = trapezoid(current[window], times[window]) / (HIGH - LOW)
 
     rule = wiring.load(WIRING)
