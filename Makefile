@@ -299,9 +299,14 @@ test: all unit signoff views-check agreement-check
 unit: setup
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
-# every configuration runs, even after one that fails
+# the configurations run side by side, since a fault entry holds one core and the other would often idle; each
+# run's table is printed when both have ended
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
+	  echo "signoff run $$config > build/signoff-$$name.out"; \
+	  signoff run $$config > build/signoff-$$name.out 2>&1 & pids="$$pids $$!"; done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).out; echo; done; exit $$status
 
 # 500 fixed-seed mismatch samples of the static bench at tt_27 on the extracted bank, outside CI
 SAMPLES := 500
