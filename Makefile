@@ -292,7 +292,11 @@ build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py 
 	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off
-test: all unit signoff views-check agreement-check
+# the unit tests, both sign-off runs and the tool's predictions share the cores, since the fault entries leave one
+# idle for long stretches; the checks read the runs once all have ended
+test: all
+	$(MAKE) -j3 unit signoff $(foreach bank,$(BANKS),build/predict/$(bank).json)
+	$(MAKE) views-check agreement-check
 
 # the tests run on every core that the machine gives this process, each test file on one worker, since a file's
 # fixtures are shared by its tests

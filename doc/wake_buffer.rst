@@ -332,7 +332,7 @@ Timing bench
    * - split_ratio
      - A transient with wake high throughout, so the bank is active and settled, and the same word line rising at 0.1 ns: the time from the word line's 50% point to 100 mV of split, slowest column, over the same with rtie closed.
 
-The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 10 ps (a quarter of the fastest wake fall), 282 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time. ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.00% to +0.04% against the 4 ps runs of the two-core ``.ci/run`` at that commit, read the same bits, and took 50 to 55 s a corner on four otherwise idle cores against 76 to 88 s on CI's two, in 282 time points rather than 613.
+The row read is the one whose word-line pin lies farthest from the wake pin in the layout that the reduced netlist records, row 15 at the top of the array; on a netlist without a layout the bench reads the last row, which layout/bank.py also draws farthest from the footer. Each transient keeps only the bank's own nets (the rail pieces, wake, vdd, the word line read, the bit lines and the cells' storage nodes) and the sources' currents, with a largest step of 25 ps, 161 time points a corner in all, whose split runs have a window of 0.2 ns. The bench prints its time points and seconds. The step was 4 ps until the pattern bench needed CI's time, and 10 ps until the log buffer did. Against 10 ps, 25 ps moved the wake time by -0.70% at tt 27 C (171.4 ps against 172.6 ps), -0.55% at ss -40 C (197.2 ps against 198.3 ps) and -0.37% at fs 125 C (294.5 ps against 295.6 ps), the split ratio by at most 0.1%, and took 68.5 to 72.8 s of bank session a corner against 76.1 to 87.8 s (hand runs of the bench on the rc netlists and headers of the two-core ``.ci/run`` at commit 7ad6701, six at once on six cores). ``signoff sim -j 4 signoff/wake_buffer.toml timing`` on the tree of commit e632c1c with the step at 10 ps moved every corner's wake time by -0.07% to -0.19% and its split ratio by -0.00% to +0.04% against the 4 ps runs of the two-core ``.ci/run`` at that commit, read the same bits, and took 50 to 55 s a corner on four otherwise idle cores against 76 to 88 s on CI's two, in 282 time points rather than 613.
 
 The bench also writes wake.json into its run folder: the wake gate voltage, the piece of vgnd that fell last (the one that sets wake_ns) and the piece that fell first, against time from wake's 50% point, from 50 ps before it until 100 ps after the last piece fell below 50 mV, with wake_ns and Vd. The transient's own points are kept, so the last piece crosses 50 mV at wake_ns, unless the window holds more than 400, when 400 evenly spaced points are interpolated.
 
@@ -374,7 +374,7 @@ signoff holds every row to the reduced rc netlist of the bank (Extraction, above
 
 The leakage ratio of the two corners that the row names is 9.606% at tt 27 C and 19.37% at ff 125 C. It reaches 60.9% at fs 125 C and 60.71% at ss 125 C, corners that the row does not name, where the sizing tool also predicted it. No bit was lost in sleep or in a read at any corner.
 
-Before the bank was signed off with its resistance, Magic's extraction with coupling capacitance alone gave the same rows within 5% but two (``make signoff`` at commit 0a37c78): the wake time at ss -40 C was 0.1308 ns against 0.1983 ns now, and the least read SNM 208.6 mV at sf 125 C against 199.4 mV. The rail's resistance lengthens the wake by about half at every corner, since the gated-ground device discharges the rail through its own contacts and the straps, and it lowers the read SNM, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2956 ns at fs 125 C (0.2958 ns in the runs that set it), sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, and the timing bench's step of 10 ps (Timing bench, above) has since moved it by under 0.2%.
+Before the bank was signed off with its resistance, Magic's extraction with coupling capacitance alone gave the same rows within 5% but two (``make signoff`` at commit 0a37c78): the wake time at ss -40 C was 0.1308 ns against 0.1983 ns now, and the least read SNM 208.6 mV at sf 125 C against 199.4 mV. The rail's resistance lengthens the wake by about half at every corner, since the gated-ground device discharges the rail through its own contacts and the straps, and it lowers the read SNM, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2956 ns at fs 125 C (0.2958 ns in the runs that set it), sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, and the timing bench's steps of 10 ps and then 25 ps (Timing bench, above) have since moved it by under 0.6%.
 
 The comparison below with the schematic bank was generated by ``make compare`` at commit 0a37c78, on the capacitance-only extraction, and was not run again on the rc bank.
 

@@ -24,9 +24,10 @@ SPLIT_START = 0.1e-9
 SPLIT_WINDOW = 0.2e-9
 SPLIT_VOLTS = 0.1
 STEP = 1e-12
-# a quarter of the fastest wake fall, about 40 ps at ff; against 4 ps it moved the wake by at most 0.19% and the
-# split ratio by 0.04% over the eleven corners, in 282 time points a corner rather than 613
-TMAX = 10e-12
+# the rail's fall and the split set the steps near their edges, and the largest step only the quiet stretch before the
+# read; against 10 ps it moved the wake by at most 0.7% and the split ratio by 0.1% at tt_27, ss_m40 and fs_125, in
+# 161 time points a corner rather than 282
+TMAX = 25e-12
 # the precharge holds a bit line through 1 kOhm: a sleeping bit line's femtoamperes through 1 mOhm would drop less
 # than the solver resolves, and the sleep point's currents would be noise
 SHUT_OHMS, OPEN_OHMS = 1e3, 1e12
