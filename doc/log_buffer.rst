@@ -34,11 +34,11 @@ Pins
 Summary
 -------
 
-The table holds every row that signoff measures on the log buffer, each at its worst corner, on the reduced rc netlist, from the sign-off run named in its first line (``make all`` and then ``signoff run signoff/log_buffer.toml`` on six cores, in a clone of commit 07c9672). ``make datasheet NAME=log_buffer RUN="..."`` writes it and every other generated table and plot below from that run's folder.
+The table holds every row that signoff measures on the log buffer, each at its worst corner, on the reduced rc netlist, from the sign-off run named in its first line (``make signoff`` on six cores, in a clone of commit 5a5b654, with the wake buffer's run beside it). ``make datasheet NAME=log_buffer RUN="..."`` writes it and every other generated table and plot below from that run's folder.
 
 .. include:: log_buffer_summary.rst
 
-The datasheet's guaranteed wake time is 1.3 times the slowest wake of the good bank over the eleven corners, 0.2778 ns at fs 125 C, so 0.3611 ns. The configuration's own row wake_guarantee holds it at every corner, and the behavioural model takes it as WAKE_NS.
+The datasheet's guaranteed wake time is 1.3 times the slowest wake of the good bank over the eleven corners, 0.2778 ns at fs 125 C in the first run of the bank (``signoff run signoff/log_buffer.toml`` at commit 07c9672, with the timing bench's step at 10 ps), so 0.3611 ns; the run of the summary gives 0.2767 ns. The configuration's own row wake_guarantee holds it at every corner, and the behavioural model takes it as WAKE_NS.
 
 .. image:: log_buffer_hold_butterfly.png
 
@@ -75,6 +75,8 @@ Views
 
 signoff/log_buffer.toml signs off the footer strip and the bank. Its rebuilt check holds the tt 27 C Liberty file to the one ``make`` writes, and ``make views`` writes the other ten outside CI, as for the wake buffer (doc/wake_buffer.rst, Liberty). ``make views-check`` holds every corner's leakage to the log buffer's static bench and the ss -40 C wake constraint to its timing bench, as for the wake buffer. signoff's models checks (``signoff run signoff/log_buffer_models.toml``, run once outside CI) passed the liberty check (66 of 66 items) and, as for the wake buffer, judged nothing in the logic check and found no delay table for the arcs check, so views:log_buffer stands on signoff/pending with a reason that starts with 'tool:'.
 
+The layout scripts, the schematic generator and the benches took the log buffer's sizing file as it was: none of them assumed 16 rows, 35 fingers or the wake buffer's names. What held only for the wake buffer was in the Makefile, which drew one set of devices from sizing/wake_buffer.json and built one bank's layouts, LEF, reduced netlist, Liberty and checks, and in the behavioural models' wake time, which both banks took from the wake buffer. Each bank now has its own devices in build/layout/BANK, its own layouts and views from the same rules, and its own WAKE_NS. tests/test_layout.py runs the layout scripts' own checks (a missing device, a size that Magic's generator would round, a pin that lands on no metal) for both banks, and tests/test_layout_digest.py holds the wake buffer's layout to a geometric digest of its GDS taken before the change, so the wake buffer is drawn exactly as before.
+
 The layout is 43.86 um by 40.305 um (1767.8 um2, signoff's log_buffer.area_um2). The footer strip is the wake buffer's width, 42.56 um by 3.185 um, and holds the 18 fingers and the diode.
 
 .. include:: log_buffer_liberty.rst
@@ -108,12 +110,12 @@ The wiring rule was taken from the wake buffer's footer and 2x2 cells, a rule pe
 
 .. include:: log_buffer_agreement.rst
 
-The worst agreements are at ss 125 C, for the wake buffer's reason (doc/wake_buffer.rst, Agreement with the sizing tool): Vd -24.5%, the wake time -24.8% and the leakage ratio +7.9%. Elsewhere Vd agrees within 3.1%, the wake time within 6.7% and the leakage ratio within 1.5%. On the schematic bank the tool's leakage ratio missed by -30.5% at ss -40 C and -45.8% at fs -40 C (``footer confirm``, doc/sizing.rst); on the extracted bank it agrees within 0.6% at both, because the drawn diffusions of the footer, which set the cold leakage, differ from the schematic's estimates.
+The worst agreements are at ss 125 C, for the wake buffer's reason (doc/wake_buffer.rst, Agreement with the sizing tool): Vd -24.5%, the wake time -24.2% and the leakage ratio +7.9%. Elsewhere Vd agrees within 3.1%, the wake time within 6.7% and the leakage ratio within 1.5%. On the schematic bank the tool's leakage ratio missed by -30.5% at ss -40 C and -45.8% at fs -40 C (``footer confirm``, doc/sizing.rst); on the extracted bank it agrees within 0.6% at both. The cause of the schematic misses was not found.
 
 Where the two banks differ
 --------------------------
 
-The log buffer has half the cells of the wake buffer on a footer of about half the width (18 fingers against 35), and its rail holds about half the capacitance. The table sets the two banks' worst figures side by side, from the runs named in their summaries (the wake buffer's from ``make signoff`` at commit 832e520).
+The log buffer has half the cells of the wake buffer on a footer of about half the width (18 fingers against 35), and its rail holds about half the capacitance. The table sets the two banks' worst figures side by side, from the runs named in their summaries (``make signoff`` at commit 5a5b654 for both).
 
 .. list-table::
    :header-rows: 1
@@ -140,12 +142,12 @@ The log buffer has half the cells of the wake buffer on a footer of about half t
      - 20.81% (ff_125)
    * - wake_time
      - at most 1 ns
-     - 0.1983 ns (ss_m40)
-     - 0.1868 ns (ss_m40)
+     - 0.1972 ns (ss_m40)
+     - 0.1849 ns (ss_m40)
    * - bitline_split
      - at most 1.1
-     - 1.023 (ss_m40)
-     - 1.039 (ss_m40)
+     - 1.023 (fs_m40)
+     - 1.04 (ss_m40)
    * - hold_snm_samples
      - at least 150 mV
      - 518.9 mV
@@ -161,12 +163,12 @@ The log buffer has half the cells of the wake buffer on a footer of about half t
 
 Four rows have less margin here than in the wake buffer.
 
-- The split ratio, 1.039 against 1.023. A read draws the same current from its row of 16 cells in both banks, and the rail's own capacitance takes that charge first. With half the capacitance on the rail, and a footer about half as wide to drain it, the log buffer's rail rises about twice as far during a split, which lowers every read current more. The tool predicted the same order before either bank was drawn (1.020 to 1.032 against 1.011 to 1.018, doc/sizing.rst).
+- The split ratio, 1.04 against 1.023. A read draws the same current from its row of 16 cells in both banks, and the rail's own capacitance takes that charge first. With half the capacitance on the rail, and a footer about half as wide to drain it, the log buffer's rail rises about twice as far during a split, which lowers every read current more. The tool predicted the same order before either bank was drawn (1.020 to 1.032 against 1.011 to 1.018, doc/sizing.rst).
 - The footer area, 8.326% against 4.163%. The footer strip is the same 42.56 um by 3.185 um in both banks (135.55 um2), since it is as wide as the array and holds its fingers in one row, while the array above it has half the rows.
 - The sleep leakage at ff 125 C, 20.81% against 19.37%. Half the cells leak half as much into the rail, so the diode must be weaker to hold the same Vd. No size that the tool tried was weak enough: the kit's least width at 0.15 um was too strong, and longer diodes at that width leak more, since the nfet_01v8 cards give the longer device the lower threshold. The tool chose 0.42 by 0.18 um, the nearest to the project's goal of 20%, and predicted 20.87% there; the extracted bank gives 20.81%, against the specification's limit of 50%.
 - The read SNM and the samples' hold SNM, 1.6 mV and 9.1 mV lower, within the spread of the corners and the samples.
 
-The wake time has more margin, 0.1868 ns against 0.1983 ns at ss -40 C. The footer is about half as wide for half the capacitance, with the same wiring per finger, so the time constants are close, and the log buffer has slightly more fingers for its cells (18 for 128 against 35 for 256). The tool gives the same order, 187.4 ps against 191.9 ps.
+The wake time has more margin, 0.1849 ns against 0.1972 ns at ss -40 C. The footer is about half as wide for half the capacitance, with the same wiring per finger, so the time constants are close, and the log buffer has slightly more fingers for its cells (18 for 128 against 35 for 256). The tool gives the same order, 187.4 ps against 191.9 ps.
 
 Faults
 ------
@@ -199,13 +201,13 @@ Every fault entry of the wake buffer runs on the log buffer too, each built from
      - not caught, a listed miss: the static bench stops on the layout checksum at every corner, as for the wake buffer
    * - quarter_width_footer_wake
      - spec:wake_time
-     - not caught, a listed miss: 0.5985 ns at ss -40 C against 1 ns
+     - not caught, a listed miss: 0.5974 ns at ss -40 C against 1 ns
    * - quarter_width_footer_bitline
      - spec:bitline_split
-     - not caught, a listed miss: 1.047 at fs -40 C against 1.1
+     - not caught, a listed miss: 1.048 at ss -40 C against 1.1
    * - quarter_width_footer_datasheet
      - spec:wake_guarantee
-     - caught: 0.8769 ns at fs 125 C against the guarantee of 0.3611 ns, and every corner misses it (the least 0.382 ns)
+     - caught: 0.8756 ns at fs 125 C against the guarantee of 0.3611 ns, and every corner misses it (the least 0.3812 ns)
    * - opened_diode_rail_hold
      - spec:hold_snm
      - run only with ``--release``, as for the wake buffer
