@@ -292,25 +292,17 @@ build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py 
 	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off
-# the unit tests, both sign-off runs and the tool's predictions share the cores, since the fault entries leave one
-# idle for long stretches; the checks read the runs once all have ended
-test: all
-	$(MAKE) -j3 unit signoff $(foreach bank,$(BANKS),build/predict/$(bank).json)
-	$(MAKE) views-check agreement-check
+test: all unit signoff views-check agreement-check
 
 # the tests run on every core that the machine gives this process, each test file on one worker, since a file's
 # fixtures are shared by its tests
 unit: setup
 	$(PYTHON) -m pytest -q -n $(shell nproc) --dist loadfile tests
 
-# the configurations run side by side, since a fault entry holds one core and the other would often idle; each
-# run's table is printed when both have ended
+# every configuration runs, even after one that fails; run side by side on two cores, the two configurations'
+# ngspice sessions slowed each other far beyond their share, so they run one after the other
 signoff: all
-	@pids=""; for config in $(CONFIGS); do name=$$(basename $$config .toml); \
-	  echo "signoff run $$config > build/signoff-$$name.out"; \
-	  signoff run $$config > build/signoff-$$name.out 2>&1 & pids="$$pids $$!"; done; \
-	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
-	for config in $(CONFIGS); do cat build/signoff-$$(basename $$config .toml).out; echo; done; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # 500 fixed-seed mismatch samples of the static bench at tt_27 on the extracted bank, outside CI
 SAMPLES := 500
