@@ -215,4 +215,4 @@ Every fault entry of the wake buffer runs on the log buffer too, each built from
 Cost
 ----
 
-In the run of the summary, on six cores, the log buffer's spec group took 265 s and its fault entries 273 s. Its benches took 238 s for the eleven static corners and 50 s for the 30 samples, 240 s for the eleven timing corners and 360 s for the two pattern corners, one bank load each. The wake buffer's corners take about 50 s, 105 s and 600 s in its two-core CI runs (doc/wake_buffer.rst, Cost), against the log buffer's 22 s, 22 s and 180 s here: the bank has half the cells and half the rows to write and read.
+In the two-core ``.ci/run`` on a fresh clone of commit 7e9b1cb, after the wake buffer's run, the log buffer's spec group took 393 s and its nine fault entries 417 s. Its benches took 191 s for the eleven static corners, 46 s for the 30 samples, 160 s for the eleven timing corners and 350 s for the two pattern corners, one bank load each, against the wake buffer's 532 s, 74 s, 501 s and 1161 s in the same run: the bank has half the cells and half the rows to write and read (doc/wake_buffer.rst, Cost).
