@@ -318,8 +318,8 @@ The tests compare each kind of prediction with a second simulation or a hand sol
      - eight fingers at ss -40 C in ngspice, each with 200 Ohm on its drain and 300 Ohm on its source, 0.5 pF at the footer and a ladder of 16 sections (50 Ohm and 1 pF in all) to the far end (tests/test_wiring_second_simulation.py)
      - 704.1 ps against 696.0 ps at the far end, within 10%
    * - wake time of the drawn bank with its wiring
-     - the reduced rc bank's timing bench at ss -40 C (a fixture from the sign-off run, tests/fixtures/wake_buffer_timing_ss_m40.json)
-     - 191.9 ps against 198.6 ps, within 10%; without the wiring 99.5 ps
+     - the reduced rc bank's timing bench at ss -40 C (the fixture tests/fixtures/wake_buffer_timing_ss_m40.json, from ``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit a796ae6)
+     - 191.9 ps against 197.2 ps (-2.7%), within 10%; without the wiring 99.5 ps
    * - the rail's capacitance, devices and wiring
      - the reduced rc bank at tt 27 C, its vgnd port driven from 0.3 to 0.4 V in 1 ns with the footer off, charge over swing
      - 1770 fF against 1937 fF (-8.6%), within 15%
