@@ -169,7 +169,53 @@ views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, w
 
 .. include:: wake_buffer_liberty.rst
 
-By hand, the wake pin's 35 gates of 1 um by 0.15 um at about 8.4 fF/um2 (4.1 nm of oxide) give 44 fF, and their overlap and fringe at about 0.25 fF/um on each side of each finger another 17 fF, 61 fF against the 64.75 fF measured at tt 27 C; wl[0]'s 32 access gates of 0.42 um by 0.15 um give 17 fF and 7 fF, 24 fF against 26.39 fF with its wiring. A run takes 63 to 71 s a corner (``make built-views`` at commit 3bbf1f8's tree with the Liberty writer added, four corners at a time). Its wake times come out 1.5% to 1.7% longer than the timing bench's at the three corners compared (175.5 ps against 172.6 ps at tt 27 C, 201.6 ps against 198.3 ps at ss -40 C, 299.9 ps against 295.6 ps at fs 125 C, the latter from ``signoff sim`` with the 10 ps step). The two decks differ: the Liberty run holds the bit lines at vdd with their sources, where the timing bench lets them float from a 1 kOhm precharge, and it has no word line rising in the wake's transient. The cause of the difference was not looked into further.
+By hand, the wake pin's 35 gates of 1 um by 0.15 um at about 8.4 fF/um2 (4.1 nm of oxide) give 44 fF, and their overlap and fringe at about 0.25 fF/um on each side of each finger another 17 fF, 61 fF against the 64.75 fF measured at tt 27 C; wl[0]'s 32 access gates of 0.42 um by 0.15 um give 17 fF and 7 fF, 24 fF against 26.39 fF with its wiring. A run takes 63 to 71 s a corner (``make built-views`` at commit 3bbf1f8's tree with the Liberty writer added, four corners at a time). Its wake times come out 1.5% to 1.7% longer than the timing bench's at the three corners compared (175.5 ps against 172.6 ps at tt 27 C, 201.6 ps against 198.3 ps at ss -40 C, 299.9 ps against 295.6 ps at fs 125 C, the latter from ``signoff sim`` with the 10 ps step). The two decks differ: the Liberty run holds the bit lines at vdd with their sources, where the timing bench lets them float from a 1 kOhm precharge, and it has no word line rising in the wake's transient. The difference comes from the bit lines alone.
+
+``footer liberty``, as ``make built-views`` calls it but with ``--corner ss_m40`` and an output and run folder of its own, and ``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` were each run once on the reduced rc bank at commit a796ae6. They gave wake times of 200.5 ps and 197.2 ps (+1.69%). Both decks were then copied, cut after the wake's transient and changed by hand, and each variant was run as the benches run ngspice (``ngspice -D ngbehavior=hsa -b -o deck.log -r deck.raw deck.sp`` with their one-thread .spiceinit). Each was measured as its own bench measures it, and the timing deck with its word line kept low up to the transient's end, as the Liberty writer measures it. The table gives the figures. The Liberty deck with its bit lines floating as the timing bench has them gives the timing bench's figure, and the timing deck with its bit lines held by their sources gives the Liberty run's. The word line's rise and the transient's length leave the wake unchanged to 0.0001 ps, and both decks take the same time points through the wake. Each bit line couples to the rail through 6.7 fF in the reduced netlist, 214 fF over the 32 bit lines. Floating, the bit lines fall by about 65 mV as the rail falls from 396 mV, which leaves less of that coupling's charge for the footer to remove than bit lines held at vdd do. Held through the 1 kOhm precharge for the whole transient, they sag by 16 mV and come back while the rail's tail settles, and the wake is the longest of the variants. Only ss -40 C was run. The other corners and the log buffer were not.
+
+.. list-table:: Wake time at ss -40 C of the two decks and their variants (commit a796ae6)
+   :header-rows: 1
+
+   * - deck
+     - bit lines in the wake
+     - word line 15
+     - transient
+     - wake time
+   * - Liberty run as written
+     - held by their sources
+     - low
+     - 1.325 ns
+     - 200.50 ps
+   * - Liberty, bit lines as the timing bench's
+     - floating (1 kOhm precharge opened to 1 TOhm, .ic at vdd)
+     - low
+     - 1.325 ns
+     - 197.17 ps
+   * - Liberty, bit lines through 1 kOhm
+     - held through 1 kOhm
+     - low
+     - 1.325 ns
+     - 201.13 ps
+   * - timing bench as written
+     - floating
+     - rises at 1.125 ns
+     - 1.63 ns
+     - 197.17 ps
+   * - timing bench, word line low
+     - floating
+     - low
+     - 1.63 ns
+     - 197.17 ps
+   * - timing bench, bit lines on their sources
+     - held by their sources
+     - rises at 1.125 ns
+     - 1.63 ns
+     - 200.50 ps
+   * - timing bench, sources, word line low, Liberty's length
+     - held by their sources
+     - low
+     - 1.325 ns
+     - 200.50 ps
 
 ``make views-check``, which CI runs after signoff, holds each corner's two leakage states to the static bench's sleep and active supply currents of the same signoff run within 10%, and the ss -40 C constraint to that corner's timing-bench wake_ns plus 10 ps within 5%. It fails when a corner's file is missing or the constraint sits on another pin, names another related pin or another edge (tests/test_liberty.py, with cases for swapped pins, the falling edge, a value twice as large and leakage states swapped). tests/test_liberty.py also reads every committed file with OpenSTA and Yosys, where no warning may appear, and one with OpenROAD after the kit's technology LEF and the bank's LEF (Magic's LEF writer leaves an obsolete NOWIREEXTENSIONATPIN statement in the LEF, on which OpenROAD warns; nothing else may). As second simulations on the 4x2 bank at tt 27 C, the measured wl capacitance is held within 25% to a capacitive divider (wl[0] driven through 50 fF, so its swing is about half the bench's), and the active leakage within 5% to a plain operating point of a deck of its own.
 
