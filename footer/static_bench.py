@@ -10,7 +10,7 @@ import time
 
 
 from . import bank as banks
-from . import cell_bench, cells, netlist, reduce, spice, write
+from . import cell_bench, cells, netlist, reduce, sleep_point, spice, write
 from .errors import FooterError
 
 FIGURES = ("hold_snm_mv", "read_snm_mv", "write_trip_mv", "leakage_ratio_pct", "drv_mv")
@@ -41,6 +41,8 @@ class Result:
     sample: bool = False
     # supply current in sleep and with wake high, word lines low and bit lines at vdd, in amperes
     supply: dict = dataclasses.field(default_factory=dict)
+    method: str = "operating point"
+    resolution: float | None = None
 
 
 def sampled(header):
@@ -161,16 +163,15 @@ def seeds(cell, high, named, vdd):
             for index, half in enumerate(cell.halves) for piece in cell.pieces(half)}
 
 
-def reduced(bank, stored, rail_source, name, settings, analysis, saved):
-    """A deck of the footer's own devices and one cell whose rail current flows to the footer through a sense
-    source, in the sleeping bank's levels, run once. rail_source is the element that sets the rest of the rail."""
-    cell, high = stored[0]
+def footer_lines(bank):
+    """The footer's own elements as deck lines, its ports on the bench's nodes and the rail on RAIL."""
+    nets = bank.cells[0].nets
     outside = {"wake": "0", "vss": "0", "vdd": cell_bench.SUPPLY, "vgnd": RAIL}
 
     def node(name):
         if name.lower() in netlist.GROUND:
             return "0"
-        root = cell.nets.root(name)
+        root = nets.root(name)
         if root in outside:
             return outside[root]
         line = banks.LINE_PORT.fullmatch(root)
@@ -178,20 +179,30 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
             return "0" if line[1] == "wl" else cell_bench.SUPPLY
         return name if name in bank.shared else f"f_{cells.safe(name)}"
 
-    footer = footer_elements(bank)
-    lines = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", rail_source, "* footer"]
-    lines += [element.text(f"{element.name[0]}f_{cells.safe(element.name)}", [node(one) for one in element.nodes])
-              for element in footer]
+    return [element.text(f"{element.name[0]}f_{cells.safe(element.name)}", [node(one) for one in element.nodes])
+            for element in footer_elements(bank)]
+
+
+def sensed(cell, prefix, sense):
+    """The cell's deck lines with its pull-down rail joined to RAIL through the sense source, and its naming."""
     # the rail joins the sense source with no tie: a femtoampere through the bench's 1 mOhm ties is below the
     # solver's resolution
     driven = cell_bench.levels(cell.driven(), rail=SENSE)
     rails = [net for net, driver in driven.items() if driver == SENSE]
-    rendered, named = cells.render(cell, "c", {net: driver for net, driver in driven.items() if driver != SENSE})
-    lines += [f"* cell {cell.name}", *rendered, *(f"{MIRROR}{index} {named(cell.ports[net])} {RAIL} 0"
-                                                  for index, net in enumerate(rails)), analysis]
-    outputs = [named(cell.output(half)) for half in cell.halves]
     if len(rails) != 1:
-        raise StaticError(f"cell {cell.name} has {len(rails)} pull-down rails, where the retention deck takes one")
+        raise StaticError(f"cell {cell.name} has {len(rails)} pull-down rails, where the reduced decks take one")
+    rendered, named = cells.render(cell, prefix, {net: driver for net, driver in driven.items() if driver != SENSE})
+    return [*rendered, f"{sense} {named(cell.ports[rails[0]])} {RAIL} 0"], named
+
+
+def reduced(bank, stored, rail_source, name, settings, analysis, saved):
+    """A deck of the footer's own devices and one cell whose rail current flows to the footer through a sense
+    source, in the sleeping bank's levels, run once. rail_source is the element that sets the rest of the rail."""
+    cell, high = stored[0]
+    lines = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", rail_source, "* footer", *footer_lines(bank)]
+    rendered, named = sensed(cell, "c", f"{MIRROR}0")
+    lines += [f"* cell {cell.name}", *rendered, analysis]
+    outputs = [named(cell.output(half)) for half in cell.halves]
     seeded = seeds(cell, high, named, settings.vdd)
     lines.append(".save " + " ".join(dict.fromkeys([*(f"v({one})" for one in [cell_bench.SUPPLY, RAIL, *outputs, *seeded]),
                                                     *saved])))
@@ -202,6 +213,36 @@ def reduced(bank, stored, rail_source, name, settings, analysis, saved):
     if abs(supply[0] - settings.vdd) > 1e-6:
         raise StaticError(f"the header sets vdd to {supply[0]:g} V, but the bench runs at {settings.vdd:g} V")
     return run, [run.voltage(one) for one in outputs], high
+
+
+def kinds(stored):
+    """[(cell, high half, count)]: one cell for each shape and stored side, with the count of the bank's cells that
+    it stands for."""
+    found = {}
+    for cell, high in stored:
+        found.setdefault((shape(cell), high), []).append(cell)
+    return [(members[0], high, len(members)) for (_, high), members in found.items()]
+
+
+def pinned(bank, stored, vdd):
+    """The reduced deck of the rail-current search: the footer's own devices and one cell of each kind, whose rail
+    current a mirror repeats for the bank's other cells of that kind, with the rail pinned by a source. Cells do
+    not load each other while the rail, the supply and the lines are held, so at DC the deck carries the bank's
+    rail current but for its wiring's drop."""
+    lines = [f"vvdd {cell_bench.SUPPLY} 0 {{vdd}}", f"{sleep_point.PIN} {RAIL} 0 0", "* footer", *footer_lines(bank)]
+    found, nodesets, known = [], {}, {RAIL, cell_bench.SUPPLY}
+    for index, (cell, high, count) in enumerate(kinds(stored)):
+        sense = f"{MIRROR}{index}"
+        rendered, named = sensed(cell, f"c{index}", sense)
+        lines += [f"* cell {cell.name} and {count - 1} more of its kind", *rendered]
+        if count > 1:
+            lines.append(f"f{index} 0 {RAIL} {sense} {count - 1}")
+        nodesets.update(seeds(cell, high, named, vdd))
+        known |= rendered_nodes(cell, named)
+        found.append(sleep_point.Kind(cell.name, high, [named(cell.output(half)) for half in cell.halves], sense,
+                                      count))
+    footer_terminals = sum(1 for line in footer_lines(bank) if f" {RAIL} " in f" {line} ")
+    return sleep_point.Pinned(lines, nodesets, known, found, RAIL, footer_terminals)
 
 
 def retention(bank, stored, settings, vd):
@@ -269,8 +310,15 @@ def session(bank, stored, settings, sample):
                           control=[*control, "quit"], outputs=outputs, seed=settings.seed,
                           abstol=spice.LEAKAGE_ABSTOL)
     elapsed = time.monotonic() - started
-    sleep = banks.sleep_result(bank, stored, runs, settings.vdd, elapsed)
-    return sleep, {row: runs[name] for row, name in reads.items()}
+    reads = {row: runs[name] for row, name in reads.items()}
+    try:
+        return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None
+    except banks.GminError as error:
+        tied = banks.current(runs["tied.raw"], bank)
+        sleep, found = sleep_point.sleep(pinned(bank, stored, settings.vdd), settings.header, settings.vdd,
+                                         settings.folder / "sleep_point", tied, str(error), seed=settings.seed,
+                                         name=bank.name)
+        return sleep, reads, found
 
 
 def sample_hold(bank, stored, settings, notes, seconds):
@@ -366,10 +414,18 @@ def measure(settings, bench_path):
     if sample:
         return sample_hold(bank, stored, settings, notes, seconds)
 
-    sleep, reads = session(bank, stored, settings, sample)
+    mark = time.monotonic()
+    sleep, reads, search = session(bank, stored, settings, sample)
     active = reads.pop("active")
     supply = {"sleep": sleep.supply, "active": banks.current(active, bank)}
-    seconds["bank"] = sleep.elapsed
+    seconds["bank"] = time.monotonic() - mark - (sleep.elapsed if search else 0.0)
+    method, resolution = "operating point", None
+    if search:
+        seconds["sleep_point"] = sleep.elapsed
+        method = "rail current"
+        notes += describe(search)
+        if search.step:
+            resolution = search.step.resolution
     if sleep.lost:
         notes.append(f"{sleep.lost} of {len(stored)} cells lost their bit in sleep (Vd {sleep.vd:.4g} V on {sleep.rail})")
 
@@ -432,7 +488,24 @@ def measure(settings, bench_path):
             notes.append(f"retention: the mirror stands for {gain:.1f} cells beside the one simulated, against "
                          f"{len(bank.cells) - 1} in the bank")
     seconds["retention"] = time.monotonic() - mark
-    return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, supply=supply)
+    return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, supply=supply, method=method,
+                  resolution=resolution)
+
+
+def describe(found):
+    """Notes on a sleep point taken from the rail's current."""
+    lines = []
+    if found.at_supply:
+        lines.append(f"sleep point: rail current, positive beyond its resolution at every accepted step, so the rail "
+                     f"rises to vdd ({found.volts:.4g} V)")
+    else:
+        step = found.step
+        lines.append(f"sleep point: rail current, Vd {found.volts:.4f} V, extrapolated current {step.zero:.4g} A, "
+                     f"resolution {step.resolution:.3g} A, check at a hundredth of gmin {found.check:.4g} A")
+    for step in found.rejected:
+        lines.append(f"sleep point: step at {step.volts:.4f} V rejected, since cells {', '.join(step.left)} left "
+                     "their stored branch")
+    return lines
 
 
 def report(figures, names=FIGURES):

@@ -1,0 +1,182 @@
+import re
+
+import numpy as np
+import pytest
+
+from footer import bank as banks
+from footer import sleep_point, spice, static_bench
+from footer.sleep_point import SleepPointError, Step
+
+from conftest import CASES, write_testbench
+from test_static_bench import PORTS, corner_header, run
+
+
+def step(volts, zero, resolution=1e-15, left=()):
+    """A step whose extrapolated current is zero and whose resolution is about resolution."""
+    # no gmin term, so the resolution is the supply's share alone
+    return Step(volts, zero, zero, resolution / sleep_point.RELTOL, 0.0, list(left))
+
+
+# extrapolation
+
+def test_extrapolation_of_a_current_linear_in_gmin():
+    zero, slope, gmin = 2.5e-15, -4e3, 1e-18
+    assert sleep_point.extrapolate(zero + slope * gmin, zero + slope * gmin / 10) == pytest.approx(zero)
+
+
+def test_resolution_holds_the_gmin_term_and_the_supply_share():
+    one = Step(0.5, 1.9e-15, 1.0e-15, 2e-12, 3e-18)
+    assert one.zero == pytest.approx(0.9e-15)
+    assert one.resolution == pytest.approx(0.1e-15 + 2e-15 + 3e-18)
+
+
+# the search
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_positive_then_negative_closes_on_the_positive_step(order):
+    steps = [step(0.5, 3e-15), step(0.6, -3e-15)][::order]
+    low, high, rejected = sleep_point.bracket(steps)
+    assert (low.volts, high.volts, rejected) == (0.5, 0.6, [])
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_negative_then_positive_rises_to_the_supply(order):
+    steps = [step(0.5, -3e-15), step(0.6, 3e-15)][::order]
+    low, high, _ = sleep_point.bracket(steps)
+    assert low.volts == 0.6 and high is None
+    found = sleep_point.settle(steps, 1.8)
+    assert found.at_supply and found.volts == 1.8
+
+
+def test_the_highest_positive_step_wins():
+    steps = [step(0.3, 5e-15), step(0.4, -2e-15), step(0.5, 2e-15), step(0.6, -1e-15)]
+    low, high, _ = sleep_point.bracket(steps)
+    assert (low.volts, high.volts) == (0.5, 0.6)
+
+
+@pytest.mark.parametrize("scale, kept", [(1.001, 0.6), (0.999, 0.5)], ids=["just above", "just below"])
+def test_a_current_against_its_resolution(scale, kept):
+    steps = [step(0.5, 4e-15), step(0.6, scale * 1e-15), step(0.7, -4e-15)]
+    low, _, _ = sleep_point.bracket(steps)
+    assert low.volts == kept
+
+
+def test_a_step_off_its_branch_is_rejected_and_named():
+    steps = [step(0.5, 4e-15), step(0.6, 9e-15, left=["xr1c1"]), step(0.7, -4e-15)]
+    low, high, rejected = sleep_point.bracket(steps)
+    assert (low.volts, high.volts) == (0.5, 0.7)
+    assert [one.volts for one in rejected] == [0.6] and rejected[0].left == ["xr1c1"]
+    notes = static_bench.describe(sleep_point.Found(0.5, low, steps, rejected, check=4e-15))
+    assert any("0.6000 V rejected" in note and "xr1c1" in note for note in notes)
+
+
+@pytest.mark.parametrize("value", [float("nan"), None, "1e-15"], ids=["nan", "missing", "text"])
+def test_a_missing_or_garbled_current_fails(value):
+    steps = [step(0.5, 4e-15), Step(0.6, value, 1e-15, 1e-12)]
+    with pytest.raises(SleepPointError, match="no usable first"):
+        sleep_point.bracket(steps)
+
+
+def test_no_positive_step_fails():
+    with pytest.raises(SleepPointError, match="not positive beyond its resolution at any accepted step"):
+        sleep_point.bracket([step(0.0, -1e-15), step(0.1, -2e-15)])
+
+
+def test_no_step_fails():
+    with pytest.raises(SleepPointError, match="no pinned step"):
+        sleep_point.bracket([])
+
+
+@pytest.mark.parametrize("high, closed", [(0.501, True), (0.5011, False)], ids=["at 1 mV", "past 1 mV"])
+def test_the_search_closes_to_a_millivolt(high, closed):
+    steps = [step(0.5, 4e-15), step(high, -4e-15)]
+    if closed:
+        assert sleep_point.settle(steps, 1.8).volts == 0.5
+    else:
+        with pytest.raises(SleepPointError, match="wider apart than 1 mV"):
+            sleep_point.settle(steps, 1.8)
+
+
+def test_a_rejected_step_above_still_closes_the_search():
+    steps = [step(0.5, 4e-15), step(0.501, 4e-15, left=["xr0c0"]), step(0.502, -4e-15)]
+    found = sleep_point.settle(steps, 1.8)
+    assert found.volts == 0.5 and [one.volts for one in found.rejected] == [0.501]
+
+
+@pytest.mark.parametrize("rail, left", [(1.3, []), (0.8, ["a"])], ids=["held", "left"])
+def test_a_kind_leaves_its_branch_at_half_what_the_rail_leaves_it(rail, left):
+    # 0.3 V apart holds with 0.5 V across the cell and not with 1.0 V; both count as lost by half the supply
+    kind = sleep_point.Kind("a", 0, ["q", "qb"], "vsense0", 3)
+    levels = {"q": rail + 0.3, "qb": rail}
+    assert sleep_point.states([kind], levels, rail, 1.8) == (left, 3)
+
+
+# the small banks in ngspice
+
+def search(tmp_path, corner, case, model):
+    header, vdd = corner_header(corner, tmp_path)
+    bank = banks.load([case], write_testbench(tmp_path, model, PORTS))
+    deck = static_bench.pinned(bank, banks.checkerboard(bank), vdd)
+    return bank, sleep_point.search(deck, header, vdd, tmp_path / "search"), deck, header, vdd
+
+
+def test_one_cell_of_each_kind_stands_for_the_bank(tmp_path):
+    bank = banks.load([CASES / "bank_4x2.spice"], write_testbench(tmp_path, "bank_4x2", PORTS))
+    deck = static_bench.pinned(bank, banks.checkerboard(bank), 1.8)
+    assert sorted((kind.high, kind.count) for kind in deck.kinds) == [(0, 4), (1, 4)]
+    assert sum(line.startswith("f") and line.split()[-1] == "3" for line in deck.lines) == 2
+
+
+def test_operating_point_and_rail_current_agree_on_the_good_bank(tmp_path):
+    bank, found, _, header, vdd = search(tmp_path, "tt_27", CASES / "bank_4x2.spice", "bank_4x2")
+    sleep = banks.sleep([CASES / "bank_4x2.spice"], bank.bench.path, header, vdd, tmp_path / "op")
+    # only a rail within a few steps of vdd leaves the cells too little to hold their order
+    assert found.step.lost == 0 and all(step.volts > 1.5 for step in found.rejected)
+    assert found.volts == pytest.approx(sleep.vd, abs=1e-3)
+
+
+def test_the_extrapolation_against_a_hundredth_of_gmin(tmp_path):
+    # the search solves its kept rail a third time, at a hundredth of gmin, and fails beyond the resolution
+    _, found, _, _, _ = search(tmp_path, "tt_m40", CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode")
+    assert abs(found.check - found.step.zero) <= found.step.resolution
+    assert found.step.positive and abs(found.step.zero) < 1e-13
+
+
+def pinned_sweep(tmp_path, header, vdd):
+    """Rail voltage where the pinned rail's current changes sign, from a plain DC sweep of a deck of its own."""
+    nodesets = [f".nodeset v(xbank.xr{row}c{column}.{side})={vdd if (row + column + (side == 'qb')) % 2 else 0}"
+                for row in range(4) for column in range(2) for side in ("q", "qb")]
+    lines = [f'.include "{CASES / "bank_4x2_no_diode.spice"}"', ".option gmin=1e-20 abstol=1e-18",
+             "xbank wl0 wl1 wl2 wl3 bl0 bl1 blb0 blb1 wake vgnd vdd 0 bank_4x2_no_diode",
+             *(f"vwl{row} wl{row} 0 0" for row in range(4)),
+             *(f"v{line}{column} {line}{column} 0 {{vdd}}" for line in ("bl", "blb") for column in range(2)),
+             "vwake wake 0 0", "vvdd vdd 0 {vdd}", "vpin vgnd 0 0", *nodesets,
+             f".dc vpin 0 {vdd} 0.005"]
+    run = spice.simulate(tmp_path / "sweep", "sweep", "pinned rail sweep", header, lines)
+    volts, current = run.vectors["v(v-sweep)"], run.vectors["i(vpin)"]
+    index = np.flatnonzero(current <= 0)[0]
+    return float(np.interp(0.0, [current[index], current[index - 1]], [volts[index], volts[index - 1]]))
+
+
+def test_the_sleep_point_against_a_plain_sweep_at_tt_27(tmp_path):
+    _, found, _, header, vdd = search(tmp_path, "tt_27", CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode")
+    crossing = pinned_sweep(tmp_path, header, vdd)
+    assert found.volts == pytest.approx(crossing, rel=0.1)
+
+
+def test_a_cold_bank_whose_operating_point_fails_its_gmin_check(tmp_path, capsys, monkeypatch):
+    # the small bank settles, so the gmin check on its Vd is made to fail as it does on the cut-diode 16x16 bank
+    checked = banks.settled
+
+    def unsettled(quantity, *args, **kwargs):
+        if quantity == "Vd":
+            raise banks.GminError("Vd moves from 0.48 V to 0.52 V as gmin falls")
+        return checked(quantity, *args, **kwargs)
+    monkeypatch.setattr(banks, "settled", unsettled)
+    header, vdd = corner_header("tt_m40", tmp_path)
+    assert run(tmp_path, header, vdd, CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode") == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["hold_snm_mv"]) > 150 and "leakage_ratio_pct" not in figures
+    assert re.search(r"sleep point: rail current, Vd 0\.4\d+ V", err) and "no leakage ratio is printed" in err
+    assert "1 bank load" in err and "sleep_point" in err
