@@ -161,6 +161,16 @@ def main(argv=None):
     summed.add_argument("--config", required=True, help="the configuration that the run took")
     summed.add_argument("--run", required=True, help="the command and commit of the run, for the table's note")
 
+    crossed = commands.add_parser("crossings", help="every figure of a block at each crossing of the specification's "
+                                  "ranges, with its limit and margin")
+    crossed.add_argument("folders", nargs="+", help="run folders of signoff sim, each holding spec/values.csv")
+    crossed.add_argument("--config", required=True, help="the configuration or limits file that holds the rows")
+    crossed.add_argument("--cell", required=True, help="the block, as the rows name it in cell")
+    crossed.add_argument("--run", required=True, help="the commands and commit that made the runs, for the table's note")
+    crossed.add_argument("--below", type=float, default=20.0, help="list the figures with less margin than this, in "
+                         "percent of the limit (default 20)")
+    crossed.add_argument("--output", help="reStructuredText file to write (default the standard output)")
+
     # these two parse their own options
     commands.add_parser("leakage-terms", help="the leakage terms that the kit's models carry for a bank's devices",
                         add_help=False)
@@ -202,6 +212,15 @@ def main(argv=None):
             return 0
         if args.command == "reduce":
             return _reduce(args)
+        if args.command == "crossings":
+            from . import crossings
+
+            text = crossings.write(args.config, args.cell, args.folders, args.run, args.below)
+            if args.output:
+                Path(args.output).write_text(text)
+            else:
+                sys.stdout.write(text)
+            return 0
         if args.command == "summary":
             from . import summary
 

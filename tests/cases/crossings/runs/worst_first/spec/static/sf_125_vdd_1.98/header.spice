@@ -1,0 +1,3 @@
+* sf_125 vdd=1.98
+.temp 27
+.param vdd=1.8
