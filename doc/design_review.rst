@@ -1,7 +1,7 @@
 Design review
 =============
 
-The findings DR1 to DR10 come from "Design review of the plan", which worked them out by hand calculation and short schematic-level ngspice runs with the kit's combined models, before any design work. SR1 comes from a later reading of the plan and the specification, in which nothing was simulated, and was checked here with the run given below. TR1 to TR5 come from the third review, which read the plan's changes after the bank layout (the reduced rc netlist, the datasheet's wake row, the second form of the opened diode, the views and the pattern bench's sleeps) with the measured figures of the capacitance-only bank and of one rc run, and simulated nothing. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
+The findings DR1 to DR10 come from "Design review of the plan", which worked them out by hand calculation and short schematic-level ngspice runs with the kit's combined models, before any design work. SR1 comes from a later reading of the plan and the specification, in which nothing was simulated, and was checked here with the run given below. TR1 to TR5 come from the third review, which read the plan's changes after the bank layout (the reduced rc netlist, the datasheet's wake row, the second form of the opened diode, the views and the pattern bench's sleeps) with the measured figures of the capacitance-only bank and of one rc run, and simulated nothing. FR1 to FR5 come from the fourth review, which read the plan's changes after both banks landed (the sleep point from the rail's current, row-decoder control, the 3.3 V variant, the SG13G2 port and the budget for five configurations) with short ngspice runs of its own on single devices and schematic banks, and extracted nothing. Each row gives the failing case, its severity, the fix (or the reason for none) and the test or run that covers it. Where the part that covers a finding is not built yet, the row names that part, and its item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,31 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - medium
      - The Verilog makes that word unknown, the Liberty adds a non-sequential setup of the word line on wake's falling edge, and the datasheet states the rule.
      - views/wake_buffer.v makes the row's word x, with a message, when its word line is still high as wake falls, and tests/test_verilog.py breaks the rule by 1 ps, where the word must be lost, and keeps it by 1 ps, where it must not (doc/wake_buffer.rst, Behavioural model). The Liberty's non_seq_setup_falling of the word lines on wake states the rule (doc/wake_buffer.rst, Liberty).
+   * - FR1
+     - The decoder stays powered in sleep and holds every word line low, so its off pfets add to the bank's leakage. The specification's 50% row leaves the decoder at most G - 2S (0.75 nA at tt 27 C and 286 nA at ff 125 C on the schematic bank), and an eight-stage chain with ordinary 0.84 um pull-ups alone leaks 0.96 nA and 586 nA, 55% and 65% on the row.
+     - high
+     - Every pfet that is off in sleep with vdd across it is pfet_01v8_hvt at a length that the tool sets, and the tool holds the sum of the decoder's off currents under G - 2S and the stretch goal of 25% before layout.
+     - Not built yet: the decoded wake buffer (signoff/pending, later:decoder_control). Its sizing and schematic benches will carry the tool's summed off current against an operating point of the decoder alone at tt 27 C, and against the extracted decoder at tt 27 C and ff 125 C.
+   * - FR2
+     - The bracket of two gmin values misses the real sleep point of a rail that no diode holds. The current that gmin adds is linear in it, so the crossing moves one way as gmin falls and the gmin-free point lies outside the bracket. At -40 C the deciding currents are femtoamperes, and an operating point can leave the stored branch.
+     - high
+     - Where the operating point fails its gmin check, the static bench finds the sleep point from the rail's net current with the rail pinned by a source, each step solved at gmin and at a tenth of it and extrapolated to gmin = 0, the highest rail at which that current is still positive beyond its resolution, stepped by count and then in 1 mV steps, a step off the stored branch set aside, and the extrapolation checked by a third solve at a hundredth of gmin (doc/wake_buffer.rst, Static bench).
+     - tests/test_sleep_point.py: the search on currents of both signs in both orders, just above and below the resolution, off the stored branch and missing or garbled; the good 4x2 bank at tt 27 C, where the operating point gives 260.2 mV and the rail current 260 mV; the cut-diode 4x2 bank at tt -40 C, whose extrapolated current of 2.497 fA at its sleep point agrees with 2.495 fA at a hundredth of gmin within the resolution of 0.032 fA; the same bank at tt 27 C against a plain DC sweep of its pinned rail (787 mV against 787.7 mV); and the static bench on the cut-diode 4x2 bank at tt -40 C with its gmin check failing, which prints a sleep point and a hold figure (``pytest tests/test_sleep_point.py`` at commit 8bfdf12's tree with the change). The entry opened_diode_rail_hold of both banks runs in CI (doc/wake_buffer.rst, Faults).
+   * - FR3
+     - ngspice's gmin does not reach the SG13G2 models, which are PSP through OSDI and put a fixed 1e-15 S from drain to source in every device, so a gmin check there detects nothing.
+     - high
+     - On PSP the check varies a conductance that the models see (rshunt or a shunt on the rail) at two values, and the bench prints the fixed conductance's current on the rail beside the diode current.
+     - Not built yet: the SG13G2 port (signoff/pending, later:ihp_sg13g2). Its static bench at ss -40 C will print both currents, and a shunt that doubles the rail's leakage must move the check.
+   * - FR4
+     - About 70 full-bank loads a configuration at 8.2 s and 938 MB each take about 570 core-seconds before any solve, so the budget for five configurations has no floor, and the two banks already fill CI's hour on two cores.
+     - high
+     - The budget gives each configuration's floor of loads and builds, the CI-time repair cuts loads and solves first, and each later block's fault entries are costed before they are written.
+     - CI prints each bench's loads and seconds after signoff run (``python3 -m footer runs``). The cut itself is the CI-time repair, which has not landed; the rail-current search adds no bank load, since it runs on a reduced deck of the footer and one cell of each kind.
+   * - FR5
+     - A wildcard pending row for the decoder's faults would hide a fault that was caught at first and missed later, and CI would end OPEN instead of FAIL.
+     - high
+     - Three named rows, no_interlock_delay, wake_falls_with_en and address_bit_stuck, each removed once its entry is caught.
+     - The locked pending list holds the three named rows. signoff/pending takes them up when the decoded wake buffer's configuration lands, and until then its row later:decoder_control stands for the whole block.
 
 Load time of the bank
 ---------------------

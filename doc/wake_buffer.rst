@@ -327,7 +327,7 @@ Static bench
    * - sleep point
      - The bank stores a checkerboard (a 1 on bl where row plus column is odd), word lines low, bit lines at vdd. wake is swept from vdd to 0 in four steps, with a nodeset on every storage node, at gmin 1e-18 S and abstol 1e-18 A. Vd is the highest piece of vgnd. A cell with less than vdd/2 between its nodes, or with them the wrong way round, has lost its bit. The lost bits are counted and printed.
    * - gmin check
-     - The sleep point is solved again at gmin 1e-19 S. Vd and the sleep current must move by less than 1% (Vd may also move by up to 1 uV, the solver's voltage tolerance, which matters only for a rail near 0 V), or the bench stops with both values.
+     - The sleep point is solved again at gmin 1e-19 S. The sleep current must move by less than 1%, or the leakage ratio is not printed. Vd must move by less than 1% (or by up to 1 uV, the solver's voltage tolerance, which matters only for a rail near 0 V), or the sleep point is taken from the rail's net current instead (below).
    * - hold_snm_mv
      - Loop-cut half cells of one cell of each group whose devices and storage-net wiring agree, rail at Vd, word line low, bit lines at vdd, swept in 1 mV steps. The smaller lobe of the largest square, least over the cells, and 0 when the bank lost a bit.
    * - read_snm_mv
@@ -338,6 +338,36 @@ Static bench
      - Current from vdd and the 32 bit-line sources in sleep over the same current with rtie closed, from the same session.
    * - drv_mv
      - A reduced deck of the footer's own devices and one cell, whose rail current a current-controlled source repeats for the rest of the bank. The source's gain is set so that the footer carries at Vd the current that it carries in the bank. vdd then falls from its corner value in 10 mV steps with the bit lines on vdd, and drv is the lowest vdd before the cell first counts as lost.
+
+Sleep point from the rail's current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A rail that no diode holds has no sleep point that an operating point can find at the cold corners. With the diode's drain cut from the rail, only the gated-ground device's off current balances the cells' leakage, and at -40 C the currents that decide the balance are femtoamperes, of the order of the solver's own residue. The operating point then wanders with gmin and can leave the stored branch. Where Vd fails its gmin check, the bench therefore finds the sleep point from the rail's net current, and it prints the method, Vd and the current's resolution.
+
+The search runs on a reduced deck of the footer's own devices and one cell of each kind, a kind being the cells whose devices and storage-net wiring agree, as for the hold margin, and that store the same side. A current-controlled source repeats each simulated cell's rail current for the other cells of its kind, and the rail is pinned by a source, vpin. With the rail, the supply and the lines all held, the cells do not load one another, so at DC the deck carries the bank's rail current but for the drop across the rail's wiring. A sweep of its rail takes seconds, where a sweep of the whole cut-diode wake buffer at tt -40 C was still running after the bench's 900 s guard. The current in vpin is the rail's net current, positive where the cells would charge a free rail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - step
+     - method
+   * - solves
+     - At each pinned voltage the pin current is solved at gmin g = 1e-18 S and at g/10, with abstol 1e-18 A, a thousandth of the least resolution seen. The current that gmin adds is linear in it, so the current at gmin = 0 is I0 = I(g/10) - (I(g) - I(g/10))/9.
+   * - resolution
+     - The gmin term |I(g/10) - I0|, plus ngspice's reltol of 1e-3 times the current that the cells deliver into the rail, of which the net current is a small difference, plus abstol for every device terminal on the rail.
+   * - branch
+     - A step at which any solve leaves a cell's high node less than half of what the rail leaves the cell above its low node has left the stored branch. It is set aside and named.
+   * - search
+     - 36 steps from 0 V to a step short of vdd, in two DC sweeps (g and g/10), each from the checkerboard's nodesets. The sleep point is the highest accepted step at which I0 is still positive by more than its resolution. The bracket from it to the next accepted step is then swept again in 1 mV steps at g, g/10 and g/100, and the highest accepted positive step of all is Vd. A rail whose current stays positive above every accepted step rises to vdd, where every bit is lost.
+   * - check
+     - At Vd the solve at g/100 must agree with I0 within the resolution, or the bench stops.
+   * - figures
+     - The hold SNM is taken at Vd, and is 0 with the count of lost bits where the cells are lost by the bench's rule (less than vdd/2 between their nodes), as for an operating point. No leakage ratio is printed, since no sleep current was settled.
+
+The second stage steps in 1 mV rather than halving the bracket. At the cold corners of the cut-diode bank many single solves leave the stored branch, and a bisection that ngspice's control language steers can neither see that nor go back, while a sweep is judged point by point and costs seconds on the reduced deck.
+
+tests/test_sleep_point.py holds the search. On the good 4x2 bank at tt 27 C the operating point gives Vd 260.2 mV and the rail current 260 mV, and on the 4x2 bank without its diode at tt 27 C the rail current gives 787 mV against 787.7 mV from a plain DC sweep of the whole bank with its rail pinned. At tt -40 C the same bank's extrapolated current at its sleep point, 2.497 fA, agrees with 2.495 fA at a hundredth of gmin, within the resolution of 0.032 fA. The static bench on that bank with its gmin check made to fail prints a sleep point and a hold figure (``pytest tests/test_sleep_point.py`` at commit 44f6aff).
 
 A butterfly can have five crossings, with a third stable point near q = qb between the two data lobes. The margin is then taken from the two lobes that guard the stored states, and the bench prints a note that names the cell. tests/cases/butterfly_third_point.csv holds such a case (the cell with its pull-downs at the access width, sf 125 C, read, models from libs.tech/ngspice).
 

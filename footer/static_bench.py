@@ -312,13 +312,13 @@ def session(bank, stored, settings, sample):
     elapsed = time.monotonic() - started
     reads = {row: runs[name] for row, name in reads.items()}
     try:
-        return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None
+        return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None, elapsed
     except banks.GminError as error:
         tied = banks.current(runs["tied.raw"], bank)
         sleep, found = sleep_point.sleep(pinned(bank, stored, settings.vdd), settings.header, settings.vdd,
                                          settings.folder / "sleep_point", tied, str(error), seed=settings.seed,
                                          name=bank.name)
-        return sleep, reads, found
+        return sleep, reads, found, elapsed
 
 
 def sample_hold(bank, stored, settings, notes, seconds):
@@ -414,11 +414,9 @@ def measure(settings, bench_path):
     if sample:
         return sample_hold(bank, stored, settings, notes, seconds)
 
-    mark = time.monotonic()
-    sleep, reads, search = session(bank, stored, settings, sample)
+    sleep, reads, search, seconds["bank"] = session(bank, stored, settings, sample)
     active = reads.pop("active")
     supply = {"sleep": sleep.supply, "active": banks.current(active, bank)}
-    seconds["bank"] = time.monotonic() - mark - (sleep.elapsed if search else 0.0)
     method, resolution = "operating point", None
     if search:
         seconds["sleep_point"] = sleep.elapsed
@@ -442,6 +440,9 @@ def measure(settings, bench_path):
                 notes.append(f"cell {cell.name} has a third stable point in its {mode} butterfly; the margin is that "
                              "of the two lobes around the stored states")
     hold = 0.0 if sleep.lost else least(margins, 0)
+    if sleep.lost:
+        notes.append(f"the hold butterfly at Vd gives {least(margins, 0) * 1e3:.4g} mV, but the lost bits set "
+                     "hold_snm_mv to 0")
     figures = {"hold_snm_mv": hold * 1e3}
     seconds["snm"] = time.monotonic() - mark
 

@@ -1,4 +1,5 @@
 import json
+import re
 import types
 
 import numpy as np
@@ -163,6 +164,7 @@ def test_a_bank_that_loses_its_data_gives_zero(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "hold_snm_mv = 0\n" in out
     assert "8 of 8 cells lost their bit in sleep" in err
+    assert re.search(r"the hold butterfly at Vd gives [\d.]+ mV, but the lost bits set hold_snm_mv to 0", err)
 
 
 def test_a_bank_without_a_footer_fails(tmp_path):

@@ -45,7 +45,9 @@ After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/stat
 
 ## Sign-off
 
-The project needs the command `signoff`, installed on the machine, for sign-off. It runs the kit's DRC and LVS, extracts the layouts and runs the project's benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. The crossings of the specification's ranges (slow transistors on the high supply, fast ones on the low supply, the skewed corners on the high supply, and the passive corners against the transistors) were run once outside CI with `signoff sim`. doc/crossings.rst gives every figure there, and `python3 -m footer crossings` writes its tables from the runs' folders. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, and no release is cut while that list holds a row.
+The project needs the command `signoff`, installed on the machine, for sign-off. It runs the kit's DRC and LVS, extracts the layouts and runs the project's benches on the extracted netlists at every corner of the specification. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands on the pending list, signoff/pending, and no release is cut while that list holds a row.
+
+The crossings of the specification's ranges (slow transistors on the high supply, fast ones on the low supply, the skewed corners on the high supply, and the passive corners against the transistors) were run once outside CI with `signoff sim`. doc/crossings.rst gives every figure there, and `python3 -m footer crossings` writes its tables from the runs' folders. doc/release.rst gives what `signoff run --release` still reports open.
 
 ## Tools and packages
 
