@@ -10,7 +10,7 @@ import time
 
 
 from . import bank as banks
-from . import cell_bench, cells, netlist, reduce, sleep_point, spice, write
+from . import cell_bench, cells, netlist, reduce, sleep_point, snm, spice, write
 from .errors import FooterError
 
 FIGURES = ("hold_snm_mv", "read_snm_mv", "write_trip_mv", "leakage_ratio_pct", "drv_mv")
@@ -433,16 +433,25 @@ def measure(settings, bench_path):
     if not sample:
         read_rail = max(row_rail(bank, run) for run in reads.values())
         cases.append(("read", read_rail))
-    margins, gate, curves = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm", curves=True)
+    try:
+        margins, gate, curves = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm", curves=True)
+    except snm.MarginError as error:
+        # a rail near vdd leaves the half cells without gain, and the lost bits set the hold figure anyway
+        if not sleep.lost:
+            raise
+        notes.append(f"no hold butterfly at Vd {sleep.vd:.4g} V ({error}); the lost bits set hold_snm_mv to 0")
+        cases = cases[1:]
+        margins, gate, curves = cell_bench.butterflies(found, settings, cases=tuple(cases), name="snm", curves=True)
+    number = {mode: index for index, (mode, _) in enumerate(cases)}
     for cell, each in zip(found, margins):
         for (mode, _), one in zip(cases, each):
             if getattr(one, "third", False):
                 notes.append(f"cell {cell.name} has a third stable point in its {mode} butterfly; the margin is that "
                              "of the two lobes around the stored states")
-    hold = 0.0 if sleep.lost else least(margins, 0)
-    if sleep.lost:
-        notes.append(f"the hold butterfly at Vd gives {least(margins, 0) * 1e3:.4g} mV, but the lost bits set "
-                     "hold_snm_mv to 0")
+    hold = 0.0 if sleep.lost else least(margins, number["hold"])
+    if sleep.lost and "hold" in number:
+        notes.append(f"the hold butterfly at Vd gives {least(margins, number['hold']) * 1e3:.4g} mV, but the lost bits "
+                     "set hold_snm_mv to 0")
     figures = {"hold_snm_mv": hold * 1e3}
     seconds["snm"] = time.monotonic() - mark
 
@@ -450,7 +459,7 @@ def measure(settings, bench_path):
     for row, count in flipped.items():
         if count:
             notes.append(f"{count} cells of row {row} lost their bit while it read")
-    read = 0.0 if any(flipped.values()) else least(margins, 1)
+    read = 0.0 if any(flipped.values()) else least(margins, number["read"])
     figures["read_snm_mv"] = read * 1e3
     keep_butterflies(settings, found, cases, margins, gate, curves, figures)
 

@@ -5,7 +5,7 @@ import types
 import numpy as np
 import pytest
 
-from footer import corners, snm, spice, static_bench
+from footer import cell_bench, corners, snm, spice, static_bench
 from footer.__main__ import main
 from footer.snm import Butterfly
 
@@ -172,3 +172,30 @@ def test_a_bank_without_a_footer_fails(tmp_path):
     with pytest.raises(static_bench.StaticError, match="holds no transistor outside its cells, so it has no footer"):
         run(tmp_path, header, vdd, CASES / "bank_4x2_no_footer.spice", "bank_4x2_no_footer")
     assert not (tmp_path / "runs/bank").exists()
+
+
+def refuse_hold(monkeypatch):
+    drawn = cell_bench.butterflies
+
+    def butterflies(found, settings, cases, **kwargs):
+        if any(mode == "hold" for mode, _ in cases):
+            raise snm.MarginError("the first output rises with its gate faster than the gate itself, so it is no inverter")
+        return drawn(found, settings, cases=cases, **kwargs)
+    monkeypatch.setattr(cell_bench, "butterflies", butterflies)
+
+
+def test_a_lost_bank_whose_hold_butterfly_cannot_be_drawn_still_gives_zero(tmp_path, capsys, monkeypatch):
+    refuse_hold(monkeypatch)
+    header, vdd = corner_header("ff_125", tmp_path)
+    assert run(tmp_path, header, vdd, CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode") == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert figures["hold_snm_mv"] == "0" and float(figures["read_snm_mv"]) > 100
+    assert "no hold butterfly at Vd" in err and "no inverter" in err
+
+
+def test_a_hold_butterfly_that_cannot_be_drawn_on_a_holding_bank_fails(tmp_path, monkeypatch):
+    refuse_hold(monkeypatch)
+    header, vdd = corner_header("tt_27", tmp_path)
+    with pytest.raises(snm.MarginError, match="no inverter"):
+        run(tmp_path, header, vdd)
