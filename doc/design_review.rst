@@ -21,7 +21,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - Under a layout fault only the nets labelled in the top cell keep their names. ngspice accepts a nodeset on a missing node without a word, so a bench that finds cells by name solves a bank with no stored data.
      - high
      - The benches find each 6T cell by its cross-coupled gate and drain pairs, use only port names, fail when a nodeset node is missing, and give an SNM of 0 when a cell has lost its data.
-     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The static bench reads the bank only through its ports and the cells it finds, checks every nodeset node before each run, and prints an SNM of 0 with the count of lost bits: tests/test_static_bench.py, test_a_bank_that_loses_its_data_gives_zero (a 4x2 bank without its diode at ff 125 C). opened_diode_hold runs on the extracted bank in ``make signoff`` at commit 0a37c78 and gets its netlist even though LVS fails; the bench finds all 256 cells and gives an SNM of 0 at seven corners, but at ff -40 C and fs -40 C the floating gate leaves the sleep point to gmin (Vd moves by 64% and 16% as gmin falls tenfold), the bench refuses it, and the row's error counts as no catch. Since the bank is signed off on its reduced rc netlist, a layout that fails LVS gets no netlist of its own (signoff extract writes none), and the benches stop on the good netlist's layout checksum (TR1). The drain cut from the rail in both views (tests/faults/opened_diode_rail_hold.patch) gives the bench a netlist, and every bit is lost at seven corners, but at three cold corners ngspice finds no settled sleep point for it, so it is the entry opened_diode_rail_hold, planted only with ``--release`` (doc/wake_buffer.rst, Faults). Pending: wake_buffer:faults:opened_diode_hold (doc/wake_buffer.rst, Faults).
+     - The cell finder on a netlist with coordinate net names (test_coordinate_names_give_the_same_cell and test_coordinate_names_measure_the_same), the runner's nodeset tests (test_a_nodeset_off_the_deck_fails_before_the_run, test_a_nodeset_that_ngspice_drops_fails) and the cell bench on the extracted bitcell in signoff run. The static bench reads the bank only through its ports and the cells it finds, checks every nodeset node before each run, and prints an SNM of 0 with the count of lost bits: tests/test_static_bench.py, test_a_bank_that_loses_its_data_gives_zero (a 4x2 bank without its diode at ff 125 C). opened_diode_hold runs on the extracted bank in ``make signoff`` at commit 0a37c78 and gets its netlist even though LVS fails; the bench finds all 256 cells and gives an SNM of 0 at seven corners, but at ff -40 C and fs -40 C the floating gate leaves the sleep point to gmin (Vd moves by 64% and 16% as gmin falls tenfold), the bench refuses it, and the row's error counts as no catch. Since the bank is signed off on its reduced rc netlist, a layout that fails LVS gets no netlist of its own (signoff extract writes none), and the benches stop on the good netlist's layout checksum (TR1). The drain cut from the rail in both views (tests/faults/opened_diode_rail_hold.patch) gives the bench a netlist, and every bit is lost at seven corners, and at the cold corners where ngspice finds no settled operating point for it the static bench takes the sleep point from the rail's net current (FR2), so the entry opened_diode_rail_hold runs in CI on both banks and is caught by the hold row (doc/wake_buffer.rst, Faults). Pending: wake_buffer:faults:opened_diode_hold (doc/wake_buffer.rst, Faults).
    * - DR3
      - Blanket pending rows such as wake_buffer:faults let a later failure hide under a row that is already failing, so CI stays green with SIGNOFF OPEN.
      - high

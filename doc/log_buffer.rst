@@ -201,16 +201,96 @@ Every fault entry of the wake buffer runs on the log buffer too, each built from
      - not caught, a listed miss: the static bench stops on the layout checksum at every corner, as for the wake buffer
    * - quarter_width_footer_wake
      - spec:wake_time
-     - not caught, a listed miss: 0.5974 ns at ss -40 C against 1 ns
+     - not caught, a listed miss: 0.5972 ns at ss -40 C against 1 ns (doc/release.rst, Quarter-width footer)
    * - quarter_width_footer_bitline
      - spec:bitline_split
-     - not caught, a listed miss: 1.048 at ss -40 C against 1.1
+     - not caught, a listed miss: 1.048 at ss -40 C against 1.1 (doc/release.rst, Quarter-width footer)
    * - quarter_width_footer_datasheet
      - spec:wake_guarantee
      - caught: 0.8756 ns at fs 125 C against the guarantee of 0.3611 ns, and every corner misses it (the least 0.3812 ns)
    * - opened_diode_rail_hold
      - spec:hold_snm
-     - run only with ``--release``, as for the wake buffer
+     - caught: hold SNM 0 at nine corners, each with lost bits (below)
+
+The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), whose figures repeat those of ``make signoff`` at commit 5a5b654 within 0.1%. In that run opened_diode_rail_hold stopped at fs -40 C on a hold butterfly without gain, as the wake buffer's did at two corners (doc/wake_buffer.rst, Faults), and signoff counted no catch. fs -40 C was run again with the benches of commit e098f2a (``signoff sim --samples 0 --corner fs_m40 signoff/log_buffer.toml static`` on a copy with the patch applied and built with ``make netlists layouts LAYOUT_BANKS=log_buffer``). There the operating point failed its gmin check, the rail's net current stayed positive above every accepted step, so the rail rises to vdd, and the bench gave 0 with all 128 bits lost.
+
+.. list-table:: opened_diode_rail_hold on the log buffer
+   :header-rows: 1
+
+   * - corner
+     - sleep point from
+     - Vd (V)
+     - bits lost
+     - hold_snm_mv
+     - hold butterfly at Vd (mV)
+   * - tt 27 C
+     - operating point
+     - 1.2084
+     - 128
+     - 0
+     - 245.1
+   * - tt -40 C
+     - rail current, resolution 0.86 fA
+     - 1.0290
+     - 128
+     - 0
+     - 315.9
+   * - tt 125 C
+     - operating point
+     - 0.6424
+     - 0
+     - 465.3
+     - 465.3
+   * - ss -40 C
+     - operating point
+     - 0.8075
+     - 64
+     - 0
+     - 353.4
+   * - ss 125 C
+     - operating point
+     - 0.1624
+     - 0
+     - 569.1
+     - 569.1
+   * - ff -40 C
+     - operating point
+     - 1.7347
+     - 128
+     - 0
+     - 39.78
+   * - ff 125 C
+     - operating point
+     - 1.4457
+     - 128
+     - 0
+     - 205.4
+   * - sf -40 C
+     - operating point
+     - 0.9046
+     - 128
+     - 0
+     - 208.5
+   * - sf 125 C
+     - operating point
+     - 1.0074
+     - 128
+     - 0
+     - 200.4
+   * - fs -40 C
+     - rail current, rises to vdd
+     - 1.62
+     - 128
+     - 0
+     - none, no gain left
+   * - fs 125 C
+     - operating point
+     - 1.4587
+     - 128
+     - 0
+     - 0
+
+As on the wake buffer, the catch rests on the lost-bit rule: the butterfly at the same Vd keeps more than 150 mV at tt 27 C, tt -40 C, ss -40 C and the skewed corners, and falls below it only at ff -40 C, fs -40 C and fs 125 C. At ss -40 C the rail sits 2.5 mV under vdd/2, close enough that 64 of the 128 cells count as lost.
 
 Cost
 ----

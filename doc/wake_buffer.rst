@@ -535,7 +535,7 @@ Every file carries the command and commit that made the run. A missing folder, r
 Faults
 ------
 
-Ten entries of the fault table are planted by signoff in a copy of the project, nine in every run and one only with ``--release``. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of the two-core ``.ci/run`` on a fresh clone of commit aa2b891.
+Ten entries of the fault table are planted by signoff in a copy of the project in every run. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of ``signoff run signoff/wake_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), but for opened_diode_rail_hold, whose bench was mended after that run (below).
 
 .. list-table::
    :header-rows: 1
@@ -564,10 +564,10 @@ Ten entries of the fault table are planted by signoff in a copy of the project, 
      - the same patch
      - spec:hold_snm
      - not caught, a listed miss on signoff/pending: the static bench stops at every corner because the reduced netlist is the good layout's (its checksum differs from the patched GDS), and signoff counts an error as no catch. On the capacitance-only bank, which signoff extracted itself, the floating gate left the sleep point to gmin at ff -40 C and fs -40 C and the bench refused it there (``make signoff`` at commit 0a37c78).
-   * - opened_diode_rail_hold (``--release`` only)
+   * - opened_diode_rail_hold
      - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so that LVS matches
      - spec:hold_snm
-     - not caught (below): no settled sleep point at tt -40 C, sf -40 C and fs -40 C, so the row ends in an error there
+     - caught: hold SNM 0 at eight corners, with every bit lost (below)
    * - opened_diode_rail_lvs
      - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
      - lvs
@@ -575,7 +575,7 @@ Ten entries of the fault table are planted by signoff in a copy of the project, 
    * - quarter_width_footer_wake
      - tests/faults/quarter_width_footer.patch, 9 of the 35 gated-ground fingers in sizing/wake_buffer.json
      - spec:wake_time
-     - not caught: 0.6623 ns at ss -40 C against 1 ns, a listed miss on signoff/pending
+     - not caught: 0.6604 ns at ss -40 C against 1 ns, a listed miss on signoff/pending
    * - quarter_width_footer_bitline
      - the same patch
      - spec:bitline_split
@@ -583,9 +583,89 @@ Ten entries of the fault table are planted by signoff in a copy of the project, 
    * - quarter_width_footer_datasheet
      - the same patch
      - spec:wake_guarantee
-     - caught: 0.9817 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4393 ns)
+     - caught: 0.9799 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4374 ns)
 
-The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold, which signoff plants only with ``--release``. With the diode gone only the gated-ground device's off current holds the rail. In ``signoff run`` started at commit efbbf2d it lost every bit at seven corners (hold SNM 0, Vd from 0.81 V at ss -40 C to 1.73 V at ff -40 C) and held at tt 125 C and ss 125 C (465.1 mV and 569.1 mV), but at tt -40 C, sf -40 C and fs -40 C gmin still moved its Vd, so the static bench stopped there and signoff counted no catch. At -40 C the currents that set this rail are so small that gmin's own currents move it, and ngspice finds no settled operating point for it. ``signoff sim --samples 0 --corner tt_m40 signoff/wake_buffer.toml static`` on a copy with the patch (commit 664392d) stopped after 391 s with Vd moving from 0.376 V to 0.594 V as gmin fell from 1e-18 to 1e-19 S, and six operating points of that run's deck with wake low, at gmin 1e-18 to 1e-23 S, each reached only after gmin stepping and source stepping had failed and ngspice's transient operating point took over, gave 0.595, 0.594, 0.773, 0.784, 0.891 and 0.620 V (12.7 minutes on one core). The bench's check is not relaxed for this bank, so the entry is not caught, and the lock's list of pending rows has no row for it. The entry therefore runs only with ``--release``, where nothing may stand open in any case, and its cost, 144 to 639 s a corner and about 80 core-minutes in one run, stays out of CI.
+The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold. With the diode gone only the gated-ground device's off current holds the rail, which rises until the cells' own leakage falls to that current. At the hot corners the operating point settles. At tt -40 C and fs -40 C the cells' leakage and the off current are femtoamperes, gmin's own currents move Vd by more than 1%, and the bench takes the sleep point from the rail's net current (Static bench, Sleep point from the rail's current). The table gives every corner. The first nine rows are those of the release run, ff -40 C and sf -40 C come from ``signoff sim --samples 0 --corner ff_m40,sf_m40 signoff/wake_buffer.toml static`` on a copy of commit e098f2a's benches with the patch applied and built with ``make netlists layouts LAYOUT_BANKS=wake_buffer``. In the release run both stopped, because a rail within a few hundred millivolts of vdd leaves the half cells of the hold butterfly without gain ("the first output rises with its gate faster than the gate itself, so it is no inverter"), and signoff counts a row with a run that gave no value as no catch. Since commit e098f2a the bench notes a butterfly that cannot be drawn on a bank that has lost its bits and keeps the hold figure of 0 that the lost bits set, and it still stops on such a butterfly where no bit is lost (tests/test_static_bench.py).
+
+.. list-table:: opened_diode_rail_hold, the diode's drain cut from the rail
+   :header-rows: 1
+
+   * - corner
+     - sleep point from
+     - Vd (V)
+     - bits lost
+     - hold_snm_mv
+     - seconds
+   * - tt 27 C
+     - operating point
+     - 1.2128
+     - 256
+     - 0
+     - 101
+   * - tt -40 C
+     - rail current, resolution 2.12 fA
+     - 1.0030
+     - 256
+     - 0
+     - 508
+   * - tt 125 C
+     - operating point
+     - 0.6429
+     - 0
+     - 465.1
+     - 86
+   * - ss -40 C
+     - operating point
+     - 0.8127
+     - 256
+     - 0
+     - 794
+   * - ss 125 C
+     - operating point
+     - 0.1624
+     - 0
+     - 569.1
+     - 90
+   * - ff 125 C
+     - operating point
+     - 1.4528
+     - 256
+     - 0
+     - 80
+   * - sf 125 C
+     - operating point
+     - 1.0101
+     - 256
+     - 0
+     - 78
+   * - fs -40 C
+     - rail current, resolution 2.10 fA
+     - 0.8050
+     - 0
+     - 357.1
+     - 750
+   * - fs 125 C
+     - operating point
+     - 1.4581
+     - 256
+     - 0
+     - 108
+   * - ff -40 C
+     - operating point
+     - 1.7349
+     - 256
+     - 0
+     - 180
+   * - sf -40 C
+     - operating point
+     - 0.9125
+     - 256
+     - 0
+     - 440
+
+The fault is caught by the hold row at eight corners, each with every bit lost. Note that the catch rests on the bench's lost-bit rule. A cell whose nodes are less than vdd/2 apart counts as lost, and any rail above vdd/2 leaves every cell less than that. The hold butterfly drawn at the same Vd still shows a margin at most of those corners: 205 mV at sf -40 C and 39.7 mV at ff -40 C in the runs above, and on the log buffer (doc/log_buffer.rst, Faults) 245.1 mV at tt 27 C, 315.9 mV at tt -40 C and 200 to 208 mV at the skewed corners, against 150 mV. At tt 125 C, ss 125 C and fs -40 C the rail stays below vdd/2 and the margin holds. At the two rail-current corners the deciding current at Vd is only 1.1 times its resolution (2.27 fA against 2.12 fA at tt -40 C, 2.32 fA against 2.10 fA at fs -40 C), and in each search more than a hundred of the 1 mV steps were set aside because a solve had left the stored branch. Vd there is known to the solver's residue, not better. The ss -40 C operating point passed its gmin check at 0.8127 V, 3 mV above vdd/2.
+
+The entry's eleven corners took about 51 minutes of one core in the release run, since signoff runs a fault entry's corners one after another, and the cold corners' operating points reach their gmin check only after gmin stepping, source stepping and a transient operating point have been tried. That made the fault table's 3090 s on the 8-core machine.
 
 The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch: its slowest wake, 0.9817 ns at fs 125 C, lies above 1.5 times the guarantee (0.577 ns).
 
