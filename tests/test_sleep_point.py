@@ -180,3 +180,36 @@ def test_a_cold_bank_whose_operating_point_fails_its_gmin_check(tmp_path, capsys
     assert float(figures["hold_snm_mv"]) > 150 and "leakage_ratio_pct" not in figures
     assert re.search(r"sleep point: rail current, Vd 0\.4\d+ V", err) and "no leakage ratio is printed" in err
     assert "1 bank load" in err and "sleep_point" in err
+
+
+def pinned_runs(volts, currents, missing=()):
+    kind = sleep_point.Kind("a", 0, ["q", "qb"], "vsense0", 4)
+    deck = sleep_point.Pinned([], {}, set(), [kind], "nrail", 1)
+    runs = []
+    for name, current in zip(("first", "second"), currents):
+        vectors = {"v(nrail)": np.array(volts), "i(vpin)": np.array(current), "i(vsense0)": np.full(len(volts), 1e-12),
+                   "v(q)": np.array(volts) + 1.0, "v(qb)": np.array(volts)}
+        for key in missing:
+            vectors.pop(key, None)
+        runs.append(spice.Run("/nowhere", name, "", vectors))
+    return deck, runs
+
+
+def test_steps_from_two_sweeps_point_by_point():
+    deck, runs = pinned_runs([0.5, 0.6], [[2e-14, -2e-14], [1.9e-14, -2.1e-14]])
+    steps = sleep_point.steps_of(deck, runs, 1.8)
+    assert [one.volts for one in steps] == [0.5, 0.6] and steps[0].positive and not steps[1].positive
+    assert steps[0].through == pytest.approx(4e-12) and steps[0].lost == 0 and not steps[0].left
+
+
+@pytest.mark.parametrize("missing", ["i(vpin)", "i(vsense0)", "v(qb)"])
+def test_a_sweep_without_a_vector_fails(missing):
+    deck, runs = pinned_runs([0.5, 0.6], [[2e-14, -2e-14], [1.9e-14, -2.1e-14]], missing=[missing])
+    with pytest.raises(SleepPointError, match=re.escape(f"holds no {missing}")):
+        sleep_point.steps_of(deck, runs, 1.8)
+
+
+def test_a_garbled_current_in_a_sweep_fails():
+    deck, runs = pinned_runs([0.5, 0.6], [[2e-14, float("nan")], [1.9e-14, -2.1e-14]])
+    with pytest.raises(SleepPointError, match="no usable first current"):
+        sleep_point.steps_of(deck, runs, 1.8)
