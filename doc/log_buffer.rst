@@ -212,7 +212,7 @@ Every fault entry of the wake buffer runs on the log buffer too, each built from
      - spec:hold_snm
      - caught: hold SNM 0 at nine corners, each with lost bits (below)
 
-The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), whose figures repeat those of ``make signoff`` at commit 5a5b654 within 0.1%. In that run opened_diode_rail_hold stopped at fs -40 C on a hold butterfly without gain, as the wake buffer's did at two corners (doc/wake_buffer.rst, Faults), and signoff counted no catch. fs -40 C was run again with the benches of commit e098f2a (``signoff sim --samples 0 --corner fs_m40 signoff/log_buffer.toml static`` on a copy with the patch applied and built with ``make netlists layouts LAYOUT_BANKS=log_buffer``). There the operating point failed its gmin check, the rail's net current stayed positive above every accepted step, so the rail rises to vdd, and the bench gave 0 with all 128 bits lost.
+The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), whose figures repeat those of ``make signoff`` at commit 5a5b654 within 0.1%. In that run opened_diode_rail_hold stopped at fs -40 C on a hold butterfly without gain, as the wake buffer's did at two corners (doc/wake_buffer.rst, Faults), and signoff counted no catch. The table below is the entry in the fresh-clone ``.ci/run`` at commit 543753d (CI=true, an empty HOME, cores 2 to 7), with the bench mended, where signoff reported it caught by spec:hold_snm, 0 mV at tt 27 C with 9 of the 11 values below 150 mV. Every corner but fs -40 C repeats the release run's figures exactly. At fs -40 C the operating point failed its gmin check, the rail's net current stayed positive above every accepted step, so the rail rises to vdd, and the bench gave 0 with all 128 bits lost.
 
 .. list-table:: opened_diode_rail_hold on the log buffer
    :header-rows: 1

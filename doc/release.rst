@@ -15,7 +15,7 @@ Open items
      - reason (signoff/pending)
    * - wake_buffer and log_buffer, faults, opened_diode_rail_hold
      - no catch: the static bench stopped at ff -40 C and sf -40 C (wake buffer) and fs -40 C (log buffer) with "the first output rises with its gate faster than the gate itself, so it is no inverter", and signoff counts a row with a run that gave no value as no catch
-     - mended since, at commit e098f2a: at those corners the rail sits within a few hundred millivolts of vdd, the half cells of the hold butterfly have no gain left, and the bench now notes the missing butterfly and keeps the hold figure of 0 that the lost bits set. With the fix, ``signoff sim --corner ff_m40,sf_m40 signoff/wake_buffer.toml static`` and ``signoff sim --corner fs_m40 signoff/log_buffer.toml static`` on a copy with tests/faults/opened_diode_rail_hold.patch applied gave 0 mV at all three, with every bit lost. The entry has no pending row, so CI holds its catch (doc/wake_buffer.rst, Faults)
+     - mended since, at commit e098f2a: at those corners the rail sits within a few hundred millivolts of vdd, the half cells of the hold butterfly have no gain left, and the bench now notes the missing butterfly and keeps the hold figure of 0 that the lost bits set. With the fix, ``signoff sim --corner ff_m40,sf_m40 signoff/wake_buffer.toml static`` and ``signoff sim --corner fs_m40 signoff/log_buffer.toml static`` on a copy with tests/faults/opened_diode_rail_hold.patch applied gave 0 mV at all three, with every bit lost, and in the fresh-clone ``.ci/run`` at commit 543753d signoff reported the entry caught on both banks. The entry has no pending row, so CI holds its catch (doc/wake_buffer.rst, Faults)
    * - wake_buffer and log_buffer, faults, opened_diode_hold
      - no catch: the static bench stopped at all eleven corners on its layout checksum
      - the patch cuts the diode's gate from its drain in the layout alone, signoff extract writes no netlist for a layout that fails LVS, so the copy keeps the good bank's reduced rc netlist, which the bench refuses (design review TR1). The same cut is caught by opened_diode_lvs, and the drain cut from the rail in both views by opened_diode_rail_hold

@@ -344,7 +344,7 @@ Sleep point from the rail's current
 
 A rail that no diode holds has no sleep point that an operating point can find at the cold corners. With the diode's drain cut from the rail, only the gated-ground device's off current balances the cells' leakage, and at -40 C the currents that decide the balance are femtoamperes, of the order of the solver's own residue. The operating point then wanders with gmin and can leave the stored branch. Where Vd fails its gmin check, the bench therefore finds the sleep point from the rail's net current, and it prints the method, Vd and the current's resolution.
 
-The search runs on a reduced deck of the footer's own devices and one cell of each kind, a kind being the cells whose devices and storage-net wiring agree, as for the hold margin, and that store the same side. A current-controlled source repeats each simulated cell's rail current for the other cells of its kind, and the rail is pinned by a source, vpin. With the rail, the supply and the lines all held, the cells do not load one another, so at DC the deck carries the bank's rail current but for the drop across the rail's wiring. A sweep of its rail takes seconds, where a sweep of the whole cut-diode wake buffer at tt -40 C was still running after the bench's 900 s guard. The current in vpin is the rail's net current, positive where the cells would charge a free rail.
+The search runs on a reduced deck of the footer's own devices and one cell of each kind, a kind being the cells whose devices and storage-net wiring agree, as for the hold margin, and that store the same side. A current-controlled source repeats each simulated cell's rail current for the other cells of its kind, and the rail is pinned by a source, vpin. With the rail, the supply and the lines all held, the cells do not load one another, so at DC the deck carries the bank's rail current but for the drop across the rail's wiring. Its whole search took 40 s at tt -40 C in the release run (doc/release.rst), where a sweep of the whole cut-diode wake buffer's pinned rail at tt -40 C was still running after the bench's 900 s guard. The current in vpin is the rail's net current, positive where the cells would charge a free rail.
 
 .. list-table::
    :header-rows: 1
@@ -353,7 +353,7 @@ The search runs on a reduced deck of the footer's own devices and one cell of ea
    * - step
      - method
    * - solves
-     - At each pinned voltage the pin current is solved at gmin g = 1e-18 S and at g/10, with abstol 1e-18 A, a thousandth of the least resolution seen. The current that gmin adds is linear in it, so the current at gmin = 0 is I0 = I(g/10) - (I(g) - I(g/10))/9.
+     - At each pinned voltage the pin current is solved at gmin g = 1e-18 S and at g/10, with abstol 1e-18 A, thirty times below the least resolution seen (0.032 fA on the 4x2 test bank) and about two thousand times below the wake buffer's. The current that gmin adds is linear in it, so the current at gmin = 0 is I0 = I(g/10) - (I(g) - I(g/10))/9.
    * - resolution
      - The gmin term |I(g/10) - I0|, plus ngspice's reltol of 1e-3 times the current that the cells deliver into the rail, of which the net current is a small difference, plus abstol for every device terminal on the rail.
    * - branch
@@ -365,7 +365,7 @@ The search runs on a reduced deck of the footer's own devices and one cell of ea
    * - figures
      - The hold SNM is taken at Vd, and is 0 with the count of lost bits where the cells are lost by the bench's rule (less than vdd/2 between their nodes), as for an operating point. No leakage ratio is printed, since no sleep current was settled.
 
-The second stage steps in 1 mV rather than halving the bracket. At the cold corners of the cut-diode bank many single solves leave the stored branch, and a bisection that ngspice's control language steers can neither see that nor go back, while a sweep is judged point by point and costs seconds on the reduced deck.
+The second stage steps in 1 mV rather than halving the bracket. At the cold corners of the cut-diode bank many single solves leave the stored branch, and a bisection that ngspice's control language steers can neither see that nor go back, while a sweep is judged point by point and costs little on the reduced deck.
 
 tests/test_sleep_point.py holds the search. On the good 4x2 bank at tt 27 C the operating point gives Vd 260.2 mV and the rail current 260 mV, and on the 4x2 bank without its diode at tt 27 C the rail current gives 787 mV against 787.7 mV from a plain DC sweep of the whole bank with its rail pinned. At tt -40 C the same bank's extrapolated current at its sleep point, 2.497 fA, agrees with 2.495 fA at a hundredth of gmin, within the resolution of 0.032 fA. The static bench on that bank with its gmin check made to fail prints a sleep point and a hold figure (``pytest tests/test_sleep_point.py`` at commit 44f6aff).
 
@@ -567,7 +567,7 @@ Ten entries of the fault table are planted by signoff in a copy of the project i
    * - opened_diode_rail_hold
      - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so that LVS matches
      - spec:hold_snm
-     - caught: hold SNM 0 at eight corners, with every bit lost (below)
+     - caught: hold SNM 0 at nine corners, with every bit lost (below)
    * - opened_diode_rail_lvs
      - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
      - lvs
@@ -585,7 +585,7 @@ Ten entries of the fault table are planted by signoff in a copy of the project i
      - spec:wake_guarantee
      - caught: 0.9799 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4374 ns)
 
-The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold. With the diode gone only the gated-ground device's off current holds the rail, which rises until the cells' own leakage falls to that current. At the hot corners the operating point settles. At tt -40 C and fs -40 C the cells' leakage and the off current are femtoamperes, gmin's own currents move Vd by more than 1%, and the bench takes the sleep point from the rail's net current (Static bench, Sleep point from the rail's current). The table gives every corner. The first nine rows are those of the release run, ff -40 C and sf -40 C come from ``signoff sim --samples 0 --corner ff_m40,sf_m40 signoff/wake_buffer.toml static`` on a copy of commit e098f2a's benches with the patch applied and built with ``make netlists layouts LAYOUT_BANKS=wake_buffer``. In the release run both stopped, because a rail within a few hundred millivolts of vdd leaves the half cells of the hold butterfly without gain ("the first output rises with its gate faster than the gate itself, so it is no inverter"), and signoff counts a row with a run that gave no value as no catch. Since commit e098f2a the bench notes a butterfly that cannot be drawn on a bank that has lost its bits and keeps the hold figure of 0 that the lost bits set, and it still stops on such a butterfly where no bit is lost (tests/test_static_bench.py).
+The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold. With the diode gone only the gated-ground device's off current holds the rail, which rises until the cells' own leakage falls to that current. At most corners the operating point settles and passes its gmin check. At tt -40 C and fs -40 C the cells' leakage and the off current are femtoamperes, gmin's own currents move Vd by more than 1%, and the bench takes the sleep point from the rail's net current (Static bench, Sleep point from the rail's current). The table gives every corner of the fresh-clone ``.ci/run`` at commit 543753d (CI=true, an empty HOME, cores 2 to 7), in which signoff reported the entry caught by spec:hold_snm, 0 mV at tt 27 C with 9 of the 11 values below 150 mV. The last column is the hold butterfly drawn at the same Vd, which the bench notes where lost bits set its figure to 0.
 
 .. list-table:: opened_diode_rail_hold, the diode's drain cut from the rail
    :header-rows: 1
@@ -595,77 +595,79 @@ The diode's drain cut from the rail in both views is the entry opened_diode_rail
      - Vd (V)
      - bits lost
      - hold_snm_mv
-     - seconds
+     - hold butterfly at Vd (mV)
    * - tt 27 C
      - operating point
-     - 1.2128
+     - 1.2113
      - 256
      - 0
-     - 101
+     - 243.8
    * - tt -40 C
-     - rail current, resolution 2.12 fA
-     - 1.0030
+     - rail current, resolution 2.25 fA
+     - 1.0060
      - 256
      - 0
-     - 508
+     - 325.5
    * - tt 125 C
      - operating point
      - 0.6429
      - 0
      - 465.1
-     - 86
+     - 465.1
    * - ss -40 C
      - operating point
-     - 0.8127
+     - 0.8130
      - 256
      - 0
-     - 794
+     - 351
    * - ss 125 C
      - operating point
      - 0.1624
      - 0
      - 569.1
-     - 90
+     - 569.1
+   * - ff -40 C
+     - operating point
+     - 1.7264
+     - 256
+     - 0
+     - 44
    * - ff 125 C
      - operating point
      - 1.4528
      - 256
      - 0
-     - 80
+     - 202.3
+   * - sf -40 C
+     - operating point
+     - 1.2870
+     - 256
+     - 0
+     - none, no gain left
    * - sf 125 C
      - operating point
      - 1.0101
      - 256
      - 0
-     - 78
+     - 199.4
    * - fs -40 C
-     - rail current, resolution 2.10 fA
-     - 0.8050
+     - rail current, resolution 2.16 fA
+     - 0.8110
+     - 256
      - 0
-     - 357.1
-     - 750
+     - 354
    * - fs 125 C
      - operating point
      - 1.4581
      - 256
      - 0
-     - 108
-   * - ff -40 C
-     - operating point
-     - 1.7349
-     - 256
      - 0
-     - 180
-   * - sf -40 C
-     - operating point
-     - 0.9125
-     - 256
-     - 0
-     - 440
 
-The fault is caught by the hold row at eight corners, each with every bit lost. Note that the catch rests on the bench's lost-bit rule. A cell whose nodes are less than vdd/2 apart counts as lost, and any rail above vdd/2 leaves every cell less than that. The hold butterfly drawn at the same Vd still shows a margin at most of those corners: 205 mV at sf -40 C and 39.7 mV at ff -40 C in the runs above, and on the log buffer (doc/log_buffer.rst, Faults) 245.1 mV at tt 27 C, 315.9 mV at tt -40 C and 200 to 208 mV at the skewed corners, against 150 mV. At tt 125 C, ss 125 C and fs -40 C the rail stays below vdd/2 and the margin holds. At the two rail-current corners the deciding current at Vd is only 1.1 times its resolution (2.27 fA against 2.12 fA at tt -40 C, 2.32 fA against 2.10 fA at fs -40 C), and in each search more than a hundred of the 1 mV steps were set aside because a solve had left the stored branch. Vd there is known to the solver's residue, not better. The ss -40 C operating point passed its gmin check at 0.8127 V, 3 mV above vdd/2.
+The catch rests on the bench's lost-bit rule. A cell whose nodes are less than vdd/2 apart counts as lost, and any rail above vdd/2 leaves every cell less than that. The butterfly at the same Vd still shows more than 150 mV at six of the nine corners that the rule catches, and falls below it only at ff -40 C, fs 125 C and sf -40 C, where the rail sits within a few hundred millivolts of vdd and the half cells have no gain left. At tt 125 C and ss 125 C the rail stays far below vdd/2 and the margin holds.
 
-The entry's eleven corners took about 51 minutes of one core in the release run, since signoff runs a fault entry's corners one after another, and the cold corners' operating points reach their gmin check only after gmin stepping, source stepping and a transient operating point have been tried. That made the fault table's 3090 s on the 8-core machine.
+The cold corners' sleep points are known only to the solver's residue. At the two rail-current corners the deciding current at Vd is 1.2 and 1.04 times its resolution (2.71 fA against 2.25 fA at tt -40 C, 2.25 fA against 2.16 fA at fs -40 C), and each search set aside more than a hundred of its 1 mV steps because a solve had left the stored branch. The same corners moved between runs of the same sources, since Magic names the extracted nodes differently from one extraction to the next: in ``signoff run --release`` on the tree of commit 1c2e4ea (doc/release.rst) Vd was 1.0030 V at tt -40 C and 0.8050 V at fs -40 C, where the cells held with 357.1 mV, and the operating point of sf -40 C settled at 0.9125 V rather than 1.2870 V. In that run the bench stopped at ff -40 C and sf -40 C on a hold butterfly without gain ("the first output rises with its gate faster than the gate itself, so it is no inverter"), and signoff counted the entry as no catch, since it counts a row with a run that gave no value as no catch. Since commit e098f2a the bench notes such a butterfly on a bank that has lost bits and keeps the hold figure of 0 that the lost bits set, and it still stops on it where no bit is lost (tests/test_static_bench.py).
+
+The entry's eleven corners took 2510 s of bench time in that CI run, one after another on one core as signoff runs a fault entry, which set the fault table's 2553 s. The cold corners' operating points reach their gmin check only after gmin stepping, source stepping and a transient operating point have been tried (ss -40 C alone took 535 s).
 
 The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch: its slowest wake, 0.9817 ns at fs 125 C, lies above 1.5 times the guarantee (0.577 ns).
 

@@ -18,7 +18,7 @@ CLOSE_VOLTS = 1e-3
 # cannot be resolved below it times the current through the cells
 RELTOL = 1e-3
 # the deciding currents at -40 C are femtoamperes, so every pinned solve settles each device current to an
-# attoampere, a thousandth of the least resolution seen
+# attoampere, thirty times below the least resolution seen
 ABSTOL = spice.LEAKAGE_ABSTOL
 SAME_VOLTS = 1e-6
 
