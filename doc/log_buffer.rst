@@ -295,4 +295,4 @@ As on the wake buffer, the catch rests on the lost-bit rule: the butterfly at th
 Cost
 ----
 
-In the two-core ``.ci/run`` on a fresh clone of commit 7e9b1cb, after the wake buffer's run, the log buffer's spec group took 393 s and its nine fault entries 417 s. Its benches took 191 s for the eleven static corners, 46 s for the 30 samples, 160 s for the eleven timing corners and 350 s for the two pattern corners, one bank load each, against the wake buffer's 532 s, 74 s, 501 s and 1161 s in the same run: the bank has half the cells and half the rows to write and read (doc/wake_buffer.rst, Cost).
+In the two-core ``.ci/run`` on a fresh clone of commit e098f2a, with the drain-cut diode's entry in CI, the log buffer's spec group took 464 s and its ten fault entries 1290 s, of which opened_diode_rail_hold alone ran 983 s of bench time on one core in the fresh-clone ``.ci/run`` of commit 543753d (doc/wake_buffer.rst, Cost). In the two-core ``.ci/run`` on a fresh clone of commit 7e9b1cb, after the wake buffer's run, the log buffer's spec group took 393 s and its nine fault entries 417 s. Its benches took 191 s for the eleven static corners, 46 s for the 30 samples, 160 s for the eleven timing corners and 350 s for the two pattern corners, one bank load each, against the wake buffer's 532 s, 74 s, 501 s and 1161 s in the same run: the bank has half the cells and half the rows to write and read (doc/wake_buffer.rst, Cost).

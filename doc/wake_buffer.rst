@@ -678,6 +678,8 @@ Cost
 
 On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
+With the drain-cut diode's entry in CI on both banks, ``.ci/run`` on a fresh clone of commit e098f2a, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another ``.ci/run`` used cores 2 to 7 for most of the time), took 7562 s and ended green with SIGNOFF OPEN for both banks: 747 unit tests in 168 s, the wake buffer's spec group 1368 s (static corners 707 s of bench time, 30 samples 87 s, timing corners 625 s, the pattern bench's two corners 1240 s) and its ten fault entries 4014 s, and the log buffer's spec group 464 s and its ten fault entries 1290 s. This is past CI's 7200 s on a machine of two cores, and far past the hour that the project allows. The long pole is opened_diode_rail_hold, whose eleven corners signoff runs one after another on one core: 2510 s of bench time on the wake buffer and 983 s on the log buffer in the fresh-clone ``.ci/run`` of commit 543753d on cores 2 to 7, which took 4907 s (752 unit tests in 95 s, spec groups 793 s and 286 s, fault tables 2553 s and 983 s). Its cold corners' operating points reach their gmin check only after gmin stepping, source stepping and a transient operating point, 535 s at ss -40 C alone. Cutting that is the CI-time repair's.
+
 With the log buffer beside it, ``.ci/run`` on a fresh clone of commit 7e9b1cb, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` (another ``.ci/run`` used two of the other cores), took 3370 s and ended green with SIGNOFF OPEN for both banks: 698 unit tests in 125 s, ``make`` about 100 s (each bank's Liberty at tt 27 C alone, 62 s and 17 s), the wake buffer's spec group 1167 s (static corners 532 s of bench time, 30 samples 74 s, timing corners 501 s, the pattern bench's two corners 1161 s) and its nine fault entries 1075 s, and the log buffer's spec group 393 s (static corners 191 s, 30 samples 46 s, timing corners 160 s, pattern corners 350 s) and its nine fault entries 417 s. Two changes made room for the log buffer. ``make`` builds each bank's Liberty at tt 27 C alone, where the eleven corners had taken 383 s of ``make`` for the wake buffer and 124 s for the log buffer (``.ci/run`` at commit 2c47551, stopped in the wake buffer's spec group), since no row or fault needs them and ``make views-check`` holds every corner of the committed files. The timing bench's largest step went from 10 ps to 25 ps (Timing bench, above). Running the two configurations and the unit tests side by side (commit 5a5b654) was slower: that run was stopped after 57 minutes, still in the wake buffer's fault entries, since five to six ngspice sessions on two cores slowed each other far beyond their share (the wake buffer's static corners took 3003 s of bench time against 532 s).
 
 With the Liberty views and the timing bench's step at 10 ps, ``.ci/run`` on a fresh clone of commit bfd357e, with CI=true and an empty HOME, held to two cores by ``taskset -c 0,1`` with the other cores idle, took 2942 s and ended green with SIGNOFF OPEN: 602 unit tests in 79 s, the Liberty's eleven corners about 6 minutes within ``make``, signoff's spec group 1255 s (static corners 527 s of bench time, 30 samples 78 s, timing corners 610 s, the pattern bench's two corners 1224 s, 24 bank loads) and the nine fault entries 1217 s, of which the quarter-width entries of the bit-line split and the datasheet's wake took 645 s and 628 s; the specification's wake entry runs at ss -40 C alone.
