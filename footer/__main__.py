@@ -24,9 +24,12 @@ def main(argv=None):
 
     bank_bench(benches, "static", "margins, write trip, leakage ratio and drv of a footed bank")
 
-    runs = commands.add_parser("runs", help="bank loads and seconds of a bank bench's runs in a signoff folder")
-    runs.add_argument("folder", help="signoff's folder of the bench, e.g. build/signoff/wake_buffer/spec/static")
+    runs = commands.add_parser("runs", help="bank loads, seconds and phases of a bank bench's runs in a signoff "
+                               "folder, or of every fault entry's runs")
+    runs.add_argument("folder", help="signoff's folder of the bench, e.g. build/signoff/wake_buffer/spec/static, or "
+                      "with --faults its faults folder, e.g. build/signoff/wake_buffer/faults")
     runs.add_argument("--bench", default="static", choices=("static", "timing", "pattern"))
+    runs.add_argument("--faults", action="store_true", help="add up the phases of each fault entry's bench runs")
 
     sheet = commands.add_parser("datasheet", help="the static bench's table at every corner beside the sizing tool's")
     sheet.add_argument("folder", help="signoff's folder of the static bench")
@@ -360,7 +363,11 @@ def _runs(args):
     from . import confirm, corners, runs
 
     if args.command == "runs":
-        print("\n".join(runs.summary(runs.collect(args.folder, args.bench), args.bench)))
+        if args.faults:
+            print("\n".join(runs.fault_lines(args.folder)))
+            return 0
+        print("\n".join([*runs.summary(runs.collect(args.folder, args.bench), args.bench),
+                         *runs.bench_lines(args.folder, args.bench)]))
         return 0
     records = runs.collect(args.folder, args.bench)
     if args.predictions:

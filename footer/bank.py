@@ -11,9 +11,6 @@ LINE_PORT = testbench.LINE_PORT
 RAIL = "vgnd"
 
 TIED_OHMS = "1m"
-# each step of the sleep sweep costs about 1.6 s on the 16x16 rc bank, where 2, 5 and 10 steps gave the same
-# sleep point to 1e-15 V at tt 27 C
-SWEEP_STEPS = 4
 SETTLE_FRACTION = 0.01
 # ngspice's default vntol: a rail that moves by less is settled whatever its fraction, as near 0 V
 SETTLE_VOLTS = 1e-6
@@ -68,8 +65,8 @@ class Sleep:
     tied: float | None
     lost: int
     solution: dict
-    lower_vd: float
-    lower_supply: float
+    lower_vd: float | None
+    lower_supply: float | None
     elapsed: float
     # why the supply current is not settled, or None: the leakage ratio is then not given, while Vd and the
     # stored states, which the other figures use, are held to their own check
@@ -185,14 +182,16 @@ def kept(bank):
     return [*(f"v({node})" for node in sorted(bank.known)), *(f"i({source})" for source in bank.bench.sources())]
 
 
-def sweep(bank, vdd):
-    return f"dc {bank.bench.wake} {vdd:.6g} 0 {-vdd / SWEEP_STEPS:.6g}"
-
-
-def rail_control(bank, vdd, gmin=GMIN):
-    """Control lines of the sleep point and its repeat at a tenth of gmin, and the raw files that they write."""
-    control = [f"option gmin={gmin:g}", sweep(bank, vdd), "write free.raw",
-               f"option gmin={gmin / 10:g}", "op", "write lower.raw", f"option gmin={gmin:g}"]
+def rail_control(bank, vdd, gmin=GMIN, repeat=True):
+    """Control lines of the sleep point and, with repeat, its repeat at a tenth of gmin, and the raw files that
+    they write."""
+    # the sleep point is an op with wake low: each analysis starts from scratch and the nodesets pick the stored
+    # branch, so a sweep of wake down to 0 only repeated the op at every step
+    control = [f"option gmin={gmin:g}", *spice.measured("sleep point", "op"), "write free.raw"]
+    if not repeat:
+        return control, ["free.raw"]
+    control += [f"option gmin={gmin / 10:g}", *spice.measured("gmin repeat", "op"), "write lower.raw",
+                f"option gmin={gmin:g}"]
     return control, ["free.raw", "lower.raw"]
 
 
@@ -200,38 +199,43 @@ def sleep_control(bank, vdd, gmin=GMIN):
     """Control lines of the sleep point, the tied rail and the repeat at a tenth of gmin, and the raw files that
     they write."""
     tie = bank.bench.tie
-    control = [f"option gmin={gmin:g}", sweep(bank, vdd), "write free.raw",
-               f"alter {tie} {TIED_OHMS}", "op", "write tied.raw",
-               # the repeat starts from scratch but lands on the same branch through the nodesets, and an op costs
-               # a third of the sweep
-               f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}", "op", "write lower.raw",
-               f"option gmin={gmin:g}"]
+    control = [f"option gmin={gmin:g}", *spice.measured("sleep point", "op"), "write free.raw",
+               f"alter {tie} {TIED_OHMS}", *spice.measured("tied rail", "op"), "write tied.raw",
+               f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}",
+               *spice.measured("gmin repeat", "op"), "write lower.raw", f"option gmin={gmin:g}"]
     return control, ["free.raw", "tied.raw", "lower.raw"]
 
 
 def rail_point(bank, free, lower, vdd, gmin=GMIN):
-    """(piece, Vd) of the highest rail piece at the end of the sweep, held to its repeat at a tenth of gmin."""
-    for run in (free, lower):
+    """(piece, Vd, Vd of the repeat) of the highest rail piece at the sleep point, held to its repeat at a tenth of
+    gmin; without a repeat (lower None), (piece, Vd, None)."""
+    for run in (free, lower) if lower is not None else (free,):
         if abs(last(run, "v(wake)")) > 1e-6:
-            raise BankError(f"{run.folder / run.name}.raw: the sweep ends with wake at {last(run, 'v(wake)'):g} V, not 0")
+            raise BankError(f"{run.folder / run.name}.raw: the sleep point has wake at {last(run, 'v(wake)'):g} V, not 0")
         if abs(last(run, "v(vdd)") - vdd) > 1e-6:
-            raise BankError(f"the header sets vdd to {last(run, 'v(vdd)'):g} V, but the bench sweeps from {vdd:g} V")
+            raise BankError(f"the header sets vdd to {last(run, 'v(vdd)'):g} V, but the bench runs at {vdd:g} V")
     rail, vd = highest({node: last(free, f"v({node})") for node in bank.rails})
+    if lower is None:
+        return rail, vd, None
     _, lower_vd = highest({node: last(lower, f"v({node})") for node in bank.rails})
     settled("Vd", vd, lower_vd, "V", gmin, SETTLE_VOLTS)
     return rail, vd, lower_vd
 
 
 def sleep_result(bank, stored, runs, vdd, elapsed, gmin=GMIN):
-    """The sleep point from the runs of sleep_control, or of rail_control, which leave the tied bank out."""
-    free, lower = runs["free.raw"], runs["lower.raw"]
+    """The sleep point from the runs of sleep_control, or of rail_control, which leave the tied bank out. Without
+    the repeat at a tenth of gmin, the supply current is not held to it and is marked unsettled."""
+    free, lower = runs["free.raw"], runs.get("lower.raw")
     rail, vd, lower_vd = rail_point(bank, free, lower, vdd, gmin)
-    supply, lower_supply = current(free, bank), current(lower, bank)
+    supply = current(free, bank)
+    lower_supply = None if lower is None else current(lower, bank)
     tied = runs.get("tied.raw")
     tied_supply = None if tied is None else current(tied, bank)
     if tied is not None and tied_supply <= 0:
         raise BankError(f"{tied.folder / tied.name}.raw: the tied bank draws {tied_supply:g} A, so no ratio can be formed")
     try:
+        if lower is None:
+            raise GminError("the sleep point has no repeat at a tenth of gmin")
         settled("the sleep supply current", supply, lower_supply, "A", gmin)
         unsettled = None
     except GminError as error:

@@ -59,6 +59,7 @@ class Result:
     details: dict
     loads: int = 1
     vd: float | None = None
+    phases: list = dataclasses.field(default_factory=list)
 
 
 class Wave:
@@ -186,15 +187,16 @@ def first_split(run, bank, times, read):
 
 def rail_vd(bank, settings, stored):
     """Vd as the static bench finds it, on the pattern testbench with the checkerboard stored."""
-    control, outputs = banks.rail_control(bank, settings.vdd)
+    control, outputs = banks.rail_control(bank, settings.vdd, repeat=False)
     seeds = banks.nodesets(bank, stored, settings.vdd)
     runs = spice.simulate(settings.folder / "sleep", "sleep", f"footer bench pattern: sleep point of {bank.name} "
                           "(generated)", settings.header, banks.deck(bank, 0) + banks.saves(
                               dict.fromkeys(f"v({node})" for node in [*bank.rails, "wake", "vdd", *seeds])),
                           nodesets=seeds, known=bank.known,
                           control=[*control, "quit"], outputs=outputs, abstol=spice.LEAKAGE_ABSTOL)
-    _, vd, _ = banks.rail_point(bank, runs["free.raw"], runs["lower.raw"], settings.vdd)
-    return vd
+    _, vd, _ = banks.rail_point(bank, runs["free.raw"], None, settings.vdd)
+    return vd, [spice.Phase(f"sleep {phase.name}", phase.seconds, phase.iterations, phase.points)
+                for phase in spice.phases(runs["free.raw"].log, f"{settings.folder / 'sleep'}")]
 
 
 def pattern_run(bank, settings, stored, plan):
@@ -206,11 +208,14 @@ def pattern_run(bank, settings, stored, plan):
     lines = banks.deck(bank, plan.sources[bank.bench.wake],
                        {name: value for name, value in plan.sources.items() if name != bank.bench.wake})
     lines += banks.saves(dict.fromkeys(f"v({node})" for node in watched))
-    control = ["option abstol=1e-12", f"tran {STEP:g} {plan.stop:.15g} 0 {TMAX:g}", "write pattern.raw", "quit"]
+    control = ["option abstol=1e-12", *spice.measured("patterns", f"tran {STEP:g} {plan.stop:.15g} 0 {TMAX:g}"),
+               "write pattern.raw", "quit"]
     runs = spice.simulate(settings.folder / "pattern", "pattern", f"footer bench pattern: {bank.name} (generated)",
                           settings.header, lines, nodesets=seeds, known=bank.known, control=control,
                           outputs=["pattern.raw"], seed=settings.seed)
-    return runs["pattern.raw"]
+    run = runs["pattern.raw"]
+    return run, [spice.Phase(f"transient {phase.name}", phase.seconds, phase.iterations, phase.points)
+                 for phase in spice.phases(run.log, f"{settings.folder / 'pattern'}")]
 
 
 def measure(settings, bench_path):
@@ -220,12 +225,14 @@ def measure(settings, bench_path):
     seconds = {"load": time.monotonic() - started}
 
     begun = time.monotonic()
-    vd = rail_vd(bank, settings, stored)
+    vd, phases = rail_vd(bank, settings, stored)
     seconds["sleep"] = time.monotonic() - begun
+    phases = [spice.Phase("netlist read", seconds["load"]), *phases]
 
     plan = schedule(bank.bench, bank.rows, bank.columns, settings.vdd)
     begun = time.monotonic()
-    run = pattern_run(bank, settings, stored, plan)
+    run, transient_phases = pattern_run(bank, settings, stored, plan)
+    phases += transient_phases
     seconds["pattern"] = time.monotonic() - begun
     times = timing_bench.transient(run)
 
@@ -255,7 +262,7 @@ def measure(settings, bench_path):
                "sleep_ends": [[pattern, number, volts] for pattern, number, _, volts in ends],
                "worst_sleep": [worst[0], worst[1], worst[3]], "first_split_s": split, "stop_s": plan.stop}
     figures = {"errors": sum(errors.values())}
-    return Result(figures, notes, seconds, len(times), details, vd=vd)
+    return Result(figures, notes, seconds, len(times), details, vd=vd, phases=phases)
 
 
 def main(options):
@@ -273,4 +280,5 @@ def main(options):
     (settings.folder / "pattern.json").write_text(json.dumps(dataclasses.asdict(result), indent=1) + "\n")
     timing = ", ".join(f"{key} {value:.1f} s" for key, value in result.seconds.items())
     print(f"footer: pattern bench: {result.loads} bank load, {timing}; {result.points} time points", file=sys.stderr)
+    spice.report_phases(result.phases)
     return 0

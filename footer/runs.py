@@ -8,6 +8,12 @@ from pathlib import Path
 from .errors import FooterError
 
 SAMPLE = re.compile(r"(.+)_sample_(\d+)")
+PHASE = re.compile(r"footer: phase (?P<name>[a-z][a-z ]*[a-z]): (?P<seconds>\d+\.\d+) s"
+                   r"(?:, (?P<iterations>\d+) iterations, (?P<points>\d+) points)?")
+PHASE_COUNT = re.compile(r"footer: phases: (\d+)")
+LOG = "command.log"
+# the bank benches, which print their phases
+PHASED = ("static", "timing", "pattern")
 # (prediction key, result key, heading, scale)
 PREDICTED = (("vd_v", "vd", "Vd (mV)", 1e3), ("leakage_ratio_pct", "leakage_ratio_pct", "leakage ratio (%)", 1.0))
 MARGINS = (("hold_snm_mv", "hold SNM (mV)"), ("read_snm_mv", "read SNM (mV)"), ("write_trip_mv", "write trip (mV)"),
@@ -149,3 +155,93 @@ def rst_table(headings, rows):
     rule = " ".join("=" * width for width in widths)
     line = lambda cells: " ".join(str(cell).ljust(width) for cell, width in zip(cells, widths)).rstrip()
     return "\n".join([rule, line(headings), rule, *(line(row) for row in rows), rule])
+
+
+def phase_report(path):
+    """[(name, seconds, iterations, points)] of the phase lines that a bench printed into one run's log. A line that
+    opens as a phase line but reads as none, a missing count line, or a count that differs from the lines fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise RunsError(f"{path}: no such log")
+    found, counts = [], []
+    for line in path.read_text(errors="replace").splitlines():
+        if line.startswith("footer: phases:"):
+            count = PHASE_COUNT.fullmatch(line.strip())
+            if count is None:
+                raise RunsError(f"{path}: garbled phase count line: {line.strip()}")
+            counts.append(int(count[1]))
+        elif line.startswith("footer: phase"):
+            phase = PHASE.fullmatch(line.strip())
+            if phase is None:
+                raise RunsError(f"{path}: garbled phase line: {line.strip()}")
+            iterations = phase["iterations"]
+            found.append((phase["name"], float(phase["seconds"]), None if iterations is None else int(iterations),
+                          None if iterations is None else int(phase["points"])))
+    if len(counts) != 1:
+        raise RunsError(f"{path}: {len(counts)} phase count lines, not one")
+    if counts[0] != len(found) or not found:
+        raise RunsError(f"{path}: {len(found)} phase lines against the count of {counts[0]}")
+    return found
+
+
+def phase_totals(folder, samples=None):
+    """(runs, {phase: [seconds, iterations, points]}) summed over the run folders under a bench's folder, in the
+    order in which the phases first appear: the corner runs with samples False, the mismatch samples with True,
+    and both with None."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RunsError(f"{folder}: no such run folder")
+    runs = sorted(path for path in folder.iterdir() if path.is_dir()
+                  and (samples is None or bool(SAMPLE.fullmatch(path.name)) == samples))
+    if not runs:
+        raise RunsError(f"{folder}: no run folder")
+    totals = {}
+    for run in runs:
+        for name, seconds, iterations, points in phase_report(run / LOG):
+            entry = totals.setdefault(name, [0.0, 0, 0])
+            entry[0] += seconds
+            entry[1] += iterations or 0
+            entry[2] += points or 0
+    return len(runs), totals
+
+
+def bench_lines(folder, bench):
+    """The phase lines of a bench's corner runs and, where it has any, its samples."""
+    lines = [phase_line(f"{bench} bench phases, corners", *phase_totals(folder, samples=False))]
+    if any(SAMPLE.fullmatch(path.name) for path in Path(folder).iterdir() if path.is_dir()):
+        lines.append(phase_line(f"{bench} bench phases, samples", *phase_totals(folder, samples=True)))
+    return lines
+
+
+def phase_line(label, count, totals):
+    parts = []
+    for name, (seconds, iterations, points) in totals.items():
+        part = f"{name} {seconds:.0f} s"
+        if iterations:
+            part += f" ({iterations} iterations" + (f", {points} points)" if points else ")")
+        parts.append(part)
+    total = sum(seconds for seconds, _, _ in totals.values())
+    return f"{label}: {count} runs, {total:.0f} s: " + ", ".join(parts)
+
+
+def fault_lines(folder):
+    """One line for each fault entry under a configuration's faults folder: its bench runs' phases added up, or
+    that it ran no bench."""
+    folder = Path(folder)
+    if not folder.is_dir():
+        raise RunsError(f"{folder}: no such faults folder")
+    entries = sorted(path for path in folder.iterdir() if path.is_dir())
+    if not entries:
+        raise RunsError(f"{folder}: no fault entry")
+    lines = []
+    for entry in entries:
+        spec = entry / "run" / "spec"
+        benches = sorted(path for path in spec.iterdir() if path.is_dir()) if spec.is_dir() else []
+        measured = [bench for bench in benches if bench.name in PHASED]
+        if not measured:
+            lines.append(f"fault {entry.name}: no bench run")
+            continue
+        for bench in measured:
+            count, totals = phase_totals(bench)
+            lines.append(phase_line(f"fault {entry.name}, {bench.name} bench", count, totals))
+    return lines

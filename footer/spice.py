@@ -1,8 +1,10 @@
 """ngspice runs in folders of their own, started and read back through spicelib."""
 
+import dataclasses
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,14 @@ LEAKAGE_ABSTOL = 1e-18
 # a hang guard only: every bench limits its work by sweep points
 HANG_SECONDS = 900
 
+# each analysis of a control block is followed by its name and ngspice's running totals, and the block opens with
+# the seconds spent loading the deck
+PHASE = "footer-phase"
+LOADED = "footer-loaded"
+TOTALS = {"iterations": r"Total iterations = (\d+)", "points": r"Transient timepoints = (\d+)",
+          "seconds": r"Total analysis time \(seconds\) = ([-+.\deE]+)"}
+ELAPSED = re.compile(r"Total elapsed time \(seconds\) = ([-+.\deE]+)")
+
 ERRORS = re.compile(
     r"^[ \t]*(error|fatal)\b(?![ \t]*=)|error:|simulation\(s\) aborted|interrupted due to error|timestep too small"
     r"|iteration limit reached|no such command|is not a valid .* line|^[ \t]*undefined parameter|unable to open"
@@ -32,6 +42,59 @@ ERRORS = re.compile(
 
 class SpiceError(FooterError):
     pass
+
+
+@dataclasses.dataclass
+class Phase:
+    name: str
+    seconds: float
+    iterations: int | None = None
+    points: int | None = None
+
+    def line(self):
+        text = f"footer: phase {self.name}: {self.seconds:.2f} s"
+        if self.iterations is not None:
+            text += f", {self.iterations} iterations, {self.points} points"
+        return text
+
+
+def report_phases(found, stream=None):
+    """Print one line a phase and the count of lines, so that a reader can tell a missing line."""
+    stream = stream or sys.stderr
+    for phase in found:
+        print(phase.line(), file=stream)
+    print(f"footer: phases: {len(found)}", file=stream)
+
+
+def measured(name, *commands):
+    """Control lines of one analysis followed by its phase mark and ngspice's running totals."""
+    return [*commands, f"echo {PHASE} {name}", "rusage totiter tranpoints time"]
+
+
+def phases(text, where="the log"):
+    """[Phase] of a control block's run: the deck's load, then each measured analysis with its own seconds,
+    Newton iterations and time points, from the running totals after it."""
+    lines = text.splitlines()
+    found, last = [], {"iterations": 0, "points": 0, "seconds": 0.0}
+    for index, line in enumerate(lines):
+        words = line.strip()
+        if words == LOADED:
+            elapsed = next((ELAPSED.search(one) for one in lines[index + 1:index + 4] if ELAPSED.search(one)), None)
+            if elapsed is None:
+                raise SpiceError(f"{where}: no elapsed time follows the load mark")
+            found.append(Phase("load", float(elapsed[1])))
+        elif words.startswith(PHASE + " "):
+            block = "\n".join(lines[index + 1:index + 8])
+            totals = {}
+            for key, pattern in TOTALS.items():
+                match = re.search(pattern, block)
+                if match is None:
+                    raise SpiceError(f"{where}: the phase {words[len(PHASE) + 1:]} has no {key} total")
+                totals[key] = float(match[1])
+            found.append(Phase(words[len(PHASE) + 1:], totals["seconds"] - last["seconds"],
+                               int(totals["iterations"] - last["iterations"]), int(totals["points"] - last["points"])))
+            last = totals
+    return found
 
 
 class Run:
@@ -79,7 +142,7 @@ def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=
     if nodesets:
         lines += [f".nodeset v({node})={volts:.6g}" for node, volts in nodesets.items()]
     if control is not None:
-        lines += [".control", *control, ".endc"]
+        lines += [".control", f"echo {LOADED}", "rusage all", *control, ".endc"]
     lines.append(".end")
 
     if shutil.which("ngspice") is None:

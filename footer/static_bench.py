@@ -43,6 +43,7 @@ class Result:
     supply: dict = dataclasses.field(default_factory=dict)
     method: str = "operating point"
     resolution: float | None = None
+    phases: list = dataclasses.field(default_factory=list)
 
 
 def sampled(header):
@@ -289,36 +290,53 @@ def lowest_held(supply, stored, other):
 
 
 def session(bank, stored, settings, sample):
-    """One ngspice run of the bank: sleep point, tied rail, gmin repeat, and, outside a sample, a read of the first
-    and the last row with the footer on."""
+    """One ngspice run of the bank: sleep point, tied rail, gmin repeat, and, outside a sample, the footer on with
+    no row read and with the first and the last row read."""
     control, outputs = banks.sleep_control(bank, settings.vdd)
     reads = {}
     if not sample:
         bench = bank.bench
-        control += [f"alter {bench.wake} = {settings.vdd:.6g}", "op", "write active.raw"]
-        reads["active"] = "active.raw"
-        for row in dict.fromkeys((bank.rows[0], bank.rows[-1])):
-            line = bench.wordlines[row]
-            reads[row] = f"read{row}.raw"
-            control += [f"alter {line} = {settings.vdd:.6g}", "op", f"write {reads[row]}", f"alter {line} = 0"]
-        control.append(f"alter {bench.wake} = 0")
-    outputs += list(reads.values())
+        first, last = (bench.wordlines[row] for row in (bank.rows[0], bank.rows[-1]))
+        # one sweep of the two word lines takes the reads without the setup of an analysis each; each point
+        # starts again from the nodesets
+        sweep = f"dc {first} 0 {settings.vdd:.6g} {settings.vdd:.6g}"
+        if last != first:
+            sweep += f" {last} 0 {settings.vdd:.6g} {settings.vdd:.6g}"
+        control += [f"alter {bench.wake} = {settings.vdd:.6g}", *spice.measured("reads", sweep), "write reads.raw",
+                    f"alter {bench.wake} = 0"]
+        outputs.append("reads.raw")
     started = time.monotonic()
     runs = spice.simulate(settings.folder / "bank", "bank", f"footer bench static: {bank.name} (generated)",
-                          settings.header, banks.deck(bank, 0) + banks.saves(banks.kept(bank)),
+                          settings.header, banks.deck(bank, 0)
+                          + banks.saves(banks.kept(bank)),
                           nodesets=banks.nodesets(bank, stored, settings.vdd), known=bank.known,
                           control=[*control, "quit"], outputs=outputs, seed=settings.seed,
                           abstol=spice.LEAKAGE_ABSTOL)
     elapsed = time.monotonic() - started
-    reads = {row: runs[name] for row, name in reads.items()}
+    found = spice.phases(runs["free.raw"].log, f"{settings.folder / 'bank'}")
+    if not sample:
+        swept = runs.pop("reads.raw")
+        reads = {"active": point(swept, 0)}
+        for index, row in enumerate(dict.fromkeys((bank.rows[0], bank.rows[-1]))):
+            reads[row] = point(swept, 1 + index)
     try:
-        return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None, elapsed
+        return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None, elapsed, found
     except banks.GminError as error:
         tied = banks.current(runs["tied.raw"], bank)
-        sleep, found = sleep_point.sleep(pinned(bank, stored, settings.vdd), settings.header, settings.vdd,
-                                         settings.folder / "sleep_point", tied, str(error), seed=settings.seed,
-                                         name=bank.name)
-        return sleep, reads, found, elapsed
+        sleep, search = sleep_point.sleep(pinned(bank, stored, settings.vdd), settings.header, settings.vdd,
+                                          settings.folder / "sleep_point", tied, str(error), seed=settings.seed,
+                                          name=bank.name)
+        return sleep, reads, search, elapsed, found
+
+
+def point(run, index):
+    """One point of a sweep as a run of its own: 0 with both swept word lines low, 1 with the first high, and 2
+    with the second high."""
+    lengths = {len(values) for values in run.vectors.values()}
+    if len(lengths) != 1 or index >= min(lengths):
+        raise StaticError(f"{run.folder / run.name}.raw holds {sorted(lengths)} points, so it has no point {index}")
+    return spice.Run(run.folder, f"{run.name}[{index}]", run.log,
+                     {key: values[index:index + 1] for key, values in run.vectors.items()})
 
 
 def sample_hold(bank, stored, settings, notes, seconds):
@@ -346,7 +364,9 @@ def sample_hold(bank, stored, settings, notes, seconds):
     seconds["snm"] = time.monotonic() - mark
     notes.append(f"sample: Vd {vd:.4g} V from the reduced deck of the footer and cell {cell.name}, mirrored for "
                  f"{others} more cells")
-    return Result({"hold_snm_mv": hold * 1e3}, notes, seconds, 0, vd, RAIL, int(lost), True)
+    phases = [spice.Phase("netlist read", seconds.get("load", 0.0)), spice.Phase("sample deck", seconds["reduced"]),
+              spice.Phase("butterflies", seconds["snm"])]
+    return Result({"hold_snm_mv": hold * 1e3}, notes, seconds, 0, vd, RAIL, int(lost), True, phases=phases)
 
 
 def keep_butterflies(settings, found, cases, margins, gate, curves, figures):
@@ -414,12 +434,14 @@ def measure(settings, bench_path):
     if sample:
         return sample_hold(bank, stored, settings, notes, seconds)
 
-    sleep, reads, search, seconds["bank"] = session(bank, stored, settings, sample)
+    sleep, reads, search, seconds["bank"], phases = session(bank, stored, settings, sample)
+    phases = [spice.Phase("netlist read", seconds["load"]), *phases]
     active = reads.pop("active")
     supply = {"sleep": sleep.supply, "active": banks.current(active, bank)}
     method, resolution = "operating point", None
     if search:
         seconds["sleep_point"] = sleep.elapsed
+        phases.append(spice.Phase("rail current search", sleep.elapsed))
         method = "rail current"
         notes += describe(search)
         if search.step:
@@ -454,6 +476,7 @@ def measure(settings, bench_path):
                      "set hold_snm_mv to 0")
     figures = {"hold_snm_mv": hold * 1e3}
     seconds["snm"] = time.monotonic() - mark
+    phases.append(spice.Phase("butterflies", seconds["snm"]))
 
     flipped = {row: upset(bank, stored, run, row, settings.vdd) for row, run in reads.items()}
     for row, count in flipped.items():
@@ -474,6 +497,7 @@ def measure(settings, bench_path):
                 notes.append(note)
     figures["write_trip_mv"] = min(trips) * 1e3
     seconds["write"] = time.monotonic() - mark
+    phases.append(spice.Phase("write trips", seconds["write"]))
 
     if sleep.unsettled:
         notes.append(f"{sleep.unsettled}; no leakage ratio is printed")
@@ -498,8 +522,9 @@ def measure(settings, bench_path):
             notes.append(f"retention: the mirror stands for {gain:.1f} cells beside the one simulated, against "
                          f"{len(bank.cells) - 1} in the bank")
     seconds["retention"] = time.monotonic() - mark
+    phases.append(spice.Phase("retention", seconds["retention"]))
     return Result(figures, notes, seconds, 1, sleep.vd, sleep.rail, sleep.lost, supply=supply, method=method,
-                  resolution=resolution)
+                  resolution=resolution, phases=phases)
 
 
 def describe(found):
@@ -542,6 +567,7 @@ def main(options):
     (settings.folder / "static.json").write_text(json.dumps(dataclasses.asdict(result), indent=1) + "\n")
     timing = ", ".join(f"{key} {value:.1f} s" for key, value in result.seconds.items())
     print(f"footer: static bench: {result.loads} bank load, {timing}", file=sys.stderr)
+    spice.report_phases(result.phases)
     if missing:
         print(f"footer: {', '.join(missing)} not printed", file=sys.stderr)
     return 0

@@ -51,6 +51,7 @@ class Result:
     details: dict
     loads: int = 1
     vd: float | None = None
+    phases: list = dataclasses.field(default_factory=list)
 
 
 def far_row(bank, layout=None):
@@ -90,7 +91,8 @@ def session(bank, stored, settings, row):
     plan = schedule(vdd)
     bench = bank.bench
     line = bench.wordlines[row]
-    control, outputs = banks.rail_control(bank, vdd)
+    # the sleep point anchors the transients' start, and the static bench holds it to its gmin repeat
+    control, outputs = banks.rail_control(bank, vdd, repeat=False)
     if set(outputs) & set(RUNS):
         raise TimingError(f"the sleep point and the transients would both write {', '.join(set(outputs) & set(RUNS))}")
     tran = f"tran {STEP:g} {plan['stop']:g} 0 {TMAX:g}"
@@ -101,11 +103,11 @@ def session(bank, stored, settings, row):
     control += [
         # the leakage abstol stalls a transient's steps; the transient's own operating point starts from the sleep
         # point just solved, which the bench checks on the rail
-        "option abstol=1e-12", *release, tran, "write wake_read.raw",
+        "option abstol=1e-12", *release, *spice.measured("wake and read", tran), "write wake_read.raw",
         f"alter @{bench.wake}[pwl] = [ 0 {vdd:.6g} {plan['stop']:g} {vdd:.6g} ]",
-        f"alter @{line}[pwl] = {plan['split_line']}", split, "write split_free.raw",
-        f"alter {bench.tie} {banks.TIED_OHMS}", split, "write split_tied.raw", f"alter {bench.tie} {bench.tie_ohms:g}",
-        "quit"]
+        f"alter @{line}[pwl] = {plan['split_line']}", *spice.measured("split free", split), "write split_free.raw",
+        f"alter {bench.tie} {banks.TIED_OHMS}", *spice.measured("split tied", split), "write split_tied.raw",
+        f"alter {bench.tie} {bench.tie_ohms:g}", "quit"]
     outputs += list(RUNS)
 
     watched = [*bank.rails, "wake", "vdd", bank.top[f"wl[{row}]"]]
@@ -120,7 +122,7 @@ def session(bank, stored, settings, row):
                           known=bank.known, control=control, outputs=outputs, seed=settings.seed,
                           abstol=spice.LEAKAGE_ABSTOL)
     sleep = banks.sleep_result(bank, stored, runs, vdd, time.monotonic() - started)
-    return sleep, runs, time.monotonic() - started
+    return sleep, runs, time.monotonic() - started, spice.phases(runs["free.raw"].log, f"{settings.folder / 'bank'}")
 
 
 def transient(run):
@@ -228,7 +230,8 @@ def measure(settings, bench_path, layout=None):
     static_bench.footer_elements(bank)
     row = far_row(bank, layout)
     notes, seconds = [], {"load": time.monotonic() - started}
-    sleep, runs, elapsed = session(bank, stored, settings, row)
+    sleep, runs, elapsed, phases = session(bank, stored, settings, row)
+    phases = [spice.Phase("netlist read", seconds["load"]), *phases]
     seconds["bank"] = elapsed
     if sleep.lost:
         notes.append(f"{sleep.lost} of {len(stored)} cells lost their bit in sleep (Vd {sleep.vd:.4g} V)")
@@ -277,7 +280,7 @@ def measure(settings, bench_path, layout=None):
                  f"{ratio['split_tied.raw'][1] * 1e12:.1f} ps tied (column {ratio['split_tied.raw'][0]}); Vd {sleep.vd:.4g} V")
     details = {"row": row, "wake_piece": piece, "split_free_s": ratio["split_free.raw"][1],
                "split_tied_s": ratio["split_tied.raw"][1], "wrong_columns": wrong, "disturbed": disturbed}
-    return Result(figures, notes, seconds, points, details, vd=sleep.vd)
+    return Result(figures, notes, seconds, points, details, vd=sleep.vd, phases=phases)
 
 
 def main(options):
@@ -295,4 +298,5 @@ def main(options):
     timing = ", ".join(f"{key} {value:.1f} s" for key, value in result.seconds.items())
     points = ", ".join(f"{name} {count}" for name, count in result.points.items())
     print(f"footer: timing bench: {result.loads} bank load, {timing}; time points {points}", file=sys.stderr)
+    spice.report_phases(result.phases)
     return 0

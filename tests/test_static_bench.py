@@ -143,10 +143,13 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
         assert snm.butterfly(one["gate_v"], one["first_v"], one["second_v"]).margin * 1e3 == pytest.approx(
             one["margin_mv"], abs=0.5)
     assert "1 bank load" in err
-    # one bank session: the sleep sweep, the tie, the gmin repeat and the reads of the end rows
+    # one bank session: the sleep point, the tied rail, the gmin repeat, and one sweep of the end rows' word lines
     deck = (tmp_path / "runs/bank/bank.sp").read_text()
-    # tied rail, gmin repeat, the active bank and two reads
-    assert deck.count("\nop\n") == 5 and "alter rtie 1m" in deck and "alter vwl3 = 1.8" in deck
+    assert deck.count("\nop\n") == 3 and "alter rtie 1m" in deck and "\ndc vwl0 0 1.8 1.8 vwl3 0 1.8 1.8\n" in deck
+    named = [line.split(":")[1].strip() for line in err.splitlines() if line.startswith("footer: phase ")]
+    assert named == ["phase netlist read", "phase load", "phase sleep point", "phase tied rail", "phase gmin repeat",
+                     "phase reads", "phase butterflies", "phase write trips", "phase retention"]
+    assert f"footer: phases: {len(named)}" in err
 
 
 def test_a_sample_prints_only_the_hold_margin(tmp_path, capsys):

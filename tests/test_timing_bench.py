@@ -123,8 +123,14 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
     assert figures["wake_read_errors"] == "0"
     assert 1.0 <= float(figures["split_ratio"]) < 1.5
     # explicit largest step: a few hundred points for each transient, not one a picosecond
-    points = [int(word) for word in err.split("time points ")[1].replace(",", " ").split() if word.isdigit()]
+    summary = next(line for line in err.splitlines() if "timing bench:" in line)
+    points = [int(word) for word in summary.split("time points ")[1].replace(",", " ").split() if word.isdigit()]
     assert len(points) == 3 and max(points) < 1000
+    # the phase report: the deck's load, the sleep point that anchors the transients, then the three transients
+    named = [line.split(":")[1].strip() for line in err.splitlines() if line.startswith("footer: phase ")]
+    assert named == ["phase netlist read", "phase load", "phase sleep point", "phase wake and read",
+                     "phase split free", "phase split tied"]
+    assert f"footer: phases: {len(named)}" in err
 
     # the last piece in wake.json crosses 50 mV at the bench's wake time, to within one of its steps
     record = json.loads((tmp_path / "runs/timing.json").read_text())
