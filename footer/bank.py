@@ -16,6 +16,8 @@ SETTLE_FRACTION = 0.01
 SETTLE_VOLTS = 1e-6
 
 GMIN = spice.GMIN
+# ngspice's optran: Newton's iteration on, gmin stepping and source stepping off, and no transient op
+NEWTON_ONLY = "optran 1 0 0 0 10u 0"
 
 WAKE_START = 100e-12
 WAKE_RISE = 50e-12
@@ -195,14 +197,21 @@ def rail_control(bank, vdd, gmin=GMIN, repeat=True):
     return control, ["free.raw", "lower.raw"]
 
 
-def sleep_control(bank, vdd, gmin=GMIN):
+def sleep_control(bank, vdd, gmin=GMIN, newton=False):
     """Control lines of the sleep point, the tied rail and the repeat at a tenth of gmin, and the raw files that
-    they write."""
+    they write. With newton, every operating point is Newton's iteration from the nodesets alone, and the sleep
+    point and its repeat may find none: each of them then writes no raw file."""
     tie = bank.bench.tie
-    control = [f"option gmin={gmin:g}", *spice.measured("sleep point", "op"), "write free.raw",
-               f"alter {tie} {TIED_OHMS}", *spice.measured("tied rail", "op"), "write tied.raw",
-               f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}",
-               *spice.measured("gmin repeat", "op"), "write lower.raw", f"option gmin={gmin:g}"]
+    # gmin stepping, source stepping and the transient op start from zero supplies and leave the nodesets behind, so
+    # where Newton fails they land on states with cells flipped against their nodesets; a step of 0 turns the
+    # transient op off
+    control = [NEWTON_ONLY] if newton else []
+    # a failed op leaves the last plot current, and its write would save that plot under the new name
+    clear = ["destroy all"] if newton else []
+    control += [f"option gmin={gmin:g}", *clear, *spice.measured("sleep point", "op"), "write free.raw",
+                f"alter {tie} {TIED_OHMS}", *spice.measured("tied rail", "op"), "write tied.raw",
+                f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}", *clear,
+                *spice.measured("gmin repeat", "op"), "write lower.raw", f"option gmin={gmin:g}"]
     return control, ["free.raw", "tied.raw", "lower.raw"]
 
 

@@ -40,6 +40,12 @@ ERRORS = re.compile(
     re.I)
 
 
+# the lines of ngspice's own when an operating point finds no solution, and of the write after it, which finds no
+# vector to write
+NO_SOLUTION = re.compile(r"^Error: The operating point could not be simulated successfully\.$|^op simulation\(s\) "
+                         r"aborted$|^Error during 'write': no writable vector found\.$")
+
+
 class SpiceError(FooterError):
     pass
 
@@ -112,14 +118,16 @@ class Run:
 
 
 def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=None, control=None, outputs=None,
-             abstol=None):
+             abstol=None, may_fail=()):
     """Run one deck and return its vectors.
 
     nodesets maps nodes to volts. Each node must be in known, the nodes of the deck as written, because
     ngspice drops a nodeset on a node that it does not find with no more than a warning.
 
     control, when given, is the body of a .control block, and outputs names the raw files that its write
-    commands leave in the folder. The run then returns {output: Run}, each read back and checked."""
+    commands leave in the folder. The run then returns {output: Run}, each read back and checked. An output in
+    may_fail is left out where its operating point found no solution and ngspice said so in exactly its own
+    words; any other error still fails the run."""
     folder = Path(folder)
     nodesets = dict(nodesets or {})
     if nodesets:
@@ -160,6 +168,12 @@ def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=
     text = "".join(path.read_text(errors="replace") for path in (log, console) if path.exists())
 
     errors = [line.strip() for line in text.splitlines() if ERRORS.search(line)]
+    missing = [output for output, path in zip(outputs or (), written) if not path.exists()]
+    failed = [line for line in errors if NO_SOLUTION.search(line)]
+    if failed and len(failed) == len(errors) and missing and set(missing) <= set(may_fail):
+        errors = []
+    else:
+        missing = []
     if errors:
         raise SpiceError(f"{deck}: ngspice: {errors[0][:160]}")
     if code != 0:
@@ -168,7 +182,8 @@ def simulate(folder, name, title, header, body, nodesets=None, known=None, seed=
     if control is None:
         runs = {name: _read(deck, raw, name, text)}
     else:
-        runs = {output: _read(deck, path, Path(output).stem, text) for output, path in zip(outputs, written)}
+        runs = {output: _read(deck, path, Path(output).stem, text) for output, path in zip(outputs, written)
+                if output not in missing}
     for run in runs.values():
         for node in nodesets:
             if f"v({node.lower()})" not in run.vectors:

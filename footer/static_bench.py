@@ -292,34 +292,42 @@ def lowest_held(supply, stored, other):
 def session(bank, stored, settings, sample):
     """One ngspice run of the bank: sleep point, tied rail, gmin repeat, and, outside a sample, the footer on with
     no row read and with the first and the last row read."""
-    control, outputs = banks.sleep_control(bank, settings.vdd)
+    control, outputs = banks.sleep_control(bank, settings.vdd, newton=True)
     reads = {}
     if not sample:
         bench = bank.bench
         first, last = (bench.wordlines[row] for row in (bank.rows[0], bank.rows[-1]))
-        # one sweep of the two word lines takes the reads without the setup of an analysis each; each point
-        # starts again from the nodesets
-        sweep = f"dc {first} 0 {settings.vdd:.6g} {settings.vdd:.6g}"
-        if last != first:
-            sweep += f" {last} 0 {settings.vdd:.6g} {settings.vdd:.6g}"
-        control += [f"alter {bench.wake} = {settings.vdd:.6g}", *spice.measured("reads", sweep), "write reads.raw",
-                    f"alter {bench.wake} = 0"]
+        # one sweep of the first row's word line takes the active bank and its read without the setup of a second
+        # analysis; each point starts again from the nodesets
+        control += [f"alter {bench.wake} = {settings.vdd:.6g}",
+                    *spice.measured("active and first read", f"dc {first} 0 {settings.vdd:.6g} {settings.vdd:.6g}"),
+                    "write reads.raw"]
         outputs.append("reads.raw")
+        if last != first:
+            control += [f"alter {last} = {settings.vdd:.6g}", *spice.measured("last read", "op"), "write last.raw",
+                        f"alter {last} = 0"]
+            outputs.append("last.raw")
+        control.append(f"alter {bench.wake} = 0")
     started = time.monotonic()
     runs = spice.simulate(settings.folder / "bank", "bank", f"footer bench static: {bank.name} (generated)",
                           settings.header, banks.deck(bank, 0)
                           + banks.saves(banks.kept(bank)),
                           nodesets=banks.nodesets(bank, stored, settings.vdd), known=bank.known,
                           control=[*control, "quit"], outputs=outputs, seed=settings.seed,
-                          abstol=spice.LEAKAGE_ABSTOL)
+                          abstol=spice.LEAKAGE_ABSTOL, may_fail=("free.raw", "lower.raw"))
     elapsed = time.monotonic() - started
-    found = spice.phases(runs["free.raw"].log, f"{settings.folder / 'bank'}")
+    found = spice.phases(runs["tied.raw"].log, f"{settings.folder / 'bank'}")
     if not sample:
         swept = runs.pop("reads.raw")
-        reads = {"active": point(swept, 0)}
-        for index, row in enumerate(dict.fromkeys((bank.rows[0], bank.rows[-1]))):
-            reads[row] = point(swept, 1 + index)
+        reads = {"active": point(swept, 0), bank.rows[0]: point(swept, 1)}
+        if "last.raw" in runs:
+            reads[bank.rows[-1]] = runs.pop("last.raw")
     try:
+        unsolved = [name for name, output in (("the sleep point", "free.raw"), ("its gmin repeat", "lower.raw"))
+                    if output not in runs]
+        if unsolved:
+            raise banks.GminError(f"Newton's iteration from the stored states finds no operating point for "
+                                  f"{' or '.join(unsolved)}")
         return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None, elapsed, found
     except banks.GminError as error:
         tied = banks.current(runs["tied.raw"], bank)
@@ -330,8 +338,7 @@ def session(bank, stored, settings, sample):
 
 
 def point(run, index):
-    """One point of a sweep as a run of its own: 0 with both swept word lines low, 1 with the first high, and 2
-    with the second high."""
+    """One point of a sweep as a run of its own: 0 with the swept word line low and 1 with it high."""
     lengths = {len(values) for values in run.vectors.values()}
     if len(lengths) != 1 or index >= min(lengths):
         raise StaticError(f"{run.folder / run.name}.raw holds {sorted(lengths)} points, so it has no point {index}")

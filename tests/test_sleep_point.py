@@ -213,3 +213,21 @@ def test_a_garbled_current_in_a_sweep_fails():
     deck, runs = pinned_runs([0.5, 0.6], [[2e-14, float("nan")], [1.9e-14, -2.1e-14]])
     with pytest.raises(SleepPointError, match="no usable first current"):
         sleep_point.steps_of(deck, runs, 1.8)
+
+
+@pytest.mark.parametrize("dropped, named", [("free.raw", "the sleep point"), ("lower.raw", "its gmin repeat")])
+def test_a_bank_whose_newton_iteration_finds_no_sleep_point(tmp_path, capsys, monkeypatch, dropped, named):
+    # ngspice's own failure is held in test_spice; here the bench is given the runs of a failed op
+    simulate = spice.simulate
+
+    def without(*args, **kwargs):
+        runs = simulate(*args, **kwargs)
+        if isinstance(runs, dict) and dropped in runs and dropped in kwargs.get("may_fail", ()):
+            runs.pop(dropped)
+        return runs
+    monkeypatch.setattr(spice, "simulate", without)
+    header, vdd = corner_header("tt_m40", tmp_path)
+    assert run(tmp_path, header, vdd, CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode") == 0
+    out, err = capsys.readouterr()
+    assert f"Newton's iteration from the stored states finds no operating point for {named}" in err
+    assert re.search(r"sleep point: rail current, Vd 0\.4\d+ V", err) and "leakage_ratio_pct" not in out

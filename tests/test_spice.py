@@ -61,3 +61,31 @@ def test_a_deck_without_analysis_fails(tmp_path, plain_header):
 def test_a_leakage_run_asks_for_its_abstol(tmp_path, plain_header):
     spice.simulate(tmp_path, "divider", "divider", plain_header, DIVIDER, abstol=spice.LEAKAGE_ABSTOL)
     assert f".option gmin={spice.GMIN:g} abstol={spice.LEAKAGE_ABSTOL:g}\n" in (tmp_path / "divider.sp").read_text()
+
+
+# Va = 1 V * (1 + Va^2) has no real root, so Newton's iteration alone finds no operating point
+UNSOLVABLE = ["r1 a 0 1k", "b1 0 a i=1e-3*(1+v(a)*v(a))", "vin in 0 {vdd}", "r2 in mid 1k", "r3 mid 0 1k"]
+NEWTON = ["optran 1 0 0 0 10u 0", "destroy all"]
+
+
+def test_an_operating_point_that_may_fail_is_left_out(tmp_path, plain_header):
+    control = [*NEWTON, *spice.measured("unsolved", "op"), "write unsolved.raw", "destroy all",
+               "alter r1 = 1", *spice.measured("solved", "op"), "write solved.raw", "quit"]
+    runs = spice.simulate(tmp_path, "two", "two", plain_header, UNSOLVABLE, control=control,
+                          outputs=["unsolved.raw", "solved.raw"], may_fail=["unsolved.raw"])
+    assert list(runs) == ["solved.raw"]
+    assert runs["solved.raw"].voltage("mid")[-1] == pytest.approx(0.9, abs=1e-6)
+    assert [phase.name for phase in spice.phases(runs["solved.raw"].log)] == ["load", "unsolved", "solved"]
+
+
+def test_an_operating_point_that_must_not_fail_fails_the_run(tmp_path, plain_header):
+    control = [*NEWTON, "op", "write unsolved.raw", "quit"]
+    with pytest.raises(spice.SpiceError, match="operating point could not be simulated"):
+        spice.simulate(tmp_path, "one", "one", plain_header, UNSOLVABLE, control=control, outputs=["unsolved.raw"])
+
+
+def test_another_error_beside_a_failed_operating_point_fails_the_run(tmp_path, plain_header):
+    control = [*NEWTON, "op", "write unsolved.raw", "nokit_command", "quit"]
+    with pytest.raises(spice.SpiceError):
+        spice.simulate(tmp_path, "one", "one", plain_header, UNSOLVABLE, control=control, outputs=["unsolved.raw"],
+                       may_fail=["unsolved.raw"])

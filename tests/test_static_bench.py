@@ -143,12 +143,15 @@ def test_small_bank_at_tt_27(tmp_path, capsys):
         assert snm.butterfly(one["gate_v"], one["first_v"], one["second_v"]).margin * 1e3 == pytest.approx(
             one["margin_mv"], abs=0.5)
     assert "1 bank load" in err
-    # one bank session: the sleep point, the tied rail, the gmin repeat, and one sweep of the end rows' word lines
+    # one bank session: the sleep point, the tied rail, the gmin repeat, a sweep of the first row's word line and
+    # the read of the last row, each operating point by Newton's iteration alone
     deck = (tmp_path / "runs/bank/bank.sp").read_text()
-    assert deck.count("\nop\n") == 3 and "alter rtie 1m" in deck and "\ndc vwl0 0 1.8 1.8 vwl3 0 1.8 1.8\n" in deck
+    assert deck.count("\nop\n") == 4 and "alter rtie 1m" in deck and "\ndc vwl0 0 1.8 1.8\n" in deck
+    assert "alter vwl3 = 1.8" in deck and "\noptran 1 0 0 0 10u 0\n" in deck
     named = [line.split(":")[1].strip() for line in err.splitlines() if line.startswith("footer: phase ")]
     assert named == ["phase netlist read", "phase load", "phase sleep point", "phase tied rail", "phase gmin repeat",
-                     "phase reads", "phase butterflies", "phase write trips", "phase retention"]
+                     "phase active and first read", "phase last read", "phase butterflies", "phase write trips",
+                     "phase retention"]
     assert f"footer: phases: {len(named)}" in err
 
 
