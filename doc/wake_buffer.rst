@@ -155,7 +155,7 @@ views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, w
    * - entry
      - how it is measured
    * - leakage_power, when "!wake", and cell_leakage_power
-     - The sleep point as the static bench finds it (wake swept to 0 from the checkerboard's nodesets, repeated at a tenth of gmin, which must not move the current by 1%), word lines low and bit lines at vdd: the current from vdd and the 32 bit-line sources, times vdd. The node spends nearly all its time asleep, so this is also the cell's leakage.
+     - The sleep point as the static bench finds it (an operating point with wake low from the checkerboard's nodesets, repeated at a tenth of gmin, which must not move the current by 1%), word lines low and bit lines at vdd: the current from vdd and the 32 bit-line sources, times vdd. The node spends nearly all its time asleep, so this is also the cell's leakage.
    * - leakage_power, when "wake"
      - The same with wake at vdd, from an operating point.
    * - capacitance of wake
@@ -325,13 +325,13 @@ Static bench
    * - figure
      - method
    * - sleep point
-     - The bank stores a checkerboard (a 1 on bl where row plus column is odd), word lines low, bit lines at vdd. wake is swept from vdd to 0 in four steps, with a nodeset on every storage node, at gmin 1e-18 S and abstol 1e-18 A. Vd is the highest piece of vgnd. A cell with less than vdd/2 between its nodes, or with them the wrong way round, has lost its bit. The lost bits are counted and printed.
+     - The bank stores a checkerboard (a 1 on bl where row plus column is odd), word lines low, bit lines at vdd. One operating point with wake low, with a nodeset on every storage node, at gmin 1e-18 S and abstol 1e-18 A. Vd is the highest piece of vgnd. A cell with less than vdd/2 between its nodes, or with them the wrong way round, has lost its bit. The lost bits are counted and printed. Every operating point of the session is Newton's iteration from the nodesets alone (below).
    * - gmin check
-     - The sleep point is solved again at gmin 1e-19 S. The sleep current must move by less than 1%, or the leakage ratio is not printed. Vd must move by less than 1% (or by up to 1 uV, the solver's voltage tolerance, which matters only for a rail near 0 V), or the sleep point is taken from the rail's net current instead (below).
+     - The sleep point is solved again at gmin 1e-19 S. The sleep current must move by less than 1%, or the leakage ratio is not printed. Vd must move by less than 1% (or by up to 1 uV, the solver's voltage tolerance, which matters only for a rail near 0 V), or the sleep point is taken from the rail's net current instead (below), as it is where Newton's iteration finds no sleep point or no repeat.
    * - hold_snm_mv
      - Loop-cut half cells of one cell of each group whose devices and storage-net wiring agree, rail at Vd, word line low, bit lines at vdd, swept in 1 mV steps. The smaller lobe of the largest square, least over the cells, and 0 when the bank lost a bit.
    * - read_snm_mv
-     - The same with the word line and bit lines at vdd and the rail at the higher of the two active rails found while row 0 and row 15 read with wake high, and 0 when a cell of a reading row lost its bit.
+     - The same with the word line and bit lines at vdd and the rail at the higher of the two active rails found while row 0 and row 15 read with wake high, and 0 when a cell of a reading row lost its bit. The active bank and the read of row 0 are the two points of one DC sweep of row 0's word line, and the read of row 15 is an operating point of its own.
    * - write_trip_mv
      - The four corner cells of the array, each alone with its rail held at its own row's active rail voltage, word line high, one bit line swept down from vdd in 1 mV steps until the cell flips, for both sides of each cell. The least value.
    * - leakage_ratio_pct
@@ -341,6 +341,8 @@ Static bench
 
 Sleep point from the rail's current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The session's operating points are Newton's iteration from the nodesets alone. ngspice's own fallbacks, gmin stepping, source stepping and the transient op (optran), start from zero supplies and leave the nodesets behind, so where Newton fails they land on states with cells flipped against the nodesets. On the cut-diode wake buffer at ss -40 C the op that they gave after 176 s held 128 of the 256 cells against their nodesets, had nodes above vdd, and did not stay put when Newton was started from it (hand runs of the bench's deck from the two-core ``.ci/run`` at commit e098f2a). The bench therefore runs ``optran 1 0 0 0 10u 0``, which keeps Newton's iteration and turns the three fallbacks off, and it reads a sleep point or a gmin repeat that finds no solution as a bank whose sleep point the rail's current must give. ngspice says so in its own words and writes no raw file, and any other error still stops the bench. No good bank's operating point has needed a fallback at any corner of either configuration.
 
 A rail that no diode holds has no sleep point that an operating point can find at the cold corners. With the diode's drain cut from the rail, only the gated-ground device's off current balances the cells' leakage, and at -40 C the currents that decide the balance are femtoamperes, of the order of the solver's own residue. The operating point then wanders with gmin and can leave the stored branch. Where Vd fails its gmin check, the bench therefore finds the sleep point from the rail's net current, and it prints the method, Vd and the current's resolution.
 
@@ -393,7 +395,7 @@ The sleep leakage is therefore subthreshold and junction current, with the pull-
 Timing bench
 ------------
 
-``python3 -m footer bench timing`` loads the bank once per corner. One ngspice session finds the sleep point as the static bench does, then runs three transients. A bench resistor of 1 kOhm stands between each bit-line source and its bit line. It lets go of the bit line (1e12 Ohm) when the transients start, and .ic holds every bit line at vdd in the transients' own operating points, so the bit lines are precharged and floating, with 15 fF each.
+``python3 -m footer bench timing`` loads the bank once per corner. One ngspice session finds the sleep point as the static bench does but for its gmin repeat, which the static bench makes at every corner, then runs three transients. The sleep point here only anchors the transients, whose rail must start within 5 mV of it. A bench resistor of 1 kOhm stands between each bit-line source and its bit line. It lets go of the bit line (1e12 Ohm) when the transients start, and .ic holds every bit line at vdd in the transients' own operating points, so the bit lines are precharged and floating, with 15 fF each.
 
 .. list-table::
    :header-rows: 1
@@ -429,7 +431,7 @@ Pattern bench
 
 A bit is read right when bl minus blb has split by at least 100 mV in the stored direction at the sample. The row's figure, errors, is the count of bits read wrong or split by less over both patterns (512 bits), and the bench prints each with its pattern, row, column and split.
 
-The rail's level at the end of each sleep is the highest piece of vgnd when wake starts to rise. Before the transient the bench finds Vd by the static bench's method (the sweep of wake from the checkerboard's nodesets, and its repeat at a tenth of gmin) in an ngspice run of its own, and a sleep that ends more than 10% from that Vd stops the bench with an error, so that a sleep too short to reach its sleep point is never counted as a pass. The bench prints all 40 end levels.
+The rail's level at the end of each sleep is the highest piece of vgnd when wake starts to rise. Before the transient the bench finds Vd by the static bench's operating point with wake low, from the checkerboard's nodesets, in an ngspice run of its own, and a sleep that ends more than 10% from that Vd stops the bench with an error, so that a sleep too short to reach its sleep point is never counted as a pass. The bench prints all 40 end levels.
 
 The sleeps are phases of the one transient, with a largest step of 500 us, rather than operating points. Both were measured on the reduced rc bank at tt 27 C (hand runs of the decks of ``signoff run`` at commit 664392d on one core, ``rusage``). An operating point with wake low, seeded by nodesets as an op after a transient would need to be, took 19 Newton iterations and 5.8 s, and since ngspice reads nodesets when it parses a deck, each sleep seeded from the last state would also pay for a fresh load of the bank, about 6.3 s, so about 12 s a sleep. A 3 ms transient from the awake bank with wake falling took 105 time points and 8.9 s, and left the rail at 337.8 mV against Vd 342.2 mV (1.3% short); 2 ms left it 8.6% short. In the pattern bench each 4 ms sleep takes 40 time points. A transient phase also keeps each cell's state as the circuit leaves it, with no seeding step that could put a lost bit back. The largest step was chosen from two runs of the bench at tt 27 C: 50 us gave 7820 time points and 779 s, 500 us gave 5100 points and 586 s, and both ended every sleep within 0.14% of Vd.
 

@@ -459,6 +459,10 @@ def measure(settings, bench_path):
     mark = time.monotonic()
     found = distinct(bank.cells)
     cases = [("hold", sleep.vd)]
+    if search and search.at_supply:
+        # a rail at vdd leaves the half cells no supply at all, and their sweep only crawls through points without gain
+        notes.append(f"no hold butterfly with the rail at vdd ({sleep.vd:.4g} V); the lost bits set hold_snm_mv to 0")
+        cases = []
     if not sample:
         read_rail = max(row_rail(bank, run) for run in reads.values())
         cases.append(("read", read_rail))

@@ -258,12 +258,20 @@ def figures_of(out):
     return dict(line.split(" = ") for line in out.splitlines())
 
 
-def test_small_bank_at_tt_27(tmp_path, capsys):
-    header, vdd = corner_header("tt_27", tmp_path)
+@pytest.mark.parametrize("corner", ["tt_27", "ff_125"])
+def test_small_bank_at_the_pattern_corners(tmp_path, capsys, corner):
+    import json
+
+    header, vdd = corner_header(corner, tmp_path)
     assert pattern_bench.main(options(tmp_path, header, vdd)) == 0
     out, err = capsys.readouterr()
     assert figures_of(out) == {"errors": "0"}
     assert err.count("sleeps end with the rail at") == 2 and "read wrong" not in err
+    # every one of the 40 sleeps ends within 10% of Vd
+    record = json.loads((tmp_path / "runs/pattern.json").read_text())
+    ends = [volts for _, _, volts in record["details"]["sleep_ends"]]
+    assert len(ends) == 2 * pattern_bench.CYCLES
+    assert all(abs(volts - record["vd"]) <= pattern_bench.SLEEP_TOLERANCE * record["vd"] for volts in ends)
 
 
 def test_a_cell_that_cannot_hold_a_one_in_sleep_is_counted_alone(tmp_path, capsys):

@@ -231,3 +231,28 @@ def test_a_bank_whose_newton_iteration_finds_no_sleep_point(tmp_path, capsys, mo
     out, err = capsys.readouterr()
     assert f"Newton's iteration from the stored states finds no operating point for {named}" in err
     assert re.search(r"sleep point: rail current, Vd 0\.4\d+ V", err) and "leakage_ratio_pct" not in out
+
+
+def test_a_rail_at_vdd_draws_no_hold_butterfly(tmp_path, capsys, monkeypatch):
+    checked = banks.settled
+
+    def unsettled(quantity, *args, **kwargs):
+        if quantity == "Vd":
+            raise banks.GminError("Vd moves from 1.2 V to 1.6 V as gmin falls")
+        return checked(quantity, *args, **kwargs)
+    monkeypatch.setattr(banks, "settled", unsettled)
+    monkeypatch.setattr(sleep_point, "search", lambda deck, header, vdd, *args: sleep_point.Found(
+        vdd, None, [], [], at_supply=True))
+    drawn = []
+    butterflies = static_bench.cell_bench.butterflies
+
+    def counted(found, settings, cases, **kwargs):
+        drawn.append([mode for mode, _ in cases])
+        return butterflies(found, settings, cases=cases, **kwargs)
+    monkeypatch.setattr(static_bench.cell_bench, "butterflies", counted)
+    header, vdd = corner_header("tt_m40", tmp_path)
+    assert run(tmp_path, header, vdd, CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode") == 0
+    out, err = capsys.readouterr()
+    figures = dict(line.split(" = ") for line in out.splitlines())
+    assert float(figures["hold_snm_mv"]) == 0 and float(figures["read_snm_mv"]) > 100
+    assert drawn == [["read"]] and "no hold butterfly with the rail at vdd" in err

@@ -41,7 +41,7 @@ signoff runs the project's benches through the commands named in signoff/wake_bu
 
 The bank is signed off on its rc extraction as `python3 -m footer reduce` leaves it (build/reduced/wake_buffer.spice, doc/wake_buffer.rst, Extraction), which `make layouts` remakes after `signoff extract`. The reduced netlist records the checksum of its GDS, and the bank benches, given it by `--reduced`, stop when the netlist under test is another or the GDS has changed since. `make drawn` remakes the layouts and LEF alone, for faults in the layout that LVS must catch, since signoff extract writes no netlist for a layout that fails LVS.
 
-After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds (`--bench timing` and `--bench pattern` for the others), which CI prints too. The tests run the behavioural Verilog with iverilog and read it with yosys, so CI needs both on PATH. signoff/log_buffer.toml runs the same benches on the log buffer's testbenches (build/netlist/sim/log_buffer_tb.spice and log_buffer_pattern_tb.spice) and its reduced netlist, and `make test` signs off both configurations. doc/wake_buffer.rst and doc/log_buffer.rst are the two banks' datasheets.
+Each bank bench prints its phases after its figures, one line each (`footer: phase NAME: S s, I iterations, P points`, the iterations and time points for the analyses of the bank's own ngspice session) and their count. After `signoff run`, `python3 -m footer runs build/signoff/wake_buffer/spec/static` prints the static bench's bank loads and seconds and each phase added up over the corners (`--bench timing` and `--bench pattern` for the others), and `python3 -m footer runs --faults build/signoff/wake_buffer/faults` adds them up for each fault entry. CI prints both for both banks. The tests run the behavioural Verilog with iverilog and read it with yosys, so CI needs both on PATH. signoff/log_buffer.toml runs the same benches on the log buffer's testbenches (build/netlist/sim/log_buffer_tb.spice and log_buffer_pattern_tb.spice) and its reduced netlist, and `make test` signs off both configurations. doc/wake_buffer.rst and doc/log_buffer.rst are the two banks' datasheets.
 
 ## Sign-off
 
