@@ -37,12 +37,12 @@ def broken(tmp_path, change):
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda text: text.replace("footer: phase gmin repeat:", "footer: phase gmin repeat;"), "garbled phase line"),
+    (lambda text: text.replace("footer: phase sleep point:", "footer: phase sleep point;"), "garbled phase line"),
     (lambda text: text.replace(" iterations, 34 points", " iterations, points", 1), "garbled phase line"),
-    (lambda text: text.replace("footer: phases: 7", "footer: phases: seven"), "garbled phase count"),
-    (lambda text: "\n".join(line for line in text.splitlines() if "phase split free" not in line), "6 phase lines"),
+    (lambda text: text.replace("footer: phases: 6", "footer: phases: six"), "garbled phase count"),
+    (lambda text: "\n".join(line for line in text.splitlines() if "phase split free" not in line), "5 phase lines"),
     (lambda text: "\n".join(line for line in text.splitlines() if "footer: phases:" not in line), "0 phase count"),
-    (lambda text: text + "footer: phases: 7\n", "2 phase count"),
+    (lambda text: text + "footer: phases: 6\n", "2 phase count"),
 ])
 def test_a_missing_or_garbled_line_fails(tmp_path, change, message):
     with pytest.raises(runs.RunsError, match=message):
