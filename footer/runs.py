@@ -27,6 +27,10 @@ class RunsError(FooterError):
     pass
 
 
+class Stopped(RunsError):
+    pass
+
+
 def collect(folder, bench="static"):
     """{run name: the bench's record} of every run under folder."""
     folder = Path(folder)
@@ -164,7 +168,8 @@ def phase_report(path):
     if not path.is_file():
         raise RunsError(f"{path}: no such log")
     found, counts = [], []
-    for line in path.read_text(errors="replace").splitlines():
+    lines = [line for line in path.read_text(errors="replace").splitlines() if line.strip()]
+    for line in lines:
         if line.startswith("footer: phases:"):
             count = PHASE_COUNT.fullmatch(line.strip())
             if count is None:
@@ -177,11 +182,22 @@ def phase_report(path):
             iterations = phase["iterations"]
             found.append((phase["name"], float(phase["seconds"]), None if iterations is None else int(iterations),
                           None if iterations is None else int(phase["points"])))
+    if not found and not counts and stopped(lines):
+        raise Stopped(f"{path}: the bench stopped before its phases: {lines[-1].strip()}")
     if len(counts) != 1:
         raise RunsError(f"{path}: {len(counts)} phase count lines, not one")
     if counts[0] != len(found) or not found:
         raise RunsError(f"{path}: {len(found)} phase lines against the count of {counts[0]}")
     return found
+
+
+def stopped(lines):
+    """Whether a log ends on the error with which a bench stopped: a line of its own that is no note, phase or
+    summary."""
+    if not lines:
+        return False
+    last = lines[-1].strip()
+    return last.startswith("footer: ") and not re.match(r"footer: (note:|phase|[a-z]+ bench:)", last)
 
 
 def phase_totals(folder, samples=None):
@@ -195,13 +211,20 @@ def phase_totals(folder, samples=None):
                   and (samples is None or bool(SAMPLE.fullmatch(path.name)) == samples))
     if not runs:
         raise RunsError(f"{folder}: no run folder")
-    totals = {}
+    totals, halted = {}, 0
     for run in runs:
-        for name, seconds, iterations, points in phase_report(run / LOG):
+        try:
+            found = phase_report(run / LOG)
+        except Stopped:
+            halted += 1
+            continue
+        for name, seconds, iterations, points in found:
             entry = totals.setdefault(name, [0.0, 0, 0])
             entry[0] += seconds
             entry[1] += iterations or 0
             entry[2] += points or 0
+    if halted:
+        totals["stopped before their phases"] = [0.0, halted, 0]
     return len(runs), totals
 
 
@@ -216,6 +239,9 @@ def bench_lines(folder, bench):
 def phase_line(label, count, totals):
     parts = []
     for name, (seconds, iterations, points) in totals.items():
+        if name == "stopped before their phases":
+            parts.append(f"{iterations} runs {name}")
+            continue
         part = f"{name} {seconds:.0f} s"
         if iterations:
             part += f" ({iterations} iterations" + (f", {points} points)" if points else ")")

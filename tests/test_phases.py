@@ -89,3 +89,21 @@ def test_ngspice_totals_become_each_phase_own():
 def test_ngspice_log_without_a_total_fails(cut):
     with pytest.raises(spice.SpiceError):
         spice.phases(LOG.replace(cut, ""))
+
+
+def test_a_bench_that_stopped_is_counted_not_summed(tmp_path):
+    shutil.copytree(FIXTURES / "static" / "tt_27", tmp_path / "tt_27")
+    (tmp_path / "ss_m40").mkdir()
+    (tmp_path / "ss_m40" / runs.LOG).write_text("footer: build/reduced/wake_buffer.spice was reduced from another "
+                                               "build/gds/wake_buffer.gds than the one there now\n")
+    count, totals = runs.phase_totals(tmp_path)
+    assert count == 2 and totals["stopped before their phases"][1] == 1
+    assert "1 runs stopped before their phases" in runs.phase_line("static", count, totals)
+
+
+@pytest.mark.parametrize("text", ["hold_snm_mv = 500\n", "hold_snm_mv = 500\nfooter: note: a note\n", ""])
+def test_a_log_without_phases_or_an_error_fails(tmp_path, text):
+    (tmp_path / runs.LOG).write_text(text)
+    with pytest.raises(runs.RunsError, match="0 phase count lines") as raised:
+        runs.phase_report(tmp_path / runs.LOG)
+    assert not isinstance(raised.value, runs.Stopped)
