@@ -212,7 +212,7 @@ Every fault entry of the wake buffer runs on the log buffer too, each built from
      - spec:hold_snm
      - caught: hold SNM 0 at nine corners, each with lost bits (below)
 
-The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), whose figures repeat those of ``make signoff`` at commit 5a5b654 within 0.1%. In that run opened_diode_rail_hold stopped at fs -40 C on a hold butterfly without gain, as the wake buffer's did at two corners (doc/wake_buffer.rst, Faults), and signoff counted no catch. The table below is the entry in the fresh-clone ``.ci/run`` at commit 543753d (CI=true, an empty HOME, cores 2 to 7), with the bench mended, where signoff reported it caught by spec:hold_snm, 0 mV at tt 27 C with 9 of the 11 values below 150 mV. Every corner but fs -40 C repeats the release run's figures exactly. At fs -40 C the operating point failed its gmin check, the rail's net current stayed positive above every accepted step, so the rail rises to vdd, and the bench gave 0 with all 128 bits lost.
+The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), whose figures repeat those of ``make signoff`` at commit 5a5b654 within 0.1%, but for opened_diode_rail_hold, whose bench changed after that run. The table below is that entry in the two-core ``.ci/run`` on a fresh clone of commit 7c729c6 (CI=true, an empty HOME, ``taskset -c 2,3``), where signoff reported it caught by spec:hold_snm, 0 mV at tt 27 C with 9 of the 11 values below 150 mV. At the six corners at 27 C and 125 C Newton's iteration from the stored states finds the sleep point, and at the five at -40 C it finds none and the bench takes the sleep point from the rail's net current, as on the wake buffer (doc/wake_buffer.rst, Faults). At ss -40 C, sf -40 C and fs -40 C that current stays positive above every accepted step, so the rail rises to vdd with every bit lost and no hold butterfly is drawn.
 
 .. list-table:: opened_diode_rail_hold on the log buffer
    :header-rows: 1
@@ -223,76 +223,90 @@ The outcomes are those of ``signoff run signoff/log_buffer.toml --release`` on t
      - bits lost
      - hold_snm_mv
      - hold butterfly at Vd (mV)
+     - bench time (s)
    * - tt 27 C
      - operating point
-     - 1.2084
+     - 1.2007
      - 128
      - 0
-     - 245.1
+     - 248.6
+     - 25
    * - tt -40 C
-     - rail current, resolution 0.86 fA
+     - rail current, resolution 0.856 fA
      - 1.0290
      - 128
      - 0
      - 315.9
+     - 91
    * - tt 125 C
      - operating point
      - 0.6424
      - 0
      - 465.3
      - 465.3
+     - 23
    * - ss -40 C
-     - operating point
-     - 0.8075
-     - 64
+     - rail current, rises to vdd
+     - 1.6200
+     - 128
      - 0
-     - 353.4
+     - none, rail at vdd
+     - 42
    * - ss 125 C
      - operating point
      - 0.1624
      - 0
      - 569.1
      - 569.1
+     - 25
    * - ff -40 C
-     - operating point
-     - 1.7347
+     - rail current, resolution 0.975 fA
+     - 1.2080
      - 128
      - 0
-     - 39.78
+     - 288
+     - 71
    * - ff 125 C
      - operating point
      - 1.4457
      - 128
      - 0
      - 205.4
+     - 26
    * - sf -40 C
-     - operating point
-     - 0.9046
+     - rail current, rises to vdd
+     - 1.6200
      - 128
      - 0
-     - 208.5
+     - none, rail at vdd
+     - 42
    * - sf 125 C
      - operating point
      - 1.0074
      - 128
      - 0
      - 200.4
+     - 23
    * - fs -40 C
      - rail current, rises to vdd
-     - 1.62
+     - 1.6200
      - 128
      - 0
-     - none, no gain left
+     - none, rail at vdd
+     - 39
    * - fs 125 C
      - operating point
      - 1.4587
      - 128
      - 0
      - 0
+     - 27
 
-As on the wake buffer, the catch rests on the lost-bit rule: the butterfly at the same Vd keeps more than 150 mV at tt 27 C, tt -40 C, ss -40 C and the skewed corners, and falls below it only at ff -40 C, fs -40 C and fs 125 C. At ss -40 C the rail sits 2.5 mV under vdd/2, close enough that 64 of the 128 cells count as lost.
+As on the wake buffer, the catch rests on the lost-bit rule: the butterfly at the same Vd keeps more than 150 mV at tt 27 C, tt -40 C, ff -40 C, ff 125 C and sf 125 C, and falls to 0 at fs 125 C. The entry's eleven corners took 434 s of bench time, against 983 s in the fresh-clone run at commit 543753d.
 
 Cost
 ----
+
+In the two-core ``.ci/run`` on a fresh clone of commit 7c729c6 (doc/wake_buffer.rst, Cost) the log buffer's spec group took 400 s and its ten fault entries 731 s, against 464 s and 1290 s at commit e098f2a. Its benches took 248 s for the eleven static corners, 49 s for the 30 samples, 160 s for the eleven timing corners and 305 s for the two pattern corners, and opened_diode_rail_hold 434 s of bench time against 983 s.
 
 In the two-core ``.ci/run`` on a fresh clone of commit e098f2a, with the drain-cut diode's entry in CI, the log buffer's spec group took 464 s and its ten fault entries 1290 s, of which opened_diode_rail_hold alone ran 983 s of bench time on one core in the fresh-clone ``.ci/run`` of commit 543753d (doc/wake_buffer.rst, Cost). In the two-core ``.ci/run`` on a fresh clone of commit 7e9b1cb, after the wake buffer's run, the log buffer's spec group took 393 s and its nine fault entries 417 s. Its benches took 191 s for the eleven static corners, 46 s for the 30 samples, 160 s for the eleven timing corners and 350 s for the two pattern corners, one bank load each, against the wake buffer's 532 s, 74 s, 501 s and 1161 s in the same run: the bank has half the cells and half the rows to write and read (doc/wake_buffer.rst, Cost).

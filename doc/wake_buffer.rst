@@ -537,7 +537,7 @@ Every file carries the command and commit that made the run. A missing folder, r
 Faults
 ------
 
-Ten entries of the fault table are planted by signoff in a copy of the project in every run. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of ``signoff run signoff/wake_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), but for opened_diode_rail_hold, whose bench was mended after that run (below).
+Ten entries of the fault table are planted by signoff in a copy of the project in every run. A patch that changes both the schematic and the layout is built with ``make netlists layouts``, so that the schematic, the layout, the rc extraction and the reduced netlist all follow it. A patch to the layout alone is built with ``make netlists drawn``, since signoff extract writes no netlist for a layout that fails LVS, and the copy keeps the good bank's reduced netlist, which the benches then refuse on its layout checksum. The outcomes are those of ``signoff run signoff/wake_buffer.toml --release`` on the tree of commit 1c2e4ea (doc/release.rst), but for opened_diode_rail_hold, whose bench changed after that run (below).
 
 .. list-table::
    :header-rows: 1
@@ -569,7 +569,7 @@ Ten entries of the fault table are planted by signoff in a copy of the project i
    * - opened_diode_rail_hold
      - tests/faults/opened_diode_rail_hold.patch, the same layout cut with the diode's gate and drain on a net of their own (diode_drain) in the footer schematics, so that LVS matches
      - spec:hold_snm
-     - caught: hold SNM 0 at nine corners, with every bit lost (below)
+     - caught: hold SNM 0 at seven corners, with every bit lost (below)
    * - opened_diode_rail_lvs
      - tests/faults/opened_diode_rail_lvs.patch, the mcon from the diode's drain column to the vgnd band left out in layout/bank.py, so the diode's drain and gate form a net of their own
      - lvs
@@ -587,7 +587,7 @@ Ten entries of the fault table are planted by signoff in a copy of the project i
      - spec:wake_guarantee
      - caught: 0.9799 ns at fs 125 C against the guarantee of 0.3845 ns, and every corner misses it (the least 0.4374 ns)
 
-The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold. With the diode gone only the gated-ground device's off current holds the rail, which rises until the cells' own leakage falls to that current. At most corners the operating point settles and passes its gmin check. At tt -40 C and fs -40 C the cells' leakage and the off current are femtoamperes, gmin's own currents move Vd by more than 1%, and the bench takes the sleep point from the rail's net current (Static bench, Sleep point from the rail's current). The table gives every corner of the fresh-clone ``.ci/run`` at commit 543753d (CI=true, an empty HOME, cores 2 to 7), in which signoff reported the entry caught by spec:hold_snm, 0 mV at tt 27 C with 9 of the 11 values below 150 mV. The last column is the hold butterfly drawn at the same Vd, which the bench notes where lost bits set its figure to 0.
+The diode's drain cut from the rail in both views is the entry opened_diode_rail_hold. With the diode gone only the gated-ground device's off current holds the rail, which rises until the cells' own leakage falls to that current. At the six corners at 27 C and 125 C Newton's iteration from the stored states finds the sleep point and it passes its gmin check. At the five corners at -40 C the cells' leakage and the off current are femtoamperes, Newton's iteration finds no operating point, and the bench takes the sleep point from the rail's net current (Static bench, Sleep point from the rail's current). Before commit 4c30dd1 ngspice's gmin stepping, source stepping and transient op found an operating point at three of those corners, with cells flipped against the nodesets (Static bench). The table gives every corner of the two-core ``.ci/run`` on a fresh clone of commit 7c729c6 (CI=true, an empty HOME, ``taskset -c 2,3``), in which signoff reported the entry caught by spec:hold_snm, 0 mV at tt 27 C with 7 of the 11 values below 150 mV. The last column is the hold butterfly drawn at the same Vd, which the bench notes where lost bits set its figure to 0, and the last the bench's own phases added up at that corner.
 
 .. list-table:: opened_diode_rail_hold, the diode's drain cut from the rail
    :header-rows: 1
@@ -598,78 +598,90 @@ The diode's drain cut from the rail in both views is the entry opened_diode_rail
      - bits lost
      - hold_snm_mv
      - hold butterfly at Vd (mV)
+     - bench time (s)
    * - tt 27 C
      - operating point
-     - 1.2113
+     - 1.2156
      - 256
      - 0
-     - 243.8
+     - 241.9
+     - 76
    * - tt -40 C
-     - rail current, resolution 2.25 fA
-     - 1.0060
+     - rail current, resolution 2.12 fA
+     - 1.0030
      - 256
      - 0
-     - 325.5
+     - 326.8
+     - 129
    * - tt 125 C
      - operating point
      - 0.6429
      - 0
      - 465.1
      - 465.1
+     - 61
    * - ss -40 C
-     - operating point
-     - 0.8130
-     - 256
+     - rail current, resolution 2.17 fA
+     - 0.7840
      - 0
-     - 351
+     - 363.2
+     - 363.2
+     - 122
    * - ss 125 C
      - operating point
      - 0.1624
      - 0
      - 569.1
      - 569.1
+     - 65
    * - ff -40 C
-     - operating point
-     - 1.7264
+     - rail current, rises to vdd
+     - 1.9800
      - 256
      - 0
-     - 44
+     - none, rail at vdd
+     - 88
    * - ff 125 C
      - operating point
      - 1.4528
      - 256
      - 0
      - 202.3
+     - 63
    * - sf -40 C
-     - operating point
-     - 1.2870
+     - rail current, rises to vdd
+     - 1.6200
      - 256
      - 0
-     - none, no gain left
+     - none, rail at vdd
+     - 108
    * - sf 125 C
      - operating point
      - 1.0101
      - 256
      - 0
      - 199.4
+     - 60
    * - fs -40 C
-     - rail current, resolution 2.16 fA
-     - 0.8110
-     - 256
+     - rail current, resolution 2.1 fA
+     - 0.8050
      - 0
-     - 354
+     - 357.1
+     - 357.1
+     - 349
    * - fs 125 C
      - operating point
      - 1.4581
      - 256
      - 0
      - 0
+     - 65
 
-The catch rests on the bench's lost-bit rule. A cell whose nodes are less than vdd/2 apart counts as lost, and any rail above vdd/2 leaves every cell less than that. The butterfly at the same Vd still shows more than 150 mV at six of the nine corners that the rule catches, and falls below it only at ff -40 C, fs 125 C and sf -40 C, where the rail sits within a few hundred millivolts of vdd and the half cells have no gain left. At tt 125 C and ss 125 C the rail stays far below vdd/2 and the margin holds.
+The catch rests on the bench's lost-bit rule. A cell whose nodes are less than vdd/2 apart counts as lost, and any rail above vdd/2 leaves every cell less than that. The butterfly at the same Vd still shows more than 150 mV at four of the seven corners that the rule catches, and falls below it only at fs 125 C, where the half cells have no gain left, and at ff -40 C and sf -40 C, where the rail rises to vdd and no butterfly is drawn. At tt 125 C, ss 125 C, ss -40 C and fs -40 C the rail stays below vdd/2 and the margin holds.
 
-The cold corners' sleep points are known only to the solver's residue. At the two rail-current corners the deciding current at Vd is 1.2 and 1.04 times its resolution (2.71 fA against 2.25 fA at tt -40 C, 2.25 fA against 2.16 fA at fs -40 C), and each search set aside more than a hundred of its 1 mV steps because a solve had left the stored branch. The same corners moved between runs of the same sources, since Magic names the extracted nodes differently from one extraction to the next: in ``signoff run --release`` on the tree of commit 1c2e4ea (doc/release.rst) Vd was 1.0030 V at tt -40 C and 0.8050 V at fs -40 C, where the cells held with 357.1 mV, and the operating point of sf -40 C settled at 0.9125 V rather than 1.2870 V. In that run the bench stopped at ff -40 C and sf -40 C on a hold butterfly without gain ("the first output rises with its gate faster than the gate itself, so it is no inverter"), and signoff counted the entry as no catch, since it counts a row with a run that gave no value as no catch. Since commit e098f2a the bench notes such a butterfly on a bank that has lost bits and keeps the hold figure of 0 that the lost bits set, and it still stops on it where no bit is lost (tests/test_static_bench.py).
+The cold corners' sleep points are known only to the solver's residue. At the three rail-current corners with a resolution the deciding current at Vd is close to it, and each search set aside many of its 1 mV steps because a solve had left the stored branch. The same corners move between runs of the same sources, since Magic names and orders the extracted nodes differently from one extraction to the next. In the fresh-clone ``.ci/run`` at commit 151a6de on cores 2 to 7, the same benches but for the hold butterfly at vdd, tt -40 C rose to vdd with every bit lost and ff -40 C settled at 1.209 V, and fs -40 C lost every bit at 0.871 V. In the two-core run at commit e098f2a, before the bench kept to Newton's iteration, ss -40 C, ff -40 C and sf -40 C took operating points from ngspice's other methods, with every bit lost.
 
-The entry's eleven corners took 2510 s of bench time in that CI run, one after another on one core as signoff runs a fault entry, which set the fault table's 2553 s. The cold corners' operating points reach their gmin check only after gmin stepping, source stepping and a transient operating point have been tried (ss -40 C alone took 535 s).
+The entry's eleven corners took 1189 s of bench time in the two-core run, against 2510 s in the fresh-clone run at commit 543753d. The rail-current search decides most of it and varies with the extraction: 251 s at fs -40 C in this run, 38 s on the build of the run at commit 151a6de.
 
 The two quarter-width entries of the specification are not caught because the footer is sized for the project's own wake goal, far inside the 1 ns limit, and because the rail's own capacitance supplies a read's charge; the footer-width study above is their analysis, and the footer is not made smaller to catch them. The datasheet's row catches the same patch: its slowest wake, 0.9817 ns at fs 125 C, lies above 1.5 times the guarantee (0.577 ns).
 
@@ -677,6 +689,46 @@ The schematic's short is a resistor rather than a label, since xschem refuses to
 
 Cost
 ----
+
+Every bank bench prints its phases after its figures: the bank's netlist read, the load of the deck into ngspice, each analysis of the bank's own ngspice session with its Newton iterations and time points, and the decks of their own (butterflies, write trips, the retention deck, the rail-current search). ``python3 -m footer runs`` adds them up for each bench over the corners and for each fault entry, and CI prints both. On the wake buffer at tt 27 C a static corner spends about 9 s loading the bank into ngspice, 3 s on the sleep point, 5 s each on the tied rail, the gmin repeat and the read of row 15, 7 s on the active bank and the read of row 0, and 10 s on its decks of their own, and a timing corner about 6 s loading, 2.5 s on the sleep point and 13.5, 8 and 7.3 s on its three transients (the fresh-clone ``.ci/run`` at commit 151a6de on cores 2 to 7, whose logs are the fixtures of tests/test_phases.py). Two costs of ngspice set the floor of every analysis of the whole bank. Each analysis after the first resets the circuit, and the reset takes each transistor's internal nodes out of a list that it walks from its head, about 2.5 s on the 16x16 rc bank. Each Newton iteration that holds the nodesets compares every nodeset node with every node of the matrix, about 0.2 s an iteration against 0.03 s without nodesets (hand runs of the static bench's tt 27 C deck from the two-core run at commit e098f2a, with ``rusage`` and ``perf``).
+
+Four changes came from those phases. The sleep point is one operating point rather than a sweep of wake in four steps: every step of the sweep started again from the nodesets, so the sweep repeated the op four times, and the op alone gives the sweep's sleep point bit for bit at tt 27 C and ss -40 C, in 3.0 s against 12.4 s. The active bank and the read of row 0 are the two points of one DC sweep, with the same currents and rails bit for bit and one reset fewer. The timing and pattern benches leave the gmin repeat to the static bench. The static bench's operating points are Newton's iteration alone, so the cut-diode bank's cold corners no longer spend minutes in ngspice's other methods before the bench turns to the rail's current (Static bench).
+
+On the tree and build of the two-core run at commit e098f2a, the benches of commit 069e4b6 repeat every static, timing and pattern figure of both banks at every corner to the printed digit (``signoff sim`` of the three benches with ``--samples 0`` on that tree). A fresh build moves the leakage ratio at the cold corners by up to 0.65% (the wake buffer's 1.230% to 1.238% at fs -40 C and 1.691% to 1.681% at ss -40 C in the fresh-clone run at commit 151a6de), because Magic names and orders the extracted pieces differently from one extraction to the next and the sleep current at -40 C is settled only to the solver's tolerance. The benches of commit 117f55c give the same 1.681% and 1.238% on that new build.
+
+``.ci/run`` on a fresh clone of commit 7c729c6, with CI=true and an empty HOME, held to two cores by ``taskset -c 2,3`` with the other six cores idle for most of the run, took 4741 s and ended green with SIGNOFF OPEN for both banks. The table sets its parts beside those of the run at commit e098f2a, from signoff's own times and pytest's.
+
+.. list-table:: two-core ``.ci/run``, seconds
+   :header-rows: 1
+
+   * - part
+     - commit e098f2a
+     - commit 7c729c6
+   * - unit tests
+     - 168
+     - 169
+   * - make, signoff's layout checks, views-check and agreement-check
+     - 258
+     - 242
+   * - wake buffer, spec group
+     - 1368
+     - 1231
+   * - wake buffer, fault entries
+     - 4014
+     - 1968
+   * - log buffer, spec group
+     - 464
+     - 400
+   * - log buffer, fault entries
+     - 1290
+     - 731
+   * - all
+     - 7562
+     - 4741
+
+In bench time, which ``python3 -m footer runs`` adds up, the wake buffer's eleven static corners took 589 s against 707 s, its eleven timing corners 502 s against 625 s, its two pattern corners 1205 s against 1240 s and its 30 samples 83 s against 87 s, and opened_diode_rail_hold 1189 s against 2510 s (the latter from the fresh-clone run at commit 543753d on cores 2 to 7). The log buffer's took 248 s against 280 s, 160 s against 203 s, 305 s against 357 s, and 434 s against 983 s.
+
+This is still past the hour. The pattern bench is a quarter of all bench time, in 5187 time points at tt 27 C whose edges are breakpoints, and its cost is the bank's per iteration (about 35 ms, half of it loading the rc network and half KLU's refactoring). Every corner of the static and timing benches, in the spec group and in the entries that run them again, pays about 8 s of load and 2.5 s for each analysis after the first. signoff runs a fault entry's corners one after another and two entries at once in the configuration's order, so opened_diode_rail_hold, ninth in that order, started after 12 minutes and ran alone for its last 13 minutes. Both configurations now list their entries longest first, which was not timed.
 
 On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 
