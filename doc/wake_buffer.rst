@@ -692,7 +692,7 @@ Cost
 
 Every bank bench prints its phases after its figures: the bank's netlist read, the load of the deck into ngspice, each analysis of the bank's own ngspice session with its Newton iterations and time points, and the decks of their own (butterflies, write trips, the retention deck, the rail-current search). ``python3 -m footer runs`` adds them up for each bench over the corners and for each fault entry, and CI prints both. On the wake buffer at tt 27 C a static corner spends about 9 s loading the bank into ngspice, 3 s on the sleep point, 5 s each on the tied rail, the gmin repeat and the read of row 15, 7 s on the active bank and the read of row 0, and 10 s on its decks of their own, and a timing corner about 6 s loading, 2.5 s on the sleep point and 13.5, 8 and 7.3 s on its three transients (the fresh-clone ``.ci/run`` at commit 151a6de on cores 2 to 7, whose logs are the fixtures of tests/test_phases.py). Two costs of ngspice set the floor of every analysis of the whole bank. Each analysis after the first resets the circuit, and the reset takes each transistor's internal nodes out of a list that it walks from its head, about 2.5 s on the 16x16 rc bank. Each Newton iteration that holds the nodesets compares every nodeset node with every node of the matrix, about 0.2 s an iteration against 0.03 s without nodesets (hand runs of the static bench's tt 27 C deck from the two-core run at commit e098f2a, with ``rusage`` and ``perf``).
 
-Four changes came from those phases. The sleep point is one operating point rather than a sweep of wake in four steps: every step of the sweep started again from the nodesets, so the sweep repeated the op four times, and the op alone gives the sweep's sleep point bit for bit at tt 27 C and ss -40 C, in 3.0 s against 12.4 s. The active bank and the read of row 0 are the two points of one DC sweep, with the same currents and rails bit for bit and one reset fewer. The timing and pattern benches leave the gmin repeat to the static bench. The static bench's operating points are Newton's iteration alone, so the cut-diode bank's cold corners no longer spend minutes in ngspice's other methods before the bench turns to the rail's current (Static bench).
+Four changes came from those phases. The sleep point is one operating point rather than a sweep of wake in four steps: every step of the sweep started again from the nodesets, so the sweep repeated the op four times, and the op alone gives the sweep's sleep point bit for bit at tt 27 C and ss -40 C, in 3.0 s against 12.4 s (the same hand runs, on the decks of those two corners). The active bank and the read of row 0 are the two points of one DC sweep, with the same currents and rails bit for bit and one reset fewer. The timing and pattern benches leave the gmin repeat to the static bench. The static bench's operating points are Newton's iteration alone, so the cut-diode bank's cold corners no longer spend minutes in ngspice's other methods before the bench turns to the rail's current (Static bench).
 
 On the tree and build of the two-core run at commit e098f2a, the benches of commit 069e4b6 repeat every static, timing and pattern figure of both banks at every corner to the printed digit (``signoff sim`` of the three benches with ``--samples 0`` on that tree). A fresh build moves the leakage ratio at the cold corners by up to 0.65% (the wake buffer's 1.230% to 1.238% at fs -40 C and 1.691% to 1.681% at ss -40 C in the fresh-clone run at commit 151a6de), because Magic names and orders the extracted pieces differently from one extraction to the next and the sleep current at -40 C is settled only to the solver's tolerance. The benches of commit 117f55c give the same 1.681% and 1.238% on that new build.
 
@@ -728,7 +728,7 @@ On the tree and build of the two-core run at commit e098f2a, the benches of comm
 
 In bench time, which ``python3 -m footer runs`` adds up, the wake buffer's eleven static corners took 589 s against 707 s, its eleven timing corners 502 s against 625 s, its two pattern corners 1205 s against 1240 s and its 30 samples 83 s against 87 s, and opened_diode_rail_hold 1189 s against 2510 s (the latter from the fresh-clone run at commit 543753d on cores 2 to 7). The log buffer's took 248 s against 280 s, 160 s against 203 s, 305 s against 357 s, and 434 s against 983 s.
 
-This is still past the hour. The pattern bench is a quarter of all bench time, in 5187 time points at tt 27 C whose edges are breakpoints, and its cost is the bank's per iteration (about 35 ms, half of it loading the rc network and half KLU's refactoring). Every corner of the static and timing benches, in the spec group and in the entries that run them again, pays about 8 s of load and 2.5 s for each analysis after the first. signoff runs a fault entry's corners one after another and two entries at once in the configuration's order, so opened_diode_rail_hold, ninth in that order, started after 12 minutes and ran alone for its last 13 minutes. Both configurations now list their entries longest first, which was not timed.
+This is still past the hour. The pattern bench is a quarter of all bench time, in 5187 time points at tt 27 C whose edges are breakpoints, and its cost is the bank's per iteration (about 35 ms, 1162 s for 32,268 iterations in this run, half of it loading the rc network and half KLU's refactoring in the hand runs above). Every corner of the static and timing benches, in the spec group and in the entries that run them again, pays about 8 s of load and 2.5 s for each analysis after the first. signoff runs a fault entry's corners one after another and two entries at once in the configuration's order, so opened_diode_rail_hold, ninth in that order, started after 12 minutes and ran alone for its last 13 minutes. Both configurations now list their entries longest first, which was not timed.
 
 On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 

@@ -201,9 +201,9 @@ def stopped(lines):
 
 
 def phase_totals(folder, samples=None):
-    """(runs, {phase: [seconds, iterations, points]}) summed over the run folders under a bench's folder, in the
-    order in which the phases first appear: the corner runs with samples False, the mismatch samples with True,
-    and both with None."""
+    """(runs, {phase: [seconds, iterations, points]}, runs that stopped before their phases) summed over the run
+    folders under a bench's folder, in the order in which the phases first appear: the corner runs with samples
+    False, the mismatch samples with True, and both with None."""
     folder = Path(folder)
     if not folder.is_dir():
         raise RunsError(f"{folder}: no such run folder")
@@ -223,9 +223,7 @@ def phase_totals(folder, samples=None):
             entry[0] += seconds
             entry[1] += iterations or 0
             entry[2] += points or 0
-    if halted:
-        totals["stopped before their phases"] = [0.0, halted, 0]
-    return len(runs), totals
+    return len(runs), totals, halted
 
 
 def bench_lines(folder, bench):
@@ -236,16 +234,15 @@ def bench_lines(folder, bench):
     return lines
 
 
-def phase_line(label, count, totals):
+def phase_line(label, count, totals, halted=0):
     parts = []
     for name, (seconds, iterations, points) in totals.items():
-        if name == "stopped before their phases":
-            parts.append(f"{iterations} runs {name}")
-            continue
         part = f"{name} {seconds:.0f} s"
         if iterations:
             part += f" ({iterations} iterations" + (f", {points} points)" if points else ")")
         parts.append(part)
+    if halted:
+        parts.append(f"{halted} runs stopped before their phases")
     total = sum(seconds for seconds, _, _ in totals.values())
     return f"{label}: {count} runs, {total:.0f} s: " + ", ".join(parts)
 
@@ -268,6 +265,5 @@ def fault_lines(folder):
             lines.append(f"fault {entry.name}: no bench run")
             continue
         for bench in measured:
-            count, totals = phase_totals(bench)
-            lines.append(phase_line(f"fault {entry.name}, {bench.name} bench", count, totals))
+            lines.append(phase_line(f"fault {entry.name}, {bench.name} bench", *phase_totals(bench)))
     return lines

@@ -310,8 +310,7 @@ def session(bank, stored, settings, sample):
         control.append(f"alter {bench.wake} = 0")
     started = time.monotonic()
     runs = spice.simulate(settings.folder / "bank", "bank", f"footer bench static: {bank.name} (generated)",
-                          settings.header, banks.deck(bank, 0)
-                          + banks.saves(banks.kept(bank)),
+                          settings.header, banks.deck(bank, 0) + banks.saves(banks.kept(bank)),
                           nodesets=banks.nodesets(bank, stored, settings.vdd), known=bank.known,
                           control=[*control, "quit"], outputs=outputs, seed=settings.seed,
                           abstol=spice.LEAKAGE_ABSTOL, may_fail=("free.raw", "lower.raw"))

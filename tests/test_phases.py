@@ -6,13 +6,22 @@ import pytest
 from footer import runs, spice
 
 FIXTURES = Path(__file__).parent / "fixtures" / "phases"
+# the command.log of each bench's tt_27 run folder in a signoff run, kept under a name that git does not ignore
+LOGGED = "command.txt"
+
+
+def run_folder(bench, target):
+    """A copy of a bench's fixture as a signoff run folder."""
+    target.mkdir(parents=True)
+    shutil.copyfile(FIXTURES / bench / "tt_27" / LOGGED, target / runs.LOG)
+    return target
 
 
 @pytest.mark.parametrize("bench, first, last", [("static", "netlist read", "retention"),
                                                 ("timing", "netlist read", "split tied"),
                                                 ("pattern", "netlist read", "transient patterns")])
 def test_each_bench_run_folder_reads(bench, first, last):
-    found = runs.phase_report(FIXTURES / bench / "tt_27" / runs.LOG)
+    found = runs.phase_report(FIXTURES / bench / "tt_27" / LOGGED)
     assert found[0][0] == first and found[-1][0] == last
     assert any(name.endswith("load") for name, *_ in found)
     assert all(seconds >= 0 for _, seconds, _, _ in found)
@@ -20,17 +29,17 @@ def test_each_bench_run_folder_reads(bench, first, last):
 
 def test_the_totals_add_up_over_the_runs(tmp_path):
     for corner in ("tt_27", "ss_m40"):
-        shutil.copytree(FIXTURES / "static" / "tt_27", tmp_path / corner)
-    one = runs.phase_report(FIXTURES / "static" / "tt_27" / runs.LOG)
-    count, totals = runs.phase_totals(tmp_path)
-    assert count == 2
+        run_folder("static", tmp_path / corner)
+    one = runs.phase_report(FIXTURES / "static" / "tt_27" / LOGGED)
+    count, totals, halted = runs.phase_totals(tmp_path)
+    assert count == 2 and halted == 0
     for name, seconds, iterations, points in one:
         assert totals[name][0] == pytest.approx(2 * seconds)
         assert totals[name][1] == 2 * (iterations or 0)
 
 
 def broken(tmp_path, change):
-    text = (FIXTURES / "timing" / "tt_27" / runs.LOG).read_text()
+    text = (FIXTURES / "timing" / "tt_27" / LOGGED).read_text()
     path = tmp_path / runs.LOG
     path.write_text(change(text))
     return path
@@ -57,7 +66,7 @@ def test_a_missing_log_fails(tmp_path):
 
 
 def test_fault_entries_add_up_their_own_runs(tmp_path):
-    shutil.copytree(FIXTURES / "timing" / "tt_27", tmp_path / "quarter/run/spec/timing/tt_27")
+    run_folder("timing", tmp_path / "quarter/run/spec/timing/tt_27")
     (tmp_path / "lvs_only").mkdir()
     lines = runs.fault_lines(tmp_path)
     assert lines[0] == "fault lvs_only: no bench run"
@@ -92,13 +101,13 @@ def test_ngspice_log_without_a_total_fails(cut):
 
 
 def test_a_bench_that_stopped_is_counted_not_summed(tmp_path):
-    shutil.copytree(FIXTURES / "static" / "tt_27", tmp_path / "tt_27")
+    run_folder("static", tmp_path / "tt_27")
     (tmp_path / "ss_m40").mkdir()
     (tmp_path / "ss_m40" / runs.LOG).write_text("footer: build/reduced/wake_buffer.spice was reduced from another "
                                                "build/gds/wake_buffer.gds than the one there now\n")
-    count, totals = runs.phase_totals(tmp_path)
-    assert count == 2 and totals["stopped before their phases"][1] == 1
-    assert "1 runs stopped before their phases" in runs.phase_line("static", count, totals)
+    count, totals, halted = runs.phase_totals(tmp_path)
+    assert count == 2 and halted == 1 and totals["load"][0] > 0
+    assert "1 runs stopped before their phases" in runs.phase_line("static", count, totals, halted)
 
 
 @pytest.mark.parametrize("text", ["hold_snm_mv = 500\n", "hold_snm_mv = 500\nfooter: note: a note\n", ""])

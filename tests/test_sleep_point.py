@@ -164,15 +164,20 @@ def test_the_sleep_point_against_a_plain_sweep_at_tt_27(tmp_path):
     assert found.volts == pytest.approx(crossing, rel=0.1)
 
 
-def test_a_cold_bank_whose_operating_point_fails_its_gmin_check(tmp_path, capsys, monkeypatch):
-    # the small bank settles, so the gmin check on its Vd is made to fail as it does on the cut-diode 16x16 bank
+def fail_vd_check(monkeypatch, message):
+    """Make the gmin check on Vd fail with message, and every other check run as it does."""
     checked = banks.settled
 
     def unsettled(quantity, *args, **kwargs):
         if quantity == "Vd":
-            raise banks.GminError("Vd moves from 0.48 V to 0.52 V as gmin falls")
+            raise banks.GminError(message)
         return checked(quantity, *args, **kwargs)
     monkeypatch.setattr(banks, "settled", unsettled)
+
+
+def test_a_cold_bank_whose_operating_point_fails_its_gmin_check(tmp_path, capsys, monkeypatch):
+    # the small bank settles, so the gmin check on its Vd is made to fail as it does on the cut-diode 16x16 bank
+    fail_vd_check(monkeypatch, "Vd moves from 0.48 V to 0.52 V as gmin falls")
     header, vdd = corner_header("tt_m40", tmp_path)
     assert run(tmp_path, header, vdd, CASES / "bank_4x2_no_diode.spice", "bank_4x2_no_diode") == 0
     out, err = capsys.readouterr()
@@ -234,13 +239,7 @@ def test_a_bank_whose_newton_iteration_finds_no_sleep_point(tmp_path, capsys, mo
 
 
 def test_a_rail_at_vdd_draws_no_hold_butterfly(tmp_path, capsys, monkeypatch):
-    checked = banks.settled
-
-    def unsettled(quantity, *args, **kwargs):
-        if quantity == "Vd":
-            raise banks.GminError("Vd moves from 1.2 V to 1.6 V as gmin falls")
-        return checked(quantity, *args, **kwargs)
-    monkeypatch.setattr(banks, "settled", unsettled)
+    fail_vd_check(monkeypatch, "Vd moves from 1.2 V to 1.6 V as gmin falls")
     monkeypatch.setattr(sleep_point, "search", lambda deck, header, vdd, *args: sleep_point.Found(
         vdd, None, [], [], at_supply=True))
     drawn = []
