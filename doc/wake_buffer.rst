@@ -361,13 +361,15 @@ The search runs on a reduced deck of the footer's own devices and one cell of ea
    * - branch
      - A step at which any solve leaves a cell's high node less than half of what the rail leaves the cell above its low node has left the stored branch. It is set aside and named.
    * - search
-     - 36 steps from 0 V to a step short of vdd, in two DC sweeps (g and g/10), each from the checkerboard's nodesets. The sleep point is the highest accepted step at which I0 is still positive by more than its resolution. The bracket from it to the next accepted step is then swept again in 1 mV steps at g, g/10 and g/100, and the highest accepted positive step of all is Vd. A rail whose current stays positive above every accepted step rises to vdd, where every bit is lost.
+     - 36 steps from 0 V to a step short of vdd, in two DC sweeps (g and g/10), each from the checkerboard's nodesets. The sleep point is the highest accepted step at which I0 is still positive by more than its resolution. The bracket from it to the next accepted step is then swept again in 1 mV steps at g, g/10 and g/100, and the 1 mV steps replace the coarse steps in it. Where the highest accepted positive step of all still has no step within 1 mV above it (the 1 mV steps all left their branch, so a lower coarse step is highest again), the bracket from that step to the next step above it is swept the same way, at most 36 times; the highest accepted positive step then is Vd. A rail whose current stays positive above every accepted step rises to vdd, where every bit is lost.
    * - check
      - At Vd the solve at g/100 must agree with I0 within the resolution, or the bench stops.
    * - figures
      - The hold SNM is taken at Vd, and is 0 with the count of lost bits where the cells are lost by the bench's rule (less than vdd/2 between their nodes), as for an operating point. No leakage ratio is printed, since no sleep current was settled.
 
 The second stage steps in 1 mV rather than halving the bracket. At the cold corners of the cut-diode bank many single solves leave the stored branch, and a bisection that ngspice's control language steers can neither see that nor go back, while a sweep is judged point by point and costs little on the reduced deck.
+
+The later brackets came from the project's CI run of commit 38a675a. There the cut-diode bank at tt -40 C had positive coarse steps at 0.95 V and higher up, its 1 mV steps above the higher one all left their branch, and the bench stopped with 'the steps above 0.95 V start at 1 V, wider apart than 1 mV'. On this machine's build of the same commit the search closed in its first bracket (Vd 1.003 V), and extraction differs from build to build (Extraction). tests/test_sleep_point.py holds the case in steps made for it: with one bracket alone it stops with the same words, and with the later brackets it closes at the bracket below.
 
 tests/test_sleep_point.py holds the search. On the good 4x2 bank at tt 27 C the operating point gives Vd 260.2 mV and the rail current 260 mV, and on the 4x2 bank without its diode at tt 27 C the rail current gives 787 mV against 787.7 mV from a plain DC sweep of the whole bank with its rail pinned. At tt -40 C the same bank's extrapolated current at its sleep point, 2.497 fA, agrees with 2.495 fA at a hundredth of gmin, within the resolution of 0.032 fA. The static bench on that bank with its gmin check made to fail prints a sleep point and a hold figure (``pytest tests/test_sleep_point.py`` at commit 44f6aff).
 

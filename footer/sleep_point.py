@@ -88,6 +88,8 @@ class Found:
     # the rail's current stays positive above every accepted step, so the rail rises to vdd
     at_supply: bool = False
     check: float | None = None
+    # (start, stop) of each window solved in 1 mV steps, in the order solved
+    windows: list = dataclasses.field(default_factory=list)
 
 
 def extrapolate(first, second):
@@ -121,17 +123,52 @@ def bracket(steps):
     return accepted[index], above, rejected
 
 
+def opening(steps, close=CLOSE_VOLTS):
+    """(highest accepted step whose current is positive beyond its resolution, the next evaluated step above it)
+    where the two lie wider apart than close volts; None where they do not, or where the rail rises to vdd."""
+    low, high, _ = bracket(steps)
+    if high is None:
+        return None
+    above = min(step.volts for step in steps if step.volts > low.volts)
+    return (low, above) if above - low.volts > close + SAME_VOLTS else None
+
+
 def settle(steps, vdd, close=CLOSE_VOLTS):
     """The sleep point from every evaluated step: the highest accepted rail at which the current is positive beyond
     its resolution, with an evaluated step within close volts above it."""
     low, high, rejected = bracket(steps)
     if high is None:
         return Found(vdd, None, steps, rejected, at_supply=True)
-    above = min(step.volts for step in steps if step.volts > low.volts)
-    if above - low.volts > close + SAME_VOLTS:
-        raise SleepPointError(f"the steps above {low.volts:.6g} V start at {above:.6g} V, wider apart than "
+    gap = opening(steps, close)
+    if gap:
+        raise SleepPointError(f"the steps above {low.volts:.6g} V start at {gap[1]:.6g} V, wider apart than "
                               f"{close * 1e3:g} mV")
     return Found(low.volts, low, steps, rejected)
+
+
+def spacing(start, stop, close=CLOSE_VOLTS):
+    """The widest step of at most close volts that divides the window from start to stop evenly."""
+    return (stop - start) / math.ceil((stop - start) / close - 1e-9)
+
+
+def refine(steps, solve, close=CLOSE_VOLTS, rounds=STEPS):
+    """Every evaluated step once each open bracket is solved in close steps: first from the highest positive step
+    to the next accepted one, then, while the highest positive step left has no step within close volts above it,
+    from it to the next evaluated step. solve(start, stop, round) gives a window's steps, and they replace the
+    window's own. Each round closes one coarse bracket, so rounds bounds the search."""
+    low, high, _ = bracket(steps)
+    if high is None:
+        return steps, []
+    windows = [(low.volts, high.volts)]
+    for index in range(rounds):
+        start, stop = windows[-1]
+        steps = [*(one for one in steps if not start - SAME_VOLTS < one.volts < stop - SAME_VOLTS),
+                 *solve(start, stop, index)]
+        gap = opening(steps, close)
+        if gap is None or index + 1 == rounds:
+            break
+        windows.append((gap[0].volts, gap[1]))
+    return steps, windows
 
 
 def states(kinds, levels, rail, vdd):
@@ -191,8 +228,9 @@ def sweeps(gmins, start, stop, step, name):
 
 def search(deck, header, vdd, folder, gmin=banks.GMIN, seed=None, name="bank"):
     """The sleep point from the rail's net current: coarse steps from 0 V at gmin and a tenth of it, then 1 mV
-    steps across the highest bracket at gmin, a tenth and a hundredth of it. Each sweep starts from the stored
-    states' nodesets, and every point is judged on its own, so a point that left the stored branch is set aside."""
+    steps across each open bracket (refine) at gmin, a tenth and a hundredth of it. Each sweep starts from the
+    stored states' nodesets, and every point is judged on its own, so a point that left the stored branch is set
+    aside."""
     step = vdd / STEPS
     control, outputs = sweeps((gmin, gmin / 10), 0.0, vdd - step / 2, step, "coarse")
     runs = spice.simulate(folder / "coarse", "coarse", f"footer sleep point: {name}, rail pinned in steps "
@@ -202,19 +240,20 @@ def search(deck, header, vdd, folder, gmin=banks.GMIN, seed=None, name="bank"):
     if abs(supply - vdd) > 1e-6:
         raise SleepPointError(f"the header sets vdd to {supply:g} V, but the search runs at {vdd:g} V")
     steps = steps_of(deck, [runs[output] for output in outputs], vdd)
-    low, high, _ = bracket(steps)
-    if high is None:
-        return settle(steps, vdd)
 
-    control, outputs = sweeps((gmin, gmin / 10, gmin / 100), low.volts, high.volts - CLOSE_VOLTS / 2, CLOSE_VOLTS,
-                              "fine")
-    runs = spice.simulate(folder / "fine", "fine", f"footer sleep point: {name}, 1 mV steps from {low.volts:.4g} V "
-                          f"to {high.volts:.4g} V (generated)", header, deck.lines + saves(deck),
-                          nodesets=deck.nodesets, known=deck.known, control=control, outputs=outputs, seed=seed,
-                          abstol=ABSTOL)
-    fine = steps_of(deck, [runs[output] for output in outputs], vdd)
-    found = settle([*(one for one in steps if not low.volts - SAME_VOLTS < one.volts < high.volts - SAME_VOLTS),
-                    *fine], vdd)
+    def solve(start, stop, index):
+        tag = "fine" if index == 0 else f"fine{index + 1}"
+        width = spacing(start, stop)
+        control, outputs = sweeps((gmin, gmin / 10, gmin / 100), start, stop - width / 2, width, tag)
+        runs = spice.simulate(folder / tag, tag, f"footer sleep point: {name}, 1 mV steps from {start:.4g} V "
+                              f"to {stop:.4g} V (generated)", header, deck.lines + saves(deck),
+                              nodesets=deck.nodesets, known=deck.known, control=control, outputs=outputs, seed=seed,
+                              abstol=ABSTOL)
+        return steps_of(deck, [runs[output] for output in outputs], vdd)
+
+    steps, windows = refine(steps, solve)
+    found = settle(steps, vdd)
+    found.windows = windows
     if found.at_supply:
         return found
     if found.step.third is None:

@@ -547,6 +547,9 @@ def describe(found):
         step = found.step
         lines.append(f"sleep point: rail current, Vd {found.volts:.4f} V, extrapolated current {step.zero:.4g} A, "
                      f"resolution {step.resolution:.3g} A, check at a hundredth of gmin {found.check:.4g} A")
+    if len(found.windows) > 1:
+        lines.append("sleep point: 1 mV steps from " + ", then ".join(f"{start:.4g} to {stop:.4g} V" for start, stop
+                                                                      in found.windows))
     for step in found.rejected:
         lines.append(f"sleep point: step at {step.volts:.4f} V rejected, since cells {', '.join(step.left)} left "
                      "their stored branch")

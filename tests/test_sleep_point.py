@@ -103,6 +103,66 @@ def test_a_rejected_step_above_still_closes_the_search():
     assert found.volts == 0.5 and [one.volts for one in found.rejected] == [0.501]
 
 
+def window(start, stop, positive_below=None, left=(), spacing=1e-3):
+    """Steps of a solved window: positive below positive_below, negative from it, each off its branch if left."""
+    count = round((stop - start) / spacing)
+    volts = [start + index * spacing for index in range(count)]
+    return [step(one, 4e-15 if positive_below is not None and one < positive_below - 1e-9 else -4e-15, left=left)
+            for one in volts]
+
+
+def coarse_off_branch():
+    """The cut-diode bank at tt_m40 in CI at commit 38a675a: 0.95 V and 1.1 V positive, the steps between them off
+    their branch, and the 1 mV steps above 1.1 V off their branch too."""
+    return [step(0.9, 4e-15), step(0.95, 4e-15), step(1.0, 9e-15, left=["xr0c9"]),
+            step(1.05, 9e-15, left=["xr0c9"]), step(1.1, 4e-15), step(1.15, -4e-15)]
+
+
+def solve_off_branch(start, stop, index):
+    if (round(start, 6), round(stop, 6)) == (1.1, 1.15):
+        return window(start, stop, left=["xr0c9"])
+    return window(start, stop, positive_below=0.9705)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["rising", "falling"])
+def test_a_window_off_its_branch_opens_the_bracket_below(order):
+    steps, windows = sleep_point.refine(coarse_off_branch()[::order], solve_off_branch)
+    assert [(round(start, 6), round(stop, 6)) for start, stop in windows] == [(1.1, 1.15), (0.95, 1.0)]
+    assert sleep_point.settle(steps, 1.8).volts == pytest.approx(0.97)
+
+
+def test_one_window_alone_leaves_the_bracket_below_open():
+    steps, _ = sleep_point.refine(coarse_off_branch(), solve_off_branch, rounds=1)
+    with pytest.raises(SleepPointError, match="steps above 0.95 V start at 1 V, wider apart than 1 mV"):
+        sleep_point.settle(steps, 1.8)
+
+
+def test_windows_that_never_close_stop_after_their_rounds():
+    calls = []
+
+    def coarse_solve(start, stop, index):
+        calls.append(index)
+        return window(start, stop, left=["xr0c9"], spacing=0.01)
+
+    steps = [step(0.1 * index, 4e-15) for index in range(10)] + [step(1.0, -4e-15)]
+    steps, windows = sleep_point.refine(steps, coarse_solve, rounds=3)
+    assert calls == [0, 1, 2] and len(windows) == 3
+    with pytest.raises(SleepPointError, match="wider apart than 1 mV"):
+        sleep_point.settle(steps, 1.8)
+
+
+def test_the_rail_at_the_supply_needs_no_window():
+    steps = [step(0.5, -3e-15), step(0.6, 3e-15)]
+    assert sleep_point.refine(steps, solve_off_branch) == (steps, [])
+
+
+@pytest.mark.parametrize("start, stop", [(0.95, 1.0), (0.0, 3.3 / 36), (0.95, 1.4)])
+def test_the_fine_spacing_divides_its_window(start, stop):
+    width = sleep_point.spacing(start, stop)
+    assert width <= 1e-3 + 1e-12 and (stop - start) / width == pytest.approx(round((stop - start) / width))
+    assert 1e-3 - width < 1e-3 / ((stop - start) / 1e-3)
+
+
 @pytest.mark.parametrize("rail, left", [(1.3, []), (0.8, ["a"])], ids=["held", "left"])
 def test_a_kind_leaves_its_branch_at_half_what_the_rail_leaves_it(rail, left):
     # 0.3 V apart holds with 0.5 V across the cell and not with 1.0 V; both count as lost by half the supply
