@@ -28,6 +28,9 @@ class Summary:
     grounded: int = 0
     kept: int = 0
     pairs: int = 0
+    eliminated: int = 0
+    removed: int = 0
+    added: int = 0
 
 
 def net_of(node):
@@ -159,7 +162,101 @@ def reduce(text, path="<netlist>"):
     for net, farads in net_totals.items():
         if net != GROUND_NET and abs(after[net] - farads) > 1e-6 * farads:
             raise ReduceError(f"{path}: {net} holds {after[net]:g} F after the reduction against {farads:g} F")
-    return lines, summary
+    return eliminate_wiring(lines, ports, summary, path), summary
+
+
+def _terminals(words):
+    if words[0][0].lower() == "x":
+        return _device(words, "")[0]
+    return words[1:3]
+
+
+def eliminate_wiring(lines, ports, summary, path="<netlist>"):
+    """The lines with each group of wiring-only nodes (no port, capacitor or device terminal on them, joined by
+    resistors) replaced by the resistors that eliminating it leaves between the nodes around it, wherever those
+    are no more than the resistors that they replace. A node that holds no charge and feeds no device is a linear
+    function of its neighbours at every instant, so the elimination is exact."""
+    held = {node for node in ports} | set(netlist.GROUND)
+    resistors = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0].lower() in (".subckt", ".ends"):
+            continue
+        if words[0][0].lower() == "r":
+            resistors.append((index, words[1], words[2], float(words[3])))
+        else:
+            held.update(_terminals(words))
+
+    touching = collections.defaultdict(list)
+    for resistor in resistors:
+        for node in resistor[1:3]:
+            touching[node].append(resistor)
+    free = sorted(node for node in touching if node not in held)
+    grouped, removed, added = set(), set(), []
+    for start in free:
+        if start in grouped:
+            continue
+        group, stack = [], [start]
+        grouped.add(start)
+        while stack:
+            node = stack.pop()
+            group.append(node)
+            for _, first, second, _ in touching[node]:
+                for other in (first, second):
+                    if other not in held and other not in grouped:
+                        grouped.add(other)
+                        stack.append(other)
+        members = set(group)
+        own = sorted({resistor for node in group for resistor in touching[node]})
+        around = sorted({node for resistor in own for node in resistor[1:3] if node not in members})
+        # a zero-ohm resistor has no conductance to eliminate with
+        if any(ohms == 0 for *_, ohms in own) or len(around) * (len(around) - 1) // 2 > len(own):
+            continue
+        removed.update(index for index, *_ in own)
+        for first, second, siemens in _star_mesh(own, members):
+            added.append((first, second, 1 / siemens))
+        summary.eliminated += len(group)
+
+    if not removed:
+        return lines
+    names = {line.split()[0].lower() for line in lines}
+    kept = [line for index, line in enumerate(lines) if index not in removed]
+    ends = max(index for index, line in enumerate(kept) if line.split()[0].lower() == ".ends")
+    rendered = []
+    for number, (first, second, ohms) in enumerate(added):
+        name = f"Rj{number}"
+        if name.lower() in names:
+            raise ReduceError(f"{path}: {name} is taken, so the wiring cannot be eliminated")
+        rendered.append(f"{name} {first} {second} {ohms:.12g}")
+    summary.removed, summary.added = len(removed), len(added)
+    return kept[:ends] + rendered + kept[ends:]
+
+
+def _star_mesh(resistors, members):
+    """[(node, node, siemens)] between the nodes around members once every member is eliminated, the least
+    connected first. Every term is positive, so no difference of large conductances is ever taken."""
+    conductance = collections.defaultdict(dict)
+    for _, first, second, ohms in resistors:
+        if first == second:
+            continue
+        siemens = 1 / ohms
+        conductance[first][second] = conductance[first].get(second, 0.0) + siemens
+        conductance[second][first] = conductance[second].get(first, 0.0) + siemens
+    left = set(members)
+    while left:
+        node = min(left, key=lambda one: (len(conductance[one]), one))
+        left.discard(node)
+        neighbours = sorted(conductance.pop(node, {}).items())
+        total = sum(siemens for _, siemens in neighbours)
+        for other, _ in neighbours:
+            del conductance[other][node]
+        for index, (first, one) in enumerate(neighbours):
+            for second, two in neighbours[index + 1:]:
+                siemens = one * two / total
+                conductance[first][second] = conductance[first].get(second, 0.0) + siemens
+                conductance[second][first] = conductance[second].get(first, 0.0) + siemens
+    return [(first, second, siemens) for first in sorted(conductance)
+            for second, siemens in sorted(conductance[first].items()) if first < second]
 
 
 def _pair(first, second):

@@ -331,3 +331,59 @@ def test_a_netlist_reduced_already_is_refused(record, tmp_path):
     layout, target, _ = record
     with pytest.raises(reduce.ReduceError, match="reduced netlist already"):
         reduce.write(target, layout, tmp_path / "again.spice")
+
+
+# wiring-only nodes
+
+def resistances(lines):
+    return {frozenset(words[1:3]): float(words[3]) for words in (line.split() for line in lines)
+            if words[0][0].lower() == "r"}
+
+
+def test_a_star_of_wiring_becomes_its_delta():
+    lines, summary = reduced("reduce_wiring.spice")
+    found = resistances(lines)
+    # arms of 10, 20 and 40 ohms: each side of the delta is the sum of the arms' pairwise products over the far arm
+    for ends, ohms in ((("vss", "vss__t1"), 35), (("vss__t1", "vss__t2"), 140), (("vss__t2", "vss"), 70)):
+        assert found[frozenset(ends)] == pytest.approx(ohms, rel=1e-12)
+    assert not any("vss__t3" in pair for pair in found)
+
+
+def test_a_chain_of_wiring_becomes_one_resistor():
+    found = resistances(reduced("reduce_wiring.spice")[0])
+    assert found[frozenset(("vgnd__t0", "vgnd"))] == pytest.approx(18, rel=1e-12)
+    assert not any(node in pair for pair in found for node in ("vgnd__t1", "vgnd__t2"))
+
+
+def test_a_star_whose_delta_would_hold_more_resistors_is_kept():
+    found = resistances(reduced("reduce_wiring.spice")[0])
+    assert sum("wake__t1" in pair for pair in found) == 4
+
+
+def test_a_dangling_piece_goes_and_a_zero_ohm_wire_stays():
+    found = resistances(reduced("reduce_wiring.spice")[0])
+    assert not any("vdd__t5" in pair for pair in found)
+    assert found[frozenset(("vdd", "vdd__t6"))] == 0 and frozenset(("vdd__t6", "vdd__t0")) in found
+
+
+def test_the_summary_counts_the_eliminated_wiring():
+    _, summary = reduced("reduce_wiring.spice")
+    assert (summary.eliminated, summary.removed, summary.added) == (4, 7, 4)
+
+
+def test_the_elimination_does_not_hang_on_the_order_of_the_lines(tmp_path):
+    path = CASES / "reduce_wiring.spice"
+    head, *body, ends = path.read_text().splitlines()[1:]
+    shuffled = tmp_path / "shuffled.spice"
+    shuffled.write_text("\n".join([path.read_text().splitlines()[0], head, *body[::-1], ends]) + "\n")
+    forward = resistances(reduce.reduce(path.read_text(), str(path))[0])
+    backward = resistances(reduce.reduce(shuffled.read_text(), str(shuffled))[0])
+    assert forward.keys() == backward.keys()
+    assert all(backward[pair] == pytest.approx(ohms, rel=1e-12) for pair, ohms in forward.items())
+
+
+def test_an_eliminated_resistor_whose_name_is_taken_is_refused(tmp_path):
+    path = tmp_path / "taken.spice"
+    path.write_text((CASES / "reduce_wiring.spice").read_text().replace("Rd0 ", "Rj0 "))
+    with pytest.raises(reduce.ReduceError, match="Rj0 is taken"):
+        reduce.reduce(path.read_text(), str(path))
