@@ -117,13 +117,13 @@ BUILT_VIEWS := $(foreach bank,$(BANKS),build/views/$(bank).v build/views/.$(bank
 
 built-views: $(BUILT_VIEWS)
 
-build/views/%.v: sizing/%.json footer/verilog.py | build/.installed
+build/views/%.v: sizing/%.json footer/views/verilog.py | build/.installed
 	@mkdir -p $(@D)
 	$(PYTHON) -m footer verilog --sizing $< --wake-ns $(WAKE_NS_$*) --read-ns $(READ_NS) --write-ns $(WRITE_NS) --output $@
 
 # the Liberty from ngspice runs of the reduced rc bank, at the rebuilt corners and at every corner
-LIBERTY_INPUTS = build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/liberty.py footer/bank.py \
-  footer/timing_bench.py signoff/%.limits.toml sizing/%.json
+LIBERTY_INPUTS = build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/views/liberty.py \
+  footer/benches/bank.py footer/benches/timing.py signoff/%.limits.toml sizing/%.json
 LIBERTY = $(PYTHON) -m footer liberty --netlist build/reduced/$*.spice --testbench build/netlist/sim/$*_tb.spice \
   --limits signoff/$*.limits.toml --gds build/gds/$*.gds --sizing sizing/$*.json --output build/views --dir build/liberty/$*
 
@@ -139,7 +139,7 @@ build/views/.%.liberty: $(LIBERTY_INPUTS)
 
 # the rail's wiring rule of the sizing tool, from the rc extractions of the wake buffer's footer and the 2x2 cells
 build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/gds/bitcell.gds build/netlist/footer.spice \
-  build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/wiring.py | build/.installed
+  build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/sizing/wiring.py | build/.installed
 	@mkdir -p $(@D)
 	signoff extract --out build/wiring/extract --to build/wiring signoff/wake_buffer.toml footer bitcell_2x2
 	$(PYTHON) -m footer wiring --footer build/wiring/footer.spice --tile build/wiring/bitcell_2x2.spice \
@@ -166,8 +166,8 @@ views-check:
 	done
 
 # the sizing tool's Vd, wake time and leakage ratio with the rail's wiring, against each extracted bank's runs
-build/predict/%.json: sizing/%.json sizing/wiring.json signoff/%.limits.toml footer/agreement.py footer/equations.py \
-  footer/tables.py | build/.installed
+build/predict/%.json: sizing/%.json sizing/wiring.json signoff/%.limits.toml footer/sizing/agreement.py \
+  footer/sizing/equations.py footer/sizing/tables.py | build/.installed
 	$(PYTHON) -m footer predict --sizing sizing/$*.json --wiring sizing/wiring.json --limits signoff/$*.limits.toml \
 	  --output $@ --dir build/predict/$*
 
@@ -288,7 +288,7 @@ build/extracted/%.spice: build/gds/%.gds build/netlist/%.spice signoff/%.toml
 	signoff extract -D reduced= --out build/extract/$* signoff/$*.toml $* || { rm -f $@; exit 1; }
 	@test -s $@
 
-build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/reduce.py | build/.installed
+build/reduced/%.spice: build/extracted/%.spice build/gds/%.gds footer/spice/reduce.py | build/.installed
 	$(PYTHON) -m footer reduce $< --layout build/gds/$*.gds --output $@
 
 # tests and sign-off

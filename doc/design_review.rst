@@ -86,7 +86,7 @@ The findings DR1 to DR10 come from "Design review of the plan", which worked the
      - The tool's wake prediction has no rail resistance: it sizes for 0.1 ns and predicts about 0.1 ns where the rc bank wakes in 0.194 ns at ss -40 C, a 48% miss that would stand on the agreement row. The plan also gave the quarter-width wake as 0.13 ns where the 9-finger bank measures 0.486 ns.
      - medium
      - The vgnd straps' resistance enters the wake equation as a line in series with the device, tested against the rc run, and the plan's quarter-width figure is corrected.
-     - footer/wiring.py gives the tool the rail's wiring from the rc extractions of the footer and bitcell_2x2 (sizing/wiring.json), and the wake equation takes the footer's contacts in series with each finger and the vgnd straps as a line from the footer to the far row (doc/sizing.rst, The rail's wiring). tests/test_wiring_second_simulation.py holds the equation to eight fingers with drain and source resistors and a 16-section strap ladder in ngspice at ss -40 C (704.1 ps against 696.0 ps), and the tool's wake of the drawn bank to the rc bank's 197.2 ps at ss -40 C (191.9 ps, -2.7%, and 99.5 ps without the wiring), a fixture from ``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit a796ae6. ``make agreement-check`` holds Vd, wake time and leakage ratio to the rc bank at all eleven corners within 30% in CI (doc/wake_buffer.rst, Agreement with the sizing tool). The plan's quarter-width figure is the plan's to correct; the rc bank's quarter-width wake, 0.6623 ns at ss -40 C, is given in doc/wake_buffer.rst, Faults.
+     - footer/sizing/wiring.py gives the tool the rail's wiring from the rc extractions of the footer and bitcell_2x2 (sizing/wiring.json), and the wake equation takes the footer's contacts in series with each finger and the vgnd straps as a line from the footer to the far row (doc/sizing.rst, The rail's wiring). tests/test_wiring_second_simulation.py holds the equation to eight fingers with drain and source resistors and a 16-section strap ladder in ngspice at ss -40 C (704.1 ps against 696.0 ps), and the tool's wake of the drawn bank to the rc bank's 197.2 ps at ss -40 C (191.9 ps, -2.7%, and 99.5 ps without the wiring), a fixture from ``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit a796ae6. ``make agreement-check`` holds Vd, wake time and leakage ratio to the rc bank at all eleven corners within 30% in CI (doc/wake_buffer.rst, Agreement with the sizing tool). The plan's quarter-width figure is the plan's to correct; the rc bank's quarter-width wake, 0.6623 ns at ss -40 C, is given in doc/wake_buffer.rst, Faults.
    * - TR5
      - The behavioural model kept a word whose word line was still high when wake fell, though the row's read current of about 2.7 mA then charges a rail that only the diode holds, at first about 2 mV/ps, and can upset the word.
      - medium

@@ -255,7 +255,7 @@ Confirmation against the schematic bank
      - 149.5
      - 163.3
 
-Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). These misses beyond 30% stood on the pending item sizing:agreement until both banks were held against their extracted netlists with the rail's wiring (The rail's wiring, below), where every figure agrees within 30% at every corner and the cold leakage agrees within 0.6%.
+Vd agrees within 0.2% and the wake time within 9.0% at every corner. The tool's wake time is the shorter at every corner but sf -40 C, and at ss -40 C ngspice wakes the bank in 101.1 ps, 1.1 ps over the project's goal of 0.1 ns (the specification's limit is 1 ns). The leakage ratio agrees within 1% at every corner but four at -40 C: tt -40 C (+8.1%), sf -40 C (-14.6%), ss -40 C (-31.4%) and fs -40 C (-52.2%). At the last two the bank draws about 3 pA in sleep. The cause was not found. At ss -40 C a single sleeping cell of the same netlist, run with the rail forced to 0.3966 V, agrees with the tool's supply and rail currents within 5% and 10% (tests/test_equations.py, test_cell_currents_match_one_cell_in_ngspice), while the 256-cell bank without the footer's diffusion drew 12.8 fA a cell against the lone cell's 8.9 fA, and moved by only 0.01% when gmin fell tenfold (a run of footer.benches.bank.sleep made by hand at abstol 1e-18, not committed). The log buffer's run gives the same picture: Vd within 0.1%, the wake time within 8.4%, and the leakage ratio within 2.5% but at ss -40 C (1.54% against 2.22%, -30.5%), fs -40 C (1.11% against 2.04%, -45.8%) and sf -40 C (-5.3%). These misses beyond 30% stood on the pending item sizing:agreement until both banks were held against their extracted netlists with the rail's wiring (The rail's wiring, below), where every figure agrees within 30% at every corner and the cold leakage agrees within 0.6%.
 
 The rail's wiring
 -----------------
@@ -287,9 +287,9 @@ The equations above count the devices on the rail and nothing else. On the extra
 
 A wiring file gives the tool three changes. The rail's capacitance gains cells times cell_farads and fingers times finger_farads. The gated-ground device's current at a rail voltage V is found with drain_ohms/fingers between the rail and its drains and source_ohms/fingers between its sources and ground, whose drop also lowers the gate drive (the body effect of the raised source is left out), by bisection on the current. The straps form a uniform line of strap_ohms times rows over columns from the footer to the far row, with the cells' capacitance spread along it, in series with the device, and the wake time is that of the far end, so half the line's resistance times the cells' capacitance joins the time constant (its Elmore delay). The split ratio and the read rail use the same current and capacitance.
 
-Most of the series resistance is in the footer's own contacts, not in the straps. Each drain or source column of the fingers, shared by two of them, reaches the band or the vss line through three diffusion contacts, for which Magic's sky130A tech file gives 185 Ohm each, and a run of li (110 contacts on the diffusion of build/gds/footer.gds), so the 35 fingers add 13.9 Ohm to a device whose own resistance V/I at ss -40 C is 29 Ohm at 50 mV and 43 Ohm at 0.4 V (the tool's tables), while the straps add 0.94 Ohm. The bank's own extraction agrees: 1 A spread over the 512 pull-down sources of the reduced rc netlist, with the finger drains held at 0 V, stands 5.9 Ohm above them, against the footer's 5.96 Ohm from finger drains to its port (a hand run of the mesh solve of footer/wiring.py on build/reduced/wake_buffer.spice, not committed).
+Most of the series resistance is in the footer's own contacts, not in the straps. Each drain or source column of the fingers, shared by two of them, reaches the band or the vss line through three diffusion contacts, for which Magic's sky130A tech file gives 185 Ohm each, and a run of li (110 contacts on the diffusion of build/gds/footer.gds), so the 35 fingers add 13.9 Ohm to a device whose own resistance V/I at ss -40 C is 29 Ohm at 50 mV and 43 Ohm at 0.4 V (the tool's tables), while the straps add 0.94 Ohm. The bank's own extraction agrees: 1 A spread over the 512 pull-down sources of the reduced rc netlist, with the finger drains held at 0 V, stands 5.9 Ohm above them, against the footer's 5.96 Ohm from finger drains to its port (a hand run of the mesh solve of footer/sizing/wiring.py on build/reduced/wake_buffer.spice, not committed).
 
-``footer predict`` computes the tool's figures for the drawn sizes of a sizing file with a wiring file, and ``footer agreement`` sets them beside the extracted bank's static and timing runs (doc/wake_buffer.rst, Agreement with the sizing tool). ``footer size --wiring sizing/wiring.json`` sizes with the wiring. Both banks were sized without it, and their sizing files keep the predictions made then. With the wiring the tool gives the drawn wake buffer 191.9 ps at ss -40 C, so the bank misses the project's goal of 0.1 ns, though not the specification's limit of 1 ns. By the same equations the goal alone would take about 75 fingers for the wake buffer and 38 for the log buffer (106.4 ps at 70 fingers and 80.8 ps at 100; 106.0 ps at 35 and 80.1 ps at 50 for the log buffer), with the footer's per-finger wiring scaled as the rule says, from a hand run of footer.equations at ss -40 C on the tables of ``footer predict``. The banks are not sized again here: the footer strip holds its fingers in one row under the array, which would have to be drawn anew for twice as many, and the specification's rows are met with the drawn sizes.
+``footer predict`` computes the tool's figures for the drawn sizes of a sizing file with a wiring file, and ``footer agreement`` sets them beside the extracted bank's static and timing runs (doc/wake_buffer.rst, Agreement with the sizing tool). ``footer size --wiring sizing/wiring.json`` sizes with the wiring. Both banks were sized without it, and their sizing files keep the predictions made then. With the wiring the tool gives the drawn wake buffer 191.9 ps at ss -40 C, so the bank misses the project's goal of 0.1 ns, though not the specification's limit of 1 ns. By the same equations the goal alone would take about 75 fingers for the wake buffer and 38 for the log buffer (106.4 ps at 70 fingers and 80.8 ps at 100; 106.0 ps at 35 and 80.1 ps at 50 for the log buffer), with the footer's per-finger wiring scaled as the rule says, from a hand run of footer.sizing.equations at ss -40 C on the tables of ``footer predict``. The banks are not sized again here: the footer strip holds its fingers in one row under the array, which would have to be drawn anew for twice as many, and the specification's rows are met with the drawn sizes.
 
 Checks of the tool itself
 -------------------------

@@ -91,7 +91,7 @@ Views
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-views/wake_buffer.v is a behavioural Verilog model of the bank for simulation with the node's logic. footer/verilog.py writes it from the rows and columns of the sizing file and from three timing figures, and ``make views`` writes it again together with views/log_buffer.v, the 8x16 log buffer's model. Each model is a module named after its bank, with the pins of the table above in the layout's order (wl, bl, blb, wake, vgnd, vdd, vss). wl and wake are inputs and the other pins are inout. The model holds one word per row and does not model vgnd or vss.
+views/wake_buffer.v is a behavioural Verilog model of the bank for simulation with the node's logic. footer/views/verilog.py writes it from the rows and columns of the sizing file and from three timing figures, and ``make views`` writes it again together with views/log_buffer.v, the 8x16 log buffer's model. Each model is a module named after its bank, with the pins of the table above in the layout's order (wl, bl, blb, wake, vgnd, vdd, vss). wl and wake are inputs and the other pins are inout. The model holds one word per row and does not model vgnd or vss.
 
 In a write, one word line is high while the write drivers hold the two bit lines of each column apart, and each such column stores the level of bl (bl at 1 and blb at 0 store a 1). A write begins as the word line rises on bit lines that are apart, or later, when a column is driven against its stored bit while the word line is high. The word line must then stay high for at least the write window after the latest such start.
 
@@ -146,7 +146,7 @@ Each rule of the table is then broken just past its limit: a word line and a wri
 Liberty
 ~~~~~~~
 
-views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the tt 27 C file into build/views, and signoff's rebuilt check holds the committed file to it (Liberty figures within 1%). The other ten corners are written by ``make views`` outside CI: with both banks, CI's two cores have no time for them (about 6 minutes for the wake buffer's eleven), and no row or fault needs them. ``make views-check`` holds every corner of the committed files to the static bench's supply currents within 10% and the ss -40 C constraint to the timing bench. Two of the corners could not have been in the rebuilt check in any case: the sleep leakage of one to two picoamperes at ss -40 C and fs -40 C moved by 0.91% and 1.12% between two rc extractions of the same GDS (Extraction, above, where the cause is given), too close to signoff's 1% to pass every time. The behavioural Verilog files are in the rebuilt check too. Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
+views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, written by ``python3 -m footer liberty`` (footer/views/liberty.py) from ngspice runs of the reduced rc netlist in the bank's testbench, one run a corner, and copied into views/ by ``make views``. ``make`` writes the tt 27 C file into build/views, and signoff's rebuilt check holds the committed file to it (Liberty figures within 1%). The other ten corners are written by ``make views`` outside CI: with both banks, CI's two cores have no time for them (about 6 minutes for the wake buffer's eleven), and no row or fault needs them. ``make views-check`` holds every corner of the committed files to the static bench's supply currents within 10% and the ss -40 C constraint to the timing bench. Two of the corners could not have been in the rebuilt check in any case: the sleep leakage of one to two picoamperes at ss -40 C and fs -40 C moved by 0.91% and 1.12% between two rc extractions of the same GDS (Extraction, above, where the cause is given), too close to signoff's 1% to pass every time. The behavioural Verilog files are in the rebuilt check too. Each library has the cell wake_buffer with the pins of the table above, vdd and vss as power and ground pins, wl, bl and blb as buses, and the area of the bank's bounding box in build/gds/wake_buffer.gds (3395.9 um2, signoff's wake_buffer.area_um2).
 
 .. list-table::
    :header-rows: 1
@@ -383,12 +383,12 @@ A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alo
 
 The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
 
-A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring: read SNM 199.6 mV at sf 125 C, both in ``make signoff`` at commit 0a37c78, where the cell kept all its wiring, and in ``signoff sim signoff/wake_buffer.toml cell --corner sf_125`` at commit 0512188. The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, 149.7 to 151.0 Ohm over the four groups (footer.static_bench.rail_contact on the reduced netlist of ``make layouts`` at commit 0512188), since read current through it lifts the low side most.
+A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/benches/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring: read SNM 199.6 mV at sf 125 C, both in ``make signoff`` at commit 0a37c78, where the cell kept all its wiring, and in ``signoff sim signoff/wake_buffer.toml cell --corner sf_125`` at commit 0512188. The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, 149.7 to 151.0 Ohm over the four groups (footer.benches.static.rail_contact on the reduced netlist of ``make layouts`` at commit 0512188), since read current through it lifts the low side most.
 
 Leakage terms
 -------------
 
-The leakage figures of the static bench are ngspice runs of the kit's BSIM4 cards, so they hold exactly the leakage currents that those cards carry. ``footer leakage-terms`` (footer/model_terms.py) finds the binned card that ngspice binds to each device of the bank at its drawn size and reads the parameters that switch or size each term. The table below is its output for sizing/wake_buffer.json, written by ``make datasheet``.
+The leakage figures of the static bench are ngspice runs of the kit's BSIM4 cards, so they hold exactly the leakage currents that those cards carry. ``footer leakage-terms`` (footer/views/model_terms.py) finds the binned card that ngspice binds to each device of the bank at its drawn size and reads the parameters that switch or size each term. The table below is its output for sizing/wake_buffer.json, written by ``make datasheet``.
 
 .. include:: wake_buffer_leakage_terms.rst
 
@@ -517,7 +517,7 @@ The spread is narrow against both limits: the least of 500 samples lies 354 mV a
 Plots
 -----
 
-footer/plots.py draws the datasheet's plots from the records and values files of one sign-off folder, such as build/signoff/wake_buffer, as PNG files of 600 by 400 pixels. Each butterfly is taken at the worst corner of its row in the limits file, the corner with the least figure for a row with a min limit. The sample runs are not corners.
+footer/views/plots.py draws the datasheet's plots from the records and values files of one sign-off folder, such as build/signoff/wake_buffer, as PNG files of 600 by 400 pixels. Each butterfly is taken at the worst corner of its row in the limits file, the corner with the least figure for a row with a min limit. The sample runs are not corners.
 
 .. list-table::
    :header-rows: 1

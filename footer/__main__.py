@@ -182,10 +182,10 @@ def main(argv=None):
     if words and words[0] in ("leakage-terms", "plots"):
         try:
             if words[0] == "plots":
-                from . import plots
+                from .views import plots
 
                 return plots.main(words[1:])
-            from . import model_terms
+            from .views import model_terms
 
             return model_terms.main(words[1:])
         except FooterError as error:
@@ -195,20 +195,20 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         if args.command == "liberty-table":
-            from . import liberty
+            from .views import liberty
 
             sys.stdout.write(liberty.table(args.views, args.name, args.run))
             return 0
         if args.command == "liberty":
             return _liberty(args)
         if args.command == "liberty-check":
-            from . import liberty
+            from .views import liberty
 
             for line in liberty.check(args.views, args.name, args.static, args.timing, args.wake_corner):
                 print(line)
             return 0
         if args.command == "verilog":
-            from . import verilog
+            from .views import verilog
 
             output = verilog.write(args.sizing, args.wake_ns, args.read_ns, args.write_ns, args.output)
             print(f"wrote {output}")
@@ -216,7 +216,7 @@ def main(argv=None):
         if args.command == "reduce":
             return _reduce(args)
         if args.command == "crossings":
-            from . import crossings
+            from .benches import crossings
 
             text = crossings.write(args.config, args.cell, args.folders, args.run, args.below)
             if args.output:
@@ -225,14 +225,14 @@ def main(argv=None):
                 sys.stdout.write(text)
             return 0
         if args.command == "summary":
-            from . import summary
+            from .views import summary
 
             sys.stdout.write(summary.write(args.report, args.config, args.run))
             return 0
         if args.command in ("wiring", "predict", "agreement"):
             return _agreement(args)
         if args.command == "montecarlo":
-            from . import montecarlo
+            from .benches import montecarlo
 
             Path(args.output).write_text(montecarlo.report(args.folder, args.corner, args.samples, args.run))
             return 0
@@ -251,23 +251,23 @@ def main(argv=None):
         if args.command == "sizes":
             sys.stdout.write(sizes.tcl(sizes.load(args.sizing)))
         elif args.command == "bench" and args.bench == "timing":
-            from . import timing_bench
+            from .benches import timing as timing_bench
 
             return timing_bench.main(args)
         elif args.command == "bench" and args.bench == "pattern":
-            from . import pattern_bench
+            from .benches import pattern as pattern_bench
 
             return pattern_bench.main(args)
         elif args.command == "bench" and args.bench == "area":
-            from . import area_bench
+            from .benches import area as area_bench
 
             return area_bench.main(args)
         elif args.command == "bench" and args.bench == "static":
-            from . import static_bench
+            from .benches import static as static_bench
 
             return static_bench.main(args)
         elif args.command == "bench":
-            from . import cell_bench
+            from .benches import cell as cell_bench
 
             settings = cell_bench.setup(args)
             figures, each, upset = cell_bench.measure(settings)
@@ -284,7 +284,8 @@ def main(argv=None):
 
 
 def _agreement(args):
-    from . import agreement, confirm, corners, wiring
+    from .sizing import agreement, confirm, wiring
+    from .spice import corners
 
     if args.command == "wiring":
         found = wiring.measure(args.footer, args.tile, args.gds)
@@ -316,7 +317,7 @@ def _agreement(args):
 
 
 def _reduce(args):
-    from . import reduce
+    from .spice import reduce
 
     summary = reduce.write(args.netlist, args.layout, args.output)
     print(f"footer: {args.output}: {summary.bodies} bodies moved to the vss port, {summary.grounded} couplings of "
@@ -329,7 +330,7 @@ def _reduce(args):
 def _liberty(args):
     import os
 
-    from . import liberty
+    from .views import liberty
 
     sizing = sizes.read(args.sizing)
     name = Path(args.sizing).stem
@@ -345,7 +346,8 @@ def _liberty(args):
 
 
 def _compare(args):
-    from . import corners, runs
+    from .benches import runs
+    from .spice import corners
 
     found = [{bench: runs.collect(Path(folder, bench), bench) for bench in ("static", "timing")}
              for folder in (args.extracted, args.schematic)]
@@ -362,7 +364,9 @@ def _compare(args):
 
 
 def _runs(args):
-    from . import confirm, corners, runs
+    from .benches import runs
+    from .sizing import confirm
+    from .spice import corners
 
     if args.command == "runs":
         if args.faults:
@@ -373,7 +377,7 @@ def _runs(args):
         return 0
     records = runs.collect(args.folder, args.bench)
     if args.predictions:
-        from . import agreement
+        from .sizing import agreement
 
         predicted = agreement.read(args.predictions)
     else:
@@ -389,7 +393,7 @@ def _runs(args):
 
 
 def _study(args):
-    from . import sizing, study
+    from .sizing import sizing, study
 
     counts, names, results = study.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),
                                        f"signoff/{args.name}.limits.toml", args.corner, Path(args.dir) / args.name,
@@ -422,7 +426,7 @@ def _size(args, argv):
     import json
     import shlex
 
-    from . import sizing, wiring
+    from .sizing import sizing, wiring
 
     limits = args.limits or f"signoff/{args.name}.limits.toml"
     output = Path(args.output or f"sizing/{args.name}.json")
@@ -441,7 +445,7 @@ def _size(args, argv):
 
 
 def _confirm(args):
-    from . import confirm, sizing
+    from .sizing import confirm, sizing
 
     folder = Path(args.dir) / args.name
     rows = confirm.run(args.sizing or f"sizing/{args.name}.json", args.netlist, args.testbench,
@@ -455,7 +459,7 @@ def _confirm(args):
 
 
 def _brute(args):
-    from . import brute, sizing
+    from .sizing import brute, sizing
 
     diode, fingers, seconds, log = brute.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),
                                              f"signoff/{args.name}.limits.toml", Path(args.dir) / args.name,

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from footer import agreement
+from footer.sizing import agreement
 from footer.__main__ import main
 
 from conftest import ROOT

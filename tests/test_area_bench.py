@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from footer import area_bench
+from footer.benches import area as area_bench
 from footer.__main__ import main
 
 from conftest import ROOT

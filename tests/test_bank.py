@@ -1,7 +1,9 @@
 import numpy as np
 import pytest
 
-from footer import bank, cells, corners, netlist, spice, testbench
+from footer.benches import bank, cells, testbench
+from footer.spice import corners, netlist
+from footer.spice import run as spice
 
 from conftest import CASES, ROOT, write_testbench
 

@@ -2,7 +2,12 @@ import json
 
 import pytest
 
-from footer import bank, cell_bench, corners, equations, sizing, spice, static_bench, tables
+from footer.benches import bank
+from footer.benches import cell as cell_bench
+from footer.benches import static as static_bench
+from footer.sizing import equations, sizing, tables
+from footer.spice import corners
+from footer.spice import run as spice
 
 from conftest import ROOT
 

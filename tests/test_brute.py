@@ -1,8 +1,8 @@
 import json
 from pathlib import Path
 
-from footer import brute, sizing
-from footer.netlist import number, read
+from footer.sizing import brute, sizing
+from footer.spice.netlist import number, read
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from footer import cell_bench
+from footer.benches import cell as cell_bench
 from footer.__main__ import main
 
 from conftest import CASES, ROOT

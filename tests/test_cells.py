@@ -1,6 +1,7 @@
 import pytest
 
-from footer import cells, netlist
+from footer.benches import cells
+from footer.spice import netlist
 from footer.errors import FooterError
 
 from conftest import CASES, ROOT

@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from footer import confirm
+from footer.sizing import confirm
 from footer.__main__ import main
 
 from conftest import CASES, ROOT, write_testbench

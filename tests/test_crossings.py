@@ -3,7 +3,7 @@ import shutil
 import pytest
 
 from conftest import CASES
-from footer import crossings
+from footer.benches import crossings
 from footer.__main__ import main
 from footer.errors import FooterError
 

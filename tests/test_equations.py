@@ -4,8 +4,10 @@ import math
 import numpy as np
 import pytest
 
-from footer import corners, equations, sizing, spice, tables
-from footer.sizing import FINGER, cell_request
+from footer.sizing import equations, sizing, tables
+from footer.spice import corners
+from footer.spice import run as spice
+from footer.sizing.sizing import FINGER, cell_request
 
 from conftest import ROOT
 

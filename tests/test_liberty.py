@@ -7,8 +7,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from footer import bank as banks
-from footer import liberty, spice
+from footer.benches import bank as banks
+from footer.spice import run as spice
+from footer.views import liberty
 from footer.errors import FooterError
 
 from conftest import CASES, ROOT, kit_header, write_testbench

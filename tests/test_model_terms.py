@@ -1,7 +1,7 @@
 import pytest
 
-from footer import model_terms
-from footer.model_terms import Device, TermsError
+from footer.views import model_terms
+from footer.views.model_terms import Device, TermsError
 
 from conftest import CASES, ROOT
 

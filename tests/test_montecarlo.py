@@ -2,8 +2,8 @@ import json
 
 import pytest
 
-from footer import montecarlo
-from footer.runs import RunsError
+from footer.benches import montecarlo
+from footer.benches.runs import RunsError
 
 
 def write(folder, name, figures):

@@ -3,8 +3,12 @@ import types
 import numpy as np
 import pytest
 
-from footer import bank as banks
-from footer import corners, netlist, pattern_bench, spice, testbench, timing_bench
+from footer.benches import bank as banks
+from footer.benches import pattern as pattern_bench
+from footer.benches import testbench
+from footer.benches import timing as timing_bench
+from footer.spice import corners, netlist
+from footer.spice import run as spice
 
 from conftest import CASES, ROOT, write_pattern_testbench
 

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from footer import runs, spice
+from footer.benches import runs
+from footer.spice import run as spice
 
 FIXTURES = Path(__file__).parent / "fixtures" / "phases"
 # the command.log of each bench's tt_27 run folder in a signoff run, kept under a name that git does not ignore

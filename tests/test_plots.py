@@ -4,7 +4,7 @@ import shutil
 import numpy as np
 import pytest
 
-from footer import plots
+from footer.views import plots
 from footer.errors import FooterError
 
 from conftest import CASES

@@ -5,7 +5,10 @@ import types
 import klayout.db as db
 import pytest
 
-from footer import bank, cells, netlist, static_bench, timing_bench
+from footer.benches import bank, cells
+from footer.benches import static as static_bench
+from footer.benches import timing as timing_bench
+from footer.spice import netlist
 
 from conftest import CASES, write_testbench
 

@@ -6,7 +6,7 @@ import sys
 
 import pytest
 
-from footer import reduce
+from footer.spice import reduce
 from footer.__main__ import main
 
 from conftest import CASES, ROOT, write_testbench

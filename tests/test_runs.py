@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from footer import runs
+from footer.benches import runs
 
 
 def record(folder, name, vd=0.3, ratio=10.0, total=40.0, drv=None):

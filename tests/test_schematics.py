@@ -7,9 +7,9 @@ from pathlib import Path
 
 import pytest
 
-from footer import xschem
+from footer.spice import xschem
 from footer.errors import FooterError
-from footer.netlist import number, read
+from footer.spice.netlist import number, read
 
 ROOT = Path(__file__).resolve().parent.parent
 SIZING = ["sizing/wake_buffer.json", "sizing/log_buffer.json"]

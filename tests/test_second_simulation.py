@@ -1,7 +1,10 @@
 import numpy as np
 import pytest
 
-from footer import cell_bench, cells, netlist, spice
+from footer.benches import cell as cell_bench
+from footer.benches import cells
+from footer.spice import netlist
+from footer.spice import run as spice
 
 from conftest import ROOT
 

@@ -3,7 +3,8 @@ import json
 import numpy as np
 import pytest
 
-from footer import corners, sizing, tables
+from footer.sizing import sizing, tables
+from footer.spice import corners
 from footer.__main__ import main
 
 from conftest import ROOT

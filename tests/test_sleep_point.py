@@ -3,9 +3,11 @@ import re
 import numpy as np
 import pytest
 
-from footer import bank as banks
-from footer import sleep_point, spice, static_bench
-from footer.sleep_point import SleepPointError, Step
+from footer.benches import bank as banks
+from footer.benches import sleep_point
+from footer.benches import static as static_bench
+from footer.spice import run as spice
+from footer.benches.sleep_point import SleepPointError, Step
 
 from conftest import CASES, write_testbench
 from test_static_bench import PORTS, corner_header, run

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES
-from footer.snm import MarginError, butterfly
+from footer.benches.snm import MarginError, butterfly
 
 VDD = 1.8
 GATE = np.linspace(0, VDD, 1801)

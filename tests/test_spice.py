@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from footer import spice
+from footer.spice import run as spice
 
 DIVIDER = ["vin in 0 {vdd}", "r1 in mid 1k", "r2 mid 0 1k", ".dc vin 0 1 0.5"]
 

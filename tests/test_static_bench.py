@@ -5,9 +5,13 @@ import types
 import numpy as np
 import pytest
 
-from footer import cell_bench, corners, snm, spice, static_bench
+from footer.benches import cell as cell_bench
+from footer.benches import snm
+from footer.benches import static as static_bench
+from footer.spice import corners
+from footer.spice import run as spice
 from footer.__main__ import main
-from footer.snm import Butterfly
+from footer.benches.snm import Butterfly
 
 from conftest import CASES, ROOT, write_testbench
 

@@ -1,6 +1,6 @@
 import pytest
 
-from footer import study
+from footer.sizing import study
 
 
 @pytest.mark.parametrize("fraction, count", [(1 / 32, 1), (1 / 16, 2), (1 / 8, 4), (1 / 4, 9), (1 / 2, 18), (1, 35)])

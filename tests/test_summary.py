@@ -2,7 +2,7 @@ import json
 
 import pytest
 
-from footer import summary
+from footer.views import summary
 
 ROWS = """
 [[spec]]

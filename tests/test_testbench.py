@@ -1,6 +1,7 @@
 import pytest
 
-from footer import netlist, testbench
+from footer.benches import testbench
+from footer.spice import netlist
 from footer.errors import FooterError
 
 from conftest import ROOT, write_testbench

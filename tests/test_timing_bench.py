@@ -4,7 +4,9 @@ import types
 import numpy as np
 import pytest
 
-from footer import corners, spice, timing_bench
+from footer.benches import timing as timing_bench
+from footer.spice import corners
+from footer.spice import run as spice
 
 from conftest import CASES, ROOT, write_testbench
 

@@ -3,7 +3,11 @@ import types
 
 import pytest
 
-from footer import bank, corners, equations, sizing, spice, tables, timing_bench
+from footer.benches import bank
+from footer.benches import timing as timing_bench
+from footer.sizing import equations, sizing, tables
+from footer.spice import corners
+from footer.spice import run as spice
 
 from conftest import ROOT
 

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from footer import equations, wiring
+from footer.sizing import equations, wiring
 from footer.errors import FooterError
 
 from conftest import CASES, ROOT

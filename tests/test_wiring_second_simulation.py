@@ -4,8 +4,11 @@ import numpy as np
 import pytest
 from scipy.integrate import trapezoid
 
-from footer import agreement, bank, corners, equations, sizing, spice, tables, wiring
-from footer.sizing import FINGER, cell_request
+from footer.benches import bank
+from footer.sizing import agreement, equations, sizing, tables, wiring
+from footer.spice import corners
+from footer.spice import run as spice
+from footer.sizing.sizing import FINGER, cell_request
 
 from conftest import ROOT
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from footer.write import WriteError, trip
+from footer.benches.write import WriteError, trip
 
 VDD = 1.8
 BITLINE = np.linspace(VDD, 0, 1801)

@@ -57,7 +57,11 @@ The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python mod
 
 | path | contents |
 |---|---|
-| footer/ | the sizing tool and the bench commands |
+| footer/ | the command line (`python3 -m footer`), the sizing file's reader and the package's errors |
+| footer/spice/ | ngspice runs, the netlist reader, xschem netlisting, the rc reduction and the corners' model headers |
+| footer/benches/ | the bench commands, the bank and cell models that they run, and the records of their runs |
+| footer/sizing/ | the sizing tool: hand equations, device tables, the rail's wiring, confirmation and agreement |
+| footer/views/ | the Liberty and Verilog views, the datasheet's summary and plots, and the models' leakage terms |
 | sizing/ | sizing files read by the schematics, the layouts and the benches |
 | xschem/ | schematics and symbols |
 | layout/ | Magic device generation and klayout.db placement scripts |
