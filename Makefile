@@ -30,7 +30,7 @@ build/.installed: pyproject.toml
 
 netlists: $(NETLISTS) $(SIM_NETLISTS)
 
-build/sizes.tcl: $(SIZING) footer/sizes.py
+build/sizes.tcl: $(SIZING) footer/sizes.py footer/kits.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m footer sizes $(SIZING) > $@
 
@@ -65,10 +65,10 @@ XSCHEM_NETLIST = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSC
 
 netlists: $(CELL_NETLISTS) $(TESTBENCH_NETLISTS)
 
-$(VIEWS) &: xschem/generate.py $(VIEW_SIZING) footer/sizes.py | build/.installed
+$(VIEWS) &: xschem/generate.py $(VIEW_SIZING) footer/sizes.py footer/kits.py | build/.installed
 	$(PYTHON) xschem/generate.py $(VIEW_SIZING)
 
-build/sizes/%.tcl: sizing/%.json footer/sizes.py
+build/sizes/%.tcl: sizing/%.json footer/sizes.py footer/kits.py
 	@mkdir -p $(@D)
 	$(PYTHON) -m footer sizes $< > $@
 
@@ -123,7 +123,7 @@ build/views/%.v: sizing/%.json footer/views/verilog.py | build/.installed
 
 # the Liberty from ngspice runs of the reduced rc bank, at the rebuilt corners and at every corner
 LIBERTY_INPUTS = build/reduced/%.spice build/netlist/sim/%_tb.spice build/gds/%.gds footer/views/liberty.py \
-  footer/benches/bank.py footer/benches/timing.py signoff/%.limits.toml sizing/%.json
+  footer/benches/bank.py footer/benches/timing.py footer/kits.py signoff/%.limits.toml sizing/%.json
 LIBERTY = $(PYTHON) -m footer liberty --netlist build/reduced/$*.spice --testbench build/netlist/sim/$*_tb.spice \
   --limits signoff/$*.limits.toml --gds build/gds/$*.gds --sizing sizing/$*.json --output build/views --dir build/liberty/$*
 
@@ -139,7 +139,7 @@ build/views/.%.liberty: $(LIBERTY_INPUTS)
 
 # the rail's wiring rule of the sizing tool, from the rc extractions of the wake buffer's footer and the 2x2 cells
 build/wiring/wiring.json: build/gds/footer.gds build/gds/bitcell_2x2.gds build/gds/bitcell.gds build/netlist/footer.spice \
-  build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/sizing/wiring.py | build/.installed
+  build/netlist/bitcell_2x2.spice signoff/wake_buffer.toml footer/sizing/wiring.py footer/kits.py | build/.installed
 	@mkdir -p $(@D)
 	signoff extract --out build/wiring/extract --to build/wiring signoff/wake_buffer.toml footer bitcell_2x2
 	$(PYTHON) -m footer wiring --footer build/wiring/footer.spice --tile build/wiring/bitcell_2x2.spice \
@@ -167,7 +167,7 @@ views-check:
 
 # the sizing tool's Vd, wake time and leakage ratio with the rail's wiring, against each extracted bank's runs
 build/predict/%.json: sizing/%.json sizing/wiring.json signoff/%.limits.toml footer/sizing/agreement.py \
-  footer/sizing/equations.py footer/sizing/tables.py | build/.installed
+  footer/sizing/equations.py footer/sizing/tables.py footer/kits.py | build/.installed
 	$(PYTHON) -m footer predict --sizing sizing/$*.json --wiring sizing/wiring.json --limits signoff/$*.limits.toml \
 	  --output $@ --dir build/predict/$*
 

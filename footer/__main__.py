@@ -436,7 +436,8 @@ def _size(args, argv):
                          wiring=wiring.load(args.wiring) if args.wiring else wiring.NONE)
     request, footer, predictions = sizer.size()
     command = "footer " + shlex.join(sys.argv[1:] if argv is None else argv)
-    result = sizing.sizing_file(args.name, args.rows, args.cols, request, footer, predictions, command, sizer.unmet)
+    result = sizing.sizing_file(args.name, args.rows, args.cols, request, footer, predictions, command, sizer.unmet,
+                                sizer.kit)
     sys.stdout.write("\n".join(sizer.log) + "\n\n" + sizing.table(result))
     output.parent.mkdir(parents=True, exist_ok=True)
     output.write_text(json.dumps(result, indent=2) + "\n")

@@ -3,6 +3,8 @@
 import json
 from pathlib import Path
 
+from . import kits
+
 CELL_DEVICES = ("pull_down", "access", "pull_up")
 FOOTER_DEVICES = ("gated_ground", "diode")
 
@@ -25,8 +27,25 @@ def read(path):
     return sizing
 
 
+def kit(sizing):
+    """The kit that a sizing file names, sky130 where it names none."""
+    return kits.kit(sizing.get("kit", kits.DEFAULT))
+
+
+def supply(sizing):
+    """The bank's supply in volts, the kit's nominal supply where the file gives none."""
+    return sizing.get("supply_v", kit(sizing).supply)
+
+
 def load(path):
     sizing = read(path)
+    try:
+        kit(sizing)
+    except kits.KitError as error:
+        raise SizingError(f"{path}: {error}") from None
+    volts = supply(sizing)
+    if not isinstance(volts, (int, float)) or isinstance(volts, bool) or volts <= 0:
+        raise SizingError(f"{path}: supply_v must be a positive number of volts")
     for group, names in (("cell", CELL_DEVICES), ("footer", FOOTER_DEVICES)):
         for name in names:
             device = sizing.get(group, {}).get(name)
@@ -42,9 +61,14 @@ def load(path):
 
 
 def tcl(sizing):
-    lines = []
+    """Tcl variables of the sizes, and of the kit's names for Magic's device generators."""
+    found = kit(sizing)
+    lines = [f"set ::kit(name) {found.name}", f"set ::kit(generator) {found.generator}"]
     for group in ("cell", "footer"):
         for name, device in sizing[group].items():
             for key, value in device.items():
                 lines.append(f"set ::size({name},{key}) {value}")
+            if device.get("model") not in found.drawn:
+                raise SizingError(f"{group}.{name}: kit {found.name} has no generator for {device.get('model')}")
+            lines.append(f"set ::size({name},drawn) {found.drawn[device['model']]}")
     return "\n".join(lines) + "\n"

@@ -8,7 +8,8 @@ set plain {guard 0 topc 0 botc 0 viasrc 0 viadrn 0 viagate 0 full_metal 0}
 set fingered {guard 0 topc 0 botc 1 viasrc 0 viadrn 0 viagate 0 full_metal 0}
 
 proc draw_device {role out options} {
-    set device sky130_fd_pr__$::size($role,model)
+    set device $::size($role,drawn)
+    set generator $::kit(generator)
     # the sizing file gives a fingered device's whole width; the generator takes the width of one finger
     set fingers [expr {[info exists ::size($role,fingers)] ? $::size($role,fingers) : 1}]
     if {$fingers != int($fingers) || $fingers < 1} {
@@ -19,8 +20,8 @@ proc draw_device {role out options} {
         error "$role: [format %g $::size($role,w)] um in $fingers fingers gives [format %g $finger] um a finger, off the 1 nm grid"
     }
     set wanted [dict create w [expr {round($finger * 1000) / 1000.0}] l $::size($role,l) nf $fingers m 1]
-    set parameters [dict merge [sky130::${device}_defaults] $options $wanted]
-    set parameters [sky130::${device}_check $parameters]
+    set parameters [dict merge [${generator}::${device}_defaults] $options $wanted]
+    set parameters [${generator}::${device}_check $parameters]
 
     # the check may round or clamp a size, which must not pass unnoticed
     foreach key {w l nf} {
@@ -41,7 +42,7 @@ proc draw_device {role out options} {
 
     load $role -silent
     box values 0 0 0 0
-    sky130::${device}_draw $parameters
+    ${generator}::${device}_draw $parameters
     select top cell
     gds write [file join $out $role.gds]
     puts "wrote $role: $device w=[dict get $parameters w] l=[dict get $parameters l] nf=[dict get $parameters nf]"

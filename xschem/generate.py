@@ -5,19 +5,21 @@ import sys
 from pathlib import Path
 
 from footer.sizes import SizingError, load
+from footer.sizes import kit as kit_of
 
 VERSION = "v {xschem version=3.4.5 file_version=1.2}"
 SUBCIRCUIT = 'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}'
 FOOTERS = {"wake_buffer": "footer"}
 TESTBENCHES = ("wake_buffer", "log_buffer")
 PITCH = 280
-# the pattern testbench's periphery, the testbench's own devices rather than the bank's
-PRECHARGE = {"model": "pfet_01v8", "l": 0.15, "w": 2}
-WRITE_DRIVER = {"model": "nfet_01v8", "l": 0.15, "w": 2}
+# the pattern testbench's periphery, the testbench's own devices rather than the bank's, in the bank's kit
+PRECHARGE = {"l": 0.15, "w": 2}
+WRITE_DRIVER = {"l": 0.15, "w": 2}
 
 
 class Sheet:
-    def __init__(self, note, kind="K {}", hide=""):
+    def __init__(self, note, kind="K {}", hide="", kit=None):
+        self.kit = kit
         self.lines = [VERSION, "G {}", kind, "V {}", "S {}", "E {}"]
         self.lines.append(f"T {{{note}}} 0 -300 0 0 0.3 0.3 {{{hide}}}")
         self.labels = 0
@@ -59,7 +61,7 @@ def fingers(sizing, path, name):
 
 
 def transistor(sheet, name, x, y, device, width, drain, gate, source, body):
-    sheet.place(f"sky130_fd_pr/{device['model']}.sym", x, y,
+    sheet.place(f"{sheet.kit.primitives}/{device['model']}.sym", x, y,
                 f"name={name}\nW={width:g}\nL={device['l']:g}\nnf=1\nmult=1\nmodel={device['model']}\nspiceprefix=X\n")
     sheet.label(x + 20, y - 30, drain, 1)
     sheet.label(x - 20, y, gate)
@@ -98,7 +100,7 @@ def bank_pins(rows, columns):
 
 
 def write_footer(folder, name, sizing, path, note):
-    sheet = Sheet(note)
+    sheet = Sheet(note, kit=kit_of(sizing))
     gate, diode = sizing["footer"]["gated_ground"], sizing["footer"]["diode"]
     gate_count, gate_width = fingers(sizing, path, "gated_ground")
     diode_count, diode_width = fingers(sizing, path, "diode")
@@ -149,8 +151,8 @@ def supply(sheet, name, x, y, net, value):
     sheet.ground(x, y + 30)
 
 
-def bank_sheet(name, rows, columns, note):
-    sheet = Sheet(note)
+def bank_sheet(name, rows, columns, note, kit=None):
+    sheet = Sheet(note, kit=kit)
     sheet.place(f"{name}.sym", 0, 0, "name=xbank")
     for net, _, x, y in bank_pins(rows, columns):
         if net == "vss":
@@ -191,8 +193,10 @@ def write_testbench(folder, name, rows, columns, note):
     sheet.write(folder / f"{name}_tb.sch")
 
 
-def write_pattern_testbench(folder, name, rows, columns, note):
-    sheet = bank_sheet(name, rows, columns, note)
+def write_pattern_testbench(folder, name, rows, columns, note, kit):
+    sheet = bank_sheet(name, rows, columns, note, kit)
+    precharge = {**PRECHARGE, "model": kit.devices["precharge"]}
+    driver = {**WRITE_DRIVER, "model": kit.devices["write_driver"]}
 
     sheet.text("supplies, wake and the precharge enable (low to precharge)", 400, -200)
     supply(sheet, "vvdd", 400, -100, "vdd", r"\{vdd\}")
@@ -205,8 +209,8 @@ def write_pattern_testbench(folder, name, rows, columns, note):
     for side, y in (("bl", 500), ("blb", 1100)):
         for c in range(columns):
             x = 400 + c * 200
-            transistor(sheet, f"MP{side}{c}", x, y, PRECHARGE, PRECHARGE["w"], f"{side}[{c}]", "pre_b", "vdd", "vdd")
-            transistor(sheet, f"MN{side}{c}", x, y + 150, WRITE_DRIVER, WRITE_DRIVER["w"], f"{side}[{c}]",
+            transistor(sheet, f"MP{side}{c}", x, y, precharge, precharge["w"], f"{side}[{c}]", "pre_b", "vdd", "vdd")
+            transistor(sheet, f"MN{side}{c}", x, y + 150, driver, driver["w"], f"{side}[{c}]",
                        f"w{side}{c}", "GND", "GND")
             supply(sheet, f"vw{side}{c}", x + 100, y + 250, f"w{side}{c}", "0")
             sheet.place("capa.sym", x, y + 350, f"name=c{side}{c}\nvalue=15f")
@@ -234,7 +238,7 @@ def generate(paths, folder):
         write_bank(folder, name, footer, rows, columns, note)
         if name in TESTBENCHES:
             write_testbench(folder, name, rows, columns, note)
-            write_pattern_testbench(folder, name, rows, columns, note)
+            write_pattern_testbench(folder, name, rows, columns, note, kit_of(sizing))
 
 
 def main(argv=None):

@@ -9,7 +9,7 @@ from scipy.sparse import coo_matrix
 from scipy.sparse.linalg import splu
 
 from ..errors import FooterError
-from ..spice.netlist import GROUND, Element, number
+from ..spice.netlist import GROUND, KIT_LIBRARIES, Element, number
 
 # Magic's extraction ties floating metal to ground through 1e15 ohm so that ngspice finds a DC path. Such a
 # resistor is not wiring, so only resistors below this join the nets on their two ends.
@@ -248,7 +248,7 @@ def find(subcircuit):
     nets = Nets(subcircuit)
     devices = transistors(subcircuit, nets)
     if not devices:
-        raise CellError(f"{subcircuit.where}: .subckt {subcircuit.name} holds no sky130_fd_pr transistor")
+        raise CellError(f"{subcircuit.where}: .subckt {subcircuit.name} holds no {KIT_LIBRARIES} transistor")
 
     by_gate_and_channel = set()
     by_channel = defaultdict(list)

@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kits
 from ..benches import cell as cell_bench
 from ..benches import cells
 from ..errors import FooterError
@@ -16,10 +17,11 @@ from . import equations, tables, wiring
 
 PULL_UP_LENGTHS = (0.30, 0.35, 0.40, 0.45, 0.50, 0.60)
 PULL_DOWN_WIDTHS = (0.84, 1.0, 1.2)
-ACCESS = tables.Device("nfet_01v8_lvt", 0.42, 0.15)
+DEVICES = kits.kit().devices
+ACCESS = tables.Device(DEVICES["access"], 0.42, 0.15)
 PULL_UP_WIDTH = 0.42
 PULL_DOWN_LENGTH = 0.15
-FINGER = tables.Device("nfet_01v8", 1.0, 0.15)
+FINGER = tables.Device(DEVICES["gated_ground"], 1.0, 0.15)
 # (width, length), widest first and then longer at the kit's least width; the longer ones are not always weaker,
 # since the nfet_01v8 models give some longer devices a lower threshold
 DIODE_SIZES = ((2.0, 0.15), (1.5, 0.15), (1.2, 0.15), (1.0, 0.15), (0.9, 0.15), (0.8, 0.15), (0.7, 0.15), (0.6, 0.15),
@@ -70,8 +72,8 @@ def _curve(rails, margins, rail, what, corner):
 
 
 def cell_request(pull_up_length, pull_down_width):
-    return tables.Request(tables.Device("nfet_01v8_lvt", pull_down_width, PULL_DOWN_LENGTH), ACCESS,
-                          tables.Device("pfet_01v8", PULL_UP_WIDTH, pull_up_length), FINGER, DIODE_SIZES)
+    return tables.Request(tables.Device(DEVICES["pull_down"], pull_down_width, PULL_DOWN_LENGTH), ACCESS,
+                          tables.Device(DEVICES["pull_up"], PULL_UP_WIDTH, pull_up_length), FINGER, DIODE_SIZES)
 
 
 def cell_netlist(request, path):
@@ -348,7 +350,7 @@ def rounded(value, digits=4):
     return float(f"{value:.{digits}g}")
 
 
-def sizing_file(name, rows, columns, request, footer, predictions, command, unmet=()):
+def sizing_file(name, rows, columns, request, footer, predictions, command, unmet=(), kit=kits.DEFAULT):
     cell = {
         "pull_down": {"model": request.pull_down.model, "w": request.pull_down.w, "l": request.pull_down.l},
         "access": {"model": request.access.model, "w": request.access.w, "l": request.access.l},
@@ -360,6 +362,8 @@ def sizing_file(name, rows, columns, request, footer, predictions, command, unme
         "generated": f"by `{command}`; edit the tool, not this file",
         "rows": rows,
         "columns": columns,
+        "kit": kit,
+        "supply_v": kits.kit(kit).supply,
         "cell": cell,
         "footer": {
             "gated_ground": {"model": finger.model, "w": rounded(footer.fingers * finger.w), "l": finger.l,

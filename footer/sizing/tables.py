@@ -8,10 +8,12 @@ from pathlib import Path
 import numpy as np
 from scipy.interpolate import RegularGridInterpolator
 
+from .. import kits
 from ..errors import FooterError
 from ..spice import run as spice
 
-KIT_PREFIX = "sky130_fd_pr__"
+# the sizing tool draws its candidates from the default kit's devices
+KIT = kits.kit()
 
 # diffusion beside a gate, as the kit's xschem symbols estimate it for a drawn device
 DIFFUSION_UM = 0.29
@@ -48,7 +50,7 @@ class Device:
         area = self.w * DIFFUSION_UM
         perimeter = 2 * (self.w + DIFFUSION_UM)
         squares = DIFFUSION_UM / self.w
-        return (f"X{name} {drain} {gate} {source} {body} {KIT_PREFIX}{self.model} W={self.w:g} L={self.l:g} nf=1 "
+        return (f"X{name} {drain} {gate} {source} {body} {KIT.model(self.model)} W={self.w:g} L={self.l:g} nf=1 "
                 f"ad={area:.6g} as={area:.6g} pd={perimeter:.6g} ps={perimeter:.6g} nrd={squares:.6g} nrs={squares:.6g}")
 
 

@@ -10,16 +10,17 @@ import numpy as np
 import scipy.sparse as sparse
 import scipy.sparse.linalg as sparse_linalg
 
+from .. import kits
 from ..errors import FooterError
 from ..spice import netlist
 
 RAIL, GROUND, GATE = "vgnd", "vss", "wake"
-FINGER_MODEL = "sky130_fd_pr__nfet_01v8"
-PULL_DOWN_MODEL = "sky130_fd_pr__nfet_01v8_lvt"
+KIT = kits.kit()
+FINGER_MODEL = KIT.model(KIT.devices["gated_ground"])
+PULL_DOWN_MODEL = KIT.model(KIT.devices["pull_down"])
 CELLS_IN_TILE = 4
-# the kit's met2 sheet resistance, as Magic's sky130A tech file extracts it
-MET2_OHMS_PER_SQUARE = 0.125
-MET2 = (69, 20)
+MET2_OHMS_PER_SQUARE = KIT.met2_ohms_per_square
+MET2 = KIT.met2
 KEYS = ("cell_farads", "finger_farads", "drain_ohms", "source_ohms", "strap_ohms")
 
 

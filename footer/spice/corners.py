@@ -6,12 +6,8 @@ import re
 import tomllib
 from pathlib import Path
 
+from .. import kits
 from ..errors import FooterError
-
-KITS = {"sky130": "sky130A"}
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
-CORNER_RES = {None: "nom", "low": "low", "high": "high"}
-RESCAP = {None: "typical", "low": "low", "high": "high"}
 
 
 class CornerError(FooterError):
@@ -41,6 +37,7 @@ def load(path, names=None):
     kit = limits.get("kit")
     if not isinstance(kit, str):
         raise CornerError(f"{path}: no kit")
+    found = kits.kit(kit)
     corners = []
     for entry in limits.get("corner", []):
         try:
@@ -48,9 +45,10 @@ def load(path, names=None):
                             entry.get("res"), entry.get("cap"))
         except (KeyError, TypeError, ValueError) as error:
             raise CornerError(f"{path}: a [[corner]] lacks or garbles {error}") from None
-        if corner.process not in PROCESSES:
-            raise CornerError(f"{path}: corner {corner.name} has process {corner.process}, not one of {', '.join(PROCESSES)}")
-        if corner.res not in CORNER_RES or corner.cap not in CORNER_RES or (corner.res is None) != (corner.cap is None):
+        if corner.process not in found.processes:
+            raise CornerError(f"{path}: corner {corner.name} has process {corner.process}, not one of "
+                              f"{', '.join(found.processes)}")
+        if corner.res not in found.rc_names or corner.cap not in found.rc_names or (corner.res is None) != (corner.cap is None):
             raise CornerError(f"{path}: corner {corner.name} needs res and cap both low or both high, or neither")
         corners.append(corner)
     if not corners:
@@ -67,20 +65,22 @@ def load(path, names=None):
 
 def library(kit):
     """The kit's combined model library, which must be on this machine."""
-    if kit not in KITS:
-        raise CornerError(f"kit {kit} is not on this machine (known: {', '.join(KITS)})")
+    found = kits.kit(kit)
     if "PDK_ROOT" not in os.environ:
         raise CornerError("PDK_ROOT is not set, so the kit's models cannot be found")
-    path = Path(os.environ["PDK_ROOT"], KITS[kit], "libs.tech/combined/sky130.lib.spice")
+    path = Path(os.environ["PDK_ROOT"], found.folder, found.library)
     if not path.is_file():
         raise CornerError(f"kit {kit} is not on this machine ({path} is missing)")
     return path
 
 
-def header(corner, folder, kit="sky130", seed=1):
+def header(corner, folder, kit=kits.DEFAULT, seed=1):
     """A header for one corner: the kit's section with whole paths, the res and cap files of the corner,
     then seed, temperature and vdd."""
     path = library(kit)
+    entry = kits.kit(kit)
+    res, res_long = entry.rc_names[corner.res]
+    cap, cap_long = entry.rc_names[corner.cap]
     found = re.search(rf"^\.lib {corner.process}[ \t]*$(.*?)^\.endl", path.read_text(), re.S | re.M)
     if not found:
         raise CornerError(f"{path}: no section {corner.process}")
@@ -89,9 +89,8 @@ def header(corner, folder, kit="sky130", seed=1):
     for line in found[1].split("\n"):
         if line.startswith(".include "):
             name = line.split()[1].strip('"')
-            name = name.replace("parameters_res_nom", f"parameters_res_{CORNER_RES[corner.res]}")
-            name = name.replace("parameters_cap_nom", f"parameters_cap_{CORNER_RES[corner.cap]}")
-            name = name.replace("res_typical__cap_typical", f"res_{RESCAP[corner.res]}__cap_{RESCAP[corner.cap]}")
+            for typical, cornered in entry.rc_files:
+                name = name.replace(typical, cornered.format(res=res, cap=cap, res_long=res_long, cap_long=cap_long))
             if not (path.parent / name).is_file():
                 raise CornerError(f"{path.parent / name}: missing from the kit")
             lines.append(f".include {path.parent / name}")

@@ -4,13 +4,16 @@ import dataclasses
 import re
 from pathlib import Path
 
+from .. import kits
 from ..errors import FooterError
 
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa]?)[a-z]*")
 TOKEN = re.compile(r"""(?:[^\s{'"]+|\{[^}]*\}|'[^']*'|"[^"]*")+""")
-KIT_PREFIX = "sky130_fd_pr__"
-KIT_TRANSISTOR = re.compile(r"sky130_fd_pr__(?:special_)?[np]fet\w*", re.I)
+# the devices of every kit in the table
+KIT_PREFIXES = tuple(kit.prefix for kit in kits.KITS.values())
+KIT_TRANSISTOR = re.compile("|".join(f"(?:{kit.transistor})" for kit in kits.KITS.values()), re.I)
+KIT_LIBRARIES = " or ".join(kit.primitives for kit in kits.KITS.values())
 GROUND = ("0", "gnd")
 
 DOT_CARDS = {
@@ -295,9 +298,9 @@ def _expand(netlist, part, nodes, prefix, out, stack, shared):
     for element in part.elements:
         called = netlist.subcircuits.get(element.model.lower()) if element.kind == "x" else None
         if called is None:
-            if element.kind == "x" and not element.model.lower().startswith(KIT_PREFIX):
+            if element.kind == "x" and not element.model.lower().startswith(KIT_PREFIXES):
                 raise NetlistError(f"{element.where}: {element.name} calls {element.model}, which is neither in "
-                                   f"{netlist.path} nor a {KIT_PREFIX} device")
+                                   f"{netlist.path} nor a {' or '.join(KIT_PREFIXES)} device")
             renamed = element.name[0] + prefix + element.name if prefix else element.name
             out.append(dataclasses.replace(element, name=renamed, nodes=[node(one) for one in element.nodes]))
             continue

@@ -9,18 +9,14 @@ from pathlib import Path
 
 import numpy as np
 
+from .. import kits
 from ..errors import FooterError
 
 BEHAVIOUR = "hsa"
 INIT = ("set num_threads=1", f"set ngbehavior={BEHAVIOUR}", "set ng_nomodcheck")
-# at 1e-15 the sleep current of a -40 C bank still moves by up to 8% when gmin falls tenfold, and at 1e-17 by 3%
-# once the devices carry their diffusion areas; at 1e-18 it moves by under 0.1%
-GMIN = 1e-18
-# the default abstol of 1 pA lets every device current settle to within a picoampere, which is the whole sleep
-# current of a cold 256-cell bank, so leakage runs ask for 1e-18; there the gmin check of a bank at ss -40 C moves
-# by 0.01% rather than 2.5%. It stays off elsewhere, because a closed-loop sweep of a cell at 1e-18 jumps
-# branches and a transient stalls its steps
-LEAKAGE_ABSTOL = 1e-18
+# every deck's gmin, and the abstol of leakage runs alone; no bench is told its kit, so these are the default kit's
+GMIN = kits.kit().gmin
+LEAKAGE_ABSTOL = kits.kit().abstol
 
 # a hang guard only: every bench limits its work by sweep points
 HANG_SECONDS = 900

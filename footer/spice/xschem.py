@@ -8,7 +8,7 @@ import sys
 import tempfile
 from pathlib import Path
 
-from .. import sizes
+from .. import kits, sizes
 from ..errors import FooterError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -43,9 +43,6 @@ def netlist(schematic, sizing, folder, lvs=False):
         raise XschemError("xschem is not on PATH")
     if "PDK_ROOT" not in os.environ:
         raise XschemError("PDK_ROOT is not set, so the kit's xschemrc cannot be found")
-    rcfile = Path(os.environ["PDK_ROOT"], "sky130A/libs.tech/xschem/xschemrc")
-    if not rcfile.is_file():
-        raise XschemError(f"{rcfile}: no such xschemrc")
 
     folder.mkdir(parents=True, exist_ok=True)
     sizing = Path(sizing)
@@ -53,9 +50,16 @@ def netlist(schematic, sizing, folder, lvs=False):
         if not sizing.is_file():
             raise XschemError(f"{sizing}: no such sizes file")
         tcl = sizing.resolve()
+        named = re.search(r"^set ::kit\(name\) (\S+)$", tcl.read_text(), re.M)
+        kit = kits.kit(named[1] if named else kits.DEFAULT)
     else:
         tcl = folder / f"{schematic.stem}.tcl"
-        tcl.write_text(sizes.tcl(sizes.load(sizing)))
+        sized = sizes.load(sizing)
+        tcl.write_text(sizes.tcl(sized))
+        kit = sizes.kit(sized)
+    rcfile = Path(os.environ["PDK_ROOT"], kit.folder, kit.xschemrc)
+    if not rcfile.is_file():
+        raise XschemError(f"{rcfile}: no such xschemrc")
 
     deck = schematic.stem.endswith("_tb")
     settings = ["set undo_type memory", f"source {{{tcl}}}"]

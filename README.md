@@ -57,7 +57,7 @@ The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python mod
 
 | path | contents |
 |---|---|
-| footer/ | the command line (`python3 -m footer`), the sizing file's reader and the package's errors |
+| footer/ | the command line (`python3 -m footer`), the sizing file's reader, the kit table (kits.py) and the package's errors |
 | footer/spice/ | ngspice runs, the netlist reader, xschem netlisting, the rc reduction and the corners' model headers |
 | footer/benches/ | the bench commands, the bank and cell models that they run, and the records of their runs |
 | footer/sizing/ | the sizing tool: hand equations, device tables, the rail's wiring, confirmation and agreement |
@@ -68,3 +68,5 @@ The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python mod
 | signoff/ | sign-off configurations, the copied limits files and the pending list |
 | doc/ | design review, datasheets and reports |
 | tests/ | unit tests, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for patches |
+
+footer/kits.py holds what the code takes from a kit, and it holds sky130 alone: the device names and their model prefix, the model library and its process names, the nominal and corner supplies, gmin and abstol for leakage runs, the names that Magic's device generators give the devices, the kit's xschemrc, and the layer and sheet resistance of the cells' rail straps. A sizing file names its kit (`kit`) and supply in volts (`supply_v`), and a file without them is read as sky130 at 1.8 V. A kit that the table does not hold is refused.
