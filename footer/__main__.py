@@ -5,8 +5,28 @@ from pathlib import Path
 from . import sizes
 from .errors import FooterError
 
+OWN_OPTIONS = ("leakage-terms", "plots")
+
 
 def main(argv=None):
+    parser = command_line()
+    words = sys.argv[1:] if argv is None else list(argv)
+    if words and words[0] in OWN_OPTIONS:
+        try:
+            return own_options(words)
+        except FooterError as error:
+            print(f"footer: {error}", file=sys.stderr)
+            return 1
+
+    args = parser.parse_args(argv)
+    try:
+        return ROOMS[args.command](args, argv)
+    except (sizes.SizingError, FooterError) as error:
+        print(f"footer: {error}", file=sys.stderr)
+        return 2 if args.command == "sizes" else 1
+
+
+def command_line():
     parser = argparse.ArgumentParser(prog="footer")
     commands = parser.add_subparsers(dest="command", required=True)
 
@@ -178,145 +198,37 @@ def main(argv=None):
     commands.add_parser("leakage-terms", help="the leakage terms that the kit's models carry for a bank's devices",
                         add_help=False)
     commands.add_parser("plots", help="the datasheet's plots from a sign-off run", add_help=False)
-    words = sys.argv[1:] if argv is None else list(argv)
-    if words and words[0] in ("leakage-terms", "plots"):
-        try:
-            if words[0] == "plots":
-                from .views import plots
+    return parser
 
-                return plots.main(words[1:])
-            from .views import model_terms
 
-            return model_terms.main(words[1:])
-        except FooterError as error:
-            print(f"footer: {error}", file=sys.stderr)
-            return 1
+def bank_bench(benches, name, words):
+    bench = benches.add_parser(name, help=words)
+    bench.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
+    bench.add_argument("--netlist", help="netlist of the bank in place of $SIGNOFF_NETLIST")
+    bench.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
+    bench.add_argument("--dir", help=f"folder for the runs in place of $SIGNOFF_DIR (default build/runs/{name})")
+    bench.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
+    bench.add_argument("--reduced", help="the reduced netlist that the netlist under test must be, whose layout must "
+                       "not have changed since")
 
-    args = parser.parse_args(argv)
+
+def whole(text):
     try:
-        if args.command == "liberty-table":
-            from .views import liberty
+        return int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
 
-            sys.stdout.write(liberty.table(args.views, args.name, args.run))
-            return 0
-        if args.command == "liberty":
-            return _liberty(args)
-        if args.command == "liberty-check":
-            from .views import liberty
 
-            for line in liberty.check(args.views, args.name, args.static, args.timing, args.wake_corner):
-                print(line)
-            return 0
-        if args.command == "verilog":
-            from .views import verilog
+# the sizing file
 
-            output = verilog.write(args.sizing, args.wake_ns, args.read_ns, args.write_ns, args.output)
-            print(f"wrote {output}")
-            return 0
-        if args.command == "reduce":
-            return _reduce(args)
-        if args.command == "crossings":
-            from .benches import crossings
-
-            text = crossings.write(args.config, args.cell, args.folders, args.run, args.below)
-            if args.output:
-                Path(args.output).write_text(text)
-            else:
-                sys.stdout.write(text)
-            return 0
-        if args.command == "summary":
-            from .views import summary
-
-            sys.stdout.write(summary.write(args.report, args.config, args.run))
-            return 0
-        if args.command in ("wiring", "predict", "agreement"):
-            return _agreement(args)
-        if args.command == "montecarlo":
-            from .benches import montecarlo
-
-            Path(args.output).write_text(montecarlo.report(args.folder, args.corner, args.samples, args.run))
-            return 0
-        if args.command == "size":
-            return _size(args, argv)
-        if args.command == "confirm":
-            return _confirm(args)
-        if args.command == "brute":
-            return _brute(args)
-        if args.command == "width-study":
-            return _study(args)
-        if args.command == "compare":
-            return _compare(args)
-        if args.command in ("runs", "datasheet"):
-            return _runs(args)
-        if args.command == "sizes":
-            sys.stdout.write(sizes.tcl(sizes.load(args.sizing)))
-        elif args.command == "bench" and args.bench == "timing":
-            from .benches import timing as timing_bench
-
-            return timing_bench.main(args)
-        elif args.command == "bench" and args.bench == "pattern":
-            from .benches import pattern as pattern_bench
-
-            return pattern_bench.main(args)
-        elif args.command == "bench" and args.bench == "area":
-            from .benches import area as area_bench
-
-            return area_bench.main(args)
-        elif args.command == "bench" and args.bench == "static":
-            from .benches import static as static_bench
-
-            return static_bench.main(args)
-        elif args.command == "bench":
-            from .benches import cell as cell_bench
-
-            settings = cell_bench.setup(args)
-            figures, each, upset = cell_bench.measure(settings)
-            settings.folder.mkdir(parents=True, exist_ok=True)
-            (settings.folder / "cells.tsv").write_text(cell_bench.details(each))
-            sys.stdout.write(cell_bench.report(figures))
-            if upset:
-                print(f"footer: {len(upset)} cell(s) lost their data under read ({', '.join(upset)}), "
-                      "so write_trip_mv is not printed", file=sys.stderr)
-    except (sizes.SizingError, FooterError) as error:
-        print(f"footer: {error}", file=sys.stderr)
-        return 2 if args.command == "sizes" else 1
+def sizes_command(args, argv):
+    sys.stdout.write(sizes.tcl(sizes.load(args.sizing)))
     return 0
 
 
-def _agreement(args):
-    from .sizing import agreement, confirm, wiring
-    from .spice import corners
+# spice
 
-    if args.command == "wiring":
-        found = wiring.measure(args.footer, args.tile, args.gds)
-        wiring.write(found, args.output, "footer wiring", ("the rc extractions of footer and bitcell_2x2",
-                                                           "the bitcell layout"))
-        print(f"wrote {args.output}")
-        return 0
-    if args.command == "predict":
-        found = agreement.predict(args.sizing, wiring.load(args.wiring), args.limits, args.dir, workers=args.jobs,
-                                  names=args.corner)
-        agreement.write(found, args.output, f"footer predict --sizing {args.sizing} --wiring {args.wiring}")
-        print(f"wrote {args.output}")
-        return 0
-    predicted, made = agreement.read(args.predictions, generated=True)
-    _, unwired = confirm.predictions(args.sizing)
-    _, order = corners.load(args.limits)
-    rows, misses = agreement.compare(predicted, unwired, agreement.measured(args.spec), [corner.name for corner in order])
-    if args.output:
-        if not args.run:
-            raise agreement.AgreementError("a table needs --run, the command and commit of the runs")
-        Path(args.output).write_text(agreement.table(rows, misses, args.run, made))
-    for heading, (corner, text) in agreement.worst(rows).items():
-        print(f"{heading}: worst agreement {text} at {corner}")
-    if args.check and misses:
-        for corner, heading, tool, value, miss in misses:
-            print(f"miss: {corner} {heading}: tool {tool:.4g}, extracted {value:.4g} ({100 * miss:+.1f}%)")
-        return 1
-    return 0
-
-
-def _reduce(args):
+def spice_command(args, argv):
     from .spice import reduce
 
     summary = reduce.write(args.netlist, args.layout, args.output)
@@ -327,21 +239,68 @@ def _reduce(args):
     return 0
 
 
-def _liberty(args):
-    import os
+# benches
 
-    from .views import liberty
+def bench_command(args, argv):
+    if args.command == "bench":
+        return _bench(args)
+    if args.command == "runs":
+        return _runs(args)
+    if args.command == "compare":
+        return _compare(args)
+    if args.command == "montecarlo":
+        from .benches import montecarlo
 
-    sizing = sizes.read(args.sizing)
-    name = Path(args.sizing).stem
-    jobs = args.jobs or len(os.sched_getaffinity(0))
-    found = liberty.build(args.netlist, args.testbench, args.limits, args.gds, name, sizing["rows"], sizing["columns"],
-                          args.dir, args.output, jobs, "make views", args.corner)
-    for figures in found:
-        print(f"{figures.corner}: sleep {figures.sleep_a * 1e9:.4g} nA, active {figures.active_a * 1e9:.4g} nA, "
-              f"wake {figures.wake_s * 1e12:.1f} ps, " + ", ".join(f"{pin} {farads * 1e15:.2f} fF"
-                                                                 for pin, farads in figures.capacitance.items())
-              + f", {figures.seconds:.0f} s")
+        Path(args.output).write_text(montecarlo.report(args.folder, args.corner, args.samples, args.run))
+        return 0
+    from .benches import crossings
+
+    text = crossings.write(args.config, args.cell, args.folders, args.run, args.below)
+    if args.output:
+        Path(args.output).write_text(text)
+    else:
+        sys.stdout.write(text)
+    return 0
+
+
+def _bench(args):
+    if args.bench == "timing":
+        from .benches import timing as timing_bench
+
+        return timing_bench.main(args)
+    if args.bench == "pattern":
+        from .benches import pattern as pattern_bench
+
+        return pattern_bench.main(args)
+    if args.bench == "area":
+        from .benches import area as area_bench
+
+        return area_bench.main(args)
+    if args.bench == "static":
+        from .benches import static as static_bench
+
+        return static_bench.main(args)
+    from .benches import cell as cell_bench
+
+    settings = cell_bench.setup(args)
+    figures, each, upset = cell_bench.measure(settings)
+    settings.folder.mkdir(parents=True, exist_ok=True)
+    (settings.folder / "cells.tsv").write_text(cell_bench.details(each))
+    sys.stdout.write(cell_bench.report(figures))
+    if upset:
+        print(f"footer: {len(upset)} cell(s) lost their data under read ({', '.join(upset)}), "
+              "so write_trip_mv is not printed", file=sys.stderr)
+    return 0
+
+
+def _runs(args):
+    from .benches import runs
+
+    if args.faults:
+        print("\n".join(runs.fault_lines(args.folder)))
+        return 0
+    print("\n".join([*runs.summary(runs.collect(args.folder, args.bench), args.bench),
+                     *runs.bench_lines(args.folder, args.bench)]))
     return 0
 
 
@@ -363,63 +322,18 @@ def _compare(args):
     return 0
 
 
-def _runs(args):
-    from .benches import runs
-    from .sizing import confirm
-    from .spice import corners
+# sizing
 
-    if args.command == "runs":
-        if args.faults:
-            print("\n".join(runs.fault_lines(args.folder)))
-            return 0
-        print("\n".join([*runs.summary(runs.collect(args.folder, args.bench), args.bench),
-                         *runs.bench_lines(args.folder, args.bench)]))
-        return 0
-    records = runs.collect(args.folder, args.bench)
-    if args.predictions:
-        from .sizing import agreement
-
-        predicted = agreement.read(args.predictions)
-    else:
-        _, predicted = confirm.predictions(f"sizing/{args.name}.json")
-    _, chosen = corners.load(f"signoff/{args.name}.limits.toml")
-    columns = {} if args.bench == "static" else {"predicted_columns": runs.TIMING_PREDICTED, "shown": runs.TIMING_SHOWN}
-    text, misses = runs.table(records, predicted, [corner.name for corner in chosen], **columns)
-    print(f".. generated by footer datasheet from the {args.bench} bench's runs of {args.run}; do not edit\n")
-    print(text)
-    for corner, words, tool, measured, miss in misses:
-        print(f"- {corner}: {words} {tool:.4g} by the tool against {measured:.4g} ({100 * miss:+.1f}%)")
-    return 0
-
-
-def _study(args):
-    from .sizing import sizing, study
-
-    counts, names, results = study.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),
-                                       f"signoff/{args.name}.limits.toml", args.corner, Path(args.dir) / args.name,
-                                       args.jobs or sizing.jobs())
-    text = study.table(counts, names, results, args.run)
-    Path(args.output).write_text(text)
-    sys.stdout.write(text)
-    return 0
-
-
-def bank_bench(benches, name, words):
-    bench = benches.add_parser(name, help=words)
-    bench.add_argument("--testbench", required=True, help="the bank's testbench netlist (xschem, simulation form)")
-    bench.add_argument("--netlist", help="netlist of the bank in place of $SIGNOFF_NETLIST")
-    bench.add_argument("--header", help="models, temperature and vdd in place of $SIGNOFF_HEADER")
-    bench.add_argument("--dir", help=f"folder for the runs in place of $SIGNOFF_DIR (default build/runs/{name})")
-    bench.add_argument("--vdd", help="supply in volts in place of $SIGNOFF_VDD")
-    bench.add_argument("--reduced", help="the reduced netlist that the netlist under test must be, whose layout must "
-                       "not have changed since")
-
-
-def whole(text):
-    try:
-        return int(text)
-    except ValueError:
-        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+def sizing_command(args, argv):
+    if args.command == "size":
+        return _size(args, argv)
+    if args.command == "confirm":
+        return _confirm(args)
+    if args.command == "brute":
+        return _brute(args)
+    if args.command == "width-study":
+        return _study(args)
+    return _agreement(args)
 
 
 def _size(args, argv):
@@ -469,6 +383,137 @@ def _brute(args):
     print(f"brute force: diode {diode[0]:g} x {diode[1]:g} um, {fingers} gated-ground fingers, {seconds:.0f} s")
     return 0
 
+
+def _study(args):
+    from .sizing import sizing, study
+
+    counts, names, results = study.run(f"sizing/{args.name}.json", Path(args.testbench).resolve(),
+                                       f"signoff/{args.name}.limits.toml", args.corner, Path(args.dir) / args.name,
+                                       args.jobs or sizing.jobs())
+    text = study.table(counts, names, results, args.run)
+    Path(args.output).write_text(text)
+    sys.stdout.write(text)
+    return 0
+
+
+def _agreement(args):
+    from .sizing import agreement, confirm, wiring
+    from .spice import corners
+
+    if args.command == "wiring":
+        found = wiring.measure(args.footer, args.tile, args.gds)
+        wiring.write(found, args.output, "footer wiring", ("the rc extractions of footer and bitcell_2x2",
+                                                           "the bitcell layout"))
+        print(f"wrote {args.output}")
+        return 0
+    if args.command == "predict":
+        found = agreement.predict(args.sizing, wiring.load(args.wiring), args.limits, args.dir, workers=args.jobs,
+                                  names=args.corner)
+        agreement.write(found, args.output, f"footer predict --sizing {args.sizing} --wiring {args.wiring}")
+        print(f"wrote {args.output}")
+        return 0
+    predicted, made = agreement.read(args.predictions, generated=True)
+    _, unwired = confirm.predictions(args.sizing)
+    _, order = corners.load(args.limits)
+    rows, misses = agreement.compare(predicted, unwired, agreement.measured(args.spec), [corner.name for corner in order])
+    if args.output:
+        if not args.run:
+            raise agreement.AgreementError("a table needs --run, the command and commit of the runs")
+        Path(args.output).write_text(agreement.table(rows, misses, args.run, made))
+    for heading, (corner, text) in agreement.worst(rows).items():
+        print(f"{heading}: worst agreement {text} at {corner}")
+    if args.check and misses:
+        for corner, heading, tool, value, miss in misses:
+            print(f"miss: {corner} {heading}: tool {tool:.4g}, extracted {value:.4g} ({100 * miss:+.1f}%)")
+        return 1
+    return 0
+
+
+# views
+
+def view_command(args, argv):
+    if args.command == "datasheet":
+        return _datasheet(args)
+    if args.command == "liberty":
+        return _liberty(args)
+    if args.command == "verilog":
+        from .views import verilog
+
+        output = verilog.write(args.sizing, args.wake_ns, args.read_ns, args.write_ns, args.output)
+        print(f"wrote {output}")
+        return 0
+    if args.command == "summary":
+        from .views import summary
+
+        sys.stdout.write(summary.write(args.report, args.config, args.run))
+        return 0
+    from .views import liberty
+
+    if args.command == "liberty-table":
+        sys.stdout.write(liberty.table(args.views, args.name, args.run))
+        return 0
+    for line in liberty.check(args.views, args.name, args.static, args.timing, args.wake_corner):
+        print(line)
+    return 0
+
+
+def own_options(words):
+    if words[0] == "plots":
+        from .views import plots
+
+        return plots.main(words[1:])
+    from .views import model_terms
+
+    return model_terms.main(words[1:])
+
+
+def _datasheet(args):
+    from .benches import runs
+    from .sizing import confirm
+    from .spice import corners
+
+    records = runs.collect(args.folder, args.bench)
+    if args.predictions:
+        from .sizing import agreement
+
+        predicted = agreement.read(args.predictions)
+    else:
+        _, predicted = confirm.predictions(f"sizing/{args.name}.json")
+    _, chosen = corners.load(f"signoff/{args.name}.limits.toml")
+    columns = {} if args.bench == "static" else {"predicted_columns": runs.TIMING_PREDICTED, "shown": runs.TIMING_SHOWN}
+    text, misses = runs.table(records, predicted, [corner.name for corner in chosen], **columns)
+    print(f".. generated by footer datasheet from the {args.bench} bench's runs of {args.run}; do not edit\n")
+    print(text)
+    for corner, words, tool, measured, miss in misses:
+        print(f"- {corner}: {words} {tool:.4g} by the tool against {measured:.4g} ({100 * miss:+.1f}%)")
+    return 0
+
+
+def _liberty(args):
+    import os
+
+    from .views import liberty
+
+    sizing = sizes.read(args.sizing)
+    name = Path(args.sizing).stem
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    found = liberty.build(args.netlist, args.testbench, args.limits, args.gds, name, sizing["rows"], sizing["columns"],
+                          args.dir, args.output, jobs, "make views", args.corner)
+    for figures in found:
+        print(f"{figures.corner}: sleep {figures.sleep_a * 1e9:.4g} nA, active {figures.active_a * 1e9:.4g} nA, "
+              f"wake {figures.wake_s * 1e12:.1f} ps, " + ", ".join(f"{pin} {farads * 1e15:.2f} fF"
+                                                                 for pin, farads in figures.capacitance.items())
+              + f", {figures.seconds:.0f} s")
+    return 0
+
+
+ROOMS = {
+    "sizes": sizes_command,
+    "reduce": spice_command,
+    **dict.fromkeys(("bench", "runs", "compare", "montecarlo", "crossings"), bench_command),
+    **dict.fromkeys(("size", "confirm", "brute", "width-study", "wiring", "predict", "agreement"), sizing_command),
+    **dict.fromkeys(("datasheet", "verilog", "liberty", "liberty-check", "liberty-table", "summary"), view_command),
+}
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -69,4 +69,6 @@ The machine provides ngspice, xschem, Magic, netgen, KLayout (and its Python mod
 | doc/ | design review, datasheets and reports |
 | tests/ | unit tests, tests/cases for the project's own inputs, tests/fixtures for files from elsewhere, tests/faults for patches |
 
+The four rooms of footer/ are floors in the order of the table, spice lowest. A module imports only from its own room, from the rooms below it and from the modules at the top of footer/, and `__main__` alone imports from every room. tests/test_floors.py fails on any import from a room above.
+
 footer/kits.py holds what the code takes from a kit, and it holds sky130 alone: the device names and their model prefix, the model library and its process names, the nominal and corner supplies, gmin and abstol for leakage runs, the names that Magic's device generators give the devices, the kit's xschemrc, and the layer and sheet resistance of the cells' rail straps. A sizing file names its kit (`kit`) and supply in volts (`supply_v`), and a file without them is read as sky130 at 1.8 V. A kit that the table does not hold is refused.
