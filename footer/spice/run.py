@@ -14,7 +14,7 @@ from ..errors import FooterError
 
 BEHAVIOUR = "hsa"
 INIT = ("set num_threads=1", f"set ngbehavior={BEHAVIOUR}", "set ng_nomodcheck")
-# every deck's gmin, and the abstol of leakage runs alone; no bench is told its kit, so these are the default kit's
+# no bench is told its kit, so every deck takes the default kit's gmin, and every leakage run its abstol
 GMIN = kits.kit().gmin
 LEAKAGE_ABSTOL = kits.kit().abstol
 
