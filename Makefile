@@ -65,8 +65,9 @@ XSCHEM_NETLIST = XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem xschem --rcfile $(XSC
 
 netlists: $(CELL_NETLISTS) $(TESTBENCH_NETLISTS)
 
+# generate.py imports footer from this checkout, not from a copy installed elsewhere
 $(VIEWS) &: xschem/generate.py $(VIEW_SIZING) footer/sizes.py footer/kits.py | build/.installed
-	$(PYTHON) xschem/generate.py $(VIEW_SIZING)
+	PYTHONPATH=$(CURDIR)$${PYTHONPATH:+:$$PYTHONPATH} $(PYTHON) xschem/generate.py $(VIEW_SIZING)
 
 build/sizes/%.tcl: sizing/%.json footer/sizes.py footer/kits.py
 	@mkdir -p $(@D)
