@@ -237,7 +237,7 @@ Extraction
 
 The bank is signed off with its wiring resistance. ``make layouts`` extracts it with ``signoff extract`` (parasitics "rc"), which writes Magic's flat netlist to build/extracted/wake_buffer.spice: 1572 transistors, 28,854 resistors and 22,020 capacitors. ``python3 -m footer reduce`` then writes build/reduced/wake_buffer.spice, and signoff takes that netlist through the cell's ``extracted`` key, checks it against the schematic, and hands it to every bench. The configuration's ``[vars]`` entry ``reduced`` names it, and the Makefile clears it (``-D reduced=``) for the extraction, since with the key set signoff extract hands back the project's own netlist.
 
-Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 million entries under KLU, about 0.35 s a factorisation in a transient (measured on the rc extraction of commit 89e8f61 at tt 85 C with ``rusage all``, as were the 2.3 mV below), and the timing bench's session at ss -40 C took 1116 s against 113 s reduced (the runs below). The fill comes from two sources: the body terminals of every nfet, which Magic attaches to nodes spread over the vss mesh, and coupling capacitors between signal segments far apart in the resistor graph. The reduction removes both with two rules, and keeps every other element as it is.
+Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 million entries under KLU, about 0.35 s a factorisation in a transient (measured on the rc extraction of commit 89e8f61 at tt 85 C with ``rusage all``, as were the 2.3 mV below), and the timing bench's session at ss -40 C took 1116 s against 113 s reduced (the runs below). The fill comes from two sources: the body terminals of every nfet, which Magic attaches to nodes spread over the vss mesh, and coupling capacitors between signal segments far apart in the resistor graph. The reduction removes both with its first two rules. The last two make the netlist smaller without changing the circuit, and every other element is kept as it is.
 
 .. list-table::
    :header-rows: 1
@@ -249,8 +249,14 @@ Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 mil
      - 1060 bodies moved. The body sees the substrate, which Magic lumps into vss, so the mesh node that it lands on has no meaning of its own. The largest body-bias error is the vss mesh's own rise at the bodies, about 2.3 mV at the wake edge and nanovolts in sleep.
    * - Where the couplings between two signal nets (neither vdd, vgnd nor vss) add up to less than 10% of the smaller net's total capacitance, each of them is replaced by two capacitors of its value, one from each end to vss. Couplings to vdd and vgnd are kept.
      - 14,252 couplings of 3563 pairs grounded, 7768 capacitors kept. Every net but vss keeps its total capacitance, which the reduction checks. A grounded coupling loses its Miller effect, so two nets that move together see it as load, and two that move apart lose at most a tenth of their capacitance to it.
+   * - Capacitors between the same two nodes are summed into the first of them.
+     - 28,504 capacitors merged, most of them grounded halves that join the node's own capacitor to vss, which leaves 7768. The circuit is the same. Only the transient's truncation-error control, which ngspice takes capacitor by capacitor, sees one capacitor where it saw several.
+   * - A group of wiring-only nodes (joined by resistors, with no port, capacitor or device terminal on them) is eliminated node by node, the least connected first, wherever the resistors that it leaves between the nodes around it are no more than its own.
+     - One group, the vss mesh between the gated-ground and diode devices and the vss port, which holds no capacitor once the first rule has taken the bodies off it: 876 nodes and 8704 resistors become 666 resistors among 37 nodes. Such a node is a fixed linear mix of its neighbours at every instant, so the elimination is exact. Each star-mesh step adds only positive terms, and a dense Schur complement of the same mesh gave the same 666 conductances within 3e-12.
 
 Magic names the nodes of the rc extraction, and orders its elements, differently from one run to the next: two extractions of the same GDS (``make`` in two clones of commit 02f7591) held the same resistor, capacitor and transistor values under other node names. The figures move only by the solver's rounding, but at ss -40 C and fs -40 C, where the sleeping bank draws one or two picoamperes and Vd is known to the solver's tolerance, the two reduced netlists gave sleep leakages 0.91% and 1.12% apart (every other Liberty figure moved by under 0.1%). With address randomisation turned off (``setarch -R``) two extractions from the same shell were byte for byte the same, but one started by make, with another environment, was not, so the extraction was left as it is (Liberty, below).
+
+The last two rules were held to the reduction without them on one extraction, since a fresh build's extraction alone moves the cold corners' leakage by about 1% (above). The build of a fresh clone of commit 38a675a was reduced once by that commit's footer reduce and once by this one, and ``signoff run --only spec`` ran on each (six cores, outside CI). Of the 275 figures of both banks' static, timing, pattern, cell and area benches and their mismatch samples, 22 moved, the most the leakage ratio at ss -40 C (1.549% against 1.546% on the log buffer, 1.688% against 1.691% on the wake buffer, 0.19%). The wake buffer's pattern transients took 937 s against 1095 s for the two corners, with 10,448 time points against 10,443, and its timing sessions 383 s against 432 s. Timed apart in hand runs of the timing bench at tt 27 C on that build, the merge alone took 38.6 s and the elimination alone 39.6 s, against 42.7 s without either. The merge shortens the device load and the truncation-error pass of every step, and the eliminated mesh (about 5% of the matrix's 16,100 equations) the load of the deck and every reset of the circuit.
 
 The reduced netlist's second line records the SHA-256 of the GDS that it came from. The static, timing and area benches are given the reduced file by ``--reduced`` and stop unless the netlist that signoff hands them is that file, comments aside (signoff drops them), and the GDS still has the recorded checksum (design review TR1). A fault that changes the layout alone therefore cannot be simulated on the good bank's netlist.
 

@@ -320,7 +320,8 @@ def _reduce(args):
 
     summary = reduce.write(args.netlist, args.layout, args.output)
     print(f"footer: {args.output}: {summary.bodies} bodies moved to the vss port, {summary.grounded} couplings of "
-          f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept, {summary.eliminated} wiring-only "
+          f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept, {summary.merged} parallel capacitors merged, "
+          f"{summary.eliminated} wiring-only "
           f"nodes eliminated with their {summary.removed} resistors, {summary.added} resistors in their place",
           file=sys.stderr)
     return 0

@@ -28,6 +28,7 @@ class Summary:
     grounded: int = 0
     kept: int = 0
     pairs: int = 0
+    merged: int = 0
     eliminated: int = 0
     removed: int = 0
     added: int = 0
@@ -156,6 +157,7 @@ def reduce(text, path="<netlist>"):
             names.add(name.lower())
             lines.append(f"{name} {node} {GROUND_NET} {words[3]}")
         summary.grounded += 1
+    lines = merge_parallel(lines, summary)
 
     # vss takes both ends of every grounded coupling, and every other net keeps its own total
     after = totals(_capacitors_of(lines))
@@ -163,6 +165,29 @@ def reduce(text, path="<netlist>"):
         if net != GROUND_NET and abs(after[net] - farads) > 1e-6 * farads:
             raise ReduceError(f"{path}: {net} holds {after[net]:g} F after the reduction against {farads:g} F")
     return eliminate_wiring(lines, ports, summary, path), summary
+
+
+def merge_parallel(lines, summary):
+    """The lines with the capacitors between each pair of nodes summed into the first of them."""
+    first, total = {}, collections.Counter()
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0][0].lower() == "c":
+            pair = frozenset(words[1:3])
+            first.setdefault(pair, index)
+            total[pair] += float(words[3])
+    merged = []
+    for index, line in enumerate(lines):
+        words = line.split()
+        if words[0][0].lower() != "c":
+            merged.append(line)
+            continue
+        pair = frozenset(words[1:3])
+        if first[pair] != index:
+            summary.merged += 1
+            continue
+        merged.append(" ".join([*words[:3], f"{total[pair]:.9g}"]) if total[pair] != float(words[3]) else line)
+    return merged
 
 
 def _terminals(words):

@@ -36,6 +36,15 @@ def capacitance(lines):
     return found
 
 
+def to_vss(lines):
+    """{node: capacitance to the vss port}."""
+    found = collections.Counter()
+    for words in (line.split() for line in lines):
+        if words[0][0].lower() == "c" and "vss" in words[1:3]:
+            found[words[1] if words[2] == "vss" else words[2]] += float(words[3])
+    return found
+
+
 def flip_one_byte(path):
     data = bytearray(path.read_bytes())
     data[100] ^= 0x01
@@ -179,17 +188,35 @@ def test_couplings_to_vdd_and_vgnd_are_kept_however_small():
     for line in ("Cv1 wl__t1 vdd__t3 0.1e-15", "Cv2 vdd wl__t2 0.1e-15", "Cg1 vgnd__t7 wl__t2 0.1e-15",
                  "Cg2 wl vgnd 0.1e-15"):
         assert line in lines
-    assert "Cla wl__t2 vss 0.1e-15" in lines and "Clb bl__t1 vss 0.1e-15" in lines
-    assert summary.grounded == 1
+    grounded = to_vss(lines)
+    assert grounded["wl__t2"] == pytest.approx(0.1e-15) and grounded["bl__t1"] == pytest.approx(500.1e-15)
+    assert not any(line.startswith("Cl ") for line in lines) and summary.grounded == 1
 
 
 def test_the_cell_grounds_its_weak_couplings_only():
     lines, summary = reduced("reduce_cell.spice")
     names = {line.split()[0] for line in lines if line.startswith("C")}
     assert {"C1", "C2", "C3", "C4"}.isdisjoint(names)
-    assert {"C1a", "C1b", "C2a", "C2b", "C3a", "C3b", "C4a", "C4b"} <= names
     assert {"C0", "C5", "C6", "C7", "C8"} <= names
+    # each grounded half joins the capacitor that its node already had to vss
+    grounded = to_vss(lines)
+    for node, farads in (("wl__t0", 32e-15), ("bl__t0", 43.4e-15), ("blb__t0", 43e-15), ("wl__t1", 2e-15),
+                         ("q__t2", 0.4e-15)):
+        assert grounded[node] == pytest.approx(farads)
     assert (summary.pairs, summary.grounded, summary.kept) == (4, 4, 13)
+
+
+# parallel capacitors
+
+def test_capacitors_between_the_same_nodes_are_summed_into_the_first(tmp_path):
+    path = tmp_path / "parallel.spice"
+    path.write_text(".subckt parallel a b vss\nRa a b 10\nC1 a b 1e-15\nC2 b a 2e-15\nC3 a vss 4e-15\n"
+                    "C4 a vss 8e-15\nC5 b vss 16e-15\n.ends\n")
+    lines, summary = reduce.reduce(path.read_text(), str(path))
+    capacitors = [line.split() for line in lines if line.startswith("C")]
+    assert [words[0] for words in capacitors] == ["C1", "C3", "C5"]
+    assert [float(words[3]) for words in capacitors] == pytest.approx([3e-15, 12e-15, 16e-15])
+    assert summary.merged == 2
 
 
 # totals
