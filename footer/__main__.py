@@ -233,8 +233,9 @@ def spice_command(args, argv):
 
     summary = reduce.write(args.netlist, args.layout, args.output)
     print(f"footer: {args.output}: {summary.bodies} bodies moved to the vss port, {summary.grounded} couplings of "
-          f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept, {summary.eliminated} wiring-only "
-          f"nodes eliminated with their {summary.removed} resistors, {summary.added} resistors in their place",
+          f"{summary.pairs} weak pairs grounded, {summary.kept} capacitors kept, {summary.merged} parallel capacitors "
+          f"merged, {summary.eliminated} wiring-only nodes eliminated with their {summary.removed} resistors, "
+          f"{summary.added} resistors in their place",
           file=sys.stderr)
     return 0
 
