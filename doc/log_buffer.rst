@@ -307,6 +307,8 @@ As on the wake buffer, the catch rests on the lost-bit rule: the butterfly at th
 Cost
 ----
 
+In the two-core ``.ci/run`` on a fresh clone of commit 5df45a5 (doc/wake_buffer.rst, Cost), whose reduction also merges parallel capacitors and eliminates the vss mesh (498 nodes and 5424 resistors became 190 resistors, doc/wake_buffer.rst, Extraction), the log buffer's spec group took 319 s and its ten fault entries 528 s. Its benches took 218 s for the eleven static corners, 39 s for the 30 samples, 126 s for the eleven timing corners and 214 s for the two pattern corners, and opened_diode_rail_hold 356 s.
+
 In the two-core ``.ci/run`` on a fresh clone of commit 7c729c6 (doc/wake_buffer.rst, Cost) the log buffer's spec group took 400 s and its ten fault entries 731 s, against 464 s and 1290 s at commit e098f2a. Its benches took 248 s for the eleven static corners, 49 s for the 30 samples, 160 s for the eleven timing corners and 305 s for the two pattern corners, and opened_diode_rail_hold 434 s of bench time against 983 s.
 
 In the two-core ``.ci/run`` on a fresh clone of commit e098f2a, with the drain-cut diode's entry in CI, the log buffer's spec group took 464 s and its ten fault entries 1290 s, of which opened_diode_rail_hold alone ran 983 s of bench time on one core in the fresh-clone ``.ci/run`` of commit 543753d (doc/wake_buffer.rst, Cost). In the two-core ``.ci/run`` on a fresh clone of commit 7e9b1cb, after the wake buffer's run, the log buffer's spec group took 393 s and its nine fault entries 417 s. Its benches took 191 s for the eleven static corners, 46 s for the 30 samples, 160 s for the eleven timing corners and 350 s for the two pattern corners, one bank load each, against the wake buffer's 532 s, 74 s, 501 s and 1161 s in the same run: the bank has half the cells and half the rows to write and read (doc/wake_buffer.rst, Cost).
