@@ -1,4 +1,5 @@
 import re
+import types
 
 import numpy as np
 import pytest
@@ -298,6 +299,35 @@ def test_a_bank_whose_newton_iteration_finds_no_sleep_point(tmp_path, capsys, mo
     out, err = capsys.readouterr()
     assert f"Newton's iteration from the stored states finds no operating point for {named}" in err
     assert re.search(r"sleep point: rail current, Vd 0\.4\d+ V", err) and "leakage_ratio_pct" not in out
+
+
+@pytest.mark.parametrize("source, written", [("b1 0 n i=1+v(n)*v(n)", []),
+                                             ("v1 n 0 1", ["free.raw", "tied.raw", "lower.raw"])],
+                         ids=["no solution", "solved"])
+def test_a_failed_sleep_point_leaves_the_tied_rail_and_the_repeat_unrun(tmp_path, plain_header, source, written):
+    # i = 1 + v^2 into a resistor has no real solution, so Newton's iteration fails in ngspice itself
+    bank = types.SimpleNamespace(bench=types.SimpleNamespace(tie="rtie", tie_ohms=1e15))
+    control, outputs = banks.sleep_control(bank, 1.8, newton=True)
+    runs = spice.simulate(tmp_path, "failed", "failed sleep point", plain_header,
+                          [source, "r1 n 0 1e3", "rtie n 0 1e15"], control=[*control, "quit"], outputs=outputs,
+                          may_fail=tuple(outputs))
+    assert sorted(runs) == sorted(written)
+    log = (tmp_path / "failed.log").read_text()
+    assert ("footer-phase tied rail" in log) == bool(written) and ("footer-phase gmin repeat" in log) == bool(written)
+
+
+def test_a_tied_rail_missing_beside_a_sleep_point_fails(tmp_path, monkeypatch):
+    simulate = spice.simulate
+
+    def without(*args, **kwargs):
+        runs = simulate(*args, **kwargs)
+        if isinstance(runs, dict) and "tied.raw" in kwargs.get("may_fail", ()):
+            runs.pop("tied.raw")
+        return runs
+    monkeypatch.setattr(spice, "simulate", without)
+    header, vdd = corner_header("tt_27", tmp_path)
+    with pytest.raises(static_bench.StaticError, match="the tied rail found no operating point"):
+        run(tmp_path, header, vdd, CASES / "bank_4x2.spice", "bank_4x2")
 
 
 def test_a_rail_at_vdd_draws_no_hold_butterfly(tmp_path, capsys, monkeypatch):

@@ -202,7 +202,8 @@ def rail_control(bank, vdd, gmin=GMIN, repeat=True):
 def sleep_control(bank, vdd, gmin=GMIN, newton=False):
     """Control lines of the sleep point, the tied rail and the repeat at a tenth of gmin, and the raw files that
     they write. With newton, every operating point is Newton's iteration from the nodesets alone, and the sleep
-    point and its repeat may find none: each of them then writes no raw file."""
+    point and its repeat may find none: each of them then writes no raw file, and a sleep point that finds none
+    leaves the tied rail and the repeat unrun."""
     tie = bank.bench.tie
     # gmin stepping, source stepping and the transient op start from zero supplies and leave the nodesets behind, so
     # where Newton fails they land on states with cells flipped against their nodesets; a step of 0 turns the
@@ -210,11 +211,15 @@ def sleep_control(bank, vdd, gmin=GMIN, newton=False):
     control = [NEWTON_ONLY] if newton else []
     # a failed op leaves the last plot current, and its write would save that plot under the new name
     clear = ["destroy all"] if newton else []
-    control += [f"option gmin={gmin:g}", *clear, *spice.measured("sleep point", "op"), "write free.raw",
-                f"alter {tie} {TIED_OHMS}", *spice.measured("tied rail", "op"), "write tied.raw",
-                f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}", *clear,
-                *spice.measured("gmin repeat", "op"), "write lower.raw", f"option gmin={gmin:g}"]
-    return control, ["free.raw", "tied.raw", "lower.raw"]
+    control += [f"option gmin={gmin:g}", *clear, *spice.measured("sleep point", "op"), "write free.raw"]
+    rest = [f"alter {tie} {TIED_OHMS}", *spice.measured("tied rail", "op"), "write tied.raw",
+            f"alter {tie} {bank.bench.tie_ohms:g}", f"option gmin={gmin / 10:g}", *clear,
+            *spice.measured("gmin repeat", "op"), "write lower.raw", f"option gmin={gmin:g}"]
+    if newton:
+        # where Newton finds no sleep point the rail's current gives it, which needs neither the tied rail nor the
+        # repeat; ngspice sets sim_status to 1 after an analysis that failed
+        rest = ["if $sim_status = 0", *rest, "end"]
+    return control + rest, ["free.raw", "tied.raw", "lower.raw"]
 
 
 def rail_point(bank, free, lower, vdd, gmin=GMIN):

@@ -316,23 +316,26 @@ def session(bank, stored, settings, sample):
                           settings.header, banks.deck(bank, 0) + banks.saves(banks.kept(bank)),
                           nodesets=banks.nodesets(bank, stored, settings.vdd), known=bank.known,
                           control=[*control, "quit"], outputs=outputs, seed=settings.seed,
-                          abstol=spice.LEAKAGE_ABSTOL, may_fail=("free.raw", "lower.raw"))
+                          abstol=spice.LEAKAGE_ABSTOL, may_fail=("free.raw", "tied.raw", "lower.raw"))
     elapsed = time.monotonic() - started
-    found = spice.phases(runs["tied.raw"].log, f"{settings.folder / 'bank'}")
+    if "free.raw" in runs and "tied.raw" not in runs:
+        raise StaticError(f"{settings.folder / 'bank'}: the tied rail found no operating point")
+    found = spice.phases(next(iter(runs.values())).log, f"{settings.folder / 'bank'}")
     if not sample:
         swept = runs.pop("reads.raw")
         reads = {"active": point(swept, 0), bank.rows[0]: point(swept, 1)}
         if "last.raw" in runs:
             reads[bank.rows[-1]] = runs.pop("last.raw")
     try:
-        unsolved = [name for name, output in (("the sleep point", "free.raw"), ("its gmin repeat", "lower.raw"))
-                    if output not in runs]
-        if unsolved:
-            raise banks.GminError(f"Newton's iteration from the stored states finds no operating point for "
-                                  f"{' or '.join(unsolved)}")
+        if "free.raw" not in runs:
+            raise banks.GminError("Newton's iteration from the stored states finds no operating point for the sleep "
+                                  "point, so the tied rail and the gmin repeat were not run")
+        if "lower.raw" not in runs:
+            raise banks.GminError("Newton's iteration from the stored states finds no operating point for its gmin "
+                                  "repeat")
         return banks.sleep_result(bank, stored, runs, settings.vdd, elapsed), reads, None, elapsed, found
     except banks.GminError as error:
-        tied = banks.current(runs["tied.raw"], bank)
+        tied = banks.current(runs["tied.raw"], bank) if "tied.raw" in runs else None
         sleep, search = sleep_point.sleep(pinned(bank, stored, settings.vdd), settings.header, settings.vdd,
                                           settings.folder / "sleep_point", tied, str(error), seed=settings.seed,
                                           name=bank.name)
