@@ -348,7 +348,7 @@ Static bench
 Sleep point from the rail's current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The session's operating points are Newton's iteration from the nodesets alone. ngspice's own fallbacks, gmin stepping, source stepping and the transient op (optran), start from zero supplies and leave the nodesets behind, so where Newton fails they land on states with cells flipped against the nodesets. On the cut-diode wake buffer at ss -40 C the op that they gave after 176 s held 128 of the 256 cells against their nodesets, had nodes above vdd, and did not stay put when Newton was started from it (hand runs of the bench's deck from the two-core ``.ci/run`` at commit e098f2a). The bench therefore runs ``optran 1 0 0 0 10u 0``, which keeps Newton's iteration and turns the three fallbacks off, and it reads a sleep point or a gmin repeat that finds no solution as a bank whose sleep point the rail's current must give. ngspice says so in its own words and writes no raw file, and any other error still stops the bench. Where the sleep point finds no solution, the session runs neither the tied rail nor the gmin repeat (it tests ngspice's sim_status, which a failed analysis sets to 1), since the rail's current gives the sleep point and no leakage ratio is printed. That saves two operating points of about 100 Newton iterations each at the cold corners of the cut-diode banks. No good bank's operating point has needed a fallback at any corner of either configuration.
+The session's operating points are Newton's iteration from the nodesets alone. ngspice's own fallbacks, gmin stepping, source stepping and the transient op (optran), start from zero supplies and leave the nodesets behind, so where Newton fails they land on states with cells flipped against the nodesets. On the cut-diode wake buffer at ss -40 C the op that they gave after 176 s held 128 of the 256 cells against their nodesets, had nodes above vdd, and did not stay put when Newton was started from it (hand runs of the bench's deck from the two-core ``.ci/run`` at commit e098f2a). The bench therefore runs ``optran 1 0 0 0 10u 0``, which keeps Newton's iteration and turns the three fallbacks off, and it reads a sleep point or a gmin repeat that finds no solution as a bank whose sleep point the rail's current must give. ngspice says so in its own words and writes no raw file, and any other error still stops the bench. Where the sleep point finds no solution, the session runs neither the tied rail nor the gmin repeat (it tests ngspice's sim_status, which a failed analysis sets to 1), since the rail's current gives the sleep point and no leakage ratio is printed. On the cut-diode wake buffer that saves the tied rail (21 to 28 iterations, 10 to 13 s) and the gmin repeat (101 iterations, 12 to 23 s) at each of the five -40 C corners whose sleep point failed in the two-core run at commit a01a9b0. No good bank's operating point has needed a fallback at any corner of either configuration.
 
 A rail that no diode holds has no sleep point that an operating point can find at the cold corners. With the diode's drain cut from the rail, only the gated-ground device's off current balances the cells' leakage, and at -40 C the currents that decide the balance are femtoamperes, of the order of the solver's own residue. The operating point then wanders with gmin and can leave the stored branch. Where Vd fails its gmin check, the bench therefore finds the sleep point from the rail's net current, and it prints the method, Vd and the current's resolution.
 
