@@ -704,7 +704,7 @@ Four changes came from those phases. The sleep point is one operating point rath
 
 On the tree and build of the two-core run at commit e098f2a, the benches of commit 069e4b6 repeat every static, timing and pattern figure of both banks at every corner to the printed digit (``signoff sim`` of the three benches with ``--samples 0`` on that tree). A fresh build moves the leakage ratio at the cold corners by up to 0.65% (the wake buffer's 1.230% to 1.238% at fs -40 C and 1.691% to 1.681% at ss -40 C in the fresh-clone run at commit 151a6de), because Magic names and orders the extracted pieces differently from one extraction to the next and the sleep current at -40 C is settled only to the solver's tolerance. The benches of commit 117f55c give the same 1.681% and 1.238% on that new build.
 
-``.ci/run`` on a fresh clone of commit 7c729c6, with CI=true and an empty HOME, held to two cores by ``taskset -c 2,3`` with the other six cores idle for most of the run, took 4741 s and ended green with SIGNOFF OPEN for both banks. The table sets its parts beside those of the run at commit e098f2a, from signoff's own times and pytest's, and beside two later runs: commit a01a9b0, whose rail-current search solves the next open bracket below (Static bench), and commit 5df45a5, which adds the last two rules of the reduction (Extraction). Both were fresh clones under ``taskset``, a01a9b0 on cores 0 and 1 and 5df45a5 on cores 2 and 3, with other runs on some of the remaining cores, and both ended green with SIGNOFF OPEN for both banks.
+``.ci/run`` on a fresh clone of commit 7c729c6, with CI=true and an empty HOME, held to two cores by ``taskset -c 2,3`` with the other six cores idle for most of the run, took 4741 s and ended green with SIGNOFF OPEN for both banks. The table sets its parts beside those of the run at commit e098f2a, from signoff's own times and pytest's, and beside two later runs: commit a01a9b0, whose rail-current search solves the next open bracket below (Static bench), commit 5df45a5, which adds the last two rules of the reduction (Extraction), and commit 2b46181, which also moves the code into its four rooms (README) and leaves the tied rail and the gmin repeat unrun where Newton finds no sleep point (Static bench). All three were fresh clones under ``taskset``, a01a9b0 on cores 0 and 1 and the other two on cores 2 and 3, each beside another such run or lighter runs on the remaining cores, and all three ended green with SIGNOFF OPEN for both banks.
 
 .. list-table:: two-core ``.ci/run``, seconds
    :header-rows: 1
@@ -714,47 +714,55 @@ On the tree and build of the two-core run at commit e098f2a, the benches of comm
      - commit 7c729c6
      - commit a01a9b0
      - commit 5df45a5
+     - commit 2b46181
    * - unit tests
      - 168
      - 169
      - 178
      - 154
+     - 151
    * - make, signoff's layout checks, views-check and agreement-check
      - 258
      - 242
      - 241
      - 239
+     - 225
    * - wake buffer, spec group
      - 1368
      - 1231
      - 1198
      - 1012
+     - 968
    * - wake buffer, fault entries
      - 4014
      - 1968
      - 1608
      - 1373
+     - 1258
    * - log buffer, spec group
      - 464
      - 400
      - 446
      - 319
+     - 316
    * - log buffer, fault entries
      - 1290
      - 731
      - 654
      - 528
+     - 540
    * - all
      - 7562
      - 4741
      - 4325
      - 3625
+     - 3458
 
 In bench time, which ``python3 -m footer runs`` adds up, the wake buffer's eleven static corners took 589 s against 707 s, its eleven timing corners 502 s against 625 s, its two pattern corners 1205 s against 1240 s and its 30 samples 83 s against 87 s, and opened_diode_rail_hold 1189 s against 2510 s (the latter from the fresh-clone run at commit 543753d on cores 2 to 7). The log buffer's took 248 s against 280 s, 160 s against 203 s, 305 s against 357 s, and 434 s against 983 s.
 
 This is still past the hour. The pattern bench is a quarter of all bench time, in 5187 time points at tt 27 C whose edges are breakpoints, and its cost is the bank's per iteration (about 35 ms, 1162 s for 32,268 iterations in this run, half of it loading the rc network and half KLU's refactoring in the hand runs above). Every corner of the static and timing benches, in the spec group and in the entries that run them again, pays about 8 s of load and 2.5 s for each analysis after the first. signoff runs a fault entry's corners one after another and two entries at once in the configuration's order, so opened_diode_rail_hold, ninth in that order, started after 12 minutes and ran alone for its last 13 minutes. Both configurations now list their entries longest first, which was not timed.
 
-In the run at commit 5df45a5 the wake buffer's static corners took 520 s of bench time, its timing corners 410 s, its pattern corners 955 s and its samples 59 s, and the entries opened_diode_rail_hold 922 s, pulldown_at_access_width 517 s and the two quarter-width entries of eleven corners 375 s and 367 s. The log buffer's took 218 s, 126 s, 214 s and 39 s, and 356 s, 225 s, 122 s and 122 s. The project's CI ran commit 38a675a on its own two-core machine in 2537 s, against 4325 s for a01a9b0 (38a675a and the search's repair) here. If its machine keeps that ratio, commit 5df45a5 would take about 2100 s there, still past the 1800 s that the two banks may take.
+In the run at commit 5df45a5 the wake buffer's static corners took 520 s of bench time, its timing corners 410 s, its pattern corners 955 s and its samples 59 s, and the entries opened_diode_rail_hold 922 s, pulldown_at_access_width 517 s and the two quarter-width entries of eleven corners 375 s and 367 s. The log buffer's took 218 s, 126 s, 214 s and 39 s, and 356 s, 225 s, 122 s and 122 s. The project's CI ran commit 38a675a on its own two-core machine in 2537 s, against 4325 s for a01a9b0 (38a675a and the search's repair) here. If its machine keeps that ratio, commit 2b46181 would take about 2030 s there, still past the 1800 s that the two banks may take. There opened_diode_rail_hold took 771 s of bench time on the wake buffer, against 922 s at commit 5df45a5, and 355 s on the log buffer. The fresh clone of commit 8b96bcd, the four rooms without that last change, took 3625 s on cores 0 and 1, the same as 5df45a5.
 
 What is left is mostly the cost of the bank itself in ngspice. A reset of the circuit before every analysis after the first takes about 2.8 s on the wake buffer and 0.6 s on the log buffer, since it deletes every transistor's internal nodes from a list that it walks from its head, which makes it quadratic in the node count (hand runs of two operating points in one session on the decks of the 5df45a5 build, with and without nodesets). The 512 nodesets add about 1.9 s to every operating point of the wake buffer, where one nodeset a cell, on either side, took 74 or 155 iterations against 14. A transient step costs about 29 ms in the pattern bench, half device load and half refactoring. Combining the write-trip decks into one would save their model loads, but where ngspice fails to converge at one cell's flip it solves the whole deck afresh, and the other cells can then land on either state (the same hazard that keeps the lone-cell bench at one deck a side).
 
