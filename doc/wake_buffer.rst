@@ -254,6 +254,8 @@ Unreduced, the bank's matrix of about 16,000 equations fills in to about 2.0 mil
    * - A group of wiring-only nodes (joined by resistors, with no port, capacitor or device terminal on them) is eliminated node by node, the least connected first, wherever the resistors that it leaves between the nodes around it are no more than its own.
      - One group, the vss mesh between the gated-ground and diode devices and the vss port, which holds no capacitor once the first rule has taken the bodies off it: 876 nodes and 8704 resistors become 666 resistors among 37 nodes. Such a node is a fixed linear mix of its neighbours at every instant, so the elimination is exact. Each star-mesh step adds only positive terms, and a dense Schur complement of the same mesh gave the same 666 conductances within 3e-12.
 
+The counts of the last two rules are those that ``make layouts`` printed in the fresh-clone ``.ci/run`` of commit 5df45a5, and the same in that of 68578e0. The Schur complement was a hand run of scipy's sparse LU on the vss mesh of the build of a fresh clone of 38a675a.
+
 Magic names the nodes of the rc extraction, and orders its elements, differently from one run to the next: two extractions of the same GDS (``make`` in two clones of commit 02f7591) held the same resistor, capacitor and transistor values under other node names. The figures move only by the solver's rounding, but at ss -40 C and fs -40 C, where the sleeping bank draws one or two picoamperes and Vd is known to the solver's tolerance, the two reduced netlists gave sleep leakages 0.91% and 1.12% apart (every other Liberty figure moved by under 0.1%). With address randomisation turned off (``setarch -R``) two extractions from the same shell were byte for byte the same, but one started by make, with another environment, was not, so the extraction was left as it is (Liberty, below).
 
 The last two rules were held to the reduction without them on one extraction, since a fresh build's extraction alone moves the cold corners' leakage by about 1% (above). The build of a fresh clone of commit 38a675a was reduced once by that commit's footer reduce and once by that of commit 5df45a5, and ``signoff run --only spec`` ran on each (six cores, outside CI). Of the 275 figures of both banks' static, timing, pattern, cell and area benches and their mismatch samples, 22 moved, the most the leakage ratio at ss -40 C (1.549% against 1.546% on the log buffer, 1.688% against 1.691% on the wake buffer, 0.19%). The wake buffer's pattern transients took 937 s against 1095 s for the two corners, with 10,448 time points against 10,443, and its timing sessions 383 s against 432 s. Timed apart in hand runs of the timing bench at tt 27 C on that build, the merge alone took 38.6 s and the elimination alone 39.6 s, against 42.7 s without either. The merge shortens the device load and the truncation-error pass of every step, and the eliminated mesh (about 5% of the matrix's 16,100 equations) the load of the deck and every reset of the circuit.
@@ -375,7 +377,7 @@ The search runs on a reduced deck of the footer's own devices and one cell of ea
 
 The second stage steps in 1 mV rather than halving the bracket. At the cold corners of the cut-diode bank many single solves leave the stored branch, and a bisection that ngspice's control language steers can neither see that nor go back, while a sweep is judged point by point and costs little on the reduced deck.
 
-The later brackets came from the project's CI run of commit 38a675a. There the cut-diode bank at tt -40 C had positive coarse steps at 0.95 V and higher up, its 1 mV steps above the higher one all left their branch, and the bench stopped with 'the steps above 0.95 V start at 1 V, wider apart than 1 mV'. On this machine's build of the same commit the search closed in its first bracket (Vd 1.003 V), and extraction differs from build to build (Extraction). tests/test_sleep_point.py holds the case in steps made for it: with one bracket alone it stops with the same words, and with the later brackets it closes at the bracket below.
+The later brackets came from the project's CI run of commit 38a675a. There the cut-diode bank at tt -40 C had positive coarse steps at 0.95 V and higher up, its 1 mV steps above the higher one all left their branch, and the bench stopped with 'the steps above 0.95 V start at 1 V, wider apart than 1 mV'. On this machine's build of the same commit (the fresh-clone ``.ci/run`` of 38a675a) the search closed in its first bracket (Vd 1.003 V), and extraction differs from build to build (Extraction). tests/test_sleep_point.py holds the case in steps made for it: with one bracket alone it stops with the same words, and with the later brackets it closes at the bracket below.
 
 tests/test_sleep_point.py holds the search. On the good 4x2 bank at tt 27 C the operating point gives Vd 260.2 mV and the rail current 260 mV, and on the 4x2 bank without its diode at tt 27 C the rail current gives 787 mV against 787.7 mV from a plain DC sweep of the whole bank with its rail pinned. At tt -40 C the same bank's extrapolated current at its sleep point, 2.497 fA, agrees with 2.495 fA at a hundredth of gmin, within the resolution of 0.032 fA. The static bench on that bank with its gmin check made to fail prints a sleep point and a hold figure (``pytest tests/test_sleep_point.py`` at commit 44f6aff).
 
@@ -764,7 +766,7 @@ This is still past the hour. The pattern bench is a quarter of all bench time, i
 
 In the run at commit 5df45a5 the wake buffer's static corners took 520 s of bench time, its timing corners 410 s, its pattern corners 955 s and its samples 59 s, and the entries opened_diode_rail_hold 922 s, pulldown_at_access_width 517 s and the two quarter-width entries of eleven corners 375 s and 367 s. The log buffer's took 218 s, 126 s, 214 s and 39 s, and 356 s, 225 s, 122 s and 122 s. The project's CI ran commit 38a675a on its own two-core machine in 2537 s, against 4325 s for a01a9b0 (38a675a and the search's repair) here. If its machine keeps that ratio, commit 2b46181 would take about 2030 s there, still past the 1800 s that the two banks may take. There opened_diode_rail_hold took 771 s of bench time on the wake buffer, against 922 s at commit 5df45a5, and 355 s on the log buffer. The fresh clone of commit 8b96bcd, the four rooms without that last change, took 3625 s on cores 0 and 1, the same as 5df45a5.
 
-What is left is mostly the cost of the bank itself in ngspice. A reset of the circuit before every analysis after the first takes about 2.8 s on the wake buffer and 0.6 s on the log buffer, since it deletes every transistor's internal nodes from a list that it walks from its head, which makes it quadratic in the node count (hand runs of two operating points in one session on the decks of the 5df45a5 build, with and without nodesets). The 512 nodesets add about 1.9 s to every operating point of the wake buffer, where one nodeset a cell, on either side, took 74 or 155 iterations against 14. A transient step costs about 29 ms in the pattern bench, half device load and half refactoring. Combining the write-trip decks into one would save their model loads, but where ngspice fails to converge at one cell's flip it solves the whole deck afresh, and the other cells can then land on either state (the same hazard that keeps the lone-cell bench at one deck a side).
+What is left is mostly the cost of the bank itself in ngspice. A reset of the circuit before every analysis after the first takes about 2.8 s on the wake buffer and 0.6 s on the log buffer, since it deletes every transistor's internal nodes from a list that it walks from its head, which makes it quadratic in the node count (three operating points in one ngspice session without nodesets, by hand on the tt 27 C timing decks of the 38a675a build reduced by commit 5df45a5, both banks). The 512 nodesets add about 1.9 s to every operating point of the wake buffer, where one nodeset a cell, on either side, took 74 or 155 iterations against 14 (one operating point by hand on the tt 27 C timing deck of the fresh-clone ``.ci/run`` of 38a675a, with all, half and no nodesets). A transient step costs about 29 ms in the pattern bench (937 s for 32,346 iterations in the same-build comparison above), and ``rusage all`` on that timing deck's wake transient split a step into about 16 ms of load and 16 ms of KLU refactoring. Combining the write-trip decks into one would save their model loads, but where ngspice fails to converge at one cell's flip it solves the whole deck afresh, and the other cells can then land on either state (the same hazard that keeps the lone-cell bench at one deck a side).
 
 On the reduced rc bank a corner of the static bench took 50 s and one of the timing bench 105 s on average, one bank load each, and a mismatch sample 3 s, in the two-core run below. Four changes brought a timing corner there from the 3 minutes of the first such run (``signoff sim signoff/wake_buffer.toml timing --corner ss_m40`` at commit 26ed7e4): spicelib now reads a raw file's traces in one pass (read one at a time, the 8,196 vectors of that run's raw files took 24 GB and minutes), the cell finder indexes the bank's wiring once rather than once a cell (17 to 25 s a load before, about 2 s after), the split runs start their word line at 0.1 ns with a window of 0.2 ns, and the sleep sweep takes four steps rather than ten (2, 5 and 10 steps gave the same sleep point to 1e-15 V in 11.6, 16.3 and 24.0 s, on the tt 27 C bank deck of the two-core run at commit aa2b891, cut after its sweep and run by hand with ngspice). ``python3 -m footer runs`` prints each bench's totals, and CI prints them after every run.
 

@@ -39,18 +39,19 @@ class Kit:
         return self.prefix + device
 
 
-SKY130_DEVICES = ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8")
+SKY130_PREFIX = "sky130_fd_pr__"
+SKY130_DEVICES = {"pull_down": "nfet_01v8_lvt", "access": "nfet_01v8_lvt", "pull_up": "pfet_01v8",
+                  "gated_ground": "nfet_01v8", "diode": "nfet_01v8", "precharge": "pfet_01v8",
+                  "write_driver": "nfet_01v8"}
 
 KITS = {
     "sky130": Kit(
         name="sky130",
         folder="sky130A",
-        prefix="sky130_fd_pr__",
+        prefix=SKY130_PREFIX,
         primitives="sky130_fd_pr",
-        transistor=r"sky130_fd_pr__(?:special_)?[np]fet\w*",
-        devices={"pull_down": "nfet_01v8_lvt", "access": "nfet_01v8_lvt", "pull_up": "pfet_01v8",
-                 "gated_ground": "nfet_01v8", "diode": "nfet_01v8", "precharge": "pfet_01v8",
-                 "write_driver": "nfet_01v8"},
+        transistor=SKY130_PREFIX + r"(?:special_)?[np]fet\w*",
+        devices=SKY130_DEVICES,
         library="libs.tech/combined/sky130.lib.spice",
         processes=("tt", "ss", "ff", "sf", "fs"),
         typical="tt",
@@ -70,7 +71,8 @@ KITS = {
         # at 1e-18 jumps branches and a transient stalls its steps
         abstol=1e-18,
         generator="sky130",
-        drawn={device: "sky130_fd_pr__" + device for device in SKY130_DEVICES},
+        # Magic's generators take the model's own name
+        drawn={device: SKY130_PREFIX + device for device in sorted(set(SKY130_DEVICES.values()))},
         xschemrc="libs.tech/xschem/xschemrc",
         # the layer of the cells' rail straps, and its sheet resistance as Magic's sky130A tech file extracts it
         met2=(69, 20),
