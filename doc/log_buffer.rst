@@ -20,7 +20,7 @@ Pins
      - bit lines, precharged to vdd outside the bank
    * - wake
      - input
-     - gate of the gated-ground device, high in active mode
+     - gate of the gated-ground device, high in active mode. The wake time and its guarantee hold for a 50 ps edge at the pin. A slower edge lengthens them.
    * - vgnd
      - inout
      - the virtual-ground rail, brought out for test and for the grounded reference
@@ -38,7 +38,9 @@ The table holds every row that signoff measures on the log buffer, each at its w
 
 .. include:: log_buffer_summary.rst
 
-The datasheet's guaranteed wake time is 1.3 times the slowest wake of the good bank over the eleven corners, 0.2778 ns at fs 125 C in the first run of the bank (``signoff run signoff/log_buffer.toml`` at commit 07c9672, with the timing bench's step at 10 ps), so 0.3611 ns; the run of the summary gives 0.2767 ns. The configuration's own row wake_guarantee holds it at every corner, and the behavioural model takes it as WAKE_NS.
+retention_voltage is the static bench's lost-bit bound (the wake buffer's datasheet, Static bench), and the cells keep their bits below it.
+
+The datasheet's guaranteed wake time is 1.3 times the slowest wake of the good bank over the eleven corners, 0.2778 ns at fs 125 C in the first run of the bank (``signoff run signoff/log_buffer.toml`` at commit 07c9672, with the timing bench's step at 10 ps), so 0.3611 ns for wake rising in 50 ps at the pin; the run of the summary gives 0.2767 ns. The configuration's own row wake_guarantee holds it at every corner, and the behavioural model takes it as WAKE_NS. With wake driven by the kit's sky130_fd_sc_hd__buf_2, the wake buffer misses the guarantee at ss -40 C and fs 125 C.
 
 .. image:: log_buffer_hold_butterfly.png
 

@@ -22,7 +22,7 @@ Pins
      - bit lines, precharged to vdd outside the bank
    * - wake
      - input
-     - gate of the gated-ground device, high in active mode
+     - gate of the gated-ground device, high in active mode. The wake time and its guarantee hold for a 50 ps edge at the pin. A slower edge lengthens them.
    * - vgnd
      - inout
      - the virtual-ground rail, brought out for test and for the grounded reference
@@ -39,6 +39,8 @@ Summary
 The table holds every row that signoff measures on the bank, the specification's and the project's own, each with its limit, its worst corner and its figure on the reduced rc netlist, from the sign-off run named in its first line. ``make datasheet RUN="..."`` writes it from that run's folder (build/signoff/wake_buffer by default), together with every other generated table and plot of this datasheet: the static and timing tables, the tool's agreement, the leakage terms and the four plots. A missing run folder, a row without a figure or a garbled values file stops it before doc/ is touched (tests/test_datasheet.py, tests/test_summary.py, tests/test_plots.py).
 
 .. include:: wake_buffer_summary.rst
+
+retention_voltage is the static bench's lost-bit bound (Static bench), and the cells keep their bits below it.
 
 The hold margin is least at sf -40 C and the read margin at sf 125 C. Their butterflies, drawn from the cell with the least margin at that corner, are below.
 
@@ -129,7 +131,7 @@ A word line counts as high only at 1. A wake that is high from time 0 counts as 
      - source
    * - WAKE_NS
      - 0.3845 ns
-     - the datasheet's guaranteed wake time, 1.3 times the slowest wake of the extracted bank (Results on the extracted bank)
+     - the datasheet's guaranteed wake time for wake rising in 50 ps at the pin, 1.3 times the slowest wake of the extracted bank (Results on the extracted bank)
    * - READ_NS
      - 0.5 ns
      - the timing bench's window, from the word line's 50% point to the sample of the split
@@ -163,7 +165,7 @@ views/wake_buffer_CORNER.lib holds one library for each of the eleven corners, w
    * - capacitance of wl, bl and blb
      - Charge over swing of wl[0], bl[0] and blb[0] in a transient of the awake bank: wl[0] rises in 10 ps with the bit lines held at vdd by their sources and is integrated for 0.35 ns, then bl[0] and later blb[0] fall in 10 ps with every word line low. The testbench's 15 fF on the column is set to 1 zF while it is measured. Every bit of a bus takes the first bit's figure.
    * - non_seq_hold_rising of wl against wake
-     - A word line must not rise for the wake time after wake rises: the run's wake time, from wake's 50% point until every piece of vgnd has fallen below 50 mV, as the timing bench measures it, plus one word-line edge (10 ps).
+     - A word line must not rise for the wake time after wake rises, for wake rising in 50 ps at the pin: the run's wake time, from wake's 50% point until every piece of vgnd has fallen below 50 mV, as the timing bench measures it, plus one word-line edge (10 ps).
    * - non_seq_setup_falling of wl against wake
      - A word line must be low one word-line edge (10 ps) before wake falls, since a row still reading when wake falls charges a rail that only the diode holds (third design review, TR5). The figure is the rule, not a measurement.
 
@@ -345,7 +347,7 @@ Static bench
    * - leakage_ratio_pct
      - Current from vdd and the 32 bit-line sources in sleep over the same current with rtie closed, from the same session.
    * - drv_mv
-     - A reduced deck of the footer's own devices and one cell, whose rail current a current-controlled source repeats for the rest of the bank. The source's gain is set so that the footer carries at Vd the current that it carries in the bank. vdd then falls from its corner value in 10 mV steps with the bit lines on vdd, and drv is the lowest vdd before the cell first counts as lost.
+     - A reduced deck of the footer's own devices and one cell, whose rail current a current-controlled source repeats for the rest of the bank. The source's gain is set so that the footer carries at Vd the current that it carries in the bank. vdd then falls from its corner value in 10 mV steps with the bit lines on vdd, and drv is the lowest vdd before the cell first counts as lost. It bounds the retention voltage from above, because the cells are still bistable when the rule is crossed.
 
 Sleep point from the rail's current
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -389,7 +391,7 @@ Outside a sample run the bench also writes butterflies.json into its run folder,
 
 A sample run, which the header marks with MC_MM_SWITCH=1, prints hold_snm_mv alone. It solves the sleeping bank once for Vd, with mismatch drawn in every device, and then sweeps the loop-cut distinct cells with mismatch drawn afresh. The rail and the margin therefore come from different draws of the same run.
 
-The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and lost all 256 bits at 560 mV.
+The second simulations are tests. tests/test_bank_second_simulation.py runs the sleeping bank at ff 125 C from a grounded rail for 5 us and holds the rail's end value within 5% of the operating point's Vd, compares the leakage ratio at tt 27 C with the sizing tool's hand calculation at the measured Vd (within 15%), and solves the whole sleeping bank at tt 27 C at the retention deck's drv, where it must hold every bit, and 10 mV below it, where it must lose bits. In its first run (``pytest -s tests/test_bank_second_simulation.py``, on the schematic bank of commit 28ac5c3) the deck gave 570 mV, and the whole bank held there and every cell fell below the lost-bit rule at 560 mV.
 
 A cell cut from the extracted bank keeps its own storage-net wiring, and each shared net (word line, bit lines, vdd, vgnd, vss) is reduced exactly to resistors among the cell's own terminals on it and the net's port, which the deck drives. The reduction is the net's resistor mesh solved with its port held (footer/benches/cells.py, Meshes), so it is exact at DC while no other cell draws current from the net, and on the lone bitcell it gives the figures of its whole wiring: read SNM 199.6 mV at sf 125 C, both in ``make signoff`` at commit 0a37c78, where the cell kept all its wiring, and in ``signoff sim signoff/wake_buffer.toml cell --corner sf_125`` at commit 0512188. The 256 cells of the wake buffer fall into four groups, the four mirror images of the cell, which differ only in their resistance to the shared nets' ports. Each group is measured on the member with the highest resistance from its pull-down sources to the vgnd port, 149.7 to 151.0 Ohm over the four groups (footer.benches.static.rail_contact on the reduced netlist of ``make layouts`` at commit 0512188), since read current through it lifts the low side most.
 
@@ -462,7 +464,7 @@ signoff holds every row to the reduced rc netlist of the bank (Extraction, above
 
 The leakage ratio of the two corners that the row names is 9.606% at tt 27 C and 19.37% at ff 125 C. It reaches 60.9% at fs 125 C and 60.71% at ss 125 C, corners that the row does not name, where the sizing tool also predicted it. No bit was lost in sleep or in a read at any corner.
 
-Before the bank was signed off with its resistance, Magic's extraction with coupling capacitance alone gave the same rows within 5% but two (``make signoff`` at commit 0a37c78): the wake time at ss -40 C was 0.1308 ns against 0.1972 ns now, and the least read SNM 208.6 mV at sf 125 C against 199.4 mV. The rail's resistance lengthens the wake by about half at every corner, since the gated-ground device discharges the rail through its own contacts and the straps, and it lowers the read SNM, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2945 ns at fs 125 C (0.2958 ns in the runs that set it, at a 4 ps step), sets the datasheet's guarantee of 1.3 times it, 0.3845 ns, which the project's own row wake_guarantee holds at every corner. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, and the timing bench's steps of 10 ps and then 25 ps (Timing bench, above) have since moved it by under 0.6%.
+Before the bank was signed off with its resistance, Magic's extraction with coupling capacitance alone gave the same rows within 5% but two (``make signoff`` at commit 0a37c78): the wake time at ss -40 C was 0.1308 ns against 0.1972 ns now, and the least read SNM 208.6 mV at sf 125 C against 199.4 mV. The rail's resistance lengthens the wake by about half at every corner, since the gated-ground device discharges the rail through its own contacts and the straps, and it lowers the read SNM, since read current through each cell's contacts and the rail's wiring lifts the stored zero. The worst wake, 0.2945 ns at fs 125 C (0.2958 ns in the runs that set it, at a 4 ps step), sets the datasheet's guarantee of 1.3 times it, 0.3845 ns for wake rising in 50 ps at the pin, which the project's own row wake_guarantee holds at every corner. With wake driven by the kit's sky130_fd_sc_hd__buf_2, the wake buffer misses the guarantee at ss -40 C and fs 125 C. The guarantee was set from the timing bench's runs of ``signoff run signoff/wake_buffer.toml --only spec`` started at commit acc16f1, and the timing bench's steps of 10 ps and then 25 ps (Timing bench, above) have since moved it by under 0.6%.
 
 The comparison below with the schematic bank was generated by ``make compare`` at commit 0a37c78, on the capacitance-only extraction, and was not run again on the rc bank.
 
