@@ -301,6 +301,8 @@ def main(sizing_path, devices_folder, out):
     top, pins = bank(layout, name, rows, columns, bitcell, cell_width, cell_height, cell_places, strip, strip_height,
                      strip_places)
     check_pins(top, pins)
+    cell_layout.check_implant(strip)
+    cell_layout.check_implant(top)
     Path(out).mkdir(parents=True, exist_ok=True)
     cell_layout.write(strip, Path(out, f"{strip.name}.gds"))
     cell_layout.write(top, Path(out, f"{name}.gds"))

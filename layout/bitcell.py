@@ -199,7 +199,9 @@ def bitcell(layout, devices):
     draw.box(TAP, 0, ptap_bottom, ptap_right, ptap_top, mirrored=True)
     # the substrate tap's implant runs up into the pull-ups' own, which is too close to leave a gap
     draw.box(PSDM, 0, y_up + up.implant.bottom, width, y_up + up.implant.top)
-    draw.box(PSDM, 0, ptap_bottom - IMPLANT_ENCLOSURE, ptap_right + IMPLANT_ENCLOSURE, y_up + up.implant.bottom, mirrored=True)
+    # and past the side edges, where the tap ends, so that the array's outer taps are enclosed too (psd.5a)
+    draw.box(PSDM, -IMPLANT_ENCLOSURE, ptap_bottom - IMPLANT_ENCLOSURE, ptap_right + IMPLANT_ENCLOSURE,
+             y_up + up.implant.bottom, mirrored=True)
     draw.box(TAP, NWELL_TO_NTAP, ntap_bottom, width - NWELL_TO_NTAP, ntap_top)
     draw.box(NSDM, 0, ntap_bottom - IMPLANT_ENCLOSURE, width, height)
 
@@ -323,6 +325,35 @@ def tile(layout, cell, width, height, places):
     return top
 
 
+def check_implant(cell):
+    """Every diffusion or tap that psdm reaches must lie 0.125 um inside it (psd.5a), in the flattened cell."""
+    layout = cell.layout()
+
+    def flat(layer):
+        index = layout.find_layer(*layer)
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    implant = flat(PSDM)
+    active = (flat(DIFF) + flat(TAP)).merged().overlapping(implant)
+    if active.is_empty():
+        raise SystemExit(f"{cell.name}: no diffusion or tap under psdm")
+    # a butted junction, which the rule exempts, counts as crossing here
+    crossing = active.not_inside(implant)
+    if not crossing.is_empty():
+        box = crossing.bbox()
+        raise SystemExit(f"{cell.name}: {crossing.count()} diffusion or tap shapes cross the edge of psdm (psd.5a), "
+                         f"within ({box.left / 1000:g}, {box.bottom / 1000:g}) to ({box.right / 1000:g}, "
+                         f"{box.top / 1000:g}) um")
+    pairs = implant.enclosing_check(active, IMPLANT_ENCLOSURE)
+    found = sorted(((pair.second.p1.x + pair.second.p2.x) / 2, (pair.second.p1.y + pair.second.p2.y) / 2)
+                   for pair in pairs.each())
+    if found:
+        places = ", ".join(f"({x / 1000:g}, {y / 1000:g})" for x, y in found[:3])
+        more = " and more" if len(found) > 3 else ""
+        raise SystemExit(f"{cell.name}: {len(found)} edges of diffusion or tap lie closer than "
+                         f"{IMPLANT_ENCLOSURE / 1000:g} um to the edge of psdm (psd.5a), at {places} um{more}")
+
+
 def write(cell, path):
     options = db.SaveLayoutOptions()
     options.format = "GDS2"
@@ -339,6 +370,8 @@ def main(devices_folder, out):
     devices = read_devices(layout, devices_folder)
     cell, width, height, places = bitcell(layout, devices)
     top = tile(layout, cell, width, height, places)
+    check_implant(cell)
+    check_implant(top)
     Path(out).mkdir(parents=True, exist_ok=True)
     write(cell, Path(out, "bitcell.gds"))
     write(top, Path(out, "bitcell_2x2.gds"))

@@ -10,6 +10,8 @@ BOUNDARY = (235, 4)
 MET2 = (69, 20)
 CELL = (2660, 4640)
 STRAP = 1300  # the vdd strap's met1 beyond the array, in layout/bank.py
+IMPLANT = 0.125  # the first column's tap implant past the array's edge, in layout/bitcell.py, in um
+NWELL = (64, 20)
 GDS = ROOT / "build/gds"
 PORTS = ("wake", "vgnd", "vss")
 LABEL = (68, 5)
@@ -132,9 +134,13 @@ def test_drawn_bank_by_hand(capsys, monkeypatch, bank, footer_cell, rows):
         layout = db.Layout()
         layout.read(str(GDS / f"{name}.gds"))
         boxes[name] = layout.cell(name).dbbox()
+        if name == "bitcell":
+            pitch = layout.cell(name).dbbox(layout.layer(*NWELL)).width()
 
+    # the cell's pitch is its n-well's width, since the tap implant reaches past both side edges
     cell, footer = boxes["bitcell"], boxes[footer_cell]
-    bank_width = 16 * cell.width() + STRAP / 1000
+    assert cell.width() == pytest.approx(pitch + 2 * IMPLANT)
+    bank_width = IMPLANT + 16 * pitch + STRAP / 1000
     bank_height = footer.height() + rows * cell.height()
     expected = hand(footer.width(), footer.height(), bank_width, bank_height)
     found = figures(capsys, "--gds", GDS / f"{bank}.gds", "--bank", bank, "--footer", footer_cell)

@@ -43,6 +43,29 @@ bank.check_pins(top, pins)
 print(json.dumps(sorted(pins)))
 """
 
+# bitcell.check_implant on one cell; argv: GDS CELL, or a JSON of boxes in nm by layer name
+IMPLANT = """
+import json
+import sys
+
+sys.path.insert(0, "layout")
+import klayout.db as db
+import bitcell
+
+layout = db.Layout()
+layout.dbu = 0.001
+if sys.argv[1].endswith(".gds"):
+    layout.read(sys.argv[1])
+    top = layout.cell(sys.argv[2])
+else:
+    top = layout.create_cell("case")
+    layers = {"diff": bitcell.DIFF, "tap": bitcell.TAP, "psdm": bitcell.PSDM}
+    for name, boxes in json.loads(sys.argv[1]).items():
+        for box in boxes:
+            top.shapes(layout.layer(*layers[name])).insert(db.Box(*box))
+bitcell.check_implant(top)
+"""
+
 
 def magic():
     if shutil.which("magic") is None:
@@ -78,6 +101,10 @@ def layout_script(script, *arguments):
 
 def pins(gds, cell, moves=None):
     return run([klayout_python(), "-c", PINS, str(gds), cell, *([json.dumps(moves)] if moves else [])])
+
+
+def implant(*arguments):
+    return run([klayout_python(), "-c", IMPLANT, *arguments])
 
 
 def write_lef(gds, netlist, lef, cell):
@@ -245,6 +272,44 @@ def test_a_pin_off_its_metal_stops_the_bank(bank, drawn, name, move, message):
     assert result.returncode != 0, result.stdout
     assert re.search(rf"{bank}: {message}", result.stderr), result.stderr
     assert "Traceback" not in result.stderr
+
+
+# the tap implant
+
+def test_every_drawn_cell_keeps_its_diffusion_inside_psdm(bank, devices, drawn, tmp_path):
+    result = layout_script("bitcell.py", devices, tmp_path)
+    assert result.returncode == 0, result.stderr
+    cells = [(tmp_path, "bitcell"), (tmp_path, "bitcell_2x2"), (drawn, FOOTERS[bank]), (drawn, bank)]
+    for folder, cell in cells:
+        result = implant(str(folder / f"{cell}.gds"), cell)
+        assert result.returncode == 0, f"{cell}: {result.stderr}"
+
+
+TAP = [0, 0, 500, 500]
+
+
+@pytest.mark.parametrize("boxes, message", [
+    ({"tap": [TAP], "psdm": [[-125, -125, 625, 625]]}, None),
+    ({"tap": [TAP], "psdm": [[-124, -125, 625, 625]]},
+     "case: 1 edges of diffusion or tap lie closer than 0.125 um to the edge of psdm (psd.5a), at (0, 0.25) um"),
+    ({"diff": [TAP], "psdm": [[-125, -125, 625, 624]]},
+     "case: 1 edges of diffusion or tap lie closer than 0.125 um to the edge of psdm (psd.5a), at (0.25, 0.5) um"),
+    ({"tap": [TAP], "psdm": [[0, -125, 625, 625]]},
+     "case: 1 edges of diffusion or tap lie closer than 0.125 um to the edge of psdm (psd.5a), at (0, 0.25) um"),
+    ({"tap": [TAP], "psdm": [[200, -125, 625, 625]]},
+     "case: 1 diffusion or tap shapes cross the edge of psdm (psd.5a), within (0, 0) to (0.5, 0.5) um"),
+    ({"tap": [TAP, [2000, 0, 2500, 500]], "psdm": [[-125, -125, 625, 625], [1876, -125, 2625, 625]]},
+     "case: 1 edges of diffusion or tap lie closer than 0.125 um to the edge of psdm (psd.5a), at (2, 0.25) um"),
+    ({"tap": [TAP, [2000, 0, 2500, 500]], "psdm": [[-124, -125, 625, 625], [1875, -125, 2625, 625]]},
+     "case: 1 edges of diffusion or tap lie closer than 0.125 um to the edge of psdm (psd.5a), at (0, 0.25) um"),
+    ({"tap": [TAP]}, "case: no diffusion or tap under psdm"),
+], ids=["enclosed", "124_nm_beside", "124_nm_above", "flush", "crossing", "second_of_two", "first_of_two", "no_psdm"])
+def test_the_tap_implant_check(boxes, message):
+    result = implant(json.dumps(boxes))
+    if message is None:
+        assert result.returncode == 0, result.stderr
+    else:
+        fails(result, message)
 
 
 # the LEF abstract

@@ -7,7 +7,8 @@ import pytest
 from conftest import ROOT
 
 GDS = ROOT / "build/gds"
-# digests of the wake buffer's GDS drawn at commit 7ad6701, before both banks were drawn by the same rules
+# digests of the wake buffer's GDS: the footer's as drawn at commit 7ad6701, before both banks were drawn by the
+# same rules, and the bank's with its tap implant past the array's side edges
 RECORDED = ROOT / "tests/fixtures/wake_buffer_layout.json"
 MET1 = (68, 20)
 LABEL = (68, 5)
