@@ -77,9 +77,9 @@ Views
 
 signoff/log_buffer.toml signs off the footer strip and the bank. Its rebuilt check holds the tt 27 C Liberty file to the one ``make`` writes, and ``make views`` writes the other ten outside CI, as for the wake buffer (doc/wake_buffer.rst, Liberty). ``make views-check`` holds every corner's leakage to the log buffer's static bench and the ss -40 C wake constraint to its timing bench, as for the wake buffer. signoff's models checks (``signoff run signoff/log_buffer_models.toml``, run once outside CI) passed the liberty check (66 of 66 items) and, as for the wake buffer, judged nothing in the logic check and found no delay table for the arcs check, so views:log_buffer stands on signoff/pending with a reason that starts with 'tool:'.
 
-The layout scripts, the schematic generator and the benches took the log buffer's sizing file as it was: none of them assumed 16 rows, 35 fingers or the wake buffer's names. What held only for the wake buffer was in the Makefile, which drew one set of devices from sizing/wake_buffer.json and built one bank's layouts, LEF, reduced netlist, Liberty and checks, and in the behavioural models' wake time, which both banks took from the wake buffer. Each bank now has its own devices in build/layout/BANK, its own layouts and views from the same rules, and its own WAKE_NS. tests/test_layout.py runs the layout scripts' own checks (a missing device, a size that Magic's generator would round, a pin that lands on no metal) for both banks, and tests/test_layout_digest.py holds the wake buffer's layout to a geometric digest of its GDS taken before the change, so the wake buffer is drawn exactly as before.
+The layout scripts, the schematic generator and the benches took the log buffer's sizing file as it was: none of them assumed 16 rows, 35 fingers or the wake buffer's names. What held only for the wake buffer was in the Makefile, which drew one set of devices from sizing/wake_buffer.json and built one bank's layouts, LEF, reduced netlist, Liberty and checks, and in the behavioural models' wake time, which both banks took from the wake buffer. Each bank now has its own devices in build/layout/BANK, its own layouts and views from the same rules, and its own WAKE_NS. tests/test_layout.py runs the layout scripts' own checks (a missing device, a size that Magic's generator would round, a pin that lands on no metal) for both banks, and tests/test_layout_digest.py holds the wake buffer's layout to geometric digests of its GDS. The footer strip's digest dates from before the change, so the strip is drawn exactly as before. The bank's differs from that drawing in psdm alone, where the cell's tap implant reaches past its side edges (doc/bitcell.rst, Layout).
 
-The layout is 43.86 um by 40.305 um (1767.8 um2, signoff's log_buffer.area_um2). The footer strip is the wake buffer's width, 42.56 um by 3.185 um, and holds the 18 fingers and the diode.
+The layout is 43.985 um by 40.305 um (1772.8 um2, signoff's log_buffer.area_um2, in ``signoff run signoff/log_buffer.toml --only drc,lvs,lef`` at commit 75323f3). The footer strip is the wake buffer's width, 42.56 um by 3.185 um, and holds the 18 fingers and the diode.
 
 .. include:: log_buffer_liberty.rst
 
@@ -166,7 +166,7 @@ The log buffer has half the cells of the wake buffer on a footer of about half t
 Four rows have less margin here than in the wake buffer.
 
 - The split ratio, 1.04 against 1.023. A read draws the same current from its row of 16 cells in both banks, and the rail's own capacitance takes that charge first. With half the capacitance on the rail, and a footer about half as wide to drain it, the log buffer's rail rises about twice as far during a split, which lowers every read current more. The tool predicted the same order before either bank was drawn (1.020 to 1.032 against 1.011 to 1.018, doc/sizing.rst).
-- The footer area, 8.326% against 4.163%. The footer strip is the same 42.56 um by 3.185 um in both banks (135.55 um2), since it is as wide as the array and holds its fingers in one row, while the array above it has half the rows.
+- The footer area, 8.302% against 4.151% (``signoff sim CONFIG area`` at commit 75323f3). The footer strip is the same 42.56 um by 3.185 um in both banks (135.55 um2), since it is as wide as the array and holds its fingers in one row, while the array above it has half the rows.
 - The sleep leakage at ff 125 C, 20.81% against 19.37%. Half the cells leak half as much into the rail, so the diode must be weaker to hold the same Vd. No size that the tool tried was weak enough: the kit's least width at 0.15 um was too strong, and longer diodes at that width leak more, since the nfet_01v8 cards give the longer device the lower threshold. The tool chose 0.42 by 0.18 um, the nearest to the project's goal of 20%, and predicted 20.87% there; the extracted bank gives 20.81%, against the specification's limit of 50%.
 - The read SNM and the samples' hold SNM, 1.6 mV and 9.1 mV lower, within the spread of the corners and the samples.
 

@@ -230,9 +230,9 @@ Layout
 
 The footer strip (cell footer) lies under the array and is as wide as it, 42.56 um, and 3.185 um tall. From its top edge down it holds the vgnd band on met1, which the bottom row's vgnd rail meets; the gated-ground fingers, whose drains reach the band and whose sources reach a vss line on met1; the wake line on met1, which the gate contacts below the fingers reach, with li bars joining the contacts above and below at both ends of the row of fingers; and a row of substrate ties on its own vss line. The diode stands beside the last finger, its gate joined to its drain on li. Met2 straps at the column pitch carry the array's vss straps down to both vss lines and its vgnd straps onto the band, so no tap touches vgnd. The footer is a signed-off cell of its own (drc, lvs and pex with wiring resistance).
 
-The bank wake_buffer mirrors its rows about their shared rails and its columns about their shared edges, as bitcell_2x2 does, so two rows share each vdd rail and each vgnd rail. The vgnd rails and straps join the footer's band, and the vdd rails, which the cell does not join vertically (doc/bitcell.rst), are carried past the last column and joined by a met2 strap there. Every pin is labelled on metal in the top cell: the word lines on met1 at the left edge, the bit lines on met2, wake on the footer's wake line, vgnd on the bottom rail, vdd on its strap and vss on a vss strap. The bank is 43.86 um by 77.425 um (3395.9 um2, signoff's wake_buffer.area_um2). ``make layouts`` also writes its LEF view, build/lef/wake_buffer.lef, with Magic's ``lef write`` (layout/lef.tcl), taking the pins' order and directions from the schematic; vdd is a power pin, vss a ground pin, and vgnd a signal pin, so that no supply hookup at the level above ties the virtual ground to vss.
+The bank wake_buffer mirrors its rows about their shared rails and its columns about their shared edges, as bitcell_2x2 does, so two rows share each vdd rail and each vgnd rail. The vgnd rails and straps join the footer's band, and the vdd rails, which the cell does not join vertically (doc/bitcell.rst), are carried past the last column and joined by a met2 strap there. Every pin is labelled on metal in the top cell: the word lines on met1 at the left edge, the bit lines on met2, wake on the footer's wake line, vgnd on the bottom rail, vdd on its strap and vss on a vss strap. The bank is 43.985 um by 77.425 um (3405.5 um2, signoff's wake_buffer.area_um2, in ``signoff run signoff/wake_buffer.toml --only drc,lvs,lef`` at commit 75323f3). Its width is the 16 columns' 42.56 um, the vdd strap's 1.3 um beyond the last column and the 0.125 um of tap implant before the first (doc/bitcell.rst, Layout). ``make layouts`` also writes its LEF view, build/lef/wake_buffer.lef, with Magic's ``lef write`` (layout/lef.tcl), taking the pins' order and directions from the schematic; vdd is a power pin, vss a ground pin, and vgnd a signal pin, so that no supply hookup at the level above ties the virtual ground to vss.
 
-The area bench (``python3 -m footer bench area``, the stretch row footer_area) reads build/gds/wake_buffer.gds and divides the footer's bounding box by the bank's width times its height above the footer: 135.55 um2 over 3256.2 um2, 4.163% against the stretch limit of 12%. It refuses a layout whose labelled pins are not the ports of the netlist that signoff hands it. tests/test_area_bench.py holds the figure to the hand calculation from the cell and strip dimensions: 16 x 2.66 um plus the 1.3 um vdd strap, by 16 x 4.64 um.
+The area bench (``python3 -m footer bench area``, the stretch row footer_area) reads build/gds/wake_buffer.gds and divides the footer's bounding box by the bank's width times its height above the footer: 135.55 um2 over 3265.4 um2, 4.151% against the stretch limit of 12% (``signoff sim signoff/wake_buffer.toml area`` at commit 75323f3). It refuses a layout whose labelled pins are not the ports of the netlist that signoff hands it. tests/test_area_bench.py holds the figure to the hand calculation from the cell and strip dimensions: 16 x 2.66 um plus the 1.3 um vdd strap and the 0.125 um of tap implant, by 16 x 4.64 um.
 
 Extraction
 ~~~~~~~~~~
